@@ -1,0 +1,29 @@
+Aarwake off: shutdown current, RUN low, the clock running
+* Row shutdown_current: current from VIN and VDDD together, averaged over 20 us of a
+* transient (never an operating point), with CLK running at 1 MHz (design review R1) and
+* VOUT discharged into a resistive load. The bench's own reference and bias sources are not
+* counted. The core is the schematic until it is drawn (see signoff/pending).
+.include ../spice/aw_buck.spice
+.include plant.spice
+vin   VIN 0 {vdd}
+vddd  VDDD 0 {vddd}
+vref  VREF 0 0.6
+ibias 0 IBIAS 10u
+dcl   IBIAS ibcl dcl
+vcl   ibcl 0 {vdd}
+.model dcl d(is=1e-14)
+vrun  RUN 0 0
+vclk  CLK 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+xdut  VIN 0 VDDD SW VOUT RUN CLK VREF IBIAS PG aw_buck
+xf    SW VOUT 0 aw_filter
+rload VOUT 0 180
+.save i(vin) i(vddd) v(SW)
+.tran 5n 30u
+.options method=gear reltol=1e-3 abstol=1p
+.meas tran i_vin avg i(vin) from=10u to=30u
+.meas tran i_vddd avg i(vddd) from=10u to=30u
+.meas tran iin_ua param='-(i_vin + i_vddd)*1e6'
+.meas tran ivin_ua param='-i_vin*1e6'
+.meas tran ivddd_ua param='-i_vddd*1e6'
+.meas tran sw_max_v max v(SW) from=10u to=30u
+.end

@@ -1,0 +1,25 @@
+* The running state of Aarwake for the steady-state benches (vout, line, step, loop):
+* aw_analog driven as the sequencer leaves it once running (BIAS_EN and SW_EN high,
+* CLK_VIN the 1 MHz bench clock), with the bench's reference, bias and filter.
+* The deck adds the VIN source (node VIN), the load at node VOUTF and the initial state.
+* VOUT is the macro's sense pin; the loop bench injects its tones between VOUTF and VOUT,
+* the other benches join them with vsense.
+.include ../spice/aw_analog.spice
+.include plant.spice
+
+vddd  VDDD 0 {vddd}
+vref  VREF 0 0.6
+* 10 uA into IBIAS from a source of finite compliance (a diode to its own rail, not VIN)
+ibias 0 IBIAS 10u
+dcl   IBIAS ibcl dcl
+vcl   ibcl 0 {vdd}
+.model dcl d(is=1e-14)
+vben  BIAS_EN 0 {vddd}
+vswen SW_EN 0 {vddd}
+vclk  CLK_VIN 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+xdut  VIN 0 VDDD SW VOUT VREF IBIAS BIAS_EN SW_EN CLK_VIN SS_DONE aw_analog
+xf    SW VOUTF 0 aw_filter
+
+* the operating point: VOUT at regulation, SS past VREF + 0.3 V, VC at the duty that gives
+* 1.8 V from the bench's input (ramp 0.7 V + 1.333 V/us from 0.1 us in each period)
+.ic v(VOUTF)=1.8 v(VOUT)=1.8 v(xdut.SS)=1.0 v(xdut.VC)={0.7 + 1.333*1.85/vin_op}

@@ -1,0 +1,27 @@
+* aw_analog: every analog block of Aarwake, the macro less the sequencer.
+* Ports:
+*   VIN GND  supplies (GND is the substrate's)
+*   VDDD     1.8 V logic supply (aw_ls's VDDD side)
+*   SW       switch node, to the 4.7 uH inductor
+*   VOUT     output sense
+*   VREF     0.6 V bench reference
+*   IBIAS    10 uA bench bias into the pin
+*   BIAS_EN SW_EN CLK_VIN   from the sequencer (VDDD logic)
+*   SS_DONE  to the sequencer (VDDD logic)
+.include aw_core.spice
+.include aw_bias.spice
+.include aw_ls.spice
+.include aw_ramp.spice
+.include aw_pwm.spice
+.include aw_dt.spice
+.include aw_drv.spice
+
+.subckt aw_analog VIN GND VDDD SW VOUT VREF IBIAS BIAS_EN SW_EN CLK_VIN SS_DONE
+xls   BIAS_EN SW_EN CLK_VIN SS_DONE BEN BENB SWEN SWENB CLKH SSDONE VDDD VIN GND aw_ls
+xbias IBIAS BEN BENB IB_EA IB_PWM IB_RAMP IB_SS VIN GND aw_bias
+xcore VOUT VREF VC SS SSDONE VALLEY IB_EA IB_SS BEN BENB SWEN SWENB VIN GND aw_core
+xramp CLKH RAMP BLANK VALLEY VREF IB_RAMP BEN BENB VIN GND aw_ramp
+xpwm  VC RAMP PWM IB_PWM BEN BENB VIN GND aw_pwm
+xdt   PWM BLANK SWEN SSDONE GP GN DP DN VIN GND aw_dt
+xdrv  DP DN SW GP GN VIN GND aw_drv
+.ends aw_analog

@@ -1,0 +1,37 @@
+* aw_comp: feedback divider and type III compensation network of the Aarwake buck
+* Ports: VOUT (output sense), FB (EA - input), VC (EA output), GND
+* Targets: VOUT 1.8 V at FB = VREF 0.6 V (R1 = 2 Rb, equal res_high_po units);
+*   zeros together near 16.6 kHz (below the 23 kHz LC pole: buys margin at ff_hot 2.7 V),
+*   poles together at 1.6 MHz (ESR zero); values from benches/blocks/loop_design.py,
+*   which predicts fc 63.1 kHz at 2.7 V and 104.4 kHz at 5.0 V (tt), worst PM 60.3 deg
+*   (ff_hot 2.7 V, 10 mA), with the fixed (unmatched) ramp.
+* Network (tt): R1 480k, Rb 240k, R2 400k, R3 4.97k, C1 23.6 pF, C2 0.249 pF, C3 20.0 pF.
+* MIM plates: c0 (first terminal) is the top plate; bottom plates (c1) sit on VOUT and VC,
+*   low-impedance nodes; FB only ever sees top plates (C2 top on FB, R3 and R2 also on FB).
+* Measured at tt with aw_ea: core_r2_tt.sp (figures in aw_ea.spice's header).
+.subckt aw_comp VOUT FB VC GND
+* R1 = 6 units of 80 k (l = 79.4 um each; 80 k, not less: the EA's loop gain around the
+* network goes with the impedance level, review R2); units shared with Rb for ratio matching
+XR1A VOUT r1a GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R1 unit 1 of 6, 80 k
+XR1B r1a r1b GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R1 unit 2 of 6
+XR1C r1b r1c GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R1 unit 3 of 6
+XR1D r1c r1d GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R1 unit 4 of 6
+XR1E r1d r1e GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R1 unit 5 of 6
+XR1F r1e FB GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R1 unit 6 of 6
+* Rb = 3 of the same units: 240 k, ratio 1/3 sets VOUT = 3 VREF = 1.8 V
+XRBA FB rba GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; Rb unit 1 of 3
+XRBB rba rbb GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; Rb unit 2 of 3
+XRBC rbb GND GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; Rb unit 3 of 3
+* R3-C3 across R1: zero (R1+R3)C3 = 16.4 kHz, pole R3C3 = 1.6 MHz
+XC3 n3 VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11 ; C3 20.0 pF (11 x 1.818 pF), bottom plate on VOUT
+XR3 n3 FB GND sky130_fd_pr__res_high_po_0p35 l=4.03 ; R3 4.97 k: pole R3C3 at 1.6 MHz
+* C1-R2 from FB to VC: zero R2C1 = 16.8 kHz; R2 sets the mid-band gain (fc)
+XR2A FB r2a GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R2 unit 1 of 5 (400 k sets fc)
+XR2B r2a r2b GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R2 unit 2 of 5
+XR2C r2b r2c GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R2 unit 3 of 5
+XR2D r2c r2d GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R2 unit 4 of 5
+XR2E r2d n1 GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R2 unit 5 of 5
+XC1 n1 VC sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=13 ; C1 23.6 pF (13 x 1.818 pF): zero R2C1 16.8 kHz, bottom on VC
+* C2 across C1-R2, its own capacitor (not VC's parasitic): pole R2C2 at 1.6 MHz
+XC2 FB VC sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; C2 0.249 pF, top plate on FB, bottom on VC
+.ends aw_comp

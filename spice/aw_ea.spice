@@ -1,0 +1,70 @@
+* aw_ea: error amplifier of the Aarwake buck (folded cascode, PMOS input pair in weak inversion)
+* Ports: VREF SS (two + inputs in parallel: the lower gate takes the current), FB (- input),
+*   VC (output), VALLEY (preset level and anti-windup reference, ~0.7 V from aw_ramp),
+*   IB (own PMOS diode; aw_bias sinks 10 uA), BEN/BENB (bias enable), SWEN (low: VC preset
+*   to VALLEY), VIN, GND.
+* Targets (tt): gm >= 250 uS; gm/(2 pi C_VC) >= 25 MHz; DC gain >= 60 dB; VC 0.5 V to VIN-0.5 V;
+*   offset sigma <= 2 mV; <= 60 uA from VIN (IB's 10 uA included).
+* BEN low: IB, VCP, mirror gate to VIN; VBN, VCN, VG to GND; no static current; VC to GND.
+* SWEN low, BEN high: VC preset to VALLEY through two series NMOS (gates BEN and SWENB).
+*   SWENB is made here by a small inverter from SWEN (the port list carries SWEN only).
+* Anti-windup: follower MNC (VIN to VC) whose gate VG is a replica diode MNR on VALLEY at 1 uA:
+*   it only conducts when VC drops about 0.1 V below VALLEY.
+* Measured (ngspice-45, this session's runs; deck named with each figure):
+*   tt 3.6 V 27 C, ea_ac_tt.sp: gm 272 uS at 1 kHz; DC gain 74.4 dB; Ro 51 Mohm; output
+*     capacitance 0.028 pF, so gm/(2 pi (0.15 pF + 0.028 pF)) = 243 MHz; supply 58.4 uA
+*     (IB's 10 uA included, transient average); BEN low 0.05 nA.
+*   ea_offset_tt.sp: 20 mismatch samples (tt_mm, 20 instances, seed 1): mean 0.48 mV,
+*     sigma 1.40 mV.
+*   ea_follow_{tt,ss_hot,ff_hot}.sp, follower FB = VC: FB = VREF - 12 mV at SS = VREF + 69 mV
+*     (tt), + 91 mV (ss_hot 2.7 V 85 C), + 93 mV (ff_hot 5.0 V 85 C); FB - VREF at SS = VREF:
+*     -36 / -42 / -43 mV.
+*   core_r2_tt.sp (with aw_comp, VC loaded 0.15 pF): against the ideal network, -2.9 deg /
+*     -0.30 dB at 100 kHz, -5.7 deg / -0.35 dB at 200 kHz.
+*   ea_preset_tt.sp: VC 0 V with BEN low; preset 0.677 V (VALLEY 0.7 V, EA pulling down);
+*     clamp holds VC at 0.599 V (VALLEY - 0.10 V) with the EA slewing down.
+*   Not a deck: a level-shifted DC sweep (run folder swing.sp) gave |FB - VREF| <= 1 mV for
+*     VC 0.37 V to 3.27 V at VIN 3.6 V; VIN 2.7 V not run.
+*   Not run yet: AC and offset at ss and ff corners; R2 bench at ss_cold and ff_hot.
+.subckt aw_ea VREF SS FB VC VALLEY IB BEN BENB SWEN VIN GND
+* ---- bias from IB (10 uA sunk by aw_bias)
+XMPB IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; diode, 10 uA, Vov ~0.3 V
+XMPT tail IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; tail 30 uA: 15 uA a side for gm >= 250 uS
+XMPBN vbn IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; ~2 uA into the VBN diode (narrow W reads high)
+XMPBC vcn IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; ~2 uA into the VCN diode
+XMPBR vg IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ~0.8 uA into the clamp replica
+XMNBN vbn vbn GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=3 ad=0.7 as=0.7 pd=5.38 ps=5.38 ; VBN diode at 2.1 uA; sinks have 9.6x its W (DIBL at its 1 V Vds adds ~3 %)
+XMNBC vcn vcn GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; VCN diode, weak W/L: VCN = VF + Vgs(cascode), VF 0.33 V at tt
+XMNBP vcp vbn GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=3 ad=0.7 as=0.7 pd=5.38 ps=5.38 ; ~2 uA sink for the VCP diode
+XMPBP vcp vcp VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.9 l=2 ad=0.26 as=0.26 pd=2.38 ps=2.38 ; VCP diode, weak W/L: VCP = VIN - 1.5 V
+* ---- input pair (separate instances: one mismatch draw each)
+XMPR f1 VREF tail tail sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 ; + input VREF, weak inversion at 15 uA, own well on tail (no body effect)
+XMPS f1 SS tail tail sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 ; + input SS, same size: soft minimum of SS, VREF
+XMPF f2 FB tail tail sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 ; - input FB, gm 272 uS at 15 uA (ea_ac_tt.sp)
+* ---- NMOS sinks and cascodes (folded)
+XMN1 f1 vbn GND GND sky130_fd_pr__nfet_g5v0d10v5 w=23 l=3 ad=6.67 as=6.67 pd=46.58 ps=46.58 ; sink 20.5 uA (15.3 pair + 5 cascode) from the 2.1 uA VBN diode; 69 um2 for matching
+XMN2 f2 vbn GND GND sky130_fd_pr__nfet_g5v0d10v5 w=23 l=3 ad=6.67 as=6.67 pd=46.58 ps=46.58 ; sink 20.5 uA, matched to XMN1
+XMN3 d1 vcn f1 GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode 5 uA, low Vov for VC swing
+XMN4 VC vcn f2 GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode 5 uA, output side
+* ---- PMOS cascoded mirror load (wide swing)
+XMP5 p5 d1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror 5 uA, long L for matching
+XMP6 p6 d1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror 5 uA, matched to XMP5
+XMP7 d1 vcp p5 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode, low Vov for swing
+XMP8 VC vcp p6 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; output cascode
+* ---- power-down clamps (BEN low)
+XMPC1 IB BEN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; IB diode gate to VIN: all PMOS sources off
+XMPC2 vcp BEN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VCP to VIN
+XMPC3 d1 BEN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror gate to VIN
+XMNC1 vbn BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VBN to GND
+XMNC2 vcn BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VCN to GND
+XMNC3 vg BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp gate to GND
+XMNC4 VC BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VC to GND
+* ---- preset of VC to VALLEY while SWEN is low (BEN high)
+XMPI swenb SWEN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; SWENB inverter, static-free
+XMNI swenb SWEN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; SWENB inverter
+XMNS1 VC BEN ps GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; preset switch 1 (BEN), a few kohm
+XMNS2 ps swenb VALLEY GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; preset switch 2 (SWENB)
+* ---- anti-windup clamp
+XMNR vg vg VALLEY GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; replica diode on VALLEY at 1 uA
+XMNCL VIN vg VC GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; clamp: 2x replica, conducts ~20 uA at VALLEY-0.1
+.ends aw_ea

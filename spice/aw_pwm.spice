@@ -1,0 +1,94 @@
+* aw_pwm -- PWM comparator of the Aarwake buck (SKY130 g5v0d10v5, VIN domain)
+*
+* Ports: VC RAMP PWM IB BEN BENB VIN GND
+*   VC    error-amplifier output (+ input), 0.5 to 2.4 V
+*   RAMP  ramp from aw_ramp (- input), 0.7 to 1.9 V
+*   PWM   VIN when VC > RAMP and BEN high, else 0 V
+*   IB    gate=drain of this block's PMOS diode; aw_bias sinks 10 uA from it
+*   BEN/BENB  bias enable pair from aw_ls (BEN low: no static current, PWM low)
+* Topology: complementary NMOS and PMOS input pairs, each a symmetric OTA
+*   (three current mirrors per pair), both output currents summed on one
+*   high-impedance node OUT that swings rail to rail, then an inverter and a
+*   NOR with BENB. (Input drains tied straight to OUT were tried first: OUT was
+*   clamped between the two tail nodes; see notes/failures.d/timing.md.)
+*   Either pair alone gives a full output swing, so the input range covers
+*   0.5 V (PMOS pair) to 2.4 V (NMOS pair) at VIN 2.7 V.
+* Targets (architecture.md "Blocks"): delay <= 30 ns at 20 mV overdrive both
+*   edges at tt, ss_cold, ss_hot; <= 80 uA at tt; small input capacitance at VC.
+* Measured (ngspice-45, block benches benches/blocks/pwm_<corner>.sp; ss decks use the kit's
+*   ss section, res/cap typical, which this block does not depend on):
+*   delay at 20 mV overdrive (step from -100 mV / +100 mV), RAMP held at 0.6 / 1.3 / 2.2 V:
+*     tt 3.6 V 27 C (pwm_tt.sp):       PWM rise 14.9 / 8.8 / 8.8 ns, fall 22.3 / 9.6 / 9.5 ns
+*     ss 2.7 V -40 C (pwm_ss_cold.sp): rise 11.7 / 7.2 / 9.8 ns, fall 13.8 / 7.7 / 10.3 ns
+*     ss 2.7 V 85 C (pwm_ss_hot.sp):   rise 15.6 / 9.1 / 14.1 ns, fall 18.5 / 9.4 / 12.7 ns
+*   1.333 V/us ramp crossing VC = 1.3 V: PWM falls 12.7 ns (tt), 11.0 (ss_cold), 12.1 (ss_hot)
+*   VIN current, IB's 10 uA included: 67.5 / 69.4 uA (VC 100 mV above / below RAMP) at tt
+*   input capacitance at VC (AC 1 MHz, VC 100 mV off RAMP): 18.5 fF tt, 13.1 ss_cold, 20.2 ss_hot
+*   BEN low: VIN current 6 nA at tt, PWM at 0 V
+.subckt aw_pwm VC RAMP PWM IB BEN BENB VIN GND
+* ---- bias: aw_bias sinks 10 uA from the PMOS diode
+XMPB  IB   IB   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
++ $ PMOS diode, 10 uA, Vov about 0.25 V; long L for mirror accuracy
+XMPT  TP   IB   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1
++ $ PMOS-pair tail, 15 uA (1.5:1): tail current sets the slew of OUT at 20 mV overdrive
+XMPN  NB   IB   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
++ $ 5 uA into the NMOS bias diode (1:2)
+XMNB  NB   NB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
++ $ NMOS bias diode, 5 uA
+XMNT  TN   NB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3
++ $ NMOS-pair tail, 15 uA (3 x diode)
+* ---- NMOS input pair (active for input common mode above about 1.1 V)
+XMN1  DA   VC   TN   GND  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
++ $ VC side; W/L 16 at 5 uA: near weak inversion for gm, small Cgs
+XMN2  DC   RAMP TN   GND  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
++ $ RAMP side, matched to XMN1
+XMPA1 DA   DA   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
++ $ PMOS diode of the VC-side current; short L, fast mirror pole
+XMPA2 OUT  DA   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
++ $ sources the VC-side current into OUT
+XMPC1 DC   DC   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
++ $ PMOS diode of the RAMP-side current
+XMPC2 DE   DC   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
++ $ copies it into the NMOS diode DE
+XMNE1 DE   DE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
++ $ NMOS diode of the RAMP-side current
+XMNE2 OUT  DE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
++ $ sinks the RAMP-side current from OUT
+* ---- PMOS input pair (active for input common mode below about VIN - 1.3 V); bulk on its tail
+XMP1  DB   VC   TP   TP   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1
++ $ VC side; bulk to source removes body effect and widens the range
+XMP2  DF   RAMP TP   TP   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1
++ $ RAMP side, matched to XMP1
+XMNB1 DB   DB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
++ $ NMOS diode of the VC-side current
+XMNB2 OUT  DB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
++ $ sinks the VC-side PMOS current from OUT (less when VC is high)
+XMNF1 DF   DF   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
++ $ NMOS diode of the RAMP-side current
+XMNF2 DG   DF   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
++ $ copies it into the PMOS diode DG
+XMPG1 DG   DG   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
++ $ PMOS diode of the RAMP-side PMOS current
+XMPG2 OUT  DG   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
++ $ sources it into OUT (more when VC is high)
+* ---- gain and logic: OUT high when VC > RAMP
+XMI1P X    OUT  VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
++ $ first inverter, small to load OUT lightly
+XMI1N X    OUT  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
++ $ first inverter NMOS
+XMO1P PN   X    VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
++ $ NOR2(X, BENB) series PMOS, wide for the stack
+XMO2P PWM  BENB PN   VIN  sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
++ $ NOR2 series PMOS
+XMO1N PWM  X    GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
++ $ NOR2 pull-down from X
+XMO2N PWM  BENB GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
++ $ NOR2 pull-down from BENB: PWM low with BEN low
+* ---- BEN low: clamp the mirror-fed bias nodes and OUT to a rail
+XMCIB IB   BEN  VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
++ $ PMOS diode gate to VIN: all PMOS mirrors off
+XMCNB NB   BENB GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
++ $ NMOS diode gate to GND: NMOS tail off
+XMCO  OUT  BENB GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
++ $ OUT to GND: no floating inverter input, X high
+.ends aw_pwm
