@@ -54,7 +54,7 @@ check-point:
 	   echo "error: TEMP=$(TEMP) is outside -40 to 85 C (or not a number)" >&2; exit 2; fi
 
 bench: check-point rtl
-	signoff sim $(CONFIG) $(BENCHES) --corner $(corner_name) --samples 1 $(at_args) \
+	signoff sim $(CONFIG) $(BENCHES) --corner $(corner_name) $(at_args) \
 	  --out $(BUILD)/bench
 	@cat $(BUILD)/bench/spec/table.md
 

@@ -4,7 +4,9 @@ transient (Aarwake architecture, "Benches and corners").
 The ten sines sit in series between the filter's output VOUTF and the macro's sense pin
 VOUT, so the loop gain at each tone is T = -V(VOUTF)/V(VOUT). Each is read by a
 single-frequency DFT over a window that holds whole periods of every tone (and of the 1 MHz
-switching frequency), on a uniform grid interpolated from the simulator's points. The
+switching frequency), on a uniform grid interpolated from the simulator's points, after a
+straight line fitted to each waveform over the window is taken off (what is left of the
+settling from the operating point would otherwise leak into the low tones). The
 crossover is interpolated in log|T| against log f between the two tones around |T| = 1,
 the phase linearly at that frequency; phase margin = 180 + phase(T). The gain margin is
 read where the phase crosses -180 degrees, if it does within the tones; otherwise the
@@ -14,14 +16,21 @@ import numpy as np
 import aw_wave as wave
 
 TONES = np.array([20, 40, 60, 80, 100, 140, 200, 280, 400, 560]) * 1e3
-T0, T1 = 30e-6, 80e-6          # window: 1 period of 20 kHz, 50 of 1 MHz
+T0, T1 = 60e-6, 110e-6         # window: 1 period of 20 kHz, 50 of 1 MHz
 N = 100_000                     # grid points in the window (0.5 ns)
 
 w = wave.read("loop.dat")
 t = w["time"]
 grid = T0 + (T1 - T0) * np.arange(N) / N
-y = np.interp(grid, t, w["v(vout)"])
-x = np.interp(grid, t, w["v(voutf)"])
+
+
+def detrended(name):
+    sig = np.interp(grid, t, w[name])
+    return sig - np.polyval(np.polyfit(grid - T0, sig, 1), grid - T0)
+
+
+y = detrended("v(vout)")
+x = detrended("v(voutf)")
 
 
 def dft(sig, f):

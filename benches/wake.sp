@@ -20,7 +20,7 @@ xdut  VIN 0 VDDD SW VOUT RUN CLK VREF IBIAS PG aw_buck
 xf    SW VOUT 0 aw_filter
 rload VOUT 0 {1.8/iload}
 .save v(VOUT) v(PG) v(xdut.xana.BEN) v(xdut.xana.SWEN) v(xdut.xana.SS) v(xdut.xana.SSDONE)
-.tran 5n 180u
+.tran 5n 160u
 .options method=gear reltol=1e-3 vntol=10u abstol=1n
 .control
 run

@@ -11,15 +11,17 @@
 *   BEN/BENB  bias enable pair (BEN low: no static current, RAMP = VALLEY = 0, BLANK high)
 * How it works:
 *   - Ramp current: a FIXED 5 uA PMOS mirror from IB (not VREF over a resistor, per the
-*     task brief) into a 3.7 pF cap_mim_m3_1 whose bottom plate sits on VALLEY, so the
+*     task brief; architecture.md "Blocks" still names VREF over a resistor) into a 4.0 pF
+*     cap_mim_m3_1 whose bottom plate sits on VALLEY, so the
 *     reset switch shorts the cap across itself: the reset charge never leaves the cap
 *     and VALLEY only ever sees the constant 5 uA ramp current (plus switch injection).
 *   - VALLEY: two-stage op-amp (PMOS pair at 0.6 V, NMOS common-source output sinking
-*     the 5 uA ramp current and a 12.5 uA PMOS load), gain 7/6 set by a ratio of
+*     the 5 uA ramp current and a 15 uA PMOS load), gain 7/6 set by a ratio of
 *     equal res_high_po units (1 over 6), Miller Cc with a nulling resistor.
-*   - BLANK: CLKH high starts a 5 uA charge of a 0.67 pF MIM from 0 V; a PMOS-pair
+*   - BLANK: CLKH rising starts a 5 uA charge of a 0.91 pF MIM from 0 V (current on only
+*     while BLANK is high, the cap held at 0 while CLKH is low); a PMOS-pair
 *     comparator against VREF ends the pulse: width = C*VREF/I + comparator delay,
-*     independent of VIN and of device thresholds (an inverter chain would spread
+*     independent of VIN and of device thresholds (an inverter chain, by estimate only, would spread
 *     about 3:1 over 2.7 to 5.0 V and the corners).
 * Targets (task brief): valley 0.7 V +-50 mV, 1.333 V/us, BLANK 80 to 150 ns at every
 *   corner, VALLEY settles 30 pF within 10 mV in 2 us, <= 40 uA at tt.

@@ -22,3 +22,137 @@ stays in `signoff/pending` with its best figure.
 - Fix: the ramp current is a fixed mirror of IBIAS into a MIM cap (modulator gain moves only
   with the MIM, +-11.5 %), and the network is sized with the zeros moving
   (`benches/blocks/loop_design.py`). This replaces design review R3's matched ramp.
+
+### Steady-state benches hung from their operating point
+- Symptom: `vout` at tt had not finished after 10 minutes; a 3.4 us run showed VOUT
+  falling to 0.84 V and the inductor starting at -3.5 A.
+- Cause: the operating point is solved with the switches in a DC state; with SSDONE high
+  (SS initialised past VREF + 0.3 V) MN was on at DC, so the inductor was a short from the
+  forced VOUT to ground, and the transient began at amperes, then stalled on the first
+  hard turn-off.
+- Fix: `benches/running.spice` also holds MN's gate low while the operating point is
+  solved; the inductor then starts near 0 A. A 10 us run then took about 10 s.
+
+### The loop bench read nonsense at low frequencies
+- Symptom: `loop` at tt gave |T| near 0 dB at 20 kHz with phases jumping by 100 degrees from
+  tone to tone, and no single crossover, at both 2.7 and 5.0 V.
+- Cause: the ten tones had equal amplitudes (2 mV, then 8 mV). Above its zeros the type III
+  network's gain is about f/20 kHz (28 at 560 kHz), so the high tones swung VC by up to
+  1 V and the modulator saturated: the loop was no longer small-signal. The settling left
+  from the operating point also leaked into the low tones.
+- Fix: amplitudes that fall with frequency (6 mV at 20 kHz to 0.6 mV at 560 kHz, each
+  moving VC by 10 to 15 mV), 60 us of settling before the window, and a straight line
+  fitted over the window taken off each waveform before the DFT.
+
+## Core: aw_ea, aw_comp, aw_ss
+
+1. EA gm 197 uS instead of about 280 uS (ea_ac_tt.sp).
+   Symptom: after the input pair got its own well on the tail, gm fell and supply read 48 uA.
+   Cause: the NMOS sinks had been shrunk to W=17 with the VBN diode unchanged: 15.6 uA of
+   sink against 15.3 uA of input current left 0.24 uA in the cascodes, starving the output.
+   Fix: sinks W=23 (9.6x the 2.1 uA diode, DIBL included): 20.7 uA, 5.4 uA in each cascode;
+   gm 272 uS, 58.4 uA. Cascode current is a difference of two mirrored currents: check it at
+   the ss and ff corners.
+2. EA cascode currents 13 uA instead of 5 uA, supply 67 uA (first ea_ac_tt.sp run).
+   Cause: bias PMOS of W=2 and W=1.5 next to a W=10 diode read 25 to 30 % high (narrow-width
+   effect), and the 10:1 NMOS ratio read 10.3:1 (the diode sits at Vds 1 V, the sinks at 0.33 V).
+   Fix: sizes set from the simulated currents, not from W ratios.
+3. Follower bench (R4) stuck: FB held at 0.60 V with SS at 0.4 V, 27 mV error at SS 1.0 V.
+   Cause: the anti-windup clamp did its job: with FB = VC the output sat below VALLEY - 0.1 V
+   and the clamp sourced 7 uA into VC.
+   Fix: the follower decks set VALLEY to 0.2 V (in the converter VC never equals FB).
+4. Offset bench: a `setseed` + `mc_source` loop in one ngspice-45 run lost its vectors and then
+   the circuit ("incomplete or empty netlist").
+   Fix: 20 instances of aw_ea in one tt_mm deck (each device of each instance draws its own
+   mismatch); seed fixed at 1.
+5. Review R2 phase lag 7.0 deg at 200 kHz (2 fc at 5.0 V) with R units of 60 k (core_r2_tt.sp).
+   Cause: the EA's loop gain around the network is gm times the network's impedance level;
+   at 200 kHz it was about 8.
+   Fix: network impedance x4/3 (80 k units: R1 480 k, R2 400 k; C1, C3 a quarter smaller):
+   5.7 deg and 0.35 dB at 200 kHz, and 11 pF less MIM.
+6. loop_design.py first scaled the modulator gain by 1/cap_factor; the ramp's amplitude goes as
+   1/C, so the gain goes as C (x1.115 at slow). Fixed before values were chosen.
+
+## Timing path: aw_ramp, aw_pwm, aw_dt
+
+Each: symptom, cause, fix. Figures are from the named block bench (ngspice-45, run in
+/tmp/aw_run/timing).
+
+### aw_pwm
+1. Output stuck near mid-rail, 117 uA, PWM not rising at RAMP 0.6 V (pwm_tt.sp, first topology).
+   Cause: both input pairs' drains were tied straight to the summing node OUT; once OUT passed
+   a tail node the input device conducted backwards, so OUT was clamped between the NMOS tail
+   (about 0.4 V) and the PMOS tail (about 2.3 V) and never swung to the inverter's trip point.
+   Fix: each pair made a symmetric OTA (three mirrors), only mirror outputs on OUT: rail to rail.
+2. 106 uA and no PWM fall at 0.6 V with -20 mV (pwm_tt.sp, second topology).
+   Cause: L = 0.5 um mirrors gave too little gain; at 20 mV OUT sat mid-rail, the first
+   inverter conducted through, and an offset of over 20 mV showed at 0.6 V.
+   Fix: mirrors at L = 1 um; idle current now taken at +-100 mV (67.5 / 69.4 uA).
+3. 12 uA VIN current with BEN low (bench fault). Cause: the bench's ideal 10 uA IB sink kept
+   sinking through the BEN clamp; the real aw_bias stops. Fix: the sink is switched off with BEN.
+
+### aw_ramp
+4. RAMP started 130 mV below the valley; VALLEY spiked to 0.46 and 0.86 V on every BLANK edge
+   (ramp_tt.sp). Cause: the reset switch's gate edges inject into VALLEY, which sees only about
+   100 fF to ground (the ramp cap floats on the high-impedance RAMP node). Fix: half-size dummy
+   switches driven by BLANK inverted on both sides of the switch, and 1.9 pF MIM on VALLEY:
+   RAMP - VALLEY at the ramp start 3.1 mV at tt.
+5. Ramp slope 1.43 V/us, peak 2.15 V (ramp_tt.sp). Cause: the 1:2 mirror gives about 5.3 uA at the
+   ramp node and 2 x 900 um^2 MIM is 3.7 pF. Fix: 3 x 650 um^2 (4.0 pF): 1.320 V/us at tt.
+6. VALLEY 107 mV high 2 us after BEN with the 30 pF preset load (ramp_tt.sp). Cause: while the
+   output slewed up, the stage-1 output sat at 0 V and the 1.9 pF Miller cap charged to about
+   -0.5 V; recharging it after the crossing let VALLEY overshoot by 0.2 V. Fix: Cc 1.0 pF with
+   Rz 125 kohm (zero kept on the 30 pF output pole), PMOS load 12.5 -> 15 uA; current kept under
+   40 uA by gating the one-shot's charge current with BLANK, a 1.25 uA one-shot comparator and a
+   0.46 uA divider. Now 7.5 mV at tt; still 17 mV (ss_cold) and 19 mV (ss_hot): open.
+7. BLANK 82 ns at tt with a 0.67 pF timing cap (ramp_tt.sp). Cause: comparator and gates add
+   only about 7 ns, less than assumed. Fix: 0.91 pF: 112 ns tt, 132 ns ss_cold, 89 ns ff_hot.
+8. Bench: measures at the last time point (at=28u) failed "out of interval" and ngspice then
+   skipped the print line. Fix: read at 27.9 us; every printed figure checked in the log.
+
+### aw_dt
+9. Dead times 4.1 ns and 2.3 ns with a 3 ns stand-in driver (dt_tt.sp, first cut). Cause: the
+   GPS sense inverter tripped below MP's threshold, and the logic added only about 1 ns, so the
+   dead time was the driver's delay alone. Fix: stronger high-trip sense inverter and a 4 ns
+   long-L inverter in each sense path; stand-in driver slowed to the brief's ~10 ns:
+   11.5 / 10.9 ns at tt.
+10. Bench: the PWM source's PWL was built out of time order; ngspice interpolated PWM slowly
+    from high to low over 1.6 us and a dead time was measured at the wrong edge. Fix: points
+    built in time order.
+
+## Power path: aw_drv, aw_ls, aw_bias
+
+1. Shoot-through check read a false 66 mA (drv_sw_tt.sp).
+   Symptom: min(I_MP, I_MN) peaked at 66 mA at MP turn-on.
+   Cause: the kit's switch `id` includes the body-diode current; MN's body diode was still
+   carrying the inductor current (GN at 0 V) while MP turned on: diode commutation, not
+   both channels on.
+   Fix: shoot-through read on the gates instead (both gates past 0.8 V of drive at once):
+   0 ns over five cycles.
+
+2. Every SW edge had about 18 V/ns and GN was lifted to 0.66 V through MN's Cgd (first sizing,
+   equal-strength final stages). Cause: final pull-down of GP (turns MP on) as strong as the
+   pull-up; MN held off by a final NMOS of 256 um only. Fix: MP turn-on stage halved to 512 um,
+   GN hold-off stage doubled to 512 um, MN turn-on stage halved to 256 um: GN peak while off
+   0.27 V at tt (drv_sw_tt.sp). Not yet run at ff_hot, where the threshold is lowest.
+
+3. Level-shifter delays measured at the wrong output threshold (ls_ss_cold.sp, ls_ff_hot.sp).
+   Symptom: "vector a is not available" warnings; the VIN 5.0 instance used the 1.35 V threshold.
+   Cause: `if $n eq 'a'` in ngspice compares vectors, not strings; the else branch always ran.
+   Fix: loop over numbers (`foreach k 1 2`, `if $k = 1`) and set the name and threshold there;
+   the threshold is echoed with each instance's figures.
+
+4. SSDONE weak pull-down drew 0.57 uA at ff, 85 C, vddd 1.95 (two 0.42/20 NMOS in series);
+   not "well under 1 uA". Fix: three in series: 0.37 uA (ls_ff_hot.sp), 0.16 uA at ss_cold.
+
+5. drv_sw_ff_hot.sp stopped at its first time step ("tran simulation(s) aborted", every
+   measure out of interval). Cause: `uic` with VIN stepping to 5.0 V at t = 0 and every node
+   at 0 V (only the inductor current and output voltage given). Fix: VIN ramps from 0 over
+   100 ns in all three switching decks; figures at tt unchanged to the third digit.
+
+6. aw_bias output lost 2.6 % at the 0.5 V end of the compliance (9.74 uA) with a W 2 / L 8
+   unit: too much overdrive for 2.5 uA per unit. Fix: W 6 / L 8 units: 9.91 uA at 0.5 V,
+   10.06 uA at 2.6 V (bias_tt.sp).
+
+7. drv_sw_tt.sp first run had the second dead time at 45 ns, not 15 ns: DN's pulse width
+   was written per - ton - 4 dt - 3 tr. Fix: per - ton - 2 dt - 3 tr (both gaps 15 ns).
