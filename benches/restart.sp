@@ -19,7 +19,7 @@ vclk  CLK 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
 xdut  VIN 0 VDDD SW VOUT RUN CLK VREF IBIAS PG aw_buck
 vil   SW swl 0
 xf    swl VOUT 0 aw_filter
-.ic v(VOUT)=1.8 v(xf.nc)=1.8
+.ic v(VOUT)=1.8
 .save v(VOUT) i(vil) v(xdut.xana.SSDONE)
 .tran 5n 130u
 .options method=gear reltol=1e-3 vntol=10u abstol=1n

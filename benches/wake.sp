@@ -1,7 +1,7 @@
 Aarwake wake: wake-up from RUN with a resistive load, whole aw_buck with its sequencer
 * Rows wake_time and wake_overshoot at loads of 10 and 200 mA (parameter iload), as a
 * resistor of 1.8 V / iload: a current source would pull VOUT below 0 V through MN's body
-* diode before RUN (design review R12). RUN rises at 5 us from shutdown with VOUT at 0 V.
+* diode before RUN (design review R12). RUN rises at 2 us from shutdown with VOUT at 0 V.
 * benches/wake_post.py reads wake.dat and prints settle_us, overshoot_pct and the events of
 * the sequence (R4, R6).
 .param iload=0.01
@@ -14,14 +14,14 @@ ibias 0 IBIAS 10u
 dcl   IBIAS ibcl dcl
 vcl   ibcl 0 {vdd}
 .model dcl d(is=1e-14)
-vrun  RUN 0 pwl(0 0 5u 0 5.002u {vddd})
+vrun  RUN 0 pwl(0 0 2u 0 2.002u {vddd})
 vclk  CLK 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
 xdut  VIN 0 VDDD SW VOUT RUN CLK VREF IBIAS PG aw_buck
 xf    SW VOUT 0 aw_filter
 rload VOUT 0 {1.8/iload}
 .save v(VOUT) v(PG) v(xdut.xana.BEN) v(xdut.xana.SWEN) v(xdut.xana.SS) v(xdut.xana.SSDONE)
-.tran 5n 160u
-.options method=gear reltol=1e-3 vntol=10u abstol=1n
+.tran 5n 150u
+.options method=gear reltol=2e-3 vntol=10u abstol=1n
 .control
 run
 set wr_singlescale

@@ -1,5 +1,5 @@
 """Post script of the wake bench. Reads wake.dat and prints:
-settle_us      from RUN rising (5 us) until VOUT stays within 2 % of its final value (the
+settle_us      from RUN rising (2 us) until VOUT stays within 2 % of its final value (the
                mean of the last 10 us)
 overshoot_pct  highest VOUT after RUN above that final value, in % (0 if it never passes it)
 vout_start_mv  VOUT when RUN rises (R12: within 10 mV of 0 V)
@@ -11,8 +11,8 @@ import numpy as np
 
 import aw_wave as wave
 
-T_RUN = 5e-6
-T_END = 160e-6
+T_RUN = 2e-6
+T_END = 150e-6
 
 w = wave.read("wake.dat")
 t, v = w["time"], w["v(vout)"]

@@ -44,6 +44,29 @@ stays in `signoff/pending` with its best figure.
   moving VC by 10 to 15 mV), 60 us of settling before the window, and a straight line
   fitted over the window taken off each waveform before the DFT.
 
+### The restart bench started from 0 V
+- Symptom: the first `restart` run (tt, 5.0 V) reported no dip and -0.13 A, but its
+  waveform showed VOUT at 0 V from the first microsecond: it measured a wake from zero.
+- Cause: the deck also set `.ic` on the filter capacitor's ESR node to 1.8 V, which left
+  the capacitor itself at 0 V.
+- Fix: only VOUT is initialised; the ESR node finds 0 V by itself.
+
+### Case C1, attempt 1: a low-side window that widens with SS (reverted)
+- Symptom (before): `restart` at tt, 5.0 V, no load, VOUT charged to 1.8 V: at SSDONE
+  (98.5 us) MN turned on at zero duty, the inductor current reached -0.59 A in 1.5 us and
+  VOUT fell 53 mV by 100.6 us, where ngspice stopped with "timestep too small" at MN's
+  turn-off. The VC anti-windup clamp (VALLEY - 0.1 V) alone does not prevent it.
+- Attempt: a second aw_pwm compared RAMP with SS and allowed MN only while RAMP < SS, so
+  MN's on-time widened from zero over about 160 us after SSDONE (a fourth 10 uA bias leg).
+- Result: `restart` passed (-0.078 A, dip 24 mV, but VOUT still falling 0.8 mV/us at the end
+  of the run), but `wake` at tt, 10 mA settled to 1.875 V, not 1.8 V: with MN mostly off the
+  converter stays in discontinuous conduction after SSDONE, where the duty must fall from
+  about 0.55 to about 0.2 and the loop moves VC only at its integrator's rate.
+- Cause: the window trades the restart's negative current for light-load regulation for as
+  long as it is closing; 160 us is far longer than the loop can bridge.
+- Next: a window that opens within a few loop time constants (20 to 30 us) or VC preset
+  to the duty of the charged output at SSDONE. Case C1 stays open in `signoff/pending`.
+
 ## Core: aw_ea, aw_comp, aw_ss
 
 1. EA gm 197 uS instead of about 280 uS (ea_ac_tt.sp).
