@@ -3,7 +3,9 @@ Aarwake wake: wake-up from RUN with a resistive load, whole aw_buck with its seq
 * resistor of 1.8 V / iload: a current source would pull VOUT below 0 V through MN's body
 * diode before RUN (design review R12). RUN rises at 2 us from shutdown with VOUT at 0 V.
 * benches/wake_post.py reads wake.dat and prints settle_us, overshoot_pct and the events of
-* the sequence (R4, R6).
+* the sequence (R4, R6). Its tolerances (reltol 3e-3, vntol 100 uV) are looser than the
+* steady-state benches' (1e-3, 10 uV): its rows read a 2 % band (36 mV) and a 3 % overshoot,
+* and the run must stay near 5 minutes on one core.
 .param iload=0.01
 .include ../spice/aw_buck.spice
 .include plant.spice
@@ -20,8 +22,8 @@ xdut  VIN 0 VDDD SW VOUT RUN CLK VREF IBIAS PG aw_buck
 xf    SW VOUT 0 aw_filter
 rload VOUT 0 {1.8/iload}
 .save v(VOUT) v(PG) v(xdut.xana.BEN) v(xdut.xana.SWEN) v(xdut.xana.SS) v(xdut.xana.SSDONE)
-.tran 5n 150u
-.options method=gear reltol=2e-3 vntol=10u abstol=1n
+.tran 5n 140u
+.options method=gear reltol=3e-3 vntol=100u abstol=10n
 .control
 run
 set wr_singlescale

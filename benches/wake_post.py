@@ -12,7 +12,7 @@ import numpy as np
 import aw_wave as wave
 
 T_RUN = 2e-6
-T_END = 150e-6
+T_END = 140e-6
 
 w = wave.read("wake.dat")
 t, v = w["time"], w["v(vout)"]

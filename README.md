@@ -31,7 +31,55 @@ drawn. Leaf blocks, one file each with the reason for each size beside the devic
 `aw_bias`, `aw_ea`, `aw_comp`, `aw_ss`, `aw_ramp`, `aw_pwm`, `aw_dt`, `aw_drv`, `aw_ls`.
 The sequencer is `rtl/aw_seq.sv`, its bench `tb/aw_seq_tb.sv`.
 
-RESULTS_TABLE
+## Results
+
+Every row of the specification. Figures at tt (3.6 V, 27 C, vddd 1.8 V) and the worst over
+the four locked corners, all from one `bash .ci/run` on a clean clone of this repository on
+2026-12-22 (`signoff run signoff/aarwake.toml`, SIGNOFF OPEN, 16 min 14 s on 8 cores;
+figures as printed in its `build/signoff/aarwake/spec`). All are on the schematic: nothing
+is drawn or extracted yet.
+
+| row | limit | tt | worst corner | run (bench at corner) | status |
+|---|---|---|---|---|---|
+| vout_accuracy | <= 3 % | 0.18 / 0.24 / 0.44 % (3 mismatch samples) | 0.459 % (ss_cold, sample 3) | `vout` | met |
+| line_regulation | <= 20 mV | 11.78 mV (1.8017 V at 2.7 V, 1.8135 V at 5.0 V) | 11.78 mV (tt) | `line` | met |
+| load_step_undershoot | <= 90 mV | 34.5 mV | 40.7 mV (ss_hot) | `step` | met |
+| load_step_recovery | <= 20 us | 0 us (never outside 2 %) | 3.85 us (ff_hot) | `step` | met |
+| phase_margin | >= 45 deg | 72.6 deg at 2.7 V (fc 63.6 kHz), 77.2 deg at 5.0 V (fc 92.9 kHz) | 67.8 deg (ff_hot, 2.7 V, fc 53.9 kHz) | `loop` | met |
+| wake_time | <= 150 us | 99.1 us (10 mA), 99.8 us (200 mA) | 119.2 us (ss_hot, 10 mA) | `wake` | met |
+| wake_overshoot | <= 3 % | 1.16 % (10 mA), 1.27 % (200 mA) | 2.26 % (ff_hot, 200 mA) | `wake` | met |
+| shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.051 uA (tt process) | 0.107 uA (ff) | `off` | met on the schematic; the extracted core is not built (pending) |
+| quiescent_current | <= 300 uA | 161.8 uA (161.6 from VIN, 0.26 from VDDD) | tt only | `iq` | met |
+| model_wake_match | <= 10 % | - | - | no model yet | pending |
+| sequencer_bench | = 0 | 0 failures (215 checks) | - | `seq` (`tb/aw_seq_tb.sv`) | met |
+| sequencer_setup_slack, _hold_slack, _drc, _lvs | >= 0 ns, = 0 | - | - | no flow yet | pending |
+| efficiency (stretch) | >= 85 % | - | - | no model yet | not measured |
+| load_step_recovery_fast (stretch) | <= 5 us | 0 us | 3.85 us (ff_hot) | `step` | met |
+
+The project's own rows, kept from the reviews: `restart_no_sink` and `restart_no_dip`
+(review R8, case C1, tt at 5.0 V) are open: at SSDONE MN turns on at zero duty, the inductor
+reaches -0.59 A in 1.5 us and VOUT falls 53 mV before ngspice stops at 100.6 us (`restart`);
+`pg_low_without_vin` (R6, case C3) is met: PG 0 V with VIN at 0 V (`pgvin`).
+
+Also read at tt in the same run: wake events after RUN: BEN 1.5 us, SWEN 5.5 us, SS at VREF
+82.5 us, SSDONE 96.4 us, PG 105.5 us (5.7 to 6.4 us after VOUT is within 2 %); VOUT 0 mV
+when RUN rises (R12). Shutdown current at 5.0 V, 85 C: 0.028 to 0.107 uA over the four
+processes, with CLK running.
+
+Run times, from the same CI run (8 runs at once on 8 cores): `vout`, `line`, `step`,
+`loop` 2.2 to 3.2 min a run; `wake` 5.0 to 5.9 min a run; `restart` about 2 min (to its
+stop); `off` and `iq` under 1.5 min; the whole `signoff run` 16 min. One `wake` run alone on
+one core (ff_hot, 10 mA): ALONE_TIME. A `wake` run under the full 8-run load is over the 5
+minutes planned for a switching run: listed in `signoff/pending`.
+
+![wake-up at tt](docs/wake_tt.png)
+![load step at tt](docs/step_tt.png)
+![loop gain at tt](docs/loop_tt.png)
+
+The plots are written by `docs/plots.py` from that run's waveforms. In the loop plot the
+20 kHz tone at 2.7 V reads 8.8 dB at -51 deg, out of line with its neighbours (the tones
+around crossover agree with `benches/blocks/loop_design.py` to a few kHz); the bench's
+lowest tone is not trusted yet.
 
 ## Two commands
 

@@ -67,6 +67,17 @@ stays in `signoff/pending` with its best figure.
 - Next: a window that opens within a few loop time constants (20 to 30 us) or VC preset
   to the duty of the charged output at SSDONE. Case C1 stays open in `signoff/pending`.
 
+### Wake runs over the planned 5 minutes
+- Symptom: in the first whole CI run, each `wake` run took 7.2 to 9.2 minutes (8 runs at
+  once); one run alone at ff_hot, 10 mA, took 5 min 12 s even after the run was cut to
+  150 us with reltol 2e-3.
+- Cause: before SSDONE MN is held off, so after each MP pulse the switch node rings with
+  the inductor and the switches' junction capacitance (about 10 MHz, lightly damped): about
+  760 accepted time points a microsecond against 320 in the steady-state benches. Slower
+  driver edges did not help (tried on a 20 us run: 29 s against 27 s).
+- Fix so far: RUN at 2 us, 140 us in all, reltol 3e-3 and vntol 100 uV for this bench only
+  (its rows read a 2 % band). Run times are in the README.
+
 ## Core: aw_ea, aw_comp, aw_ss
 
 1. EA gm 197 uS instead of about 280 uS (ea_ac_tt.sp).
