@@ -4,8 +4,8 @@ Aarwake is a synchronous voltage-mode buck converter hard macro for a low-power 
 transceiver, on SKY130 with g5v0d10v5 devices throughout: 1.8 V at up to 200 mA from a 2.7
 to 5.0 V cell, 1 MHz forced PWM, a RUN pin for power-down, and wake-up to regulation within
 150 us. Phase margin and wake-up are shown on the switching transistors, not on an averaged
-model. The specification is `../shared/specification.md` (outside this repository); its
-locked limits are copied unchanged in `signoff/aarwake.limits.toml`.
+model. The Aarwake specification is kept with the project's shared documents, outside this
+repository; its locked limits are copied unchanged in `signoff/aarwake.limits.toml`.
 
 This is the first cut: every block is transistors, the sequencer is RTL run inside the
 transistor benches through ngspice's d_cosim (Icarus), and the whole circuit works at the
@@ -35,7 +35,7 @@ The sequencer is `rtl/aw_seq.sv`, its bench `tb/aw_seq_tb.sv`.
 
 Every row of the specification. Figures at tt (3.6 V, 27 C, vddd 1.8 V) and the worst over
 the four locked corners, all from one `bash .ci/run` on a clean clone of this repository on
-2026-12-22 (`signoff run signoff/aarwake.toml`, SIGNOFF OPEN, 16 min 14 s on 8 cores;
+2026-12-22 (`signoff run signoff/aarwake.toml`, SIGNOFF OPEN, 15 min 18 s on 8 cores;
 figures as printed in its `build/signoff/aarwake/spec`). All are on the schematic: nothing
 is drawn or extracted yet.
 
@@ -46,8 +46,8 @@ is drawn or extracted yet.
 | load_step_undershoot | <= 90 mV | 34.5 mV | 40.7 mV (ss_hot) | `step` | met |
 | load_step_recovery | <= 20 us | 0 us (never outside 2 %) | 3.85 us (ff_hot) | `step` | met |
 | phase_margin | >= 45 deg | 72.6 deg at 2.7 V (fc 63.6 kHz), 77.2 deg at 5.0 V (fc 92.9 kHz) | 67.8 deg (ff_hot, 2.7 V, fc 53.9 kHz) | `loop` | met |
-| wake_time | <= 150 us | 99.1 us (10 mA), 99.8 us (200 mA) | 119.2 us (ss_hot, 10 mA) | `wake` | met |
-| wake_overshoot | <= 3 % | 1.16 % (10 mA), 1.27 % (200 mA) | 2.26 % (ff_hot, 200 mA) | `wake` | met |
+| wake_time | <= 150 us | 99.2 us (10 mA), 100.0 us (200 mA) | 118.9 us (ss_hot, 10 mA) | `wake` | met |
+| wake_overshoot | <= 3 % | 0.99 % (10 mA), 1.13 % (200 mA) | 2.20 % (ff_hot, 200 mA) | `wake` | met |
 | shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.051 uA (tt process) | 0.107 uA (ff) | `off` | met on the schematic; the extracted core is not built (pending) |
 | quiescent_current | <= 300 uA | 161.8 uA (161.6 from VIN, 0.26 from VDDD) | tt only | `iq` | met |
 | model_wake_match | <= 10 % | - | - | no model yet | pending |
@@ -62,15 +62,17 @@ reaches -0.59 A in 1.5 us and VOUT falls 53 mV before ngspice stops at 100.6 us 
 `pg_low_without_vin` (R6, case C3) is met: PG 0 V with VIN at 0 V (`pgvin`).
 
 Also read at tt in the same run: wake events after RUN: BEN 1.5 us, SWEN 5.5 us, SS at VREF
-82.5 us, SSDONE 96.4 us, PG 105.5 us (5.7 to 6.4 us after VOUT is within 2 %); VOUT 0 mV
-when RUN rises (R12). Shutdown current at 5.0 V, 85 C: 0.028 to 0.107 uA over the four
+82.5 us, SSDONE 96.4 us, PG 105.5 us (5.6 to 6.3 us after VOUT is within 2 %); VOUT 0 mV
+when RUN rises (R12). At ff_hot, 200 mA, PG rises 2.9 us before VOUT stays within 2 % (the
+2.2 % overshoot after SSDONE leaves the band once more): open in `signoff/pending` (R6_ff_hot). Shutdown current at 5.0 V, 85 C: 0.028 to 0.107 uA over the four
 processes, with CLK running.
 
-Run times, from the same CI run (8 runs at once on 8 cores): `vout`, `line`, `step`,
-`loop` 2.2 to 3.2 min a run; `wake` 5.0 to 5.9 min a run; `restart` about 2 min (to its
-stop); `off` and `iq` under 1.5 min; the whole `signoff run` 16 min. One `wake` run alone on
-one core (ff_hot, 10 mA): ALONE_TIME. A `wake` run under the full 8-run load is over the 5
-minutes planned for a switching run: listed in `signoff/pending`.
+Run times, from the same CI run (8 runs at once on 8 cores, one thread each): `vout` 2.8 to
+3.5 min a run, `line` 3.4 to 3.8, `step` 1.7 to 2.1, `loop` 2.2 to 2.6, `wake` 3.5 to 4.1,
+`restart` 2.1 (to where it stops), `iq` 0.8, `off` and `pgvin` under 0.4; the whole
+`signoff run` 15 min. Every switching run is within the 5 minutes planned. One `wake` run
+alone on one core (ff_hot, 10 mA, `signoff sim ... wake --corner ff_hot --at iload=0.01`):
+4 min 26 s including signoff's set-up.
 
 ![wake-up at tt](docs/wake_tt.png)
 ![load step at tt](docs/step_tt.png)

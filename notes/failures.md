@@ -75,8 +75,9 @@ stays in `signoff/pending` with its best figure.
   the inductor and the switches' junction capacitance (about 10 MHz, lightly damped): about
   760 accepted time points a microsecond against 320 in the steady-state benches. Slower
   driver edges did not help (tried on a 20 us run: 29 s against 27 s).
-- Fix so far: RUN at 2 us, 140 us in all, reltol 3e-3 and vntol 100 uV for this bench only
-  (its rows read a 2 % band). Run times are in the README.
+- Fix: RUN at 2 us, 140 us in all, reltol 3e-3 and vntol 100 uV for this bench only (its
+  rows read a 2 % band): 3.5 to 4.1 minutes a run in the last CI run, 4 min 26 s alone
+  (ff_hot, 10 mA); against the run before, the figures moved by at most 0.3 us and 0.06 %.
 
 ## Core: aw_ea, aw_comp, aw_ss
 
