@@ -4,17 +4,9 @@ Aarwake iq: controller quiescent current with switching halted
 * neither switch turns on; SW has no filter, only 1 Mohm to ground. Current from VIN and
 * VDDD together, averaged over 20 us after SWEN (the soft-start still charging, the ramp,
 * comparator and shifters running at 1 MHz). Bench sources are not counted.
-.include ../spice/aw_buck.spice
+.include macro.spice
 vin   VIN 0 {vdd}
-vddd  VDDD 0 {vddd}
-vref  VREF 0 0.6
-ibias 0 IBIAS 10u
-dcl   IBIAS ibcl dcl
-vcl   ibcl 0 {vdd}
-.model dcl d(is=1e-14)
 vrun  RUN 0 pwl(0 0 2u 0 2.002u {vddd})
-vclk  CLK 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
-xdut  VIN 0 VDDD SW VOUT RUN CLK VREF IBIAS PG aw_buck
 vout  VOUT 0 1.9
 rsw   SW 0 1meg
 .save i(vin) i(vddd) v(SW) v(xdut.xana.SWEN)

@@ -3,18 +3,10 @@ Aarwake off: shutdown current, RUN low, the clock running
 * transient (never an operating point), with CLK running at 1 MHz (design review R1) and
 * VOUT discharged into a resistive load. The bench's own reference and bias sources are not
 * counted. The core is the schematic until it is drawn (see signoff/pending).
-.include ../spice/aw_buck.spice
+.include macro.spice
 .include plant.spice
 vin   VIN 0 {vdd}
-vddd  VDDD 0 {vddd}
-vref  VREF 0 0.6
-ibias 0 IBIAS 10u
-dcl   IBIAS ibcl dcl
-vcl   ibcl 0 {vdd}
-.model dcl d(is=1e-14)
 vrun  RUN 0 0
-vclk  CLK 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
-xdut  VIN 0 VDDD SW VOUT RUN CLK VREF IBIAS PG aw_buck
 xf    SW VOUT 0 aw_filter
 rload VOUT 0 180
 .save i(vin) i(vddd) v(SW)

@@ -2,17 +2,9 @@ Aarwake pg_novin: VIN absent with VDDD and RUN high, PG must stay low
 * Design review R6 and a second review of the plan, case C3: VIN at 0 V, VDDD at the
 * corner's level, RUN high from 1 us and the clock running. SSDONE reads "not done" through
 * the VDDD-side down path, so the sequencer never raises PG. Prints pg_max_v over 40 us.
-.include ../spice/aw_buck.spice
+.include macro.spice
 vin   VIN 0 0
-vddd  VDDD 0 {vddd}
-vref  VREF 0 0.6
-ibias 0 IBIAS 10u
-dcl   IBIAS ibcl dcl
-vcl   ibcl 0 0
-.model dcl d(is=1e-14)
 vrun  RUN 0 pwl(0 0 1u 0 1.002u {vddd})
-vclk  CLK 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
-xdut  VIN 0 VDDD SW VOUT RUN CLK VREF IBIAS PG aw_buck
 rsw   SW 0 1meg
 rout  VOUT 0 180
 .save v(PG) v(xdut.SS_DONE)

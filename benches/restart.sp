@@ -5,18 +5,10 @@ Aarwake restart: RUN rising into an output still charged to 1.8 V, no load
 * without sinking current or dipping VOUT. benches/restart_post.py reads restart.dat and
 * prints il_min_a (lowest inductor current after RUN), dip_mv (VOUT at RUN less its lowest
 * value after RUN) and when SSDONE rose.
-.include ../spice/aw_buck.spice
+.include macro.spice
 .include plant.spice
 vin   VIN 0 {vdd}
-vddd  VDDD 0 {vddd}
-vref  VREF 0 0.6
-ibias 0 IBIAS 10u
-dcl   IBIAS ibcl dcl
-vcl   ibcl 0 {vdd}
-.model dcl d(is=1e-14)
 vrun  RUN 0 pwl(0 0 5u 0 5.002u {vddd})
-vclk  CLK 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
-xdut  VIN 0 VDDD SW VOUT RUN CLK VREF IBIAS PG aw_buck
 vil   SW swl 0
 xf    swl VOUT 0 aw_filter
 .ic v(VOUT)=1.8

@@ -6,14 +6,8 @@
 * the other benches join them with vsense.
 .include ../spice/aw_analog.spice
 .include plant.spice
+.include sources.spice
 
-vddd  VDDD 0 {vddd}
-vref  VREF 0 0.6
-* 10 uA into IBIAS from a source of finite compliance (a diode to its own rail, not VIN)
-ibias 0 IBIAS 10u
-dcl   IBIAS ibcl dcl
-vcl   ibcl 0 {vdd}
-.model dcl d(is=1e-14)
 vben  BIAS_EN 0 {vddd}
 vswen SW_EN 0 {vddd}
 vclk  CLK_VIN 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)

@@ -7,18 +7,10 @@ Aarwake wake: wake-up from RUN with a resistive load, whole aw_buck with its seq
 * steady-state benches' (1e-3, 10 uV): its rows read a 2 % band (36 mV) and a 3 % overshoot,
 * and the run must stay near 5 minutes on one core.
 .param iload=0.01
-.include ../spice/aw_buck.spice
+.include macro.spice
 .include plant.spice
 vin   VIN 0 {vdd}
-vddd  VDDD 0 {vddd}
-vref  VREF 0 0.6
-ibias 0 IBIAS 10u
-dcl   IBIAS ibcl dcl
-vcl   ibcl 0 {vdd}
-.model dcl d(is=1e-14)
 vrun  RUN 0 pwl(0 0 2u 0 2.002u {vddd})
-vclk  CLK 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
-xdut  VIN 0 VDDD SW VOUT RUN CLK VREF IBIAS PG aw_buck
 xf    SW VOUT 0 aw_filter
 rload VOUT 0 {1.8/iload}
 .save v(VOUT) v(PG) v(xdut.xana.BEN) v(xdut.xana.SWEN) v(xdut.xana.SS) v(xdut.xana.SSDONE)

@@ -124,9 +124,11 @@ cells, one bench for each transistor row (`vout`, `line`, `step`, `loop`, `wake`
 | `benches/restart.sp` + `restart_post.py` | RUN into an output charged to 1.8 V, no load, 5.0 V (review R8, case C1) | `restart.il_min_a`, `restart.dip_mv` |
 | `benches/pg_novin.sp` | VIN at 0 V, VDDD and RUN high (review R6, case C3) | `pgvin.pg_max_v` |
 
-The steady-state benches share `benches/running.spice` (the sequencer's running state,
-reference, bias, filter and the operating point); `benches/plant.spice` is the bench's
-filter (4.7 uH with 0.1 ohm, 10 uF with 10 mohm). Block benches, one block at one corner,
+The steady-state benches share `benches/running.spice` (the sequencer's running state and
+the operating point); the benches of the whole macro share `benches/macro.spice` (aw_buck
+with its clock); both take the bench's own sources from `benches/sources.spice` (VDDD, VREF,
+IBIAS with its finite compliance). `benches/plant.spice` is the bench's filter (4.7 uH with
+0.1 ohm, 10 uF with 10 mohm). Block benches, one block at one corner,
 are in `benches/blocks/`; `benches/blocks/loop_design.py` sizes the type III network from
 the full loop gain at every corner.
 
