@@ -36,7 +36,9 @@ The sequencer is `rtl/aw_seq.sv`, its bench `tb/aw_seq_tb.sv`.
 Every row of the specification. Figures at tt (3.6 V, 27 C, vddd 1.8 V) and the worst over
 the four locked corners, all from one `bash .ci/run` on a clean clone of this repository on
 2026-12-22 (`signoff run signoff/aarwake.toml`, SIGNOFF OPEN, 15 min 18 s on 8 cores;
-figures as printed in its `build/signoff/aarwake/spec`). All are on the schematic: nothing
+figures as printed in its `build/signoff/aarwake/spec`; a second such run after the benches'
+shared sources were moved into `benches/sources.spice` and `benches/macro.spice` printed the
+same figures in 15 min 52 s). All are on the schematic: nothing
 is drawn or extracted yet.
 
 | row | limit | tt | worst corner | run (bench at corner) | status |
