@@ -49,6 +49,12 @@ def settle_time(t, y, t_start, final, band):
     return tt[last + 1] - t_start
 
 
+def first_rise(t, y, level, t_start):
+    """First time at or after t_start where y reaches level, or None if it never does."""
+    hit = np.nonzero((t >= t_start) & (y >= level))[0]
+    return t[hit[0]] if len(hit) else None
+
+
 def emit(name, value, fmt="{:.4f}"):
     """One figure as signoff reads it: 'name = number'."""
     if not np.isfinite(value):

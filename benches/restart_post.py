@@ -14,8 +14,8 @@ after = t >= T_RUN
 wave.emit("il_min_a", il[after].min())
 wave.emit("dip_mv", max(0.0, np.interp(T_RUN, t, v) - v[after].min()) * 1e3, "{:.2f}")
 ssdone = w["v(xdut.xana.ssdone)"]
-hit = np.nonzero(after & (ssdone > ssdone.max() / 2))[0]
-if len(hit):
-    wave.emit("ssdone_us", (t[hit[0]] - T_RUN) * 1e6, "{:.2f}")
-else:
+at = wave.first_rise(t, ssdone, ssdone.max() / 2, T_RUN)
+if at is None:
     print("SSDONE never rose")
+else:
+    wave.emit("ssdone_us", (at - T_RUN) * 1e6, "{:.2f}")

@@ -25,12 +25,11 @@ wave.emit("vout_start_mv", np.interp(T_RUN, t, v) * 1e3, "{:.2f}")
 
 
 def rise(name, level):
-    y = w[name]
-    hit = np.nonzero((t >= T_RUN) & (y >= level))[0]
-    if not len(hit):
+    at = wave.first_rise(t, w[name], level, T_RUN)
+    if at is None:
         print(f"{name}: never reaches {level:.3g} V after RUN")
         return None
-    return (t[hit[0]] - T_RUN) * 1e6
+    return (at - T_RUN) * 1e6
 
 
 vin = w["v(xdut.xana.ben)"].max()

@@ -15,7 +15,7 @@
 *   one skewed to trip high (strong PMOS, weak long NMOS), so each switch is seen off
 *   only once its gate is near its off rail: break-before-make through the real gates.
 *   Dead time = sensing + two gates + the driver's delay to the other gate's threshold.
-* Targets (task brief): dead time 5 to 20 ns on each edge at tt, no overlap, no static current.
+* Targets (Aarwake architecture, "Blocks", aw_dt): dead time 5 to 20 ns on each edge at tt, no overlap, no static current.
 * Measured (ngspice-45, benches/blocks/dt_<corner>.sp, stand-in driver of inverter chains
 *   into 40 pF, DP->GP 10.0 ns and DN->GN 8.5 ns at tt; thresholds from dt_vth_<corner>.sp):
 *   dead time, N off -> P on / P off -> N on (ns): tt 11.5 / 10.9; ss_cold 21.6 / 22.4;

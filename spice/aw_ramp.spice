@@ -11,7 +11,8 @@
 *   BEN/BENB  bias enable pair (BEN low: no static current, RAMP = VALLEY = 0, BLANK high)
 * How it works:
 *   - Ramp current: a FIXED 5 uA PMOS mirror from IB (not VREF over a resistor, per the
-*     task brief; architecture.md "Blocks" still names VREF over a resistor) into a 4.0 pF
+*     second review of the plan, case C2; the architecture's "Blocks" row still names VREF over
+*     a resistor, see README "Changes to the plan") into a 4.0 pF
 *     cap_mim_m3_1 whose bottom plate sits on VALLEY, so the
 *     reset switch shorts the cap across itself: the reset charge never leaves the cap
 *     and VALLEY only ever sees the constant 5 uA ramp current (plus switch injection).
@@ -23,7 +24,7 @@
 *     comparator against VREF ends the pulse: width = C*VREF/I + comparator delay,
 *     independent of VIN and of device thresholds (an inverter chain, by estimate only, would spread
 *     about 3:1 over 2.7 to 5.0 V and the corners).
-* Targets (task brief): valley 0.7 V +-50 mV, 1.333 V/us, BLANK 80 to 150 ns at every
+* Targets (Aarwake architecture, "Blocks", aw_ramp): valley 0.7 V +-50 mV, 1.333 V/us, BLANK 80 to 150 ns at every
 *   corner, VALLEY settles 30 pF within 10 mV in 2 us, <= 40 uA at tt.
 * Measured (ngspice-45, benches/blocks/ramp_<corner>.sp; ss decks with res and cap high,
 *   ff with res and cap low, as the project's corners):

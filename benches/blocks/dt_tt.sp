@@ -1,7 +1,7 @@
 * dt_tt.sp -- block bench of aw_dt at tt (tt, VIN 3.6 V, 27 C)
-* Stand-in for aw_drv (another helper's block): transistor inverter chains on their own
+* Stand-in for aw_drv (spice/aw_drv.spice is faster, see its own benches): transistor inverter chains on their own
 *   supply VDRV (so VIN carries aw_dt alone), DP -> 3 inverters -> GP, DN -> 4 inverters -> GN,
-*   each gate loaded with 40 pF, last stages sized for about 10 ns (the brief's figure); GPS = GP and GNS = GN close the sense loop.
+*   each gate loaded with 40 pF, last stages sized for about 10 ns (a first estimate of aw_drv's delay); GPS = GP and GNS = GN close the sense loop.
 * Thresholds from dt_vth_tt.sp (Vgs at 100 nA * W/L): MN on above GN = 0.71 V, MP on below
 *   GP = VIN - 0.92 V. Dead time = from one gate crossing its threshold to the other's.
 * Stimulus: BLANK 100 ns at each 1 us; PWM high 20 to 600 ns of each period (period 9 high

@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while designing Aarwake: symptom, cause, fix. Block helpers' notes are
+Each failure met while designing Aarwake: symptom, cause, fix. The block groups' notes are
 merged here under their block group. A limit still missed after three recorded attempts
 stays in `signoff/pending` with its best figure.
 
@@ -149,7 +149,7 @@ Each: symptom, cause, fix. Figures are from the named block bench (ngspice-45, r
 9. Dead times 4.1 ns and 2.3 ns with a 3 ns stand-in driver (dt_tt.sp, first cut). Cause: the
    GPS sense inverter tripped below MP's threshold, and the logic added only about 1 ns, so the
    dead time was the driver's delay alone. Fix: stronger high-trip sense inverter and a 4 ns
-   long-L inverter in each sense path; stand-in driver slowed to the brief's ~10 ns:
+   long-L inverter in each sense path; stand-in driver slowed to a first estimate of ~10 ns:
    11.5 / 10.9 ns at tt.
 10. Bench: the PWM source's PWL was built out of time order; ngspice interpolated PWM slowly
     from high to low over 1.6 us and a dead time was measured at the wrong edge. Fix: points
