@@ -5,8 +5,8 @@ Aarwake iq: controller quiescent current with switching halted
 * VDDD together, averaged over 20 us after SWEN (the soft-start still charging, the ramp,
 * comparator and shifters running at 1 MHz). Bench sources are not counted.
 .include macro.spice
-vin   VIN 0 {vdd}
-vrun  RUN 0 pwl(0 0 2u 0 2.002u {vddd})
+vin   CELL 0 {vdd}
+vrun  RUND 0 pwl(0 0 2u 0 {2u + t_edge} {vddd})
 vout  VOUT 0 1.9
 rsw   SW 0 1meg
 .save i(vin) i(vddd) v(SW) v(xdut.xana.SWEN)

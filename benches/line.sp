@@ -3,7 +3,7 @@ Aarwake line: VOUT at 100 mA with VIN 2.7 V, then 5.0 V, in one transient
 * after settling: 60 us at 2.7 V from the operating point, a 20 us ramp to 5.0 V, then 60 us.
 .param vin_op=2.7
 .include running.spice
-vin    VIN 0 pwl(0 2.7 60u 2.7 80u 5.0)
+vin    CELL 0 pwl(0 2.7 60u 2.7 80u 5.0)
 vsense VOUTF VOUT 0
 iload  VOUTF 0 0.1
 .save v(VOUT)

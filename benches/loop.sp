@@ -10,7 +10,7 @@ Aarwake loop: loop gain from small sines injected into the switching transient
 * 1 V and saturated the modulator: notes/failures.md).
 .param vin_op={vdd}
 .include running.spice
-vin    VIN 0 {vdd}
+vin    CELL 0 {vdd}
 iload  VOUTF 0 0.1
 vt1  VOUT t1  sin(0 6m 20k)
 vt2  t1   t2  sin(0 5m 40k)

@@ -5,8 +5,8 @@ Aarwake off: shutdown current, RUN low, the clock running
 * counted. The core is the schematic until it is drawn (see signoff/pending).
 .include macro.spice
 .include plant.spice
-vin   VIN 0 {vdd}
-vrun  RUN 0 0
+vin   CELL 0 {vdd}
+vrun  RUND 0 0
 xf    SW VOUT 0 aw_filter
 rload VOUT 0 180
 .save i(vin) i(vddd) v(SW)

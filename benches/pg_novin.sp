@@ -3,8 +3,8 @@ Aarwake pg_novin: VIN absent with VDDD and RUN high, PG must stay low
 * corner's level, RUN high from 1 us and the clock running. SSDONE reads "not done" through
 * the VDDD-side down path, so the sequencer never raises PG. Prints pg_max_v over 40 us.
 .include macro.spice
-vin   VIN 0 0
-vrun  RUN 0 pwl(0 0 1u 0 1.002u {vddd})
+vin   CELL 0 0
+vrun  RUND 0 pwl(0 0 1u 0 {1u + t_edge} {vddd})
 rsw   SW 0 1meg
 rout  VOUT 0 180
 .save v(PG) v(xdut.SS_DONE)

@@ -7,8 +7,8 @@ Aarwake restart: RUN rising into an output still charged to 1.8 V, no load
 * value after RUN) and when SSDONE rose.
 .include macro.spice
 .include plant.spice
-vin   VIN 0 {vdd}
-vrun  RUN 0 pwl(0 0 5u 0 5.002u {vddd})
+vin   CELL 0 {vdd}
+vrun  RUND 0 pwl(0 0 5u 0 {5u + t_edge} {vddd})
 vil   SW swl 0
 xf    swl VOUT 0 aw_filter
 .ic v(VOUT)=1.8

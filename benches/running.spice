@@ -1,7 +1,8 @@
 * The running state of Aarwake for the steady-state benches (vout, line, step, loop):
 * aw_analog driven as the sequencer leaves it once running (BIAS_EN and SW_EN high,
 * CLK_VIN the 1 MHz bench clock), with the bench's reference, bias and filter.
-* The deck adds the VIN source (node VIN), the load at node VOUTF and the initial state.
+* The deck adds the cell's source `vin` (node CELL, see sources.spice), the load at node
+* VOUTF and the initial state.
 * VOUT is the macro's sense pin; the loop bench injects its tones between VOUTF and VOUT,
 * the other benches join them with vsense.
 .include ../spice/aw_analog.spice
@@ -10,7 +11,9 @@
 
 vben  BIAS_EN 0 {vddd}
 vswen SW_EN 0 {vddd}
-vclk  CLK_VIN 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+* the sequencer's clock output, through the same logic driver as the macro's pins
+vclk  CLKD 0 pulse(0 {vddd} 0.5u {t_edge} {t_edge} {0.5u - t_edge} 1u)
+rclk  CLKD CLK_VIN {r_logic}
 xdut  VIN 0 VDDD SW VOUT VREF IBIAS BIAS_EN SW_EN CLK_VIN SS_DONE aw_analog
 xf    SW VOUTF 0 aw_filter
 

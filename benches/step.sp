@@ -4,7 +4,7 @@ Aarwake step: 20 to 200 mA load step from the operating point
 * reads step.dat and prints undershoot_mv and recovery_us.
 .param vin_op={vdd}
 .include running.spice
-vin    VIN 0 {vdd}
+vin    CELL 0 {vdd}
 vsense VOUTF VOUT 0
 iload  VOUTF 0 pwl(0 0.02 40u 0.02 40.1u 0.2)
 .save v(VOUT)

@@ -4,7 +4,7 @@ Aarwake vout: output voltage at 10 mA from the operating point, every corner, wi
 * error amplifier's fixed-seed mismatch reaches the output through the loop.
 .param vin_op={vdd}
 .include running.spice
-vin    VIN 0 {vdd}
+vin    CELL 0 {vdd}
 vsense VOUTF VOUT 0
 iload  VOUTF 0 0.01
 .save v(VOUT) v(SW)

@@ -9,8 +9,8 @@ Aarwake wake: wake-up from RUN with a resistive load, whole aw_buck with its seq
 .param iload=0.01
 .include macro.spice
 .include plant.spice
-vin   VIN 0 {vdd}
-vrun  RUN 0 pwl(0 0 2u 0 2.002u {vddd})
+vin   CELL 0 {vdd}
+vrun  RUND 0 pwl(0 0 2u 0 {2u + t_edge} {vddd})
 xf    SW VOUT 0 aw_filter
 rload VOUT 0 {1.8/iload}
 .save v(VOUT) v(PG) v(xdut.xana.BEN) v(xdut.xana.SWEN) v(xdut.xana.SS) v(xdut.xana.SSDONE)

@@ -10,22 +10,8 @@
 *   SWENB is made here by a small inverter from SWEN (the port list carries SWEN only).
 * Anti-windup: follower MNC (VIN to VC) whose gate VG is a replica diode MNR on VALLEY at 1 uA:
 *   it only conducts when VC drops about 0.1 V below VALLEY.
-* Measured (ngspice-45, this session's runs; deck named with each figure):
-*   tt 3.6 V 27 C, ea_ac_tt.sp: gm 272 uS at 1 kHz; DC gain 74.4 dB; Ro 51 Mohm; output
-*     capacitance 0.028 pF, so gm/(2 pi (0.15 pF + 0.028 pF)) = 243 MHz; supply 58.4 uA
-*     (IB's 10 uA included, transient average); BEN low 0.05 nA.
-*   ea_offset_tt.sp: 20 mismatch samples (tt_mm, 20 instances, seed 1): mean 0.48 mV,
-*     sigma 1.40 mV.
-*   ea_follow_{tt,ss_hot,ff_hot}.sp, follower FB = VC: FB = VREF - 12 mV at SS = VREF + 69 mV
-*     (tt), + 91 mV (ss_hot 2.7 V 85 C), + 93 mV (ff_hot 5.0 V 85 C); FB - VREF at SS = VREF:
-*     -36 / -42 / -43 mV.
-*   core_r2_tt.sp (with aw_comp, VC loaded 0.15 pF): against the ideal network, -2.9 deg /
-*     -0.30 dB at 100 kHz, -5.7 deg / -0.35 dB at 200 kHz.
-*   ea_preset_tt.sp: VC 0 V with BEN low; preset 0.677 V (VALLEY 0.7 V, EA pulling down);
-*     clamp holds VC at 0.599 V (VALLEY - 0.10 V) with the EA slewing down.
-*   Not a deck: a level-shifted DC sweep (run folder swing.sp) gave |FB - VREF| <= 1 mV for
-*     VC 0.37 V to 3.27 V at VIN 3.6 V; VIN 2.7 V not run.
-*   Not run yet: AC and offset at ss and ff corners; R2 bench at ss_cold and ff_hot.
+* Measured figures (gm, gain, offset, follower, R2 lag, preset) and the decks that made them:
+*   doc/core.md.
 .subckt aw_ea VREF SS FB VC VALLEY IB BEN BENB SWEN VIN GND
 * ---- bias from IB (10 uA sunk by aw_bias)
 XMPB IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; diode, 10 uA, Vov ~0.3 V

@@ -1,9 +1,9 @@
-"""Writes the datasheet's plots (docs/*.png) from the waveforms of a signoff run at tt.
+"""Writes the datasheet's plots (doc/*.png) from the waveforms of a signoff run at tt.
 
-Usage: python3 docs/plots.py [RUN_FOLDER]   (default build/signoff/aarwake/spec, the folder
+Usage: python3 doc/plots.py [RUN_FOLDER]   (default build/signoff/aarwake/spec, the folder
 that `make test` leaves; `signoff sim ... --out build/X` leaves build/X/spec). Each plot
-names the bench and run it was drawn from. Generated files: docs/wake_tt.png,
-docs/step_tt.png, docs/loop_tt.png."""
+names the bench and run it was drawn from. Generated files: doc/wake_tt.png,
+doc/step_tt.png, doc/loop_tt.png."""
 import os
 import sys
 
@@ -77,4 +77,4 @@ for a in (am, ph):
     a.grid(alpha=0.3, which="both")
 fig.tight_layout()
 fig.savefig(os.path.join(out, "loop_tt.png"))
-print("wrote docs/wake_tt.png, docs/step_tt.png, docs/loop_tt.png")
+print("wrote doc/wake_tt.png, doc/step_tt.png, doc/loop_tt.png")

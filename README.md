@@ -76,11 +76,11 @@ Run times, from the same CI run (8 runs at once on 8 cores, one thread each): `v
 alone on one core (ff_hot, 10 mA, `signoff sim ... wake --corner ff_hot --at iload=0.01`):
 4 min 26 s including signoff's set-up.
 
-![wake-up at tt](docs/wake_tt.png)
-![load step at tt](docs/step_tt.png)
-![loop gain at tt](docs/loop_tt.png)
+![wake-up at tt](doc/wake_tt.png)
+![load step at tt](doc/step_tt.png)
+![loop gain at tt](doc/loop_tt.png)
 
-The plots are written by `docs/plots.py` from that run's waveforms. In the loop plot the
+The plots are written by `doc/plots.py` from that run's waveforms. In the loop plot the
 20 kHz tone at 2.7 V reads 8.8 dB at -51 deg, out of line with its neighbours (the tones
 around crossover agree with `benches/blocks/loop_design.py` to a few kHz); the bench's
 lowest tone is not trusted yet.
@@ -149,5 +149,5 @@ the full loop gain at every corner.
 
 `spice/` blocks and levels; `benches/` decks and post scripts; `benches/blocks/` block
 benches; `rtl/`, `tb/` the sequencer; `signoff/` the configuration, the locked limits copy
-and `pending`; `docs/review.md` the review table; `notes/failures.md` each design failure
+and `pending`; `doc/review.md` the review table; `notes/failures.md` each design failure
 (symptom, cause, fix).
