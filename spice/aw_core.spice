@@ -18,8 +18,4 @@
 xea   VREF SS FB VC VALLEY IB_EA BEN BENB SWEN VIN GND aw_ea
 xcomp VOUT FB VC GND aw_comp
 xss   SS SSDONE VREF IB_SS BEN BENB SWEN SWENB VIN GND aw_ss
-* estimated wire loads at the sensitive nodes until the core is drawn and extracted:
-* FB about 60 um of metal 1 with the pair's gate lead, VC about 150 um to the comparator
-cwfb FB GND 15f
-cwvc VC GND 30f
 .ends aw_core

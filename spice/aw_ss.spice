@@ -1,44 +1,80 @@
-* aw_ss: soft-start of the Aarwake buck
-* Ports: SS (soft-start ramp, to aw_ea's SS input), SSDONE (active high, 0/VIN), VREF (0.6 V,
-*   ideal bench source), IB (own PMOS diode; aw_bias sinks 2.5 uA), BEN/BENB, SWEN/SWENB, VIN, GND.
+* aw_ss: soft-start of the Aarwake buck (SSDONE threshold of design review D2 and D3)
+* Ports: SS (soft-start ramp, to aw_ea's SS input), SSDONE (active high, 0/VIN), VREF (0.6 V
+*   bench reference: drives one gate here, no DC current), IB (own PMOS diode; aw_bias sinks
+*   2.5 uA), BEN/BENB, SWEN/SWENB, VIN, GND.
 * Targets (tt): 0.75 uA into 100 pF = 7.5 mV/us (6.7 mV/us with cap high, review R4);
-*   SS held at GND while SWEN low or BEN low; SSDONE high once SS > VREF + 0.1 V; SS runs on
-*   toward VIN; <= 5 uA in all (IB's 2.5 uA included); BEN low: no current, SSDONE low.
-* SSDONE comparator: 0.25 uA through 400 k res_high_po on top of VREF makes VREFP = VREF + 0.1 V;
-*   PMOS pair (0.5 uA tail), NMOS mirror load, NMOS common-source gain stage with a 0.25 uA
-*   PMOS load (rail-to-rail node Y), then a VIN-side inverter: SSDONE full swing 0/VIN.
-* Measured at tt 3.6 V 27 C, ss_tran_tt.sp: SS slope 7.75 mV/us (0.2 to 0.6 V); SSDONE rises
-*   at SS = 0.707 V (VREF + 107 mV); SS 1.685 V at 239 us (runs on toward VIN); supply 4.04 uA
-*   with SWEN low, 4.04 uA ramping, 4.28 uA after SSDONE (IB's 2.5 uA included, transient
-*   averages); BEN low 0.03 nA, SS 0 V, SSDONE 0 V. Cap-high corner not run.
+*   SS held at GND while SWEN low or BEN low; SS runs on toward VIN; <= 5 uA in all (IB's
+*   2.5 uA included); BEN low: no current, SSDONE low; SSDONE low while SWEN is low.
+* SSDONE threshold (design review D2): a ratio of VREF with margin over the handover, and no
+*   DC current from VREF (D3). Amplifier A1 (PMOS pair, NMOS mirror, NMOS common-source
+*   output with a PMOS load, Miller compensation with a nulling resistor) buffers VREF with a
+*   gain of 1.25 set by equal res_high_po units (one on top, four below): VTH = 1.25 VREF =
+*   VREF + 150 mV. A2 compares SS with VTH (PMOS pair, NMOS mirror, NMOS gain stage with a
+*   PMOS load, then a VIN-side inverter: SSDONE full swing 0/VIN). A2 trips about 19 mV past
+*   VTH on the 7.5 mV/us ramp (its current-starved first stage), so SSDONE rises at about
+*   VREF + 168 mV. aw_ea's follower reaches FB = VREF - 12 mV at SS = VREF + 69 mV (tt),
+*   + 91 mV (ss_hot), + 93 mV (ff_hot) (aw_ea.spice): about 70 mV of margin, over 30 sigma of
+*   the threshold's own mismatch. Each mV of threshold costs about 0.13 us of SSDONE.
+* Sizes: current units W 2 L 16 (0.25 uA each; 32 um2 halves the slope's spread against
+*   W 1 L 8); A1 and A2 pairs W 32 L 8 (256 um2) in weak inversion, mirrors W 8 L 20
+*   (W/L 0.4, so their gm and their share of the offset are well below the pair's).
+* Measured (ngspice-45 through signoff sim, schematic; benches/blocks/ss_threshold.sp,
+*   VREF through 40 kohm; benches/blocks/ss_loop.py):
+*   nominal   slope mV/us  VTH-VREF mV  SSDONE at SS-VREF mV  after SWEN us  VIN uA ramp/done
+*   tt        7.71         149.6        168.9                 99.6           4.54 / 4.79
+*   ss_cold   6.79         149.8        166.4                 112.8          4.51 / 4.76
+*   ss_hot    6.77         149.7        168.5                 113.3          4.52 / 4.76
+*   ff_hot    8.89         149.5        171.4                 86.7           4.58 / 4.83
+*   ff_cold   9.00         150.4        169.1                 85.4           4.60 / 4.85
+*   30 fixed-seed mismatch samples (signoff --samples 30), SSDONE at SS - VREF:
+*     tt 168.3 mV mean, sigma 1.95, 164.3 to 171.2; ff_hot 170.8, sigma 1.96, 166.6 to 173.8;
+*     ff_cold 168.4, sigma 1.98, 164.3 to 171.4 (VTH alone: sigma 1.64 mV at tt).
+*     Slope at tt: 7.71 mV/us mean, sigma 0.167.
+*   VREF's DC current under 1 pA at every corner; BEN low: 26 to 71 pA from VIN; SSDONE
+*     <= 20 uV before SS reaches VTH (no glitch at BEN or SWEN).
+*   A1 loop gain (cut at XMA1's gate, double injection): phase margin 69.0 deg (tt), 74.1
+*     (ss_cold), 71.3 (ss_hot), 64.7 (ff_hot), 66.7 (ff_cold); crossover 112 to 205 kHz;
+*     gain margin >= 15.8 dB; DC loop gain 64 to 71 dB.
 .subckt aw_ss SS SSDONE VREF IB BEN BENB SWEN SWENB VIN GND
-* ---- long-L PMOS mirror from IB, equal units of W=1 L=8 (0.25 uA each)
-XMPD IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode, 10 units at 2.5 uA
-XMPO SS IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 3 units: 0.75 uA charge current
-XMPR vrefp IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 unit: 0.25 uA into the 400 k offset resistor
-XMPT tail IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 units: 0.5 uA comparator tail
-XMPL y IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 unit: 0.25 uA gain-stage load
+* ---- long-L PMOS mirror from IB, equal units of W=2 L=16 (0.25 uA each)
+XMPD IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode, 10 units at 2.5 uA
+XMPO SS IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 3 units: 0.75 uA charge current
+XMPTA ta IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 unit: 0.25 uA A1 tail
+XMPLA VTH IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 3 units: 0.75 uA A1 output (0.375 uA divider, 0.375 uA sink)
+XMPTB tb IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 unit: 0.25 uA A2 tail
+XMPLB y IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 unit: 0.25 uA A2 gain-stage load
 * ---- soft-start capacitor: 55 x 1.818 pF = 100 pF, bottom plate on GND
 XCSS SS GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 ; 100 pF: 7.5 mV/us at 0.75 uA
 * ---- discharge
 XMND1 SS SWENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SS to GND while SWEN low (100 pF in < 1 us)
 XMND2 SS BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SS to GND while BEN low
-* ---- VREF + 0.1 V: 0.25 uA through 4 x 100 k res_high_po
-XRO1 vrefp ro1 GND sky130_fd_pr__res_high_po_0p35 l=100 ; 100.5 k, 1 of 4 (0.1 V at 0.25 uA)
-XRO2 ro1 ro2 GND sky130_fd_pr__res_high_po_0p35 l=100 ; 100.5 k, 2 of 4
-XRO3 ro2 ro3 GND sky130_fd_pr__res_high_po_0p35 l=100 ; 100.5 k, 3 of 4
-XRO4 ro3 VREF GND sky130_fd_pr__res_high_po_0p35 l=100 ; 100.5 k, 4 of 4
-* ---- comparator: PMOS pair in own well on tail, NMOS mirror load
-XMP1 xa SS tail tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input SS, weak inversion at 0.25 uA
-XMP2 x vrefp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input VREF + 0.1 V
-XMN1 xa xa GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror diode
-XMN2 x xa GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror output: x high once SS > VREFP
-XMN5 y x GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gain stage, sinks well over 0.25 uA when x is high
+* ---- A1: VTH = 1.25 VREF. Pair in its own well on the tail; VREF on the mirror's output side
+XMA1 xa1 fbt ta ta sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; - input (divider tap), 256 um2: the pair sets most of VTH's spread; weak inversion at 0.125 uA
+XMA2 x1 VREF ta ta sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; + input VREF, matched to XMA1
+XMA3 xa1 xa1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror diode, W/L 0.4: gm well below the pair's, so its mismatch counts less; 160 um2
+XMA4 x1 xa1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror output, matched to XMA3
+XMA5 VTH x1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; output sink 0.375 uA, weak inversion: gm about 12 uS against the 2 Mohm divider
+XRZA VTH cza GND sky130_fd_pr__res_high_po_0p35 l=100 ; nulling resistor 100 k, above 1/gm of XMA5: Miller zero in the left half-plane
+XCCA x1 cza sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; Miller cap 1.8 pF, bottom plate on the driven side
+* ---- gain 1.25: equal units, one over four (400 k each, 2 Mohm, 0.375 uA at 0.75 V)
+XRT1 VTH fbt GND sky130_fd_pr__res_high_po_0p35 l=400 ; top unit
+XRB1 fbt rb1 GND sky130_fd_pr__res_high_po_0p35 l=400 ; bottom unit 1 of 4
+XRB2 rb1 rb2 GND sky130_fd_pr__res_high_po_0p35 l=400 ; bottom unit 2 of 4
+XRB3 rb2 rb3 GND sky130_fd_pr__res_high_po_0p35 l=400 ; bottom unit 3 of 4
+XRB4 rb3 GND GND sky130_fd_pr__res_high_po_0p35 l=400 ; bottom unit 4 of 4
+* ---- A2: SSDONE comparator, SS against VTH
+XMB1 xa2 SS tb tb sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; input SS, 256 um2 for matching, weak inversion at 0.125 uA
+XMB2 x2 VTH tb tb sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; input VTH, matched to XMB1
+XMB3 xa2 xa2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror diode, as XMA3
+XMB4 x2 xa2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror output: x2 high once SS > VTH
+XMB5 y x2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gain stage, sinks well over 0.25 uA when x2 is high
 XMPI SSDONE y VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; output inverter, VIN side
 XMNI SSDONE y GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; output inverter
-* ---- power-down clamps (BEN low)
-XMPC1 IB BEN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; IB diode gate to VIN: mirror off
-XMPC2 y BEN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y high: SSDONE low
-XMNC1 x BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; x low: gain stage off
-XMNC2 xa BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror gate to GND
+* ---- power-down clamps (BEN low; the output also while SWEN is low)
+XMPC1 IB BEN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; IB diode gate to VIN: every PMOS unit off
+XMPC2 y SWEN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y high while SWEN is low (so with BEN low too): SSDONE low, no glitch while VTH settles
+XMNC1 x2 SWENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; x2 low while SWEN is low: gain stage off, no fight with XMPC2
+XMNC2 xa2 BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; A2 mirror gate to GND
+XMNC3 xa1 BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; A1 mirror gate to GND
+XMNC4 x1 BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; A1 output sink off (VTH falls to 0 through the divider)
 .ends aw_ss

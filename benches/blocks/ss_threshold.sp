@@ -1,0 +1,50 @@
+Aarwake block bench: aw_ss soft-start slope, SSDONE threshold and supply current
+* Design review D2 (threshold a ratio of VREF with margin over the handover) and D3 (no DC
+* current from VREF). One aw_ss at the corner's VIN. Run through signoff at any corner,
+* with fixed-seed mismatch samples for the threshold's spread:
+*   signoff sim CONFIG ss_threshold --corner tt --samples 30
+* CONFIG includes signoff/aarwake.toml and adds this deck as bench `ss_threshold` with a row
+* on trip_mv that has samples = 30. VREF is the bench's 0.6 V through 40 kohm
+* (benches/sources.spice), so any DC current into VREF would show in vth_mv and trip_mv.
+* IB: an ideal 2.5 uA sink standing in for aw_bias, stopped with BEN.
+* Sequence: BEN at 1 us, SWEN at 5 us (SS released), SWEN low at 190 us, BEN low at 200 us.
+* Prints (mV and uA as named):
+*   slope_mv_us     SS slope from 0.2 to 0.6 V
+*   vth_mv          the threshold buffer's output VTH less the 0.6 V source, at 90 us
+*   trip_mv         SS when SSDONE crosses VIN/2, less the 0.6 V source (the handover point)
+*   trip_us         SSDONE's rise after SWEN
+*   i_ramp_ua, i_done_ua   VIN current while SS ramps (40 to 80 us) and after SSDONE
+*   i_off_na        VIN current with BEN low (220 to 240 us)
+*   ssdone_early_v  highest SSDONE before 80 us (BEN and SWEN edges: no glitch)
+*   iref_na         mean current out of the 0.6 V source, 10 to 180 us
+vin    VIN 0 {vdd}
+vref   VREFS 0 0.6
+rref   VREFS VREF 40k
+vben   BEN 0 pwl(0 0 1u 0 1.01u {vdd} 200u {vdd} 200.1u 0)
+vbenb  BENB 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 200u 0 200.1u {vdd})
+vswen  SWEN 0 pwl(0 0 5u 0 5.01u {vdd} 190u {vdd} 190.1u 0)
+vswenb SWENB 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 190u 0 190.1u {vdd})
+ib     IB 0 pwl(0 2.5u 200u 2.5u 200.1u 0)
+xss    SS SSDONE VREF IB BEN BENB SWEN SWENB VIN 0 aw_ss
+.save v(SS) v(SSDONE) v(xss.VTH) i(vin) i(vref)
+.tran 0.1u 240u
+.options method=gear reltol=1e-4 abstol=1p
+.meas tran t02 when v(SS)=0.2 rise=1
+.meas tran t06 when v(SS)=0.6 rise=1
+.meas tran slope_mv_us param='0.4/(t06 - t02)*1e-3'
+.meas tran vth90 find v(xss.VTH) at=90u
+.meas tran vth_mv param='(vth90 - 0.6)*1000'
+.meas tran ss_trip find v(SS) when v(SSDONE)='vdd/2' rise=1
+.meas tran trip_mv param='(ss_trip - 0.6)*1000'
+.meas tran t_trip when v(SSDONE)='vdd/2' rise=1
+.meas tran trip_us param='(t_trip - 5.01u)*1e6'
+.meas tran i_ramp avg i(vin) from=40u to=80u
+.meas tran i_ramp_ua param='-i_ramp*1e6'
+.meas tran i_done avg i(vin) from=160u to=185u
+.meas tran i_done_ua param='-i_done*1e6'
+.meas tran i_off avg i(vin) from=220u to=240u
+.meas tran i_off_na param='-i_off*1e9'
+.meas tran ssdone_early_v max v(SSDONE) from=0 to=80u
+.meas tran i_ref avg i(vref) from=10u to=180u
+.meas tran iref_na param='-i_ref*1e9'
+.end
