@@ -18,4 +18,5 @@ rload VOUT 0 180
 .meas tran ivin_ua param='-i_vin*1e6'
 .meas tran ivddd_ua param='-i_vddd*1e6'
 .meas tran sw_max_v max v(SW) from=10u to=30u
+.meas tran ibias_pin_v avg v(IBIAS) from=10u to=30u
 .end

@@ -3,22 +3,23 @@
 * Ports: IBIAS BEN BENB IB_EA IB_PWM IB_RAMP IB_SS VIN GND
 *   IBIAS   in   10 uA into the pin from the bench (finite-compliance source)
 *   BEN/BENB in  VIN logic from aw_ls; BEN low opens the diode's feed, BENB high clamps the
-*                mirror gate to GND: no static path, every output off (R1)
+*                mirror gate to GND: no static path, every output off (R1); BENB also holds
+*                the IBIAS pin near GND, so the pin has a defined state in shutdown (D4)
 *   IB_EA, IB_PWM, IB_RAMP  sink 10 uA each; IB_SS sinks 2.5 uA (compliance about 0.5 V to VIN)
 *   VIN     not used by a device yet (kept for the port list; later the bias-good flag, R10)
-* Targets: <= 20 uA beyond IBIAS itself; outputs from about 0.5 V to VIN; no current with BEN low.
+* Targets: <= 20 uA beyond IBIAS itself; outputs from about 0.5 V to VIN; no current with BEN
+*   low, from VIN or from the pin's source into VIN; the pin near GND with BEN low.
 * Mirror: one unit NMOS W 6 um, L 8 um (2.5 uA each; W 6 keeps Vdsat low for the 0.5 V end of
 *   the compliance, W 2 lost 2.6 % there; long L for matching and output
 *   resistance); diode 4 units, 10 uA outputs 4 units, IB_SS 1 unit; every unit its own
 *   instance so each keeps its own mismatch draw.
-* Measured, bias_tt.sp (tt, 3.6 V, 27 C, mismatch off): 10 uA outputs sink 9.913 / 9.997 /
-*   10.060 uA at 0.5 / 1.0 / 2.6 V; IB_SS 2.478 / 2.499 / 2.515 uA; with BEN low every output
-*   <= 0.011 nA; IBIAS pin 1.05 V with BEN high; no VIN current (VIN pin unused).
+* Measured figures: doc/blocks.md, "aw_bias" (deck benches/blocks/bias.sp).
 * All devices one finger: AD = AS = 0.29 W, PD = PS = 2 (W + 0.29).
 
 .subckt aw_bias IBIAS BEN BENB IB_EA IB_PWM IB_RAMP IB_SS VIN GND
 XSW IBIAS BEN ng GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch, BEN low opens the diode's feed; small drop at 10 uA
 XCL ng BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamps the mirror gate to GND with BEN low
+XPD IBIAS BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ D4: takes the source's 10 uA to GND with BEN low, pin at tens of mV, not at the source's compliance; nothing from VIN
 * diode: 4 units
 XD1 ng ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ diode unit 1 of 4
 XD2 ng ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ diode unit 2 of 4

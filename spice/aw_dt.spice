@@ -4,12 +4,14 @@
 *   PWM     from aw_pwm (high: high side wanted)
 *   BLANK   from aw_ramp (about 100 ns each period): high side off, so duty <= 90 %
 *   SWEN    switching enable from aw_ls: low holds both switches off
-*   SSDONE  from aw_ss: the low side stays off until soft-start is done (R8)
+*   SSDONE  from aw_ss: not used any more (kept in the port list). A start into a charged
+*           output is handled by aw_drv's pre-bias mode (review R8, case C1), which keeps MN
+*           off until a cycle of continuous conduction; SSDONE only gates PG (aw_seq).
 *   GPS     sensed gate of MP (MP off when GPS is near VIN)
 *   GNS     sensed gate of MN (MN off when GNS is near GND)
 *   DP, DN  to aw_drv: DP high turns MP on, DN high turns MN on
 * Logic:  P request = PWM and not BLANK and SWEN
-*         N request = not P request and SWEN and SSDONE
+*         N request = not P request and SWEN
 *         DP = P request and (GNS sensed low);  DN = N request and (GPS sensed high)
 *   GNS is sensed by an inverter skewed to trip low (strong NMOS, weak long PMOS), GPS by
 *   one skewed to trip high (strong PMOS, weak long NMOS), so each switch is seen off
@@ -22,7 +24,8 @@
 *     ss_hot 23.5 / 25.3; ff_hot 6.1 / 5.8 (same in the 90 % duty-limit period)
 *   overlap (max of min(GN - Vtn, VIN - Vtp - GP)): -0.59 V at tt, < 0 at every corner run
 *   VIN current: 0.28 nA static, 1.05 uA switching at 1 MHz (tt)
-*   MN held off before SSDONE (GN <= 0.1 uV), both off with SWEN low
+*   both off with SWEN low (the MN-before-SSDONE figure of the first cut no longer applies:
+*   SSDONE left the N request for aw_drv's pre-bias mode; the dead times were not rerun)
 *
 .subckt aw_dt PWM BLANK SWEN SSDONE GPS GNS DP DN VIN GND
 * ---- requests
@@ -47,17 +50,13 @@ XMI2P  PQ    PQB   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 XMI2N  PQ    PQB   GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 + $ P request
 XMR1P  NQB   PQB   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-+ $ NAND3(PQB, SWEN, SSDONE) = N request inverted
++ $ NAND2(PQB, SWEN) = N request inverted
 XMR2P  NQB   SWEN  VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-+ $ NAND3 parallel PMOS
-XMR3P  NQB   SSDONE VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-+ $ NAND3 parallel PMOS
++ $ NAND2 parallel PMOS
 XMR1N  NQB   PQB   R1    GND   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-+ $ NAND3 series NMOS
-XMR2N  R1    SWEN  R2    GND   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-+ $ NAND3 series NMOS
-XMR3N  R2    SSDONE GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-+ $ NAND3 series NMOS
++ $ NAND2 series NMOS
+XMR2N  R1    SWEN  GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
++ $ NAND2 series NMOS
 XMI3P  NQ    NQB   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 + $ N request
 XMI3N  NQ    NQB   GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1

@@ -4,7 +4,7 @@
 *   BEN/BENB, SWEN/SWENB, CLKH out VIN logic (0 to VIN), BEN follows BIAS_EN, SWEN follows SW_EN,
 *                                CLKH follows CLK_VIN
 *   SSDONE   in   VIN logic from aw_ss; SS_DONE out VDDD logic, same polarity (non-inverting)
-* Targets (architecture.md "Blocks", design-review.md R6, R7): each up edge within 15 ns at
+* Targets (Aarwake architecture, "Blocks"; design review R6, R7): each up edge within 15 ns at
 *   (ss, -40 C, vddd 1.6, VIN 5.0) and (ff, 85 C, vddd 1.95, VIN 2.7); CLKH duty near 50 %;
 *   no static current with inputs at rails; SSDONE pull-down well under 1 uA at 5.0 V;
 *   VIN = 0 with VDDD up reads SS_DONE low.  Later (not in this cut): outputs low without VDDD (R11).
@@ -12,14 +12,7 @@
 *   pull-ups, each in series with a PMOS limiter whose gate is the same-side input, so the
 *   side being pulled down has its pull-up starved: with its gate at VDDD the limiter is nearly
 *   off at VIN 2.7; at VIN 5.0 it stays on and the L = 1 cross pair limits the current.
-* Measured (ngspice-45, 0.5 pF on BEN/BENB/SWEN/SWENB, 0.2 pF on CLKH, VDDD/2 to VIN/2):
-*   ls_ss_cold.sp (ss, -40 C, vddd 1.6): slowest edge 3.50 ns at VIN 5.0, 4.24 ns at VIN 2.7;
-*     CLKH duty 50.12 % (5.0 V), 50.18 % (2.7 V); SSDONE pull-down 0.16 uA at 5.0 V.
-*   ls_ff_hot.sp (ff, 85 C, vddd 1.95): slowest edge 2.37 ns at VIN 5.0, 3.19 ns at VIN 2.7;
-*     CLKH duty 50.10 % / 50.15 %; pull-down 0.37 uA at 5.0 V; idle from VIN <= 6.6 nA.
-*   ls_tt.sp (tt, 27 C, vddd 1.8): slowest edge 2.63 ns at VIN 5.0, 3.50 ns at VIN 2.7; CLKH duty
-*     50.10 % / 50.16 %; pull-down 0.28 uA at 5.0 V; idle <= 0.84 nA from VIN, <= 0.79 nA from VDDD.
-*   All three decks: VIN = 0 with VDDD up gives SS_DONE <= 14 nV (reads low).
+* Measured figures: doc/blocks.md, "aw_ls" (deck benches/blocks/ls.sp).
 * All devices one finger: AD = AS = 0.29 W, PD = PS = 2 (W + 0.29).
 
 * ---- one up-shifter: A (VDDD logic) -> Y (VIN logic, same polarity), YB its complement

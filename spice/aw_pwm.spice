@@ -10,21 +10,12 @@
 *   (three current mirrors per pair), both output currents summed on one
 *   high-impedance node OUT that swings rail to rail, then an inverter and a
 *   NOR with BENB. (Input drains tied straight to OUT were tried first: OUT was
-*   clamped between the two tail nodes; see notes/failures.d/timing.md.)
+*   clamped between the two tail nodes; see notes/failures.md, "Timing path".)
 *   Either pair alone gives a full output swing, so the input range covers
 *   0.5 V (PMOS pair) to 2.4 V (NMOS pair) at VIN 2.7 V.
-* Targets (architecture.md "Blocks"): delay <= 30 ns at 20 mV overdrive both
-*   edges at tt, ss_cold, ss_hot; <= 80 uA at tt; small input capacitance at VC.
-* Measured (ngspice-45, block benches benches/blocks/pwm_<corner>.sp; ss decks use the kit's
-*   ss section, res/cap typical, which this block does not depend on):
-*   delay at 20 mV overdrive (step from -100 mV / +100 mV), RAMP held at 0.6 / 1.3 / 2.2 V:
-*     tt 3.6 V 27 C (pwm_tt.sp):       PWM rise 14.9 / 8.8 / 8.8 ns, fall 22.3 / 9.6 / 9.5 ns
-*     ss 2.7 V -40 C (pwm_ss_cold.sp): rise 11.7 / 7.2 / 9.8 ns, fall 13.8 / 7.7 / 10.3 ns
-*     ss 2.7 V 85 C (pwm_ss_hot.sp):   rise 15.6 / 9.1 / 14.1 ns, fall 18.5 / 9.4 / 12.7 ns
-*   1.333 V/us ramp crossing VC = 1.3 V: PWM falls 12.7 ns (tt), 11.0 (ss_cold), 12.1 (ss_hot)
-*   VIN current, IB's 10 uA included: 67.5 / 69.4 uA (VC 100 mV above / below RAMP) at tt
-*   input capacitance at VC (AC 1 MHz, VC 100 mV off RAMP): 18.5 fF tt, 13.1 ss_cold, 20.2 ss_hot
-*   BEN low: VIN current 6 nA at tt, PWM at 0 V
+* Targets (Aarwake architecture, "Blocks", aw_pwm): delay <= 30 ns at 20 mV overdrive both
+*   edges at every corner; <= 80 uA at tt; small input capacitance at VC.
+* Measured figures: doc/blocks.md, "aw_pwm" (deck benches/blocks/pwm.sp).
 .subckt aw_pwm VC RAMP PWM IB BEN BENB VIN GND
 * ---- bias: aw_bias sinks 10 uA from the PMOS diode
 XMPB  IB   IB   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1

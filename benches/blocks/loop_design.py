@@ -13,7 +13,8 @@ Resistors scale with res_factor (+14 % slow, -15 % fast), MIM caps with cap_fact
 EA gm tracks the bench's fixed 10 uA over n*kT/q (weak inversion): gm scaled by 300/T.
 
 Run:  python3 loop_design.py   (prints network values and the corner table)
-Written by this design session; figures below were printed by running this script.
+The network values in spice/aw_comp.spice and the predictions quoted there were printed by
+running this script.
 """
 import numpy as np
 
@@ -26,9 +27,9 @@ VOUT = 1.8
 LOADS = (0.010, 0.200)
 
 # ---------------------------------------------------------------- EA (aw_ea bench figures at tt)
-GM_TT = 272e-6      # measured by ea_ac_tt.sp at tt
-RO = 50e6           # ea_ac_tt.sp: 51 Mohm
-C_VC = 0.20e-12     # comparator input 0.15 pF + EA output 0.028 pF (ea_ac_tt.sp) + margin
+GM_TT = 272e-6      # measured by ea_ac.sp at tt (doc/blocks.md)
+RO = 50e6           # ea_ac.sp: 51 Mohm at tt
+C_VC = 0.20e-12     # comparator input 0.15 pF + EA output 0.028 pF (ea_ac.sp) + margin
 C_FB = 0.30e-12     # EA FB input gate capacitance
 
 # ---------------------------------------------------------------- network, nominal (tt) values
@@ -39,7 +40,7 @@ RB = 3 * RUNIT               # 240 k, FB to GND (R1 = 2 Rb, same units)
 F_Z = 17.0e3                 # both zeros, below f0 = 23.2 kHz: buys PM at ff_hot 2.7 V
 F_P = 1.6e6                  # both poles at the ESR zero
 FC_5V = 90e3                 # asymptotic crossover at 5.0 V, tt (the full T gives about 100 kHz)
-CUNIT = 1.818e-12            # one cap_mim_m3_1 w=30 l=30 at tt (rcal.sp)
+CUNIT = 1.818e-12            # one cap_mim_m3_1 w=30 l=30 at tt (the kit model, read once by hand)
 
 
 def design(f_z=F_Z, f_p=F_P, fc5=FC_5V):

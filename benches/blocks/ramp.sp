@@ -1,22 +1,19 @@
-* ramp_tt.sp -- block bench of aw_ramp at tt (tt, VIN 3.6 V, 27 C)
-* Kit section tt (res and cap typical).
+Aarwake block bench: aw_ramp ramp, valley, BLANK and the 30 pF preset load
+* One deck for every corner: signoff supplies the models (slow corners with res and cap high,
+* fast with low), the temperature and {vdd} (`make block BLOCK=aw_ramp CORNER=...`).
+* Figures are tabled in doc/blocks.md; ramp_load.sp runs the VALLEY buffer with its real load.
 * Stand-ins: IB an ideal 10 uA sink (aw_bias, off while BEN is low); VREF an ideal 0.6 V;
 *   CLKH a 1 MHz 50 % clock at VIN, gated by BEN as the sequencer does; 20 fF on RAMP for
 *   aw_pwm's input; the EA preset switch an ideal 1 kohm switch to 30 pF (initially 0 V),
-*   closed from 0 to 8 us (BEN rises at 1 us, so VALLEY has 2 us to 3 us to settle it).
-* Figures (printed as name = value): BLANK width, RAMP at the end of BLANK against VALLEY,
-*   ramp slope and peak, VALLEY level and ripple, VALLEY error 2 us after BEN with 30 pF,
-*   average VIN current (IB's 10 uA included) over 5 periods, and with BEN low the VIN
-*   current and the RAMP, VALLEY, BLANK levels.
-* Run from /tmp/aw_run/timing:  ngspice -b /work/main/benches/blocks/ramp_tt.sp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/spice/aw_ramp.spice
-.temp 27
-.option seed=1
-.param vin=3.6
-VVIN VIN 0 {vin}
-VBEN BEN 0 pwl(0 0 1u 0 1.01u {vin} 25u {vin} 25.01u 0)
-VBENB BENB 0 pwl(0 {vin} 1u {vin} 1.01u 0 25u 0 25.01u {vin})
+*   closed from 0 to 8 us (BEN rises at 1 us, so VALLEY has 2 us to 3 us to settle it): the
+*   first cut's preset target, not the real load (ramp_load.sp).
+* Figures: BLANK width, RAMP at the end of BLANK against VALLEY, ramp slope and peak, VALLEY
+*   level and ripple, VALLEY error 2 us after BEN with 30 pF, average VIN current (IB's 10 uA
+*   included) over 5 periods, and with BEN low the VIN current and the RAMP, VALLEY, BLANK
+*   levels.
+VVIN VIN 0 {vdd}
+VBEN BEN 0 pwl(0 0 1u 0 1.01u {vdd} 25u {vdd} 25.01u 0)
+VBENB BENB 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 25u 0 25.01u {vdd})
 IIB IB 0 pwl(0 0 1u 0 1.01u 10u 25u 10u 25.01u 0)
 VREF VREF 0 0.6
 VCLK CLKR 0 pulse(0 1 0.5u 1n 1n 0.499u 1u)
@@ -28,12 +25,12 @@ SPRE VALLEY CPRE SWC 0 swpre
 .model swpre sw vt=0.5 vh=0.1 ron=1k roff=1e12
 CPRE CPRE 0 30p
 .control
-set num_threads=1
-save v(ramp) v(blank) v(valley) v(clkh) i(vvin)
+save v(ramp) v(blank) v(valley) v(clkh) v(vin) i(vvin)
 tran 0.5n 28u
-meas tran tblank trig v(blank) val=1.8 rise=1 td=15.4u targ v(blank) val=1.8 fall=1 td=15.4u
-meas tran rstart find v(ramp) when v(blank)=1.8 fall=1 td=15.4u
-meas tran vstart find v(valley) when v(blank)=1.8 fall=1 td=15.4u
+let vh = v(vin)[0]/2
+meas tran tblank trig v(blank) val=$&vh rise=1 td=15.4u targ v(blank) val=$&vh fall=1 td=15.4u
+meas tran rstart find v(ramp) when v(blank)=$&vh fall=1 td=15.4u
+meas tran vstart find v(valley) when v(blank)=$&vh fall=1 td=15.4u
 meas tran r1 find v(ramp) at=15.8u
 meas tran r2 find v(ramp) at=16.3u
 meas tran rpeak max v(ramp) from=15.7u to=16.55u
@@ -55,6 +52,7 @@ let valley_ripple_mv = (vvmax-vvmin)*1e3
 let preset_err_mv = (vpre-vpre_end)*1e3
 let i_ua = -iavg*1e6
 let ioff_na = -ioff*1e9
-print blank_ns reset_err_mv slope_v_per_us rpeak valley_v valley_ripple_mv preset_err_mv vpre_end i_ua ioff_na ramp_off valley_off blank_off
+print blank_ns reset_err_mv slope_v_per_us rpeak valley_v valley_ripple_mv preset_err_mv vpre_end
+print i_ua ioff_na ramp_off valley_off blank_off
 .endc
 .end

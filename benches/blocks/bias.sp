@@ -1,0 +1,87 @@
+Aarwake block bench: aw_bias outputs, shutdown state of the IBIAS pin, bias at wake
+* One deck for every corner: signoff supplies the models, the temperature and {vdd}
+* (`make block BLOCK=aw_bias CORNER=...`). Figures are tabled in doc/blocks.md.
+* The bench's own sources come from benches/sources.spice: instance A takes the bench's
+* IBIAS source itself (10 uA with finite compliance, a diode to a rail at VIN); B, C and P
+* each get the same source of their own (ibx, dclx).
+* Outputs held at 1.0 V (A, P), VIN - 1 V (B) and 0.5 V (C, the low end of the compliance).
+* P adds 1 pF on its pin, a pad with its ESD diodes, which the bench's ideal source lacks: the
+* charge that a pin held in shutdown brings to the wake (design review D4).
+* BEN low 0-5 us (shutdown), high 5-25 us (wake, then settled currents), low again 25-40 us.
+* Figures: each output's current with BEN high (15-24 us) and low (30-39 us); the IBIAS pin
+* voltage in shutdown (2-4.5 us) and with BEN high; after BEN rises, the highest output
+* current of A and P against its settled value, its value 1 us after BEN, and the time after
+*   which it stays within 1 % of the settled value.
+* Gear integration: with the trapezoidal rule the run crawled at ff, 85 C, VIN 2.7 V (1 us took
+* 40 s; ringing on the pins held by XPD in shutdown).
+.options method=gear
+.include ../sources.spice
+vin CELL 0 {vdd}
+VBEN ben 0 PWL(0 0 5u 0 5.003u {vdd} 25u {vdd} 25.003u 0)
+VBENB benb 0 PWL(0 {vdd} 5u {vdd} 5.003u 0 25u 0 25.003u {vdd})
+.model dclx d(is=1e-14)
+IBB 0 ibb 10u
+DCB ibb vclx dclx
+IBC 0 ibc 10u
+DCC ibc vclx dclx
+IBP 0 ibp 10u
+DCP ibp vclx dclx
+VCLX vclx 0 {vdd}
+CPAD ibp 0 1p
+XA IBIAS ben benb eaa pwa rpa ssa VIN 0 aw_bias
+XB ibb ben benb eab pwb rpb ssb VIN 0 aw_bias
+XC ibc ben benb eac pwc rpc ssc VIN 0 aw_bias
+XP ibp ben benb eap pwp rpp ssp VIN 0 aw_bias
+VEAA eaa 0 1.0
+VPWA pwa 0 1.0
+VRPA rpa 0 1.0
+VSSA ssa 0 1.0
+VEAB eab 0 {vdd-1}
+VPWB pwb 0 {vdd-1}
+VRPB rpb 0 {vdd-1}
+VSSB ssb 0 {vdd-1}
+VEAC eac 0 0.5
+VPWC pwc 0 0.5
+VRPC rpc 0 0.5
+VSSC ssc 0 0.5
+VEAP eap 0 1.0
+VPWP pwp 0 1.0
+VRPP rpp 0 1.0
+VSSP ssp 0 1.0
+.control
+save v(ibias) v(ibb) v(ibp) i(vin) i(veaa) i(vpwa) i(vrpa) i(vssa) i(veab) i(vpwb) i(vrpb) i(vssb)
++ i(veac) i(vpwc) i(vrpc) i(vssc) i(veap)
+tran 5n 40u 0 5n
+* currents sunk by each output: a 1.0 V, b VIN - 1 V, c 0.5 V (uA with BEN high, nA with BEN low)
+foreach o ea pw rp ss
+  foreach k a b c
+    meas tran on avg i(v$o$k) from=15u to=24u
+    meas tran off avg i(v$o$k) from=30u to=39u
+    let on_ua_$o$k = -on*1e6
+    let off_na_$o$k = -off*1e9
+    print on_ua_$o$k off_na_$o$k
+  end
+end
+meas tran ib_pin_off_v avg v(ibias) from=2u to=4.5u
+meas tran ib_pin_on_v avg v(ibias) from=15u to=24u
+meas tran ibp_pin_off_v avg v(ibp) from=2u to=4.5u
+meas tran ib_pin_off2_v avg v(ibias) from=30u to=39u
+* the wake: A with the bench's source, P with 1 pF on the pin
+foreach k a p
+  meas tran fin avg i(vea$k) from=15u to=24u
+  meas tran pk min i(vea$k) from=5u to=10u
+  let outside = time*(abs(i(vea$k)/fin - 1) gt 0.01)
+  meas tran tlast max outside from=5u to=24u
+  let wake_peak_ratio_$k = pk/fin
+  let wake_t99_us_$k = tlast*1e6 - 5
+  meas tran at1 find i(vea$k) at=6u
+  let wake_ratio_1us_$k = at1/fin
+  print wake_peak_ratio_$k wake_t99_us_$k wake_ratio_1us_$k
+end
+meas tran iin_on avg i(vin) from=15u to=24u
+meas tran iin_off avg i(vin) from=30u to=39u
+let vin_on_ua = -iin_on*1e6
+let vin_off_na = -iin_off*1e9
+print vin_on_ua vin_off_na ib_pin_off_v ib_pin_on_v ibp_pin_off_v ib_pin_off2_v
+.endc
+.end

@@ -1,0 +1,27 @@
+Aarwake block bench: aw_drv leakage with both switches off
+* One deck for every corner: signoff supplies the models, the temperature and {vdd}
+* (`make block BLOCK=aw_drv CORNER=ff_hot` is the shutdown case of design review R1).
+* Figures are tabled in doc/blocks.md.
+* DP and DN low. SW held at 0 V (the off bench loads VOUT with a resistor, so SW sits near
+* 0 V and MP with its drain junction sees all of VIN), then at 1.8 V. Current from VIN and into
+* SW, averaged over a transient (not an operating point).
+VIN vin 0 {vdd}
+VDP dp 0 0
+VDN dn 0 0
+XDRV dp dn sw gp gn vin 0 aw_drv
+VSW sw 0 PWL(0 0 10u 0 10.1u 1.8 20u 1.8)
+.control
+save i(vin) i(vsw) v(gp) v(gn)
+tran 10n 20u
+meas tran iin_sw0 avg i(vin) from=5u to=10u
+meas tran isw_sw0 avg i(vsw) from=5u to=10u
+meas tran iin_sw18 avg i(vin) from=15u to=20u
+meas tran isw_sw18 avg i(vsw) from=15u to=20u
+* iin: drawn from VIN; isw: into the SW pin from the holding source (uA)
+let iin_sw0_ua = -iin_sw0*1e6
+let isw_sw0_ua = isw_sw0*1e6
+let iin_sw18_ua = -iin_sw18*1e6
+let isw_sw18_ua = isw_sw18*1e6
+print iin_sw0_ua isw_sw0_ua iin_sw18_ua isw_sw18_ua
+.endc
+.end

@@ -191,3 +191,35 @@ Each: symptom, cause, fix. Figures are from the named block bench (ngspice-45, r
 
 7. drv_sw_tt.sp first run had the second dead time at 45 ns, not 15 ns: DN's pulse width
    was written per - ton - 4 dt - 3 tr. Fix: per - ton - 2 dt - 3 tr (both gaps 15 ns).
+
+## Drawn core
+
+### PMOS rows broke the N-well spacing rules
+- Symptom: Magic's rules found 16 nwell.2a and 30 nwell.8 errors (N-well spacing under 1.27 um
+  and 2.0 um) between the PMOS devices of the error amplifier's bias row.
+- Cause: the N-well painted over a row of PMOS on VIN to join their own wells covered only the
+  height common to all of them (the smallest device), so the wells of the taller devices kept
+  1 um notches above and below it.
+- Fix: the row's well is the bounding box of all its devices' wells (`rowwell` in
+  `layout/aw_core.tcl`).
+
+### A MIM bus's via stack under the metal-3 minimum area
+- Symptom: 24 met3.6 errors (metal-3 area under 0.24 um2) on the spines.
+- Cause: where a MIM bus drops from metal 4 to its metal-2 spine, the metal 3 between via3 and
+  via2 was only the two vias' enclosures.
+- Fix: a 0.8 um by 0.6 um metal-3 pad at each such stack.
+
+### A MIM bus's via stack on another net's track
+- Symptom: the script's own check stopped the first full build: VOUT's bus (C3's bottom
+  plate) landed on its spine at the height of a track of VC that runs past that spine.
+- Cause: the MIM block was placed at a fixed height, without regard to the rows' tracks.
+- Fix: the block sits at the lowest height, in steps of 0.1 um, where no bus's via stack
+  touches another net's track; the check stays in the script.
+
+### The soft-start changed under the layout
+- Symptom: `signoff extract` refused the layout: XMPD, XMPO, XMPTA, XMPLA, XMPTB, XMPLB were
+  W=2 L=16 units in the schematic and W=1 L=8 in the layout.
+- Cause: spice/aw_ss.spice (design review D2 version) enlarged its PMOS units while the
+  layout was being drawn.
+- Fix: the unit size is set once in the script (`SUW`, `SUL`); the stack was redrawn and the
+  match rerun.

@@ -1,0 +1,76 @@
+# Mismatch: EA offset, dead time, BLANK and the duty limit
+
+Fixed-seed mismatch samples of the kit's statistical models: each run is one sample (signoff
+draws seed N of the section `tt_mm`, `ss_mm` or `ff_mm`, with the corner's passives), 30
+samples a corner, `signoff sim signoff/aarwake.toml BENCH --corner C --samples 30 -j 1`, on
+2026-12-23, ngspice-45, schematics. Statistics over the 30 samples: mean, sigma (n - 1), least
+and greatest. aw_dt and aw_drv as committed (their new versions, in progress, gave nominal
+`dtdrv` figures within 0.1 ns).
+
+## Rows
+
+Three rows of `signoff/aarwake.toml` hold the dead-time control to the specification over
+these samples, at tt, ss_hot and ff_cold (the corner where the dead time is shortest and
+BLANK shortest), all from the same `dtdrv` runs:
+
+| row | figure | limit | why it follows from the specification |
+|---|---|---|---|
+| `dead_time_positive` | `dtdrv.deadtime_min_ns` | >= 0 ns | break-before-make: a synchronous buck must never turn MP on before MN is off, on either edge |
+| `no_gate_overlap` | `dtdrv.overlap_v` | <= 0 V | the same, read on the gates over the whole run |
+| `duty_limit` | `dtdrv.duty_max_pct` | <= 90 % | the specification's dead-time control with a 90 % maximum-duty limit |
+
+Each run takes 35 to 60 s on one core, so the rows add 90 runs, about 10 minutes of a
+`signoff run` on 8 cores.
+
+## Dead time and the duty limit (`dtdrv.sp`)
+
+aw_ramp's BLANK from a 1 MHz clock, aw_dt, and aw_drv's real gates; 0.2 A out of SW. Dead
+times a (N off to P on, at BLANK's end) and b (P off to N on, at PWM's fall; a_lim and b_lim
+the same edges with PWM held high), the overlap of the gates, BLANK's width and the highest
+duty that BLANK allows.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| dead time a (ns): mean, sigma | 6.577, 0.030 | 12.86, 0.080 | 3.263, 0.015 |
+| dead time a: least, greatest (ns) | 6.519, 6.660 | 12.68, 13.08 | 3.239, 3.299 |
+| dead time b (ns): mean, sigma | 6.979, 0.017 | 14.89, 0.057 | 3.206, 0.006 |
+| dead time b: least, greatest (ns) | 6.952, 7.018 | 14.79, 15.01 | 3.195, 3.218 |
+| least dead time of the four (ns), least sample | 6.519 | 12.68 | 3.182 |
+| overlap (V): greatest sample | -0.4735 | -0.4902 | -0.4407 |
+| BLANK (ns): mean, sigma | 121.6, 2.83 | 136.3, 2.93 | 105.9, 2.84 |
+| BLANK: least, greatest (ns) | 116.1, 127.8 | 130.8, 142.6 | 100.4, 112.4 |
+| highest duty (%): mean, sigma | 87.20, 0.28 | 85.11, 0.29 | 89.09, 0.28 |
+| highest duty: least, greatest (%) | 86.58, 87.75 | 84.47, 85.67 | 88.45, 89.65 |
+
+Every sample holds all three rows: the least dead time is 3.18 ns (ff_cold), the gates keep
+at least 0.44 V from being on together, and the highest duty is 89.65 % (ff_cold). The dead
+time hardly moves with mismatch (sigma under 0.1 ns): it is set by aw_dt's gate delays. BLANK
+moves by 2.2 to 2.7 % sigma, from the one-shot's comparator and its timing mirror.
+
+Before the one-shot's comparator was enlarged (W 2 / L 1 pair, W 1 / L 1 mirror), 28 samples
+at ff_cold gave BLANK 101.7 ns mean with sigma 3.34 ns and a highest duty of 89.51 % mean,
+sigma 0.33 %, greatest 90.11 %: over the limit (notes/failures.md). At tt and ss_hot then:
+BLANK sigma 3.64 and 3.93 ns.
+
+What the duty limit leaves at ss_hot, 200 mA, where the wake needs a duty of about 0.83
+(Aarwake architecture, R5): 85.1 % mean, 84.5 % in the worst sample, about 2 % of headroom
+against the 5 % planned (R5_headroom, open). BLANK's spread over the corners is the MIM's
++-11.5 %; with one edge at 90 %, the other cannot reach 88 %.
+
+## EA input offset (`ea_offset.sp`)
+
+aw_ea's schematic in a unity-gain loop with a level shift (VC at 1.5 V), SS at 2.0 V (the VREF
+input leads); the offset is FB - VREF, systematic and random.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| offset (mV): mean | -0.059 | -0.282 |
+| offset: sigma (mV) | 1.34 | 1.34 |
+| offset: least, greatest (mV) | -2.70, 3.62 | -2.86, 3.44 |
+| systematic, no mismatch (mV) | 0.150 | -0.058 |
+
+Target (Aarwake architecture, aw_ea): sigma <= 2 mV: met. At the output (times 3), 3 sigma is
+12 mV, 0.67 % of 1.8 V, inside the 0.8 % that the VOUT budget gives the EA's offset. No row:
+the specification bounds the offset only through `vout_accuracy`, which already runs three
+samples of the whole converter. The first cut's 20 instances in one deck (seed 1) gave a mean
+of 0.48 mV and sigma 1.40 mV.
