@@ -71,14 +71,15 @@ loop: check-point rtl layout
 # ---- block benches through signoff sim ------------------------------------------------
 #   make block BLOCK=aw_dt CORNER=ss_hot   every bench of one block at one locked corner
 # BLOCK is a block with benches in benches/blocks/; CORNER is a locked corner's name (read
-# from signoff/aarwake.limits.toml). Two runs at a time, one thread each.
+# from signoff/aarwake.limits.toml). Two runs at a time, one thread each; one nominal run a
+# bench (--samples 0: the mismatch rows of dtdrv run with `signoff run` or --samples 30).
 .PHONY: block
 LOCKED_CORNERS := $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/aarwake.limits.toml", "rb"))["corner"]))' 2>/dev/null)
 benches_aw_bias  := bias
 benches_aw_ea    := ea_ac ea_follow ea_preset ea_offset
 benches_aw_comp  := core_r2
 benches_aw_core  := core_r2
-benches_aw_ss    := ss
+benches_aw_ss    := ss_threshold
 benches_aw_ramp  := ramp ramp_load
 benches_aw_pwm   := pwm
 benches_aw_dt    := dt dtdrv
@@ -92,7 +93,7 @@ block:
 	   echo "error: BLOCK='$(BLOCK)': use one of $(BLOCKS)" >&2; exit 2; fi
 	@if [ -z "$(LOCKED_CORNERS)" ] || [ -z "$(filter $(LOCKED_CORNERS),$(CORNER))" ] || [ "$(words $(CORNER))" != 1 ]; then \
 	   echo "error: CORNER='$(CORNER)': use a locked corner ($(LOCKED_CORNERS))" >&2; exit 2; fi
-	signoff sim $(CONFIG) $(benches_$(BLOCK)) --corner $(CORNER) -j 2 --out $(BUILD)/block/$(BLOCK)_$(CORNER)
+	signoff sim $(CONFIG) $(benches_$(BLOCK)) --corner $(CORNER) --samples 0 -j 2 --out $(BUILD)/block/$(BLOCK)_$(CORNER)
 	@cat $(BUILD)/block/$(BLOCK)_$(CORNER)/spec/table.md
 
 # ---- the whole sign-off -------------------------------------------------------------

@@ -1,8 +1,15 @@
 """Post script of the wake bench. Reads wake.dat and prints:
-settle_us      from RUN rising (2 us) until VOUT stays within 2 % of its final value (the
-               mean of the last 10 us)
-final_drift_mv that mean less the mean of the 10 us before: how far from settled the final
-               value still was
+vout_final_v   VOUT's final value: the asymptote of Vf - A exp(-t/tau) fitted to VOUT, averaged
+               over each 1 us period, in the last 30 us. The loop's slowest closed-loop pole
+               (tau 15 to 21 us, from the type III zeros below crossover) is still decaying
+               at the end of the run at the slow corners, so the mean of the last 10 us sat
+               up to 16 mV under the value VOUT goes to (ss_hot, 200 mA); if the fit fails, or
+               its tau is outside 1 to 200 us, or it lands over 3 % from that mean, the mean is
+               used and a line says so
+vout_end_v     the mean of the last 10 us; final_drift_mv: that mean less the mean of the
+               10 us before (how far from settled the run still was)
+tail_tau_us    the fitted time constant
+settle_us      from RUN rising (2 us) until VOUT stays within 2 % of its final value
 overshoot_pct  highest VOUT after RUN above that final value, in % (0 if it never passes it)
 vout_start_mv  VOUT when RUN rises (R12: within 10 mV of 0 V)
 ben_us, swen_us, ss_vref_us, ssdone_us, pg_us   when BEN, SWEN rise, SS reaches VREF,
@@ -20,6 +27,7 @@ duty_max_pct   the longest high time of DP (the high-side command, after the dea
 duty_headroom_pct    100 - blank_ns/10 - duty_max_pct: what BLANK leaves over the highest
                duty of the wake, in points of duty (R5: at least 5)"""
 import numpy as np
+from scipy.optimize import curve_fit
 
 import aw_wave as wave
 
@@ -29,11 +37,36 @@ PERIOD = 1e-6
 
 w = wave.read("wake.dat")
 t, v = w["time"], w["v(vout)"]
-final = wave.mean_over(t, v, T_END - 10e-6, T_END)
+end = wave.mean_over(t, v, T_END - 10e-6, T_END)
+wave.emit("vout_end_v", end)
+wave.emit("final_drift_mv", (end - wave.mean_over(t, v, T_END - 20e-6, T_END - 10e-6)) * 1e3, "{:.2f}")
+
+
+def fitted_final():
+    """Asymptote of the tail, from VOUT averaged over each 1 us period in the last 30 us."""
+    grid = np.arange(T_END - 31e-6, T_END, 5e-9)
+    n = int(round(PERIOD / 5e-9))
+    avg = np.convolve(np.interp(grid, t, v), np.ones(n) / n, mode="valid")
+    x = grid[: len(avg)] + PERIOD / 2 - (T_END - 30e-6)
+    model = lambda x, vf, a, tau: vf - a * np.exp(-x / tau)
+    try:
+        (vf, a, tau), _ = curve_fit(model, x, avg, p0=[end, 0.0, 15e-6], maxfev=2000)
+    except (RuntimeError, ValueError) as err:
+        print(f"tail fit failed ({err}): the final value is the mean of the last 10 us")
+        return end, None
+    if not (1e-6 < tau < 200e-6) or abs(vf - end) > 0.03 * end:
+        print(f"tail fit not used (tau {tau * 1e6:.3g} us, asymptote {vf:.4f} V): "
+              "the final value is the mean of the last 10 us")
+        return end, None
+    return vf, tau
+
+
+final, tau = fitted_final()
 after = t >= T_RUN
 settle = wave.settle_time(t, v, T_RUN, final, 0.02 * final) * 1e6
 wave.emit("vout_final_v", final)
-wave.emit("final_drift_mv", (final - wave.mean_over(t, v, T_END - 20e-6, T_END - 10e-6)) * 1e3, "{:.2f}")
+if tau is not None:
+    wave.emit("tail_tau_us", tau * 1e6, "{:.1f}")
 wave.emit("settle_us", settle, "{:.2f}")
 wave.emit("overshoot_pct", max(0.0, (v[after].max() - final) / final * 100), "{:.3f}")
 wave.emit("vout_start_mv", np.interp(T_RUN, t, v) * 1e3, "{:.2f}")

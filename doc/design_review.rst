@@ -30,43 +30,43 @@ run with ``make block``. Figures are on the extracted core where the bench holds
      - major
      - the sequencer gates the VIN-side clock with bias_en; BEN clamps every mirror-fed
        node; per-block currents read
-     - @R1@
+     - ``off`` at every process, 5.0 V, 85 C (``signoff run signoff/aw_core.toml``, extracted core): 0.028 to 0.107 uA. Per block (``benches/blocks/off_blocks.sp``, ff_hot, CLK running, stopped low, stopped high): 0.110 uA in all, 96.8 nA of it aw_drv's switches; the clock costs nothing on the VIN side (doc/blocks.md). Closed
    * - R2
      - the EA specified by GBW alone: with gm near 20 uS the network loses 24 deg at fc
      - major
      - gm >= 250 uS, gm/(2 pi C_VC) >= 25 MHz, C2 its own MIM
-     - @R2@
+     - ``benches/blocks/core_r2.sp`` on the extracted core: 3.8 to 5.3 deg up to 2 fc at tt, ss_cold, ss_hot, ff_cold; ff_hot 6.56 deg at 200 kHz against 6 deg, and 8.48 / 6.07 deg at two crossed corners (doc/blocks.md, doc/crossings.md). Open: ``R2_corners``; ``loop`` holds 68.2 deg at ff_hot, 2.7 V regardless
    * - R3
      - crossover moved with the res and cap corners: undershoot 92 to 95 mV at ss_hot
      - major
      - superseded by C2 (fixed ramp current, network sized with the zeros moving)
-     - @R3@
+     - ``step`` and ``loop`` at the slow corners (CI run): ss_cold undershoot 37.7 mV against 0.18/(2 pi fc C) = 29.9 mV (fc 86.1 kHz at 2.7 V, C 11.15 uF with cap high); ss_hot 40.9 mV against 32.4 mV (fc 79.2 kHz); the 8 mV between is the ESR step and the duty term. Limit 90 mV. Closed
    * - R4
      - the wake budget stopped at SS = VREF; the EA's soft minimum leaves FB low there
      - major
      - EA pair in weak inversion; SS runs past VREF + 0.3 V; budget to the handover
-     - @R4@
+     - ``benches/blocks/ea_follow.sp``: FB within 12 mV of VREF at SS = VREF + 44 to 91 mV over the five corners; ``wake`` (handover_mv) 49 to 95 mV; SSDONE at VREF + 168 mV (30 samples, sigma 2 mV); wake 115 us (tt) to 136 us (ss_hot, 200 mA) against 150. The budget now runs to the measured handover. Closed
    * - R5
      - switches sized at the best-case corner: wake at 200 mA short of duty at ss_hot
      - major
      - MP and MN sized at ss_hot, 2.7 V, 85 C
-     - @R5@
+     - ``benches/blocks/drv_rdson.sp``: MP 0.347 ohm, MN 0.324 ohm at ss_hot; ``wake`` at ss_hot, 200 mA: highest duty 70.6 % against 86.4 % that BLANK leaves, 15.8 points of headroom (>= 5). Closed
    * - R6
      - SSDONE inverted and floating: PG with VOUT near 0 V, "done" without VIN
      - critical
      - non-inverting down path with a defined level; PG after a rising ss_done seen after
        sw_en, dropped when it falls
-     - @R6@
+     - ``wake`` (pg_after_settle_us) and ``pgvin``: PG 1.5 us (tt), 6.6 to 7.7 us (ff_hot), 1.4 to 5.6 us (ss_cold) after VOUT stays within 2 % of its fitted final value; at ss_hot, 200 mA 5.5 us before (open: ``R6_ss_hot``); PG 0 V without VIN (pgvin). ff_hot closed
    * - R7
      - the level shifter sized at one corner: CLKH slow or stuck at ss_cold, 5.0 V
      - major
      - flip within 15 ns at both extremes; current-limited pull-ups
-     - @R7@
+     - ``benches/blocks/ls.sp`` at ss_cold and ff_hot (doc/blocks.md): every edge within the 15 ns. Closed
    * - R8
      - restart into a charged output: MN on at zero duty sinks about 1.5 A
      - critical
      - MN held off until SSDONE
-     - @R8@
+     - ``restart`` (rows restart_no_sink, restart_no_dip). Superseded by C1's fix: MN held off by aw_drv's pre-bias mode, not by SSDONE
    * - R9
      - a stopped clock removes the ramp reset and the duty limit
      - critical
@@ -86,22 +86,22 @@ run with ``make block``. Figures are on the extracted core where the bench holds
      - a current-source load before RUN pulls VOUT below 0 V through MN's body diode
      - minor
      - ``wake`` and ``off`` load VOUT with 1.8 V / load
-     - @R12@
+     - ``wake``: VOUT 0 mV when RUN rises at every corner run. Closed
    * - C1
      - enabling MN at SSDONE with VC wound down sinks current and dips VOUT
      - critical
-     - @C1fix@
-     - @C1@
+     - aw_drv's pre-bias mode: after an idle spell MN stays off until one N window ends with SW never above about 0.8 V (continuous conduction); the start runs on MN's body diode; a 320 ohm, 45 pF RC snubber on SW damps the switch node's ring in discontinuous conduction (0.6 mW at 3.6 V)
+     - ``restart`` at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V (eight runs, ``signoff sim``): lowest I(L) -1.6 to -6.2 mA (limit -0.3 A), dip 0.04 to 0.05 mV (limit 36 mV), every run to its end (158 us). Closed
    * - C2
      - the matched ramp makes the crossover go as RC squared
      - major
      - ramp current a fixed mirror of IBIAS into MIM; network sized with the zeros moving
-     - @C2@
+     - ``benches/blocks/loop_design.py``; ``loop`` at every corner: PM 68.2 to 80.8 deg at 2.7 V where run (CI run). Closed
    * - C3
      - an unpowered VIN reads as "done"
      - major
      - two thick inverters on VDDD from SSDONE with a weak pull-down
-     - @C3@
+     - ``pgvin`` (row pg_low_without_vin) and ``benches/blocks/ls.sp`` with VIN at 0 V. Closed
    * - D1
      - VDDD or CLK lost while running leaves MN on: I(L) -1.86 A, VOUT -0.79 V
      - critical
@@ -111,31 +111,31 @@ run with ``make block``. Figures are on the extracted core where the bench holds
      - SSDONE's threshold follows the resistor corner and carries 8.2 mV sigma of offset:
        SSDONE, MN's enable and PG's count can come before VOUT is in band
      - major
-     - @D2fix@
-     - @D2@
+     - SSDONE at SS = 1.25 VREF: a buffer of VREF with a gain set by equal res_high_po units (one over four) into a second comparator; pairs of 256 um2
+     - ``benches/blocks/ss_threshold.sp`` over 30 fixed-seed samples: SSDONE at VREF + 168.3 mV mean, sigma 1.95 mV, 164.3 to 171.2 (tt); 170.8 mV, sigma 1.96 (ff_hot); 168.4, sigma 1.98 (ff_cold); 73 mV over the worst handover (95 mV, ss_hot); the buffer's phase margin 64.7 to 74.1 deg (``ss_loop.py``). Closed
    * - D3
      - the SSDONE offset chain sinks 0.25 uA from VREF: 30 mV of VOUT with 40 kohm
      - major
      - VREF drives gates only
-     - @D3@
+     - ``ss_threshold.sp``: VREF's DC current under 1 pA at every corner; every row is run with VREF through 40 kohm (benches/sources.spice). Closed
    * - D4
      - IBIAS floats in shutdown and dumps its charge at each wake
      - minor
-     - @D4fix@
-     - @D4@
+     - an NMOS from the IBIAS pin to GND on BENB: the pin rests near GND in shutdown; no VIN current
+     - ``benches/blocks/bias.sp`` and ``off_blocks.sp``: pin at 0.014 to 0.034 V in shutdown over the corners (-40 and 85 C), VIN current 0; after BEN the outputs are within 1 % in 0.22 to 0.43 us with no overshoot over 0.07 % (doc/blocks.md). Closed
    * - D5
      - wake overshoot 3.26 % at ff, 5.0 V, -40 C; PG before VOUT is within 2 %
      - critical
      - the handover at SSDONE (D2); ``ff_cold`` a locked corner
-     - @D5@
+     - ``wake`` at ff_cold, both loads: overshoot 0.064 % (200 mA) and 0.082 % (10 mA) against 3 %, wake 89.9 us, PG 11.6 and 11.8 us after VOUT stays within 2 % of its fitted final value (``signoff sim``, the design as committed). Closed
    * - D6
      - the loop reading at the fast corners is not understood (averaged 55.6 deg against
        67.8 deg measured at ff_hot, 2.7 V)
      - major
      - a second measurement: other amplitudes, a longer window, the loop split at VC
-     - @D6@
+     - ``loop`` with half amplitudes and a 100 us window, and ``benches/loop_split.sp`` at ff_hot and tt (doc/loop_reading.md): 67.3 to 74.8 deg at ff_hot, 2.7 V; the compensator half matches the ideal network within 0.2 dB and 2 deg, the modulator half carries 4 to 17 deg of lead from VC's 189 mV ripple, which an averaged model lacks. Closed
    * - D7
      - the VALLEY buffer's stability is not shown with its real load
      - minor
-     - @D7fix@
-     - @D7@
+     - none needed: the buffer was stable with its real load
+     - ``benches/blocks/ramp_load.sp`` at every locked corner and the crossings: phase margin at least 79.7 deg, gain margin at least 20.8 dB, with the real preset and running loads; the preset settles within 2.2 mV in 2 us (target 10 mV), so ``ramp_preset`` is closed too (doc/blocks.md, doc/crossings.md). Closed

@@ -8,7 +8,7 @@
 * Network (tt): R1 480k, Rb 240k, R2 400k, R3 4.97k, C1 23.6 pF, C2 0.249 pF, C3 20.0 pF.
 * MIM plates: c0 (first terminal) is the top plate; bottom plates (c1) sit on VOUT and VC,
 *   low-impedance nodes; FB only ever sees top plates (C2 top on FB, R3 and R2 also on FB).
-* Measured with aw_ea (R2 bench): doc/core.md.
+* Measured with aw_ea (R2 bench): doc/blocks.md, "aw_core" (deck benches/blocks/core_r2.sp).
 .subckt aw_comp VOUT FB VC GND
 * R1 = 6 units of 80 k (l = 79.4 um each; 80 k, not less: the EA's loop gain around the
 * network goes with the impedance level, review R2); units shared with Rb for ratio matching

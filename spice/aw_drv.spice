@@ -9,20 +9,8 @@
 *   chain delay <= 20 ns; shutdown leakage of MP + MN <= 2 uA at ff, 5.0 V, 85 C.
 * Chains: DP -> GP five inverters (odd: DP high gives GP low), DN -> GN a NAND2 with PBMB and
 *   three inverters (DN high gives GN high unless PBM), each stage about x4 wider than the one before.
-* Measured (ngspice-45, decks in benches/blocks, run from /tmp/aw_run/power):
-*   drv_rdson_ss_hot.sp : MP 0.347 ohm, MN 0.324 ohm at 0.2 A (ss, 2.7 V, 85 C)
-*   drv_rdson_ss_cold.sp: MP 0.247 ohm, MN 0.209 ohm (ss, 2.7 V, -40 C)
-*   drv_sw_tt.sp (tt, 3.6 V, 1 MHz, 0.2 A, 15 ns ideal dead time): delay DP>GP 1.19/1.02 ns
-*     (on/off), DN>GN 1.12/0.83 ns; GP fall/rise 0.90/0.59 ns, GN rise/fall 1.35/0.31 ns (10-90);
-*     charge from VIN into the chains 0.263 nC per cycle; gate overlap (shoot-through) 0 ns;
-*     SW min -1.05 V (MN body diode in the dead time); GN peak while off 0.27 V;
-*     input capacitance 20.4 fF at DP, 20.3 fF at DN.
-*   drv_sw_ss_hot.sp (ss, 2.7 V, 85 C): slowest delay 1.66 ns, slowest edge 2.01 ns (GN rise),
-*     0.187 nC per cycle, overlap 0 ns.
-*   drv_sw_ff_hot.sp (ff, 5.0 V, 85 C): delays <= 1.12 ns, 0.399 nC per cycle, overlap 0 ns,
-*     GN peak while off 0.38 V.
-*   drv_leak_ff_hot.sp (ff, 5.0 V, 85 C, gates off): from VIN 0.095 uA with SW at 0 V,
-*     0.067 uA with SW at 1.8 V.
+* Measured figures (Rdson, delays, edges, gate charge, overlap, leakage): doc/blocks.md,
+*   "aw_drv" (decks benches/blocks/drv_rdson.sp, drv_sw.sp, drv_leak.sp).
 * Pre-bias mode (design review R8, case C1; notes/failures.md "Wake-up handover"): after
 *   switching has been idle (DP and DN both low for 0.13 to 0.45 us: SWEN low, shutdown), MN
 *   stays off (PBM high) until one N window (DN high) ends in which SW never rose above about
@@ -36,12 +24,8 @@
 *   With switching running the latch has two DC solutions: an .ic inside the cell starts
 *   every transient with PBM low (MN enabled, the running state of the steady-state benches);
 *   a start from shutdown sets it again through the idle timer right after the operating point.
-* Measured with the pre-bias mode (signoff sim, benches/restart.sp, 158 us, into 1.8 V with
-*   no load; tt, ss_cold, ff_hot, ff_cold at 2.7 and 5.0 V): MN stayed off in all eight,
-*   lowest I(L) -1.6 to -6.2 mA, dip 0.04 to 0.05 mV, the loop regulating for 6 (ss_cold,
-*   2.7 V) to 57 us (ff_cold, 5.0 V) before the run ends. The snubber cut the tt, 5.0 V run
-*   from 14.0 to 9.3 minutes. A stimulus deck (P pulses of 10 to 150 ns, SW ringing, five
-*   corners) gave no false clear; three windows of continuous conduction cleared it.
+* Measured with the pre-bias mode: doc/blocks.md, "aw_drv" (benches/restart.sp and
+*   benches/blocks/drv_prebias.py).
 * Junctions: switches drawn as 20 um fingers, nf = 50 per instance, drains shared between
 *   finger pairs: AD = AS = 0.29 um x W, PD = 25 x 1.16 um (drain strips, no gate edge),
 *   PS = 24 x 1.16 + 2 x 20.58 um (two end strips).  Inverters: one finger, AD = AS = 0.29 W,

@@ -18,14 +18,8 @@
 *   only once its gate is near its off rail: break-before-make through the real gates.
 *   Dead time = sensing + two gates + the driver's delay to the other gate's threshold.
 * Targets (Aarwake architecture, "Blocks", aw_dt): dead time 5 to 20 ns on each edge at tt, no overlap, no static current.
-* Measured (ngspice-45, benches/blocks/dt_<corner>.sp, stand-in driver of inverter chains
-*   into 40 pF, DP->GP 10.0 ns and DN->GN 8.5 ns at tt; thresholds from dt_vth_<corner>.sp):
-*   dead time, N off -> P on / P off -> N on (ns): tt 11.5 / 10.9; ss_cold 21.6 / 22.4;
-*     ss_hot 23.5 / 25.3; ff_hot 6.1 / 5.8 (same in the 90 % duty-limit period)
-*   overlap (max of min(GN - Vtn, VIN - Vtp - GP)): -0.59 V at tt, < 0 at every corner run
-*   VIN current: 0.28 nA static, 1.05 uA switching at 1 MHz (tt)
-*   both off with SWEN low (the MN-before-SSDONE figure of the first cut no longer applies:
-*   SSDONE left the N request for aw_drv's pre-bias mode; the dead times were not rerun)
+* Measured figures (dead times, overlap, current): doc/blocks.md, "aw_dt" (decks
+*   benches/blocks/dt.sp, dtdrv.sp) and doc/mismatch.md.
 *
 .subckt aw_dt PWM BLANK SWEN SSDONE GPS GNS DP DN VIN GND
 * ---- requests

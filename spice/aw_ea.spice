@@ -11,7 +11,7 @@
 * Anti-windup: follower MNC (VIN to VC) whose gate VG is a replica diode MNR on VALLEY at 1 uA:
 *   it only conducts when VC drops about 0.1 V below VALLEY.
 * Measured figures (gm, gain, offset, follower, R2 lag, preset) and the decks that made them:
-*   doc/core.md.
+*   doc/blocks.md, "aw_ea" and "aw_core" (decks benches/blocks/ea_*.sp, core_r2.sp).
 .subckt aw_ea VREF SS FB VC VALLEY IB BEN BENB SWEN VIN GND
 * ---- bias from IB (10 uA sunk by aw_bias)
 XMPB IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; diode, 10 uA, Vov ~0.3 V

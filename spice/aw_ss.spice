@@ -18,23 +18,9 @@
 * Sizes: current units W 2 L 16 (0.25 uA each; 32 um2 halves the slope's spread against
 *   W 1 L 8); A1 and A2 pairs W 32 L 8 (256 um2) in weak inversion, mirrors W 8 L 20
 *   (W/L 0.4, so their gm and their share of the offset are well below the pair's).
-* Measured (ngspice-45 through signoff sim, schematic; benches/blocks/ss_threshold.sp,
-*   VREF through 40 kohm; benches/blocks/ss_loop.py):
-*   nominal   slope mV/us  VTH-VREF mV  SSDONE at SS-VREF mV  after SWEN us  VIN uA ramp/done
-*   tt        7.71         149.6        168.9                 99.6           4.54 / 4.79
-*   ss_cold   6.79         149.8        166.4                 112.8          4.51 / 4.76
-*   ss_hot    6.77         149.7        168.5                 113.3          4.52 / 4.76
-*   ff_hot    8.89         149.5        171.4                 86.7           4.58 / 4.83
-*   ff_cold   9.00         150.4        169.1                 85.4           4.60 / 4.85
-*   30 fixed-seed mismatch samples (signoff --samples 30), SSDONE at SS - VREF:
-*     tt 168.3 mV mean, sigma 1.95, 164.3 to 171.2; ff_hot 170.8, sigma 1.96, 166.6 to 173.8;
-*     ff_cold 168.4, sigma 1.98, 164.3 to 171.4 (VTH alone: sigma 1.64 mV at tt).
-*     Slope at tt: 7.71 mV/us mean, sigma 0.167.
-*   VREF's DC current under 1 pA at every corner; BEN low: 26 to 71 pA from VIN; SSDONE
-*     <= 20 uV before SS reaches VTH (no glitch at BEN or SWEN).
-*   A1 loop gain (cut at XMA1's gate, double injection): phase margin 69.0 deg (tt), 74.1
-*     (ss_cold), 71.3 (ss_hot), 64.7 (ff_hot), 66.7 (ff_cold); crossover 112 to 205 kHz;
-*     gain margin >= 15.8 dB; DC loop gain 64 to 71 dB.
+* Measured figures (slope, threshold over the corners and 30 mismatch samples, the
+*   buffer's loop gain, currents): doc/blocks.md, "aw_ss" (benches/blocks/ss_threshold.sp,
+*   ss_loop.py).
 .subckt aw_ss SS SSDONE VREF IB BEN BENB SWEN SWENB VIN GND
 * ---- long-L PMOS mirror from IB, equal units of W=2 L=16 (0.25 uA each)
 XMPD IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode, 10 units at 2.5 uA

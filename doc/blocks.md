@@ -298,10 +298,48 @@ bench's sources, RUN low, VOUT on 180 ohm. CLK runs 0-20 us, stays low 20-35 us 
 | aw_pwm | 0.073 | 0.718 | 0.718 | 0.718 | 0.104 |
 | aw_dt | 0.082 | 2.599 | 2.599 | 2.599 | 0.097 |
 | aw_drv | 0.81 | 96.81 | 96.80 | 96.80 | 14.79 |
-| VIN and VDDD together (uA) | 0.0016 | 0.1104 | 0.1099 | 0.1099 | 0.0161 |
+| VIN and VDDD together (uA) | 0.0016 | 0.1105 | 0.1099 | 0.1099 | 0.0161 |
 
 The clock costs nothing on the VIN side: the sequencer holds CLK_VIN low with RUN low, and
 every block draws the same with CLK running or stopped. The sequencer's own VDDD current is not counted until it is synthesised (RTL).
 CLKH rises once, to VIN, at 1.0 us, at the RTL's first clock edge after time zero, and stays
 at most 10 nV from 2 us on. The IBIAS pin sits at 0.0209 V (tt), 0.0197 V (ff_hot),
 0.0135 V (ff_cold).
+
+## aw_ss (a part of the drawn core)
+
+Moved from the netlist's header; runs as named, on the schematic of aw_ss, VREF through
+40 kohm:
+
+```
+Measured (ngspice-45 through signoff sim, schematic; benches/blocks/ss_threshold.sp,
+  VREF through 40 kohm; benches/blocks/ss_loop.py):
+  nominal   slope mV/us  VTH-VREF mV  SSDONE at SS-VREF mV  after SWEN us  VIN uA ramp/done
+  tt        7.71         149.6        168.9                 99.6           4.54 / 4.79
+  ss_cold   6.79         149.8        166.4                 112.8          4.51 / 4.76
+  ss_hot    6.77         149.7        168.5                 113.3          4.52 / 4.76
+  ff_hot    8.89         149.5        171.4                 86.7           4.58 / 4.83
+  ff_cold   9.00         150.4        169.1                 85.4           4.60 / 4.85
+  30 fixed-seed mismatch samples (signoff --samples 30), SSDONE at SS - VREF:
+    tt 168.3 mV mean, sigma 1.95, 164.3 to 171.2; ff_hot 170.8, sigma 1.96, 166.6 to 173.8;
+    ff_cold 168.4, sigma 1.98, 164.3 to 171.4 (VTH alone: sigma 1.64 mV at tt).
+    Slope at tt: 7.71 mV/us mean, sigma 0.167.
+  VREF's DC current under 1 pA at every corner; BEN low: 26 to 71 pA from VIN; SSDONE
+    <= 20 uV before SS reaches VTH (no glitch at BEN or SWEN).
+  A1 loop gain (cut at XMA1's gate, double injection): phase margin 69.0 deg (tt), 74.1
+    (ss_cold), 71.3 (ss_hot), 64.7 (ff_hot), 66.7 (ff_cold); crossover 112 to 205 kHz;
+    gain margin >= 15.8 dB; DC loop gain 64 to 71 dB.
+```
+
+## aw_drv: the pre-bias mode (design review R8, case C1)
+
+Moved from the netlist's header:
+
+```
+Measured with the pre-bias mode (signoff sim, benches/restart.sp, 158 us, into 1.8 V with
+  no load; tt, ss_cold, ff_hot, ff_cold at 2.7 and 5.0 V): MN stayed off in all eight,
+  lowest I(L) -1.6 to -6.2 mA, dip 0.04 to 0.05 mV, the loop regulating for 6 (ss_cold,
+  2.7 V) to 57 us (ff_cold, 5.0 V) before the run ends. The snubber cut the tt, 5.0 V run
+  from 14.0 to 9.3 minutes. A stimulus deck (P pulses of 10 to 150 ns, SW ringing, five
+  corners) gave no false clear; three windows of continuous conduction cleared it.
+```

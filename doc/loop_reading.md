@@ -64,4 +64,4 @@ crossover is the VC ripple's lead, measured above; an averaged prediction that a
 more delay or less damping reads lower still. The row phase_margin is judged on the
 switching transistors, as the specification asks, and its reading is understood: the
 compensator as designed, the modulator with a measured ripple lead. The margin that the
-averaged model gives without the lead (about 63 deg at ff_hot, 2.7 V) is still above 45 deg.
+averaged model gives without that lead (about 63 deg at ff_hot, 2.7 V) is still above 45 deg.

@@ -111,7 +111,7 @@ stays in `signoff/pending` with its best figure.
 ## Timing path: aw_ramp, aw_pwm, aw_dt
 
 Each: symptom, cause, fix. Figures are from the named block bench (ngspice-45, run in
-/tmp/aw_run/timing).
+one run folder for the block group).
 
 ### aw_pwm
 1. Output stuck near mid-rail, 117 uA, PWM not rising at RAMP 0.6 V (pwm_tt.sp, first topology).
@@ -223,3 +223,126 @@ Each: symptom, cause, fix. Figures are from the named block bench (ngspice-45, r
   layout was being drawn.
 - Fix: the unit size is set once in the script (`SUW`, `SUL`); the stack was redrawn and the
   match rerun.
+
+## Block benches, crossings and mismatch
+
+### The ramp's slope and BLANK moved with VIN
+- Symptom: `ramp.sp` at ss_cold gave BLANK 132 ns and a slope of 1.139 V/us at 2.7 V, but
+  106 ns and 1.425 V/us at 5.0 V (ff_hot: 89 ns at 5.0 V, 101 ns at 2.7 V). The highest duty
+  (`dtdrv.sp`) was 90.6 % at ff_hot and 90.8 % at ff_cold, over the 90 % duty limit.
+- Cause: the ramp and timing currents were plain L = 2 um PMOS mirrors; their Vsd follows VIN
+  (up to 4.3 V at 5.0 V against the diode's 1 V), and channel-length modulation added up to a
+  quarter to the current.
+- Fix: a cascode on the ramp source (gate 0.3 V below the diode's, from 30 kohm under the diode)
+  and, for the timing source, the switch itself made the cascode (its gate goes to that bias,
+  not to 0 V, while BLANK is high). Slope and BLANK then move under 1 % from 2.7 to 5.0 V.
+  The timing capacitor went from 0.91 to 0.83 pF and the ramp capacitor from 4.0 to 3.7 pF:
+  BLANK 101 to 131 ns, highest duty 85.7 to 89.5 % over the five corners (before the next fix).
+
+### One mismatch sample went over the 90 % duty limit
+- Symptom: `dtdrv.sp` at ff_cold, 28 fixed-seed samples: highest duty 89.51 % mean, sigma
+  0.33 %, one sample at 90.11 %; BLANK sigma 3.3 ns (3.3 %).
+- Cause: the one-shot's comparator had a W 2 / L 1 PMOS pair and W 1 / L 1 NMOS mirror; their
+  offset against the 0.6 V threshold was a large share of BLANK's spread.
+- Fix: pair W 4 / L 2, mirror W 2 / L 2 (four times the area). The larger comparator is about
+  5 ns slower; with the timing capacitor at 0.83 pF, BLANK is 106 ns at ff_cold and the
+  highest duty 89.1 % there (85.1 % at ss_hot). A first try with 0.87 pF as well gave
+  84.5 % at ss_hot for 88.6 % at ff_cold: more margin to the limit than needed, taken from the
+  duty headroom at ss_hot.
+
+### A cascode with a switch below it shortened BLANK
+- Symptom: with a separate cascode between the timing mirror and its switch, BLANK fell to
+  73 ns at ff_hot, 5.0 V (from 89 ns), while it held at 2.7 V.
+- Cause: with the switch off, the node between cascode and switch rose to VIN; at each BLANK
+  start its charge (the wide cascode's junction and gate) went into the 0.9 pF timing cap, a
+  step that grew with VIN.
+- Fix: no separate cascode; the switch's gate swings between VIN and the cascode bias, so the
+  switch is the cascode and nothing is left charged to VIN.
+
+### IBIAS floated to the bias source's compliance in shutdown (design review D4)
+- Symptom: `bias.sp`: the IBIAS pin at 4.14 V (tt) and 5.41 V (ff_hot) with BEN low; with
+  1 pF on the pin (a pad and its ESD diodes) every bias output rose to 9.4 times (tt) and 16.9
+  times (ff_hot) its settled value as BEN rose, for under 0.2 us.
+- Cause: BEN low opened the pin's only path, so the source's 10 uA charged the pin up to its
+  clamp, and that charge went into the mirror's gate when BEN rose.
+- Fix: XPD in aw_bias, an NMOS from the pin to GND on BENB: the pin sits at 14 to 34 mV in
+  shutdown, the source's current goes to GND (none from VIN), and the outputs rise without
+  overshoot, within 1 % in 0.22 to 0.25 us (0.37 to 0.43 us with the 1 pF pin).
+- A first reading of the same case gave a 19 us tail; that was the trapezoidal rule ringing
+  (see "bias.sp crawled" below), not the circuit.
+
+### Dead-time bench: the thresholds' DC sweep did not finish at ss_cold
+- Symptom: `dtdrv.sp` at ss_cold had not finished after 10 minutes.
+- Cause: the replica switches' thresholds were found by a DC sweep, and every one of its 1000
+  points solved the whole switching circuit again, with gmin stepping at ss_cold. A servo on
+  the replicas' gates (a B source) then stopped the transient at 3.4 ns (timestep too small).
+- Fix: diode-connected replicas at 100 nA * W/L, read at the transient's operating point:
+  35 to 60 s a run at every corner.
+
+### The stand-in driver overstated the dead time
+- Symptom: `dt.sp` (inverter chains of about 10 ns into 40 pF) gave 11.5 / 10.9 ns at tt and
+  6.1 / 5.8 ns at ff_hot; with the real aw_drv (`dtdrv.sp`) they are 6.6 / 7.1 ns at tt,
+  4.7 / 5.0 ns at ff_hot and 3.3 / 3.2 ns at ff_cold, under the 5 ns target.
+- Cause: aw_drv's chains turn the gates in about 1 ns, not 10; the dead time is aw_dt's own
+  sensing and logic.
+- Fix: none yet in aw_dt (not this block group's); never below zero, no overlap of the gates
+  (`dtdrv.sp`, 30 mismatch samples, doc/mismatch.md). Kept open for aw_dt.
+
+### Block decks lost aw_ea when the core became one drawn cell
+- Symptom: `ea_ac`, `ea_follow`, `ea_preset`, `ea_offset` stopped with "unknown subckt aw_ea".
+- Cause: signoff/aarwake.toml now lists aw_core in place of aw_ea, aw_comp and aw_ss, and a
+  deck only gets the listed cells.
+- Fix: the EA decks include spice/aw_ea.spice themselves; decks of the core include aw_core,
+  which signoff replaces by its extraction.
+
+### bias.sp crawled at ff, 85 C, 2.7 V
+- Symptom: `bias.sp` had not finished after 5 minutes at ff_hot with VIN at 2.7 V (a crossing);
+  its first microsecond alone took 40 s, against 5 s for the whole run at tt.
+- Cause: the trapezoidal rule rang on the pins that XPD holds near GND in shutdown (an ideal
+  current source into an NMOS in triode), and the time step collapsed.
+- Fix: `.options method=gear` in that deck: 0.5 s for the same microsecond.
+
+### drv_sw stopped at ff_cold
+- Symptom: `drv_sw.sp` at ff_cold: "timestep too small" at 9.4 us, at GP.
+- Cause: the trapezoidal rule rang on GP's edge with the switch node.
+- Fix: `.options method=gear` in that deck; the tt figures are unchanged.
+
+### The VALLEY buffer's first transient started from the AC's operating point
+- Symptom: `ramp_load.sp`'s first run measured the VC preset from a C1 already charged.
+- Cause: a source with both a dc value and a PWL starts the transient from its dc value, and
+  the dc values were those of the AC test (BEN high).
+- Fix: dc values are the shutdown state, the transient runs first, and the AC tests follow
+  with `alter`.
+
+## Loop reading and integration
+
+### The loop reading at ff_hot, 2.7 V disagreed with an averaged prediction (design review D6)
+- Symptom: `loop` read 67.8 deg where an averaged prediction made apart gave 55.6 deg.
+- Cause: not a bench fault. `benches/loop_split.sp` reads, in the same switching run, the
+  compensator VC/VOUT (within 0.2 dB and 2 deg of the ideal network) and the modulator with
+  the power stage VOUTF/VC, which leads the averaged modulator by 4 to 17 deg at 40 to
+  100 kHz: VC carries 189 mV of ripple (the output ripple through the network's
+  high-frequency gain), a current-mode-like feedback that an averaged voltage-mode model
+  lacks. The reading itself spreads by about 4 deg with tone amplitude and window (tones on
+  multiples of 20 kHz share intermodulation bins).
+- Fix: none to the design; the answer stands in doc/loop_reading.md. The bench's tones are
+  not moved off harmonic relations yet.
+
+### fc_2v7, attempt 1: the crossover at 2.7 V sits above the specified 55 kHz
+- Symptom: `loop` at tt reads 66.7 kHz at 2.7 V (first cut: 63.6 kHz) and 92.9 kHz at 5.0 V
+  (first cut), against "near 55 kHz" and "near 100 kHz".
+- Cause: with a -1 slope fc would go as VIN (ratio 1.85); the measured ratio is 1.46. The VC
+  ripple that leads the modulator (above) also lowers its gain, more at 5.0 V where the
+  inductor ripple is twice as large, so one network cannot put both ends on the specified
+  figures: lowering R2 by 14 % would bring 2.7 V to about 57 kHz and 5.0 V to about 80 kHz.
+- Fix: none yet; the network is drawn. Listed as fc_2v7 with its best figure.
+
+### A whole sign-off run beside design runs did not end in time
+- Symptom: a `bash .ci/run` on a clean clone, started while six design simulations shared
+  the 8 cores, had printed only `step` and four `loop` runs after 45 minutes.
+- Cause: the run now holds about 300 core-minutes (five corners, eight `restart` runs of 7 to
+  12 minutes, 90 `dtdrv` mismatch samples); with twelve to eighteen simulations on 8 cores
+  each took two to three times its time alone, and the benches' 10-minute time-outs would
+  have failed `wake` and `vout` runs.
+- Fix: the switching benches' time-outs are 20 minutes (nothing simulated changed); the
+  whole run is to be made on an idle machine. The run was stopped, its figures kept.
