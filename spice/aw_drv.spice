@@ -109,7 +109,7 @@ XBE3P en fb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XBE1N en dnb pk5 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 stack
 XBE2N pk5 dnd pk6 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 stack
 XBE3N pk6 fb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 stack
-* idle timer: DP and DN both low charges tmr by a weak PMOS (about 0.3 uA into 0.6 pF)
+* idle timer: DP and DN both low charges tmr by a weak PMOS into 0.58 pF (VIN/2 after 0.13 to 0.45 us)
 XBIP1 idp DP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR2(DP, DN) series PMOS
 XBIP2 idle DN idp VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR2 series PMOS
 XBIN1 idle DP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ NOR2

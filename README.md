@@ -63,9 +63,10 @@ row at all five locked corners.
 | load_step_recovery_fast (stretch) | <= 5 us | 0 us | 4.98 us (ff_cold) | `step`, CI run | met |
 
 The wake figures use `benches/wake_post.py`'s final value, the asymptote of a fitted tail
-(the loop's slowest closed-loop pole, tau 15 to 22 us, is still decaying at the end of the
-140 us run at the slow corners: the mean of the last 10 us sat up to 15 mV under it). With
-the earlier final value (that mean) the same waveforms give 113.9 to 129.0 us. Wake events
+(the loop's slowest closed-loop pole, tau 12 to 22 us, is still decaying at the end of the
+160 us run at the slow corners: the mean of the last 10 us sat up to 15 mV under it). With
+the earlier final value (that mean) the same waveforms give 113.9 to 129.0 us at tt and the
+slow corners. Wake events
 at tt: BEN 1.5 us, SWEN 5.5 us, SS at VREF 83.9 us, SSDONE 107.3 us, PG 116.5 us (1.5 us
 after VOUT stays within 2 %); SSDONE at SS = VREF + 168 mV, FB within 12 mV of VREF at
 SS = VREF + 49 to 95 mV (handover, R4); duty headroom against BLANK at ss_hot, 200 mA:

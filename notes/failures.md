@@ -346,3 +346,128 @@ one run folder for the block group).
   have failed `wake` and `vout` runs.
 - Fix: the switching benches' time-outs are 20 minutes (nothing simulated changed); the
   whole run is to be made on an idle machine. The run was stopped, its figures kept.
+
+## Wake-up handover
+
+Figures from `signoff sim` on the schematic blocks with the drawn core's extraction, unless a
+block bench is named.
+
+### The SSDONE threshold followed the resistor corner and loaded VREF (design review D2, D3)
+- Symptom (first cut): SSDONE at VREF + 94 mV mean, sigma 8.2 mV, 77 to 108 mV (20 samples,
+  ff_hot), where aw_ea reaches FB = VREF - 12 mV only at SS = VREF + 93 mV; 0.25 uA out of VREF.
+- Cause: the offset was a current through 400 k of res_high_po on top of VREF, not a ratio,
+  and its current came out of VREF.
+- Fix: VTH = 1.25 VREF from amplifier A1 with equal res_high_po units (one over four), VREF on
+  a gate only; comparator A2 between SS and VTH. SSDONE at SS = VREF + 168.3 mV, sigma 1.95 mV
+  (tt, 30 fixed-seed samples), + 170.8 mV, sigma 1.96 (ff_hot), + 168.4 mV, sigma 1.98
+  (ff_cold); VREF's current under 1 pA; A1's phase margin 64.7 to 74.1 deg over the five
+  corners (`benches/blocks/ss_threshold.sp`, `benches/blocks/ss_loop.py`).
+
+### SSDONE pulsed high when BEN rose (first draft of the new aw_ss)
+- Symptom: SSDONE at VIN for about 1 us right after BEN, SS at 0 V (scratch transient, tt).
+- Cause: A2's gain stage came out of power-down while VTH was still rising from 0 V.
+- Fix: A2's output held off while SWEN is low (y to VIN, x2 to GND); SSDONE now stays under
+  40 uV until the trip.
+
+### The restart stopped ngspice at MN's turn-off (case C1)
+- Symptom: `restart` at tt, 5.0 V: "timestep too small", node cinx, at 108.607 us, 1.45 us
+  after SSDONE, I(L) at -0.53 A.
+- Cause: MN turned off with 0.53 A flowing back into SW: SW rose 4.4 V in 0.15 ns (about 18 pF
+  of junctions) onto MP's body diode, to VIN + 1.2 V, with GP coupled 0.58 V above VIN; Newton
+  failed right there. The same turn-off in a deck of aw_drv alone (-0.55 A, the bench's VIN
+  network) runs through, SW peaking at 6.49 V.
+- Fix: no driver edge or tolerance changed: the 0.5 A reverse current is the fault (below).
+  In forced PWM at no load MN turns off at about -0.12 A, which every steady-state bench runs.
+
+### Case C1, attempt 2: a window after SSDONE cannot meet the dip row (analysis)
+- Into a charged, unloaded output the converter does not switch before SSDONE (VC 0.665 V,
+  under the 0.7 V valley). Forced PWM needs VC = 0.7 V + 1.333 V/us x VOUT/VIN: 0.48 V more
+  at 5.0 V, 0.89 V more at 2.7 V.
+- aw_comp's integrator is 1/(R1 C1) = 1/(480 k x 23.6 pF) = 8.8e4 /s, so VOUT's error must
+  integrate to 5.5 us V (5.0 V) or 10 us V (2.7 V): 150 us and 280 us of handover inside the
+  36 mV dip, against the 20 to 30 us proposed. The derivative term (about 8 us x dVOUT/dt)
+  lends VC only while VOUT is falling. A VC preset would need aw_ea and the duty VOUT/VIN to
+  within a few %, against the ramp's +-11.5 % (MIM).
+- The same step, smaller, is design review D5: at 200 mA MN's enable at SSDONE replaces the
+  body diode's 0.7 V drop (duty about 0.1 less). With the D2 threshold, later than the first
+  cut's, `wake` at ff_cold, 200 mA gave 4.06 % overshoot (3.26 % before) and PG 7.8 us
+  before VOUT stayed within 2 %.
+
+### Case C1, fix: pre-bias mode in aw_drv
+- MN stays off after a start until an N window in which SW never rose (continuous
+  conduction on MN's body diode); aw_dt's N request no longer waits for SSDONE, and SSDONE
+  only gates PG. A start into a charged, light output runs in discontinuous conduction and
+  cannot sink; a start from 0 V reaches continuous conduction within the first microseconds
+  of the ramp, so MN is on long before the ramp ends.
+- `wake` at ff_cold, 200 mA: overshoot 0.114 % (from 4.06 %), PG 11.6 us after VOUT stays
+  within 2 %.
+
+### The pre-bias latch shared a node with the GP chain
+- Symptom: in the first restart run with the mode, PBM fell during every P pulse and rose
+  again.
+- Cause: the latch's NAND stack node was named p1, the GP chain's first node.
+- Fix: the mode's internal stack nodes renamed pk1 to pk8.
+
+### A slow RC edge fed two gates: a false end-of-window pulse enabled MN
+- Symptom: `restart` at tt, 5.0 V, 158 us: MN enabled at 132.6 us in discontinuous conduction,
+  I(L) -1.76 A, dip 55 mV, then ngspice stopped.
+- Cause: the 30 ns delay DND, a 100 k / 0.3 pF edge, drove both the end-of-window NAND3 and
+  the reset of the window's flag F; with 20 to 35 ns P pulses it fell slowly through both
+  thresholds, so F was reset while the NAND3 still saw DND high (a stimulus deck with gaps
+  of 10 to 150 ns and a ringing SW reproduced it at 34 ns gaps, tt).
+- Fix: the RC edge squared by three inverters; F reset by DNR, two slow inverters after DND.
+  The stimulus deck then kept the mode at all five corners; three windows of continuous
+  conduction still clear it.
+
+### A large simulator step flipped the window flag
+- Symptom: after that fix, `restart` at tt, 5.0 V still enabled MN at 131.6 us; the same deck
+  stopped at 132.5 us (a smaller time-step limit) did not.
+- Cause: the flag's latch held its state on minimum gates and femtofarads; a 5.5 ns step
+  across the DND edge let Newton settle on the other state.
+- Fix: 0.2 pF MIM on F, FB, PBM and PBMB. Then `restart` at tt kept MN off at 2.7 and 5.0 V.
+
+### The pre-bias latch's operating point
+- Symptom: in the steady-state harness (the `vout` deck), PBM's DC solution was high at
+  ss_cold and ss_hot, and later at tt: at ss_hot, 10 mA, MN never switched.
+- Cause: with switching running and neither input active the latch has two DC solutions.
+- Fix: `.ic v(pbm)=0` inside aw_drv: PBM low at the start at all five corners; a start from
+  shutdown sets it again through the idle timer right after the operating point.
+
+### The switch node rang through the restart
+- Symptom: `restart` at tt, 5.0 V took 14.0 minutes: 1200 and more time points a
+  microsecond once the loop pulsed in discontinuous conduction.
+- Cause: with MN off the inductor rings with the switch node's 45 pF at about 11 MHz, barely
+  damped (Z0 320 ohm, 0.1 ohm of coil).
+- Fix: a 320 ohm, 45 pF snubber from SW to GND in aw_drv: 9.3 minutes, same figures; it
+  costs 0.6 mW at 3.6 V and 25,000 um2 of MIM over the switches.
+
+### The wake's final value was not final at the slow corners
+- Symptom: `wake` at ss_hot, 200 mA, with the pre-bias mode: vout_final_v 1.7563 V at 140 us
+  with VOUT still rising 2 mV/us; settle_us 120.8 us was read against that value, and PG rose
+  with VOUT 2.5 % under 1.8 V. Run on to 160 us, the mean of the last 10 us was still 1.7821 V,
+  rising 1 mV/us, while FB sat 0.2 mV under VREF (3 FB = 1.7994 V).
+- Cause: the loop's slowest closed-loop pole (the type III zeros sit below crossover) leaves
+  a tail of tau 15 to 21 us; the first cut hid it behind the bump of MN's enable at SSDONE,
+  which pushed VOUT into the band early at the slow corners (and over 3 % at ff_cold).
+- Fix (bench): `wake` runs to 160 us, and the final value is the asymptote of an exponential
+  fitted to the period-averaged VOUT over the last 30 us (1.7974 V at ss_hot, 200 mA; within
+  0.25 % of 3 FB in the four runs checked), with the mean kept as vout_end_v and final_drift_mv.
+  The wake then reads 136.0 us at ss_hot, 200 mA (limit 150 us, plan 125 us).
+
+### PG before VOUT settles at ss_hot (design review R6), still open
+- Symptom: with the pre-bias mode PG rises 9 us after SSDONE as before, but VOUT reaches the
+  2 % band later: PG 5.5 us early at ss_hot, 200 mA; 0.3 us after at ss_hot, 10 mA; 1.4 to
+  1.5 us after at ss_cold, 200 mA and tt.
+- Cause: the slow tail above; SSDONE (VREF + 168 mV) comes 15 us before VOUT is in band at
+  ss_hot against 9 us of PG count.
+- Next: N_PG 8 to 20 in rtl/aw_seq.sv puts PG 12 us later (PG does not feed back into the
+  analog circuit, so the figures move by exactly 12 us): 6.5 us after settling at ss_hot,
+  200 mA, and 12 to 24 us after elsewhere. Not run; the sequencer is not this block group's.
+
+### Wake and restart runs outgrew their time budget
+- Symptom: `wake` took 10.2 to 14.1 minutes a run (160 us, 119,000 to 139,000 points, two at
+  once beside a full CI run), against about 4 to 5; `restart` 7.7 to 11.1 minutes.
+- Cause: forced PWM from the first microseconds of the ramp (about 780 points a microsecond
+  against 620 on the body diode), the longer wake run, and 120 us of controller clocking
+  before the loop takes over in `restart` (540 points a microsecond).
+- Fix: not found; `restart` has minutes = 20. The wake bench's minutes (10) needs the same.
