@@ -36,22 +36,24 @@ The sequencer is `rtl/aw_seq.sv`, its bench `tb/aw_seq_tb.sv`.
 ## Results
 
 Every row of the specification, on the extracted core with the rest schematic, with the
-bench's real sources. Where a figure below names a run, that run was made on the design as
-committed here (`signoff sim signoff/aarwake.toml BENCH --corner C`, one thread a run, on
-2026-12-23); "CI run" is a `bash .ci/run` on a clean clone of the commit before the last
-bench-setting change (which raised the benches' time-outs to 20 minutes and changed
-nothing simulated), started while design runs shared the machine: its figures below are
-those it had printed when this was written, and it had not ended. A corner without a figure
-was not run to the end on this design here; the CI that runs on each submission runs every
-row at all five locked corners.
+bench's real sources, from runs on the design as committed here (2026-12-23, one thread a
+run). `signoff sim` names a run of `signoff sim signoff/aarwake.toml BENCH --corner C`.
+"CI run" is a `bash .ci/run` on a clean clone of commit 939869b (the same circuits and
+benches as now; since then only the wake post script's final value, the benches' time-outs
+and documents changed), started while design runs shared the 8 cores and stopped after
+45 minutes: its figures are those it had printed. "Final CI run" is the same on a clean
+clone of 9b86ec9 (after it only documents, comments and the README changed), started at the
+end on a lighter-loaded machine; it had not ended when this was written, and its figures
+are the runs it had finished. A corner without a figure below was not run to the end on
+this design here.
 
 | row | limit | tt | worst corner run here | run | status |
 |---|---|---|---|---|---|
-| vout_accuracy | <= 3 % | @VOUT@ | - | `vout` | @VOUTS@ |
+| vout_accuracy | <= 3 % | 0.09 / 0.17 / 0.46 % over 3 mismatch samples (VOUT 1.7984 to 1.8083 V, VREF through 40 kohm) | 0.502 % (ss_hot, sample 1; ss_cold 0.502 %) | `vout`, final CI run: tt, ss_cold, ss_hot | met where run; ff_hot and ff_cold still running when this was written |
 | line_regulation | <= 20 mV | - | - | `line` | not run to the end on this design here (first cut: 11.8 mV) |
 | load_step_undershoot | <= 90 mV | 26.1 mV | 40.9 mV (ss_hot) | `step`, CI run, all five corners | met |
 | load_step_recovery | <= 20 us | 0 us (never outside 2 %) | 4.98 us (ff_cold) | `step`, CI run | met |
-| phase_margin | >= 45 deg | 73.8 deg at 2.7 V (fc 66.7 kHz) | 68.2 deg (ff_hot, 2.7 V, fc 54.9 kHz) | `loop`, CI run: 2.7 V at tt, ss_cold, ss_hot, ff_hot | met where run; 5.0 V and ff_cold not yet printed |
+| phase_margin | >= 45 deg | 73.8 deg at 2.7 V (fc 66.7 kHz), 77.8 deg at 5.0 V (fc 100.5 kHz) | 63.0 deg (ff_cold, 2.7 V, fc 54.7 kHz) | `loop`, CI run: 2.7 V at tt, ss_cold, ss_hot, ff_hot; `signoff sim` at ff_cold 2.7 V and tt 5.0 V | met where run; 5.0 V at the other corners not run to the end here |
 | wake_time | <= 150 us | 115.0 us (10 mA), 115.0 us (200 mA) | 136.0 us (ss_hot, 200 mA) | `wake` at all five corners, both loads | met |
 | wake_overshoot | <= 3 % | 0 % | 0.082 % (ff_cold, 10 mA) | same runs | met (ff_cold, design review D5: 0.064 % at 200 mA, wake 89.9 us, PG 11.6 us after VOUT is within 2 %) |
 | shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.052 uA (tt process) | 0.110 uA (ff, `benches/blocks/off_blocks.sp`) | `off` at tt; per block at ff_hot and ff_cold | met; the IBIAS pin at 0.021 V |

@@ -149,7 +149,7 @@ BLANK 80 to 150 ns, highest duty <= 90 %, <= 40 uA at tt.
 | 10 mV step on VREF: overshoot, SWEN high (%) | ramp_load | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | 10 mV step on VREF: overshoot, preset on (%) | ramp_load | 0.06 | 0.30 | 0.33 | 0.05 | 0.06 |
 | BLANK width with aw_dt and aw_drv (ns) | dtdrv | 121.6 | 136.8 | 136.4 | 106.5 | 105.9 |
-| highest duty that BLANK allows (%) | dtdrv | 87.20 | 85.36 | 85.10 | 88.90 | 89.10 |
+| highest duty that BLANK allows (%) | dtdrv | 87.20 | 85.35 | 85.10 | 88.90 | 89.09 |
 
 Design review D7: with its real load the buffer is stable at every corner, with at least
 110 deg of phase margin and 22 dB of gain margin; no change was needed. Its nulling resistor
@@ -172,9 +172,9 @@ First cut, same decks before the cascodes (tt / ss_cold / ss_hot / ff_hot): BLAN
 132.0 / 130.2 / 89.2 ns, slope 1.320 / 1.139 / 1.146 / 1.558 V/us, VIN current 39.8 / 37.9 /
 38.0 / 49.8 uA; highest duty 88.2 / 85.9 / 85.7 / 90.6 % (90.8 % at ff_cold). The first
 cut's slope rose about 25 % from 2.7 to 5.0 V (ss_cold: 1.139 to 1.425 V/us; ff_hot: 1.448 to
-1.558 V/us); now it holds within 0.5 %. The modulator gain therefore no longer falls as VIN
-rises: the loop's crossover should fall at 2.7 V and rise at 5.0 V, toward the
-specification's 55 and 100 kHz. `loop`, `step`, `line` and `wake` were not rerun here.
+1.558 V/us); now it holds within 0.5 %, so the modulator gain no longer falls as VIN rises.
+The loop's crossover with this ramp is in README, "Results" (`loop`); it was not rerun
+here.
 
 ## aw_pwm
 
@@ -206,8 +206,8 @@ threshold to the other's; the thresholds are Vgs of a diode-connected replica sw
 100 nA * W/L, read in the same run (the first cut read them with |Vds| 1.8 V in a deck of
 their own, 30 to 40 mV lower: its tt figures were 11.5 / 10.9 ns). a: N off to P on (BLANK's
 end); b: P off to N on (PWM's fall, or BLANK's start when PWM is held high). Target: 5 to 20 ns
-each edge, no overlap. Figures with aw_dt and aw_drv as committed (their designer's new
-versions, in progress, give `dtdrv` figures within 0.1 ns).
+each edge, no overlap. Figures with aw_dt and aw_drv as committed with aw_drv's pre-bias
+mode; the versions before it (commit 4421a7d) gave the same within 0.15 ns.
 
 | figure | deck | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -217,11 +217,11 @@ versions, in progress, give `dtdrv` figures within 0.1 ns).
 | overlap: max of min(GN - Vtn, VIN - Vtp - GP) (V) | dt | -0.63 | -0.85 | -0.65 | -0.42 | -0.58 |
 | VIN current, switching at 1 MHz (uA) | dt | 1.05 | 0.54 | 0.63 | 2.18 | 1.98 |
 | VIN current, static (nA) | dt | 0.15 | 0.10 | 0.35 | 3.15 | 0.15 |
-| dead time a (ns) | dtdrv | 6.58 | 9.66 | 12.88 | 4.70 | 3.26 |
-| dead time b (ns) | dtdrv | 6.98 | 10.59 | 14.90 | 4.91 | 3.20 |
-| dead time a, duty limit (ns) | dtdrv | 6.59 | 9.76 | 12.90 | 4.70 | 3.26 |
-| dead time b, duty limit (ns) | dtdrv | 6.98 | 10.59 | 14.89 | 4.92 | 3.20 |
-| overlap (V) | dtdrv | -0.477 | -0.690 | -0.495 | -0.233 | -0.442 |
+| dead time a (ns) | dtdrv | 6.60 | 9.72 | 12.92 | 4.72 | 3.27 |
+| dead time b (ns) | dtdrv | 7.05 | 10.68 | 15.02 | 4.95 | 3.22 |
+| dead time a, duty limit (ns) | dtdrv | 6.59 | 9.78 | 12.90 | 4.72 | 3.27 |
+| dead time b, duty limit (ns) | dtdrv | 7.03 | 10.68 | 15.02 | 4.95 | 3.23 |
+| overlap (V) | dtdrv | -0.478 | -0.687 | -0.493 | -0.235 | -0.444 |
 | threshold Vtn / Vtp (V) | dtdrv | 0.748 / -0.951 | 0.890 / -1.126 | 0.717 / -0.899 | 0.619 / -0.794 | 0.790 / -1.020 |
 
 With the real driver the dead time is aw_dt's own: 3.2 ns at ff_cold and 4.7 ns at ff_hot,
@@ -233,10 +233,12 @@ switches stay off with SWEN low (GP 2.70 to 5.00 V, GN under 15 mV, `dt`).
 Decks `drv_rdson.sp` (0.2 A through each switch, read at the end of a 1 us transient),
 `drv_sw.sp` (1 MHz into the filter at 0.2 A, ideal DP and DN with 15 ns gaps, Gear
 integration) and `drv_leak.sp` (both off, SW held at 0 V then 1.8 V). Targets (R5): MP <=
-0.5 ohm, MN <= 0.4 ohm at ss_hot; leakage of MP and MN <= 2 uA at ff_hot. Figures with aw_drv
-as committed; its designer's pre-bias mode, in progress, leaves MN off at `drv_rdson`'s
-operating point (so that deck reads after a transient) and stopped `drv_sw` at ff_hot
-("timestep too small" at GP).
+0.5 ohm, MN <= 0.4 ohm at ss_hot; leakage of MP and MN <= 2 uA at ff_hot. Figures of the
+aw_drv before its pre-bias mode (commit 4421a7d). With the pre-bias mode, `drv_rdson` and
+`drv_leak` give the same figures at every corner, the leakage within 0.002 uA (its latch
+leaves MN off at an operating point, so `drv_rdson` reads after a transient), but `drv_sw`
+stops at tt, ss_cold and ff_hot ("timestep too small" at GP; ff_cold not run) and ran to the
+end only at ss_hot: open for aw_drv.
 
 | figure | deck | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|

@@ -21,8 +21,9 @@ swapped in its model lines (`parameters_res_high` and `parameters_cap_high` for 
 the same folder with signoff's start-up file. Only the decks with a passive device were run
 there (`ramp`, `ramp_load`, `core_r2`, `dtdrv`); the other blocks have none, so P1 to P4 are
 their locked corners. All runs on 2026-12-23, ngspice-45, schematics except the drawn core
-(extracted). aw_dt and aw_drv as committed (their new versions are in progress), except
-`drv_rdson`, which ran with the new aw_drv (the same switches).
+(extracted). `dtdrv` and `dt` ran with aw_dt and aw_drv before aw_drv's pre-bias mode (commit
+4421a7d; at the locked corners the two give the same within 0.15 ns), `drv_rdson` with the
+pre-bias aw_drv (the same switches).
 
 ## Figures
 

@@ -4,14 +4,14 @@ Fixed-seed mismatch samples of the kit's statistical models: each run is one sam
 draws seed N of the section `tt_mm`, `ss_mm` or `ff_mm`, with the corner's passives), 30
 samples a corner, `signoff sim signoff/aarwake.toml BENCH --corner C --samples 30 -j 1`, on
 2026-12-23, ngspice-45, schematics. Statistics over the 30 samples: mean, sigma (n - 1), least
-and greatest. aw_dt and aw_drv as committed (their new versions, in progress, gave nominal
-`dtdrv` figures within 0.1 ns).
+and greatest. aw_dt and aw_drv as committed, with aw_drv's pre-bias mode (the versions before
+it, commit 4421a7d, gave the same at tt, ss_hot and ff_cold within 0.15 ns and 0.02 %).
 
 ## Rows
 
 Three rows of `signoff/aarwake.toml` hold the dead-time control to the specification over
-these samples, at tt, ss_hot and ff_cold (the corner where the dead time is shortest and
-BLANK shortest), all from the same `dtdrv` runs:
+these samples, at tt, ss_hot and ff_cold (the corner where the dead time and BLANK are
+shortest), all from the same `dtdrv` runs:
 
 | row | figure | limit | why it follows from the specification |
 |---|---|---|---|
@@ -29,23 +29,27 @@ times a (N off to P on, at BLANK's end) and b (P off to N on, at PWM's fall; a_l
 the same edges with PWM held high), the overlap of the gates, BLANK's width and the highest
 duty that BLANK allows.
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| dead time a (ns): mean, sigma | 6.577, 0.030 | 12.86, 0.080 | 3.263, 0.015 |
-| dead time a: least, greatest (ns) | 6.519, 6.660 | 12.68, 13.08 | 3.239, 3.299 |
-| dead time b (ns): mean, sigma | 6.979, 0.017 | 14.89, 0.057 | 3.206, 0.006 |
-| dead time b: least, greatest (ns) | 6.952, 7.018 | 14.79, 15.01 | 3.195, 3.218 |
-| least dead time of the four (ns), least sample | 6.519 | 12.68 | 3.182 |
-| overlap (V): greatest sample | -0.4735 | -0.4902 | -0.4407 |
-| BLANK (ns): mean, sigma | 121.6, 2.83 | 136.3, 2.93 | 105.9, 2.84 |
-| BLANK: least, greatest (ns) | 116.1, 127.8 | 130.8, 142.6 | 100.4, 112.4 |
-| highest duty (%): mean, sigma | 87.20, 0.28 | 85.11, 0.29 | 89.09, 0.28 |
-| highest duty: least, greatest (%) | 86.58, 87.75 | 84.47, 85.67 | 88.45, 89.65 |
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| dead time a (ns): mean, sigma | 6.595, 0.039 | 9.709, 0.113 | 12.89, 0.119 | 4.718, 0.020 | 3.271, 0.016 |
+| dead time a: least, greatest (ns) | 6.491, 6.696 | 9.492, 10.00 | 12.65, 13.19 | 4.672, 4.767 | 3.245, 3.318 |
+| dead time b (ns): mean, sigma | 7.046, 0.022 | 10.68, 0.050 | 15.02, 0.065 | 4.952, 0.011 | 3.225, 0.009 |
+| dead time b: least, greatest (ns) | 7.012, 7.099 | 10.59, 10.79 | 14.90, 15.17 | 4.933, 4.977 | 3.210, 3.245 |
+| least dead time of the four (ns), least sample | 6.491 | 9.483 | 12.62 | 4.672 | 3.204 |
+| overlap (V): greatest sample | -0.4754 | -0.6785 | -0.4907 | -0.2348 | -0.4430 |
+| BLANK (ns): mean, sigma | 121.6, 2.83 | 136.8, 3.64 | 136.3, 2.93 | 106.4, 2.29 | 105.9, 2.84 |
+| BLANK: least, greatest (ns) | 116.1, 127.8 | 129.7, 145.2 | 130.8, 142.6 | 102.1, 111.2 | 100.4, 112.4 |
+| highest duty (%): mean, sigma | 87.19, 0.28 | 85.36, 0.36 | 85.10, 0.29 | 88.89, 0.23 | 89.09, 0.28 |
+| highest duty: least, greatest (%) | 86.56, 87.73 | 84.51, 86.05 | 84.46, 85.65 | 88.41, 89.33 | 88.45, 89.64 |
 
-Every sample holds all three rows: the least dead time is 3.18 ns (ff_cold), the gates keep
-at least 0.44 V from being on together, and the highest duty is 89.65 % (ff_cold). The dead
-time hardly moves with mismatch (sigma under 0.1 ns): it is set by aw_dt's gate delays. BLANK
-moves by 2.2 to 2.7 % sigma, from the one-shot's comparator and its timing mirror.
+The rows run tt, ss_hot and ff_cold; ss_cold and ff_hot were run the same way, to see all five
+corners.
+
+Every sample holds all three rows: the least dead time is 3.20 ns (ff_cold), the gates keep
+at least 0.23 V (ff_hot) from being on together, and the highest duty is 89.64 % (ff_cold).
+The dead time hardly moves with mismatch (sigma 0.12 ns at most): it is set by aw_dt's gate
+delays. BLANK moves by 2.2 to 2.7 % sigma, from the one-shot's comparator and its timing
+mirror.
 
 Before the one-shot's comparator was enlarged (W 2 / L 1 pair, W 1 / L 1 mirror), 28 samples
 at ff_cold gave BLANK 101.7 ns mean with sigma 3.34 ns and a highest duty of 89.51 % mean,
@@ -53,7 +57,7 @@ sigma 0.33 %, greatest 90.11 %: over the limit (notes/failures.md). At tt and ss
 BLANK sigma 3.64 and 3.93 ns.
 
 What the duty limit leaves at ss_hot, 200 mA, where the wake needs a duty of about 0.83
-(Aarwake architecture, R5): 85.1 % mean, 84.5 % in the worst sample, about 2 % of headroom
+(Aarwake architecture, R5): 85.1 % mean, 84.46 % in the worst sample, about 2 % of headroom
 against the 5 % planned (R5_headroom, open). BLANK's spread over the corners is the MIM's
 +-11.5 %; with one edge at 90 %, the other cannot reach 88 %.
 
