@@ -50,7 +50,7 @@ run with ``make block``. Figures are on the extracted core where the bench holds
      - switches sized at the best-case corner: wake at 200 mA short of duty at ss_hot
      - major
      - MP and MN sized at ss_hot, 2.7 V, 85 C
-     - ``benches/blocks/drv_rdson.sp``: MP 0.347 ohm, MN 0.324 ohm at ss_hot; ``wake`` at ss_hot, 200 mA: highest duty 70.6 % against 86.4 % that BLANK leaves, 15.8 points of headroom (>= 5). Closed
+     - ``benches/blocks/drv_rdson.sp``: MP 0.347 ohm, MN 0.324 ohm at ss_hot; ``wake`` at ss_hot, 200 mA: highest duty 70.6 % against 86.4 % that BLANK leaves, 15.8 points of headroom (>= 5); against the worst of 30 mismatch samples of BLANK at ss_hot (84.5 %, doc/mismatch.md) 13.9 points. Closed
    * - R6
      - SSDONE inverted and floating: PG with VOUT near 0 V, "done" without VIN
      - critical
