@@ -50,7 +50,7 @@ this design here.
 | row | limit | tt | worst corner run here | run | status |
 |---|---|---|---|---|---|
 | vout_accuracy | <= 3 % | 0.09 / 0.17 / 0.46 % over 3 mismatch samples (VOUT 1.7984 to 1.8083 V, VREF through 40 kohm) | 0.601 % (ff_hot, sample 1) | `vout`, final CI run, all five corners, 3 samples each | met |
-| line_regulation | <= 20 mV | 14.86 mV | - | `line`, final CI run at tt | met at tt; the other corners still running when this was written (first cut: 11.8 mV) |
+| line_regulation | <= 20 mV | 14.86 mV | 19.15 mV (ss_hot; 0.85 mV of margin) | `line`, final CI run, all five corners | met (ff_cold 9.5, ss_cold 13.3, ff_hot 14.3 mV); the margin at ss_hot is thin |
 | load_step_undershoot | <= 90 mV | 26.1 mV | 40.9 mV (ss_hot) | `step`, CI run, all five corners | met |
 | load_step_recovery | <= 20 us | 0 us (never outside 2 %) | 4.98 us (ff_cold) | `step`, CI run | met |
 | phase_margin | >= 45 deg | 73.8 deg at 2.7 V (fc 66.7 kHz), 77.8 deg at 5.0 V (fc 100.5 kHz) | 63.0 deg (ff_cold, 2.7 V, fc 54.7 kHz) | `loop`, CI run: 2.7 V at tt, ss_cold, ss_hot, ff_hot; `signoff sim` at ff_cold 2.7 V and tt 5.0 V | met where run; 5.0 V at the other corners not run to the end here |
