@@ -51,9 +51,9 @@ this design here.
 |---|---|---|---|---|---|
 | vout_accuracy | <= 3 % | 0.09 / 0.17 / 0.46 % over 3 mismatch samples (VOUT 1.7984 to 1.8083 V, VREF through 40 kohm) | 0.601 % (ff_hot, sample 1) | `vout`, final CI run, all five corners, 3 samples each | met |
 | line_regulation | <= 20 mV | 14.86 mV | 19.15 mV (ss_hot; 0.85 mV of margin) | `line`, final CI run, all five corners | met (ff_cold 9.5, ss_cold 13.3, ff_hot 14.3 mV); the margin at ss_hot is thin |
-| load_step_undershoot | <= 90 mV | 26.1 mV | 40.9 mV (ss_hot) | `step`, CI run, all five corners | met |
+| load_step_undershoot | <= 90 mV | 26.1 mV | 40.9 mV (ss_hot) | `step`, CI run (939869b), all five corners | met |
 | load_step_recovery | <= 20 us | 0 us (never outside 2 %) | 4.98 us (ff_cold) | `step`, CI run | met |
-| phase_margin | >= 45 deg | 73.8 deg at 2.7 V (fc 66.7 kHz), 77.8 deg at 5.0 V (fc 100.5 kHz) | 63.0 deg (ff_cold, 2.7 V, fc 54.7 kHz) | `loop`, CI run: 2.7 V at tt, ss_cold, ss_hot, ff_hot; `signoff sim` at ff_cold 2.7 V and tt 5.0 V | met where run; 5.0 V at the other corners not run to the end here |
+| phase_margin | >= 45 deg | 73.8 deg at 2.7 V (fc 66.7 kHz), 77.8 deg at 5.0 V (fc 100.5 kHz) | 63.0 deg (ff_cold, 2.7 V, fc 54.7 kHz) | `loop`, final CI run: both VIN at every corner but ff_cold 5.0 V (2.7 V: 63.0 to 80.8 deg; 5.0 V: 72.6 deg at ff_hot to 77.8 deg, fc 71.9 to 103.7 kHz) | met where run; ff_cold 5.0 V still running when this was written |
 | wake_time | <= 150 us | 115.0 us (10 mA), 115.0 us (200 mA) | 136.0 us (ss_hot, 200 mA) | `wake` at all five corners, both loads | met |
 | wake_overshoot | <= 3 % | 0 % | 0.082 % (ff_cold, 10 mA) | same runs | met (ff_cold, design review D5: 0.064 % at 200 mA, wake 89.9 us, PG 11.6 us after VOUT is within 2 %) |
 | shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.052 uA (tt process) | 0.110 uA (ff, `benches/blocks/off_blocks.sp`) | `off` at tt; per block at ff_hot and ff_cold | met; the IBIAS pin at 0.021 V |
