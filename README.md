@@ -87,7 +87,7 @@ devices and 14 ports matched, extraction 5034 fF of wiring, 601.0 x 280.3 um
 (168,480 um2); the planted layout fault (an N-well guard ring too close) is caught by DRC.
 Layout, DRC, LVS and extraction take about a minute together.
 
-Run times on one core with other runs beside it: `wake` 5 to 8 min, `restart` 7 to 12 min,
+Run times on one core with other runs beside it: `wake` 5 to 14 min, `restart` 7.7 to 12 min,
 `vout` 3 to 6, `loop` 2.5 to 4, `line` 3.5 to 6, `step` 2 to 3, `dtdrv` 35 to 60 s a sample,
 `off`, `iq`, `pgvin` under a minute. The whole `signoff run` adds 90 `dtdrv` samples and
 eight `restart` runs to the first cut's set: by count about 300 core-minutes, so about 40 to
