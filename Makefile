@@ -5,7 +5,8 @@
 #   make test                              the whole sign-off (macro and drawn core), then the open items
 #   make layout                            draws the core aw_core into build/layout/aw_core.gds
 #   make block BLOCK=aw_dt CORNER=ss_hot   one block's benches at one locked corner
-#   make seq                               the sequencer's RTL bench
+#   make seq                               the sequencer's bench and reset test, RTL and gates
+#   make flow                              the sequencer through ORFS on sky130hd, then STA, DRC, LVS
 # CORNER is a locked corner (tt ss_cold ss_hot ff_hot ff_cold) or a process (tt ss ff: the locked
 # corner of that process, with VIN and TEMP set as given).
 
@@ -18,9 +19,9 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 BUILD    := build
 
-BENCHES  := vout line step loop wake off iq
+BENCHES  := vout line step loop wake off iq eff model
 
-.PHONY: all rtl seq bench wake loop test layout model datasheet check-point clean
+.PHONY: all rtl seq flow bench wake loop test layout model datasheet check-point clean
 
 all: rtl
 
@@ -32,14 +33,15 @@ $(BUILD)/rtl/aw_seq.vvp: rtl/aw_seq.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $<
 
-$(BUILD)/rtl/aw_seq_tb.vvp: rtl/aw_seq.sv tb/aw_seq_tb.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ $^
+# ---- the sequencer: bench and flow ----------------------------------------------------
+# seq: the bench and the reset test on the RTL and on the flow's synthesised gates, into
+# build/seq; prints each failure and "failures = N"; fails when a step cannot run
+seq:
+	python3 tb/seq.py --out $(BUILD)/seq
 
-# prints each failure and "failures = N"; fails when the bench cannot run
-seq: $(BUILD)/rtl/aw_seq_tb.vvp
-	@out=$$($(VVP) -n $<) || { echo "$$out"; exit 1; }; echo "$$out"; \
-	 grep -q '^failures = ' <<<"$$out" || { echo "seq: no failure count printed" >&2; exit 1; }
+# flow: ORFS on sky130hd into build/flow (emptied first), then STA, DRC and LVS
+flow:
+	python3 flow/flow.py --out $(BUILD)/flow
 
 # ---- transistor benches through signoff sim ----------------------------------------
 # the locked corner that a CORNER argument names, or an error
@@ -79,39 +81,55 @@ benches_aw_bias  := bias
 benches_aw_ea    := ea_ac ea_follow ea_preset ea_offset
 benches_aw_comp  := core_r2
 benches_aw_core  := core_r2
-benches_aw_ss    := ss_threshold
+benches_aw_ss    := ss_threshold ss_loop
 benches_aw_ramp  := ramp ramp_load
 benches_aw_pwm   := pwm
 benches_aw_dt    := dt dtdrv
-benches_aw_drv   := drv_rdson drv_sw drv_leak
+benches_aw_drv   := drv_rdson drv_sw drv_leak drv_prebias
 benches_aw_ls    := ls
 benches_aw_analog := off_blocks
+# ss_loop cuts a loop inside aw_ss, which only the schematic keeps as a subcircuit
+flags_aw_ss      := --schematic
 BLOCKS   := aw_bias aw_ea aw_comp aw_core aw_ss aw_ramp aw_pwm aw_dt aw_drv aw_ls aw_analog
+# ---- protections (design review R9 to R11, D1) ----
+benches_aw_prot  := prot
+BLOCKS   += aw_prot
 
 block:
 	@if [ -z "$(filter $(BLOCKS),$(BLOCK))" ] || [ "$(words $(BLOCK))" != 1 ]; then \
 	   echo "error: BLOCK='$(BLOCK)': use one of $(BLOCKS)" >&2; exit 2; fi
 	@if [ -z "$(LOCKED_CORNERS)" ] || [ -z "$(filter $(LOCKED_CORNERS),$(CORNER))" ] || [ "$(words $(CORNER))" != 1 ]; then \
 	   echo "error: CORNER='$(CORNER)': use a locked corner ($(LOCKED_CORNERS))" >&2; exit 2; fi
-	signoff sim $(CONFIG) $(benches_$(BLOCK)) --corner $(CORNER) --samples 0 -j 2 --out $(BUILD)/block/$(BLOCK)_$(CORNER)
+	signoff sim $(CONFIG) $(benches_$(BLOCK)) --corner $(CORNER) --samples 0 -j 2 $(flags_$(BLOCK)) --out $(BUILD)/block/$(BLOCK)_$(CORNER)
 	@cat $(BUILD)/block/$(BLOCK)_$(CORNER)/spec/table.md
 
 # ---- the whole sign-off -------------------------------------------------------------
 # the macro's configuration, then the drawn core's; the layout is drawn first (signoff
 # builds nothing). Fails if either run ends SIGNOFF FAIL or ERROR.
 CORE_CONFIG := signoff/aw_core.toml
-test: rtl layout
+test: measure rtl layout
 	@set -o pipefail; rc=0; \
 	 signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log || rc=1; \
 	 signoff run $(CORE_CONFIG) 2>&1 | tee $(BUILD)/signoff_core.log || rc=1; \
 	 echo; echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$rc
 
+# ---- the measurement code's own tests (tests/, known-answer waveforms of tests/cases/)
+.PHONY: measure
+measure:
+	python3 -m pytest -q tests
+
 # ---- the drawn core: Magic draws aw_core from layout/aw_core.tcl into build/layout/aw_core.gds
 layout:
 	python3 layout/aw_core.py --gds $(BUILD)/layout/aw_core.gds
 
+# ---- the real-number model: parameters from block decks at the corner, the model, and the
+# transistor wake-up beside it (benches/model/run.py through signoff)
+model: check-point rtl layout
+	signoff sim $(CONFIG) model --corner $(corner_name) $(at_args) --out $(BUILD)/model
+	@cat $(BUILD)/model/spec/table.md
+
 # ---- not built yet --------------------------------------------------------------------
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

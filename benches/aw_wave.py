@@ -1,7 +1,9 @@
-"""Reading the waveforms that Aarwake's benches write with ngspice's wrdata, and the
-measurements that several benches share. Every function fails loudly: a missing file, a
-missing column or a waveform too short for its window raises, and the bench's run fails."""
+# ------------------------------------------------------------------------------------------
+# aw_wave.py: wrdata readers and the benches' shared measurements
+# ------------------------------------------------------------------------------------------
+"""Every function fails loudly: a missing file or column, or a window past the data."""
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -10,6 +12,32 @@ import numpy as np
 def run_dir():
     """The run's folder: $SIGNOFF_DIR under signoff, else the current folder."""
     return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def run_ngspice(name, deck):
+    """Write deck to NAME.sp in the run's folder and run it in ngspice's batch mode; the log
+    goes to NAME.log. Fails on a non-zero exit or any error line; returns the output."""
+    folder = run_dir()
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    res = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    out = res.stdout + res.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as f:
+        f.write(out)
+    if res.returncode != 0 or "rror" in out:
+        raise SystemExit(f"ngspice failed: see {name}.log")
+    return out
+
+
+def pwl(points):
+    """An ngspice pwl() source from (time, value) pairs, times forced strictly rising."""
+    out, last = [], -1.0
+    for a, b in points:
+        a = max(a, last + 1e-12)
+        out.append(f"{a:.12g} {b:.4g}")
+        last = a
+    return "pwl(" + " ".join(out) + ")"
 
 
 def read(name):
@@ -53,6 +81,25 @@ def first_rise(t, y, level, t_start):
     """First time at or after t_start where y reaches level, or None if it never does."""
     hit = np.nonzero((t >= t_start) & (y >= level))[0]
     return t[hit[0]] if len(hit) else None
+
+
+def tones(t, y, freqs, t0, t1, n=100_000, trend=1, ripple=(1e6, 2e6)):
+    """Complex amplitude of each tone in y over [t0, t1] (y = Re(a exp(j 2 pi f t))), by one
+    least-squares fit of the tones, the switching ripple and a polynomial trend of the given
+    order on a uniform grid of n points. Fitted jointly, the trend takes the settling left
+    from the operating point without taking the tones' own share: a line fitted first and
+    taken off carries part of each low tone with it (some dB and degrees near crossover)."""
+    if t[0] > t0 or t[-1] < t1 - 1e-12:
+        raise SystemExit(f"waveform covers {t[0]:.3g} to {t[-1]:.3g} s, not {t0:.3g} to {t1:.3g} s")
+    grid = t0 + (t1 - t0) * np.arange(n) / n
+    x = (grid - t0) / (t1 - t0) - 0.5
+    every = list(freqs) + list(ripple)
+    cols = [x ** k for k in range(trend + 1)]
+    for f in every:
+        cols += [np.cos(2 * np.pi * f * grid), np.sin(2 * np.pi * f * grid)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols), np.interp(grid, t, y), rcond=None)
+    k0 = trend + 1
+    return np.array([coef[k0 + 2 * i] - 1j * coef[k0 + 2 * i + 1] for i in range(len(freqs))])
 
 
 def emit(name, value, fmt="{:.4f}"):

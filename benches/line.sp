@@ -1,14 +1,16 @@
-Aarwake line: VOUT at 100 mA with VIN 2.7 V, then 5.0 V, in one transient
-* Row line_regulation: |VOUT(5.0 V) - VOUT(2.7 V)|, each the mean over 20 switching periods
-* after settling: 60 us at 2.7 V from the operating point, a 20 us ramp to 5.0 V, then 60 us.
+line.sp: line regulation, 2.7 V then 5.0 V, 100 mA
+* ------------------------------------------------------------------------------------------
+* ---- plant from the operating point at 2.7 V, 100 mA
 .param vin_op=2.7
 .include running.spice
+* 60 us at 2.7 V, 20 us ramp, 60 us at 5.0 V
 vin    CELL 0 pwl(0 2.7 60u 2.7 80u 5.0)
 vsense VOUTF VOUT 0
 iload  VOUTF 0 0.1
 .save v(VOUT)
 .tran 5n 140u
 .options method=gear reltol=1e-3 vntol=10u abstol=1n
+* ---- 20 periods at each end
 .meas tran vout_lo avg v(VOUT) from=40u to=60u
 .meas tran vout_hi avg v(VOUT) from=120u to=140u
 .meas tran delta_mv param='abs(vout_hi - vout_lo)*1000'

@@ -1,49 +1,28 @@
-"""Post script of the loop bench: loop gain from the tones injected into the switching
-transient (Aarwake architecture, "Benches and corners").
-
-The ten sines sit in series between the filter's output VOUTF and the macro's sense pin
-VOUT, so the loop gain at each tone is T = -V(VOUTF)/V(VOUT). Each is read by a
-single-frequency DFT over a window that holds whole periods of every tone (and of the 1 MHz
-switching frequency), on a uniform grid interpolated from the simulator's points, after a
-straight line fitted to each waveform over the window is taken off (what is left of the
-settling from the operating point would otherwise leak into the low tones). The
-crossover is interpolated in log|T| against log f between the two tones around |T| = 1,
-the phase linearly at that frequency; phase margin = 180 + phase(T). The gain margin is
-read where the phase crosses -180 degrees, if it does within the tones; otherwise the
-lowest bound on it, -20 log|T| at the highest tone, is printed as gm_bound_db."""
+# ------------------------------------------------------------------------------------------
+# loop_post.py: loop gain, crossover and margins from loop.dat
+# ------------------------------------------------------------------------------------------
+"""T = -V(VOUTF)/V(VOUT) at each tone (aw_wave.tones); crossover read in log|T| against log f
+between the tones around 0 dB, the phase linearly there; gain margin where the phase crosses
+-180 deg, else its bound -20 log|T| at the highest tone (gm_bound_db)."""
 import numpy as np
 
 import aw_wave as wave
 
 TONES = np.array([20, 40, 60, 80, 100, 140, 200, 280, 400, 560]) * 1e3
 T0, T1 = 60e-6, 110e-6         # window: 1 period of 20 kHz, 50 of 1 MHz
-N = 100_000                     # grid points in the window (0.5 ns)
 
 w = wave.read("loop.dat")
 t = w["time"]
-grid = T0 + (T1 - T0) * np.arange(N) / N
-
-
-def detrended(name):
-    sig = np.interp(grid, t, w[name])
-    return sig - np.polyval(np.polyfit(grid - T0, sig, 1), grid - T0)
-
-
-y = detrended("v(vout)")
-x = detrended("v(voutf)")
-
-
-def dft(sig, f):
-    return 2.0 / N * np.sum(sig * np.exp(-2j * np.pi * f * grid))
-
-
-T = np.array([-dft(x, f) / dft(y, f) for f in TONES])
+y = wave.tones(t, w["v(vout)"], TONES, T0, T1)
+x = wave.tones(t, w["v(voutf)"], TONES, T0, T1)
+T = -x / y
 mag_db = 20 * np.log10(np.abs(T))
 phase = np.degrees(np.unwrap(np.angle(T)))
 # the loop gain's phase starts near -90 (integrator) and falls: keep it in (-360, 0]
 phase -= 360.0 * np.ceil(phase[0] / 360.0)
 for f, m, p in zip(TONES, mag_db, phase):
-    print(f"tone_{int(f / 1e3)}k: |T| = {m:.2f} dB, phase = {p:.1f} deg")
+    wave.emit(f"t_db_{int(f / 1e3)}k", m, "{:.2f}")
+    wave.emit(f"t_deg_{int(f / 1e3)}k", p, "{:.1f}")
 
 above = np.nonzero(mag_db < 0)[0]
 if len(above) == 0 or above[0] == 0 or np.any(mag_db[above[0]:] > 0):

@@ -1,12 +1,6 @@
-Aarwake loop_split: the loop gain split at VC, from the switching transient (design review D6)
-* A design bench with no row, run at any corner through signoff sim (bench `loopsplit`).
-* The loop bench's ten sines (benches/loop.sp, same amplitudes) between VOUTF and VOUT, from
-* the operating point at 100 mA, 100 us of window after 70 us of settling: twice the loop
-* bench's window. benches/loop_split_post.py reads VOUT, VOUTF and VC by single-frequency DFT
-* and prints, at each tone, T = -VOUTF/VOUT split into the compensator VC/VOUT and the
-* modulator with the power stage VOUTF/VC, beside the averaged modulator and power stage
-* (ramp slope, filter, DCR and switch resistance), and VC's ripple: where the switching
-* reading and an averaged prediction part, this shows in which half.
+loop_split.sp: loop gain split at VC (design review D6)
+* ------------------------------------------------------------------------------------------
+* ---- loop bench tones and point; window twice the loop bench's
 .param vin_op={vdd}
 .include running.spice
 vin    CELL 0 {vdd}
@@ -22,6 +16,7 @@ vt8  t7   t8  sin(0 1m 280k)
 vt9  t8   t9  sin(0 0.8m 400k)
 vt10 t9   VOUTF sin(0 0.6m 560k)
 .save v(VOUT) v(VOUTF) v(xdut.VC) v(xdut.RAMP)
+* ---- 70 us settling, 100 us window
 .tran 5n 170u
 .options method=gear reltol=1e-3 vntol=10u abstol=1n
 .control

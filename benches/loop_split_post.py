@@ -1,11 +1,10 @@
-"""Post script of the loop_split bench (design review D6). Reads loop_split.dat and prints,
-at each tone, the loop gain T = -VOUTF/VOUT, the compensator VC/VOUT and the modulator with
-the power stage VOUTF/VC, each by a single-frequency DFT over 100 us (whole periods of every
-tone and of 1 MHz) after a straight line is taken off; beside them the averaged modulator
-and power stage Fm*Gvd, with Fm = 1/(ramp slope x 1 us) from the run's own ramp and
-Gvd = VIN*Zo/(Zo + sL + DCR + Rsw), Zo = Rload || (ESR + 1/sC), Rsw = 0.25 ohm. Prints
-VC's ripple (peak to peak) and the ramp's slope, and vc_lead_deg_<tone>: the phase of the
-measured VOUTF/VC less the averaged one at the tones around crossover."""
+# ------------------------------------------------------------------------------------------
+# loop_split_post.py: loop gain split at VC from loop_split.dat
+# ------------------------------------------------------------------------------------------
+"""At each tone: T, the compensator VC/VOUT and the modulator with the power stage VOUTF/VC
+(aw_wave.tones), beside the averaged Fm Gvd: Fm = 1/(ramp slope x 1 us) from the run's own
+ramp, Gvd = VIN Zo/(Zo + sL + DCR + Rsw), Zo = Rload || (ESR + 1/sC), Rsw = 0.25 ohm; VC's
+ripple and vc_lead_deg_<tone>, the measured phase of VOUTF/VC less the averaged one."""
 import os
 
 import numpy as np
@@ -21,18 +20,7 @@ CAP = {"high": 1.115, "low": 0.885}.get(os.environ.get("SIGNOFF_CAP", ""), 1.0)
 w = wave.read("loop_split.dat")
 t = w["time"]
 grid = T0 + (T1 - T0) * np.arange(N) / N
-
-
-def detrended(name):
-    sig = np.interp(grid, t, w[name])
-    return sig - np.polyval(np.polyfit(grid - T0, sig, 1), grid - T0)
-
-
-def dft(sig, f):
-    return 2.0 / N * np.sum(sig * np.exp(-2j * np.pi * f * grid))
-
-
-y, x, vc = detrended("v(vout)"), detrended("v(voutf)"), detrended("v(xdut.vc)")
+y, x, vc = (wave.tones(t, w[k], TONES, T0, T1, N) for k in ("v(vout)", "v(voutf)", "v(xdut.vc)"))
 ramp = np.interp(grid, t, w["v(xdut.ramp)"])
 slope = np.percentile(np.diff(ramp) / np.diff(grid)[0], 50)   # the ramp's rising slope, V/s
 vin = float(os.environ["SIGNOFF_VDD"])
@@ -47,9 +35,10 @@ for f in TONES:
     s = 2j * np.pi * f
     zo = 1 / (1 / RLOAD + 1 / (ESR + 1 / (s * C * CAP)))
     avg = fm * vin * zo / (zo + s * L + DCR + RSW)
-    T = -dft(x, f) / dft(y, f)
-    gc = dft(vc, f) / dft(y, f)
-    gm = dft(x, f) / dft(vc, f)
+    i = list(TONES).index(f)
+    T = -x[i] / y[i]
+    gc = vc[i] / y[i]
+    gm = x[i] / vc[i]
     k = int(f / 1e3)
     print(f"tone_{k}k: T {db(T):.2f} dB {np.degrees(np.angle(T)):.1f} deg; VC/VOUT {db(gc):.2f} dB "
           f"{np.degrees(np.angle(gc)):.1f} deg; VOUTF/VC {db(gm):.2f} dB {np.degrees(np.angle(gm)):.1f} deg; "

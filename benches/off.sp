@@ -1,15 +1,15 @@
-Aarwake off: shutdown current, RUN low, the clock running
-* Row shutdown_current: current from VIN and VDDD together, averaged over 20 us of a
-* transient (never an operating point), with CLK running at 1 MHz (design review R1) and
-* VOUT discharged into a resistive load. The bench's own reference and bias sources are not
-* counted. The core is the schematic until it is drawn (see signoff/pending).
+off.sp: shutdown current, RUN low, clock running
+* ------------------------------------------------------------------------------------------
+* ---- macro with RUN low; CLK runs (design review R1)
 .include macro.spice
 .include plant.spice
 vin   CELL 0 {vdd}
 vrun  RUND 0 0
 xf    SW VOUT 0 aw_filter
+* VOUT discharged into a resistor
 rload VOUT 0 180
 .save i(vin) i(vddd) v(SW)
+* ---- VIN and VDDD together, averaged over 20 us; bench sources not counted
 .tran 5n 30u
 .options method=gear reltol=1e-3 abstol=1p
 .meas tran i_vin avg i(vin) from=10u to=30u

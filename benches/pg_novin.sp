@@ -1,7 +1,6 @@
-Aarwake pg_novin: VIN absent with VDDD and RUN high, PG must stay low
-* Design review R6 and a second review of the plan, case C3: VIN at 0 V, VDDD at the
-* corner's level, RUN high from 1 us and the clock running. SSDONE reads "not done" through
-* the VDDD-side down path, so the sequencer never raises PG. Prints pg_max_v over 40 us.
+pg_novin.sp: VIN absent, VDDD and RUN high
+* ------------------------------------------------------------------------------------------
+* ---- design review R6, case C3: PG must stay low
 .include macro.spice
 vin   CELL 0 0
 vrun  RUND 0 pwl(0 0 1u 0 {1u + t_edge} {vddd})

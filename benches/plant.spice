@@ -1,5 +1,7 @@
-* The bench's power stage outside the macro (Aarwake specification): a lumped 4.7 uH
-* inductor with 0.1 ohm (Q about 300 at 1 MHz) and a 10 uF capacitor with 10 mohm ESR.
+* ------------------------------------------------------------------------------------------
+* plant.spice: the output filter outside the macro
+* ------------------------------------------------------------------------------------------
+* 4.7 uH with 0.1 ohm (Q about 300 at 1 MHz); 10 uF with 10 mohm ESR
 .subckt aw_filter SW OUT GND
 lf  SW nl 4.7u
 rl  nl OUT 0.1

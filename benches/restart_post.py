@@ -1,9 +1,8 @@
-"""Post script of the restart bench (design review R8, second review case C1). Reads
-restart.dat and prints il_min_a (lowest inductor current after RUN rises at 2 us), dip_mv
-(VOUT when RUN rises less its lowest value after, 0 if it never falls), ssdone_us (SSDONE's
-rise after RUN), first_pulse_us (the first high-side command DP after RUN), regulating_us
-(from that pulse to the end of the run: how long the loop was seen in control) and, if
-aw_drv's pre-bias mode ended, mn_on_us (when MN was enabled)."""
+# ------------------------------------------------------------------------------------------
+# restart_post.py: restart figures from restart.dat
+# ------------------------------------------------------------------------------------------
+"""Lowest inductor current and VOUT's dip after RUN; when SSDONE, the first high-side pulse
+and MN's enable came."""
 import numpy as np
 
 import aw_wave as wave

@@ -14,11 +14,12 @@ vswen SW_EN 0 {vddd}
 * the sequencer's clock output, through the same logic driver as the macro's pins
 vclk  CLKD 0 pulse(0 {vddd} 0.5u {t_edge} {t_edge} {0.5u - t_edge} 1u)
 rclk  CLKD CLK_VIN {r_logic}
-xdut  VIN 0 VDDD SW VOUT VREF IBIAS BIAS_EN SW_EN CLK_VIN SS_DONE aw_analog
+xdut  VIN 0 VDDD SW VOUT VREF IBIAS BIAS_EN SW_EN CLK_VIN SS_DONE BIAS_OK aw_analog
 xf    SW VOUTF 0 aw_filter
 
 * the operating point: VOUT at regulation, SS past VREF + 0.3 V, VC at the duty that gives
 * 1.8 V from the bench's input (ramp 0.7 V + 1.333 V/us from 0.1 us in each period), and
 * MN's gate held low while the operating point is solved: a switch that is on at DC would
 * short the inductor, which then starts the transient at amperes (notes/failures.md)
+.ic v(xdut.xdrv.pbm)=0 v(xdut.xprot.D)=0
 .ic v(xdut.GN)=0 v(VOUTF)=1.8 v(VOUT)=1.8 v(xdut.SS)=1.0 v(xdut.VC)={0.7 + 1.333*1.85/vin_op}

@@ -1,23 +1,20 @@
-* The bench's own sources around Aarwake (not counted in any current row), each fed through
-* the impedance a real source has (Aarwake specification, the check). Every value is given
-* here once; the decks and the harnesses macro.spice and running.spice use the parameters.
-*
-* The cell: the deck's source `vin` drives node CELL (the cell's open-circuit voltage);
-* it reaches the macro's VIN pin through the cell's and its wiring's resistance, with the
-* input capacitor at the pin as the bench's part beside the output filter.
+* ------------------------------------------------------------------------------------------
+* sources.spice: bench sources with real impedances, not counted
+* ------------------------------------------------------------------------------------------
+* ---- the cell: deck's `vin` drives CELL, through r_cell to the VIN pin; c_in at the pin
 .param r_cell=0.1
 *   0.1 ohm: a small Li-ion or alkaline cell with its leads, the value the plan names
 .param c_in=10u r_cin=10m
 *   10 uF X5R with 10 mohm ESR at VIN, the same part as the output capacitor
-* Logic inputs (RUN, CLK, and the sequencer's outputs in running.spice): a CMOS driver on
-* VDDD with its output resistance and nanosecond edges.
+* ---- logic inputs (RUN, CLK, the sequencer's outputs in running.spice): a VDDD driver
 .param r_logic=200 t_edge=1n
 *   200 ohm: a small VDDD output buffer; 1 ns: its edge into the pin
-* The 0.6 V reference: an unbuffered reference's output resistance, no capacitor.
+* ---- 0.6 V reference: an unbuffered reference's output resistance, no capacitor
 .param r_ref=40k
 *   40 kohm: the source of design review D3 (a reference at that resistance moved VOUT by
 *   30 mV while VREF carried DC current); VREF must see gates only.
 
+* ---- the sources
 rcell CELL VIN {r_cell}
 cin   VIN cinx {c_in}
 rcin  cinx 0 {r_cin}

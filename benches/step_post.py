@@ -1,7 +1,7 @@
-"""Post script of the step bench: undershoot and recovery of a 20 to 200 mA load step.
-Reads step.dat (time, v(vout)) from the run's folder and prints undershoot_mv (lowest VOUT
-after the step below the mean of the 5 us before it) and recovery_us (from the step until
-VOUT stays within 2 % of its final value, the mean of the last 5 us)."""
+# ------------------------------------------------------------------------------------------
+# step_post.py: load-step figures from step.dat
+# ------------------------------------------------------------------------------------------
+"""Undershoot below the 5 us before the step; recovery to 2 % of the last 5 us."""
 import numpy as np
 
 import aw_wave as wave

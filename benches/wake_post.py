@@ -1,31 +1,7 @@
-"""Post script of the wake bench. Reads wake.dat and prints:
-vout_final_v   VOUT's final value: the asymptote of Vf - A exp(-t/tau) fitted to VOUT, averaged
-               over each 1 us period, in the last 30 us. The loop's slowest closed-loop pole
-               (tau 15 to 21 us, from the type III zeros below crossover) is still decaying
-               at the end of the run at the slow corners, so the mean of the last 10 us sat
-               up to 16 mV under the value VOUT goes to (ss_hot, 200 mA); if the fit fails, or
-               its tau is outside 1 to 200 us, or it lands over 3 % from that mean, the mean is
-               used and a line says so
-vout_end_v     the mean of the last 10 us; final_drift_mv: that mean less the mean of the
-               10 us before (how far from settled the run still was)
-tail_tau_us    the fitted time constant
-settle_us      from RUN rising (2 us) until VOUT stays within 2 % of its final value
-overshoot_pct  highest VOUT after RUN above that final value, in % (0 if it never passes it)
-vout_start_mv  VOUT when RUN rises (R12: within 10 mV of 0 V)
-ben_us, swen_us, ss_vref_us, ssdone_us, pg_us   when BEN, SWEN rise, SS reaches VREF,
-               SSDONE and PG rise, from RUN (R4, R6); an event that never comes
-               is printed as a line without a figure
-pg_after_settle_us   PG's rise less the settling time (R6, D5: above 0 when PG rises only
-               after VOUT stays within 2 %)
-pg_vout_dev_pct      the largest |VOUT - final| from PG's rise to the end, in % of final
-               (R6: at most 2)
-handover_mv    SS - VREF when FB, averaged over each 1 us clock period, first reaches
-               VREF - 12 mV (R4); VREF is the macro's pin, averaged after BEN
-blank_ns       BLANK's mean width after BEN
-duty_max_pct   the longest high time of DP (the high-side command, after the dead time) in
-               one 1 us period after SWEN, in % of the period (R5)
-duty_headroom_pct    100 - blank_ns/10 - duty_max_pct: what BLANK leaves over the highest
-               duty of the wake, in points of duty (R5: at least 5)"""
+# ------------------------------------------------------------------------------------------
+# wake_post.py: wake-up figures from wake.dat
+# ------------------------------------------------------------------------------------------
+"""Settling, overshoot, the sequence's events, the handover and the highest duty."""
 import numpy as np
 from scipy.optimize import curve_fit
 
@@ -38,16 +14,25 @@ PERIOD = 1e-6
 w = wave.read("wake.dat")
 t, v = w["time"], w["v(vout)"]
 end = wave.mean_over(t, v, T_END - 10e-6, T_END)
-wave.emit("vout_end_v", end)
+wave.emit("vout_end_v", end)                                    # mean of the last 10 us
 wave.emit("final_drift_mv", (end - wave.mean_over(t, v, T_END - 20e-6, T_END - 10e-6)) * 1e3, "{:.2f}")
 
 
+def period_mean(y, t0, t1, step=5e-9):
+    """y averaged over each 1 us period sliding from t0 to t1: (centre times, means)."""
+    grid = np.arange(t0, t1, step)
+    n = int(round(PERIOD / step))
+    avg = np.convolve(np.interp(grid, t, y), np.ones(n) / n, mode="valid")
+    return grid[: len(avg)] + PERIOD / 2, avg
+
+
 def fitted_final():
-    """Asymptote of the tail, from VOUT averaged over each 1 us period in the last 30 us."""
-    grid = np.arange(T_END - 31e-6, T_END, 5e-9)
-    n = int(round(PERIOD / 5e-9))
-    avg = np.convolve(np.interp(grid, t, v), np.ones(n) / n, mode="valid")
-    x = grid[: len(avg)] + PERIOD / 2 - (T_END - 30e-6)
+    """Asymptote of Vf - A exp(-t/tau) fitted to VOUT averaged over each period in the last
+    30 us: the slowest closed-loop pole (tau 15 to 21 us) still decays at the end of the run at
+    the slow corners. The mean of the last 10 us stands in if the fit fails, or its tau is
+    outside 1 to 200 us, or it lands over 3 % from that mean."""
+    centre, avg = period_mean(v, T_END - 31e-6, T_END)
+    x = centre - (T_END - 30e-6)
     model = lambda x, vf, a, tau: vf - a * np.exp(-x / tau)
     try:
         (vf, a, tau), _ = curve_fit(model, x, avg, p0=[end, 0.0, 15e-6], maxfev=2000)
@@ -67,9 +52,9 @@ settle = wave.settle_time(t, v, T_RUN, final, 0.02 * final) * 1e6
 wave.emit("vout_final_v", final)
 if tau is not None:
     wave.emit("tail_tau_us", tau * 1e6, "{:.1f}")
-wave.emit("settle_us", settle, "{:.2f}")
+wave.emit("settle_us", settle, "{:.2f}")                         # RUN to within 2 % for good
 wave.emit("overshoot_pct", max(0.0, (v[after].max() - final) / final * 100), "{:.3f}")
-wave.emit("vout_start_mv", np.interp(T_RUN, t, v) * 1e3, "{:.2f}")
+wave.emit("vout_start_mv", np.interp(T_RUN, t, v) * 1e3, "{:.2f}")  # design review R12
 
 
 def rise(name, level):
@@ -92,7 +77,7 @@ for key, value in events.items():
     if value is not None:
         wave.emit(key, value, "{:.2f}")
 if events["pg_us"] is not None:
-    wave.emit("pg_after_settle_us", events["pg_us"] - settle, "{:.2f}")
+    wave.emit("pg_after_settle_us", events["pg_us"] - settle, "{:.2f}")   # R6, D5: above 0
     from_pg = t >= T_RUN + events["pg_us"] * 1e-6
     wave.emit("pg_vout_dev_pct", np.abs(v[from_pg] - final).max() / final * 100, "{:.3f}")
 
@@ -103,14 +88,10 @@ if missing:
     print("no handover or duty figures: wake.dat lacks " + " ".join(missing))
     raise SystemExit(0)
 
-# R4: the handover point, on FB averaged over whole clock periods (its ripple is removed)
+# ---- R4: SS - VREF when the period-averaged FB first reaches VREF - 12 mV
 t_ben = T_RUN + events["ben_us"] * 1e-6 if events["ben_us"] is not None else T_RUN
 vref = wave.mean_over(t, w["v(vref)"], t_ben, T_END)
-grid = np.arange(T_RUN, T_END, 5e-9)
-fb = np.interp(grid, t, w["v(xdut.xana.xcore.fb)"])
-n = int(round(PERIOD / 5e-9))
-fb_avg = np.convolve(fb, np.ones(n) / n, mode="valid")
-t_avg = grid[: len(fb_avg)] + PERIOD / 2
+t_avg, fb_avg = period_mean(w["v(xdut.xana.xcore.fb)"], T_RUN, T_END)
 hit = np.nonzero(fb_avg >= vref - 0.012)[0]
 if len(hit):
     ss_at = np.interp(t_avg[hit[0]], t, w["v(xdut.xana.ss)"])
@@ -119,7 +100,7 @@ else:
     print("FB never reaches VREF - 12 mV")
 
 
-# R5: the highest duty of the wake against what BLANK leaves
+# ---- R5: the longest DP high time in a period against what BLANK leaves (>= 5 points)
 def pulses(name, t_from):
     y = w[name] > vin / 2
     up = np.nonzero(~y[:-1] & y[1:])[0] + 1

@@ -1,11 +1,8 @@
-"""Driver of the drawn core's layout (make layout).
-
-Runs Magic on layout/aw_core.tcl, which writes build/layout/aw_core.gds, and checks that
-Magic drew it without a Tcl error. With --png FILE it also draws a picture of the GDS with
-KLayout's Python module (the interpreter at $PYTHON_EXE has it), with the kit's layer colours.
-
-    python3 layout/aw_core.py [--gds build/layout/aw_core.gds] [--png doc/aw_core_layout.png]
-"""
+# ------------------------------------------------------------------------------------------
+# aw_core.py: draws the core in Magic, checks, pictures it
+# ------------------------------------------------------------------------------------------
+"""make layout: Magic on layout/aw_core.tcl into build/layout/aw_core.gds; --png FILE draws
+the GDS with KLayout's Python module ($PYTHON_EXE), in the kit's layer colours."""
 
 import argparse
 import os

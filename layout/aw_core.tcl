@@ -1,23 +1,8 @@
-# aw_core.tcl: layout of the Aarwake drawn core aw_core (spice/aw_core.spice: aw_ea + aw_comp
-# + aw_ss) in Magic, from the SKY130 kit's device generators ($PDK_ROOT/sky130A/libs.tech/magic/
-# sky130A.tcl, sky130::*_draw with the parameters of sky130::*_defaults).
-# Run by layout/aw_core.py (make layout); writes the GDS named by env(AW_GDS).
-#
-# Plan (all coordinates in um):
-#   left column   rows of devices, each with a channel of metal-3 tracks above and below;
-#                 a terminal reaches its net's track by a metal-2 stub (via1 at the terminal,
-#                 via2 on the track); in normal orientation source/drain and body go up,
-#                 gates go down.
-#   spine column  one vertical metal-2 line a net for every net used in more than one
-#                 channel and for every port; tracks end on it with a via2; ports are
-#                 labelled on it.
-#   right column  the MIM arrays; their plates reach the spines on metal 4 (via3, via2).
-# Matching: the EA's three-input PMOS pair is one 26-finger device (common centroid, one
-# dummy at each end); XMN1/XMN2 and XMP5/XMP6 are ABBA arrays with end dummies; the divider
-# and network resistors are one array of equal units with a dummy at each end, and so are the
-# soft-start's; its PMOS current units are one stack with a dummy at each end. The EA pair
-# and the soft-start's comparator A2 (pair and mirror) stand inside a p+ substrate ring (GND)
-# and an N-well ring (VIN). GND is the substrate: every p+ tap is on GND.
+# ------------------------------------------------------------------------------------------
+# aw_core.tcl: Magic layout of the drawn core aw_core
+# ------------------------------------------------------------------------------------------
+# kit generators: $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl (sky130::*_draw)
+# plan and matching: doc/design.md, "Layout of aw_core"; run by layout/aw_core.py
 
 set out [expr {[info exists env(AW_GDS)] ? $env(AW_GDS) : "build/layout/aw_core.gds"}]
 set TOP aw_core

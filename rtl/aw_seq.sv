@@ -1,36 +1,19 @@
-// aw_seq: the wake-up sequencer of Aarwake (VDDD domain, sky130_fd_sc_hd).
-//
-// Ports (all VDDD logic):
-//   clk      bench clock, 1 MHz, 50 %
-//   run      RUN pin: high runs, low shuts down; asynchronous
-//   ss_done  soft-start done, from the VIN domain through aw_ls's down path; asynchronous
-//   bias_en  releases aw_bias (BEN) and the VIN-side clock
-//   sw_en    enables switching and soft-start together (SWEN)
-//   clk_vin  clk gated glitch-free by bias_en (CLKH after aw_ls); low while bias is off (R1)
-//   pg       power good
-//
-// Behaviour (Aarwake architecture, "Blocks" aw_seq and "Start-up and modes"):
-//   - run low clears every register at once and holds all outputs low (clk_vin falls at the
-//     next low phase of clk, so it never makes a short pulse).
-//   - run is synchronised by two flip-flops (cleared asynchronously by run low); bias_en
-//     follows the synchronised run.
-//   - N_BIAS cycles after bias_en, sw_en rises.
-//   - pg rises N_PG cycles after a rising ss_done seen after sw_en (ss_done synchronised by
-//     two flip-flops); a high ss_done that was already there before sw_en does not count
-//     (design review R6). pg drops at once when the synchronised ss_done falls, and waits
-//     for the next rising edge.
+// -----------------------------------------------------------------------------------------
+// aw_seq.sv: wake-up sequencer, VDDD domain, sky130_fd_sc_hd
+// -----------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 module aw_seq #(
     parameter int N_BIAS = 4,   // bias settle, clock cycles from bias_en to sw_en
-    parameter int N_PG   = 8    // cycles from a rising ss_done to pg
+    parameter int N_PG   = 20   // cycles from a rising ss_done to pg: past VOUT's 15 to 20 us tail
 ) (
-    input  logic clk,
-    input  logic run,
-    input  logic ss_done,
-    output logic bias_en,
-    output logic sw_en,
-    output logic clk_vin,
-    output logic pg
+    input  logic clk,       // 1 MHz bench clock
+    input  logic run,       // RUN pin, asynchronous
+    input  logic ss_done,   // aw_ss through aw_ls, asynchronous
+    input  logic bias_ok,   // aw_bias through aw_ls, asynchronous
+    output logic bias_en,   // BEN
+    output logic sw_en,     // SWEN: switching and soft-start
+    output logic clk_vin,   // CLKH, gated glitch-free
+    output logic pg         // power good
 );
     localparam int CW = $clog2(N_BIAS + 1);
     localparam int PW = $clog2(N_PG + 1);
@@ -48,10 +31,19 @@ module aw_seq #(
         if (!clk) gate_en = bias_en;
     assign clk_vin = clk & gate_en;
 
-    // bias settle counter, then sw_en
+    // bias_ok synchroniser
+    logic bok_s1, bok_s2;
+    always_ff @(posedge clk or negedge run)
+        if (!run) {bok_s2, bok_s1} <= 2'b00;
+        else      {bok_s2, bok_s1} <= {bok_s1, bias_ok};
+
+    // bias settle counter, counted with bias good only, then sw_en
     logic [CW-1:0] bias_cnt;
     always_ff @(posedge clk or negedge run)
         if (!run) begin
+            bias_cnt <= '0;
+            sw_en    <= 1'b0;
+        end else if (!bok_s2) begin
             bias_cnt <= '0;
             sw_en    <= 1'b0;
         end else if (bias_en && !sw_en) begin
@@ -66,23 +58,26 @@ module aw_seq #(
         else      {ss_s2, ss_s1} <= {ss_s1, ss_done};
 
     // power good: armed by a low ss_done seen while sw_en is high, then N_PG cycles of high
-    logic armed;
+    logic armed, pg_q;
     logic [PW-1:0] pg_cnt;
     always_ff @(posedge clk or negedge run)
         if (!run) begin
             armed  <= 1'b0;
             pg_cnt <= '0;
-            pg     <= 1'b0;
+            pg_q   <= 1'b0;
         end else if (!sw_en) begin
             armed  <= 1'b0;
             pg_cnt <= '0;
-            pg     <= 1'b0;
+            pg_q   <= 1'b0;
         end else if (!ss_s2) begin
             armed  <= 1'b1;
             pg_cnt <= '0;
-            pg     <= 1'b0;
-        end else if (armed && !pg) begin
-            if (pg_cnt == PW'(N_PG - 1)) pg <= 1'b1;
+            pg_q   <= 1'b0;
+        end else if (armed && !pg_q) begin
+            if (pg_cnt == PW'(N_PG - 1)) pg_q <= 1'b1;
             else                         pg_cnt <= pg_cnt + 1'b1;
         end
+
+    // drops at once, with or without a clock, when soft-start or bias is lost
+    assign pg = pg_q & ss_done & bias_ok;
 endmodule

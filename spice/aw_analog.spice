@@ -7,7 +7,7 @@
 *   VREF     0.6 V bench reference
 *   IBIAS    10 uA bench bias into the pin
 *   BIAS_EN SW_EN CLK_VIN   from the sequencer (VDDD logic)
-*   SS_DONE  to the sequencer (VDDD logic)
+*   SS_DONE BIAS_OK  to the sequencer (VDDD logic)
 .include aw_core.spice
 .include aw_bias.spice
 .include aw_ls.spice
@@ -15,13 +15,15 @@
 .include aw_pwm.spice
 .include aw_dt.spice
 .include aw_drv.spice
+.include aw_prot.spice
 
-.subckt aw_analog VIN GND VDDD SW VOUT VREF IBIAS BIAS_EN SW_EN CLK_VIN SS_DONE
-xls   BIAS_EN SW_EN CLK_VIN SS_DONE BEN BENB SWEN SWENB CLKH SSDONE VDDD VIN GND aw_ls
-xbias IBIAS BEN BENB IB_EA IB_PWM IB_RAMP IB_SS VIN GND aw_bias
+.subckt aw_analog VIN GND VDDD SW VOUT VREF IBIAS BIAS_EN SW_EN CLK_VIN SS_DONE BIAS_OK
+xls   BIAS_EN SW_EN CLK_VIN SS_DONE BIAS_OK BEN BENB SWEN SWENB CLKH SSDONE BGOOD VDDD VIN GND aw_ls
+xbias IBIAS BEN BENB VREF IB_EA IB_PWM IB_RAMP IB_SS IB_PROT BGOOD VIN GND aw_bias
 xcore VOUT VREF VC SS SSDONE VALLEY IB_EA IB_SS BEN BENB SWEN SWENB VIN GND aw_core
 xramp CLKH RAMP BLANK VALLEY VREF IB_RAMP BEN BENB VIN GND aw_ramp
 xpwm  VC RAMP PWM IB_PWM BEN BENB VIN GND aw_pwm
-xdt   PWM BLANK SWEN SSDONE GP GN DP DN VIN GND aw_dt
+xprot BLANK SWEN BGOOD SS SWENQ IB_PROT BEN BENB VREF VIN GND aw_prot
+xdt   PWM BLANK SWENQ SSDONE GP GN DP DN VIN GND aw_dt
 xdrv  DP DN SW GP GN VIN GND aw_drv
 .ends aw_analog

@@ -1,15 +1,8 @@
-* aw_comp: feedback divider and type III compensation network of the Aarwake buck
-* Ports: VOUT (output sense), FB (EA - input), VC (EA output), GND
-* Targets: VOUT 1.8 V at FB = VREF 0.6 V (R1 = 2 Rb, equal res_high_po units);
-*   zeros together near 16.6 kHz (below the 23 kHz LC pole: buys margin at ff_hot 2.7 V),
-*   poles together at 1.6 MHz (ESR zero); values from benches/blocks/loop_design.py,
-*   which predicts fc 63.1 kHz at 2.7 V and 104.4 kHz at 5.0 V (tt), worst PM 60.3 deg
-*   (ff_hot 2.7 V, 10 mA), with the fixed (unmatched) ramp.
-* Network (tt): R1 480k, Rb 240k, R2 400k, R3 4.97k, C1 23.6 pF, C2 0.249 pF, C3 20.0 pF.
-* MIM plates: c0 (first terminal) is the top plate; bottom plates (c1) sit on VOUT and VC,
-*   low-impedance nodes; FB only ever sees top plates (C2 top on FB, R3 and R2 also on FB).
-* Measured with aw_ea (R2 bench): doc/blocks.md, "aw_core" (deck benches/blocks/core_r2.sp).
+* ------------------------------------------------------------------------------------------
+* aw_comp.spice: feedback divider and type III network
+* ------------------------------------------------------------------------------------------
 .subckt aw_comp VOUT FB VC GND
+* MIM: c0 is the top plate; bottoms on VOUT and VC, FB sees top plates only
 * R1 = 6 units of 80 k (l = 79.4 um each; 80 k, not less: the EA's loop gain around the
 * network goes with the impedance level, review R2); units shared with Rb for ratio matching
 XR1A VOUT r1a GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R1 unit 1 of 6, 80 k

@@ -1,15 +1,6 @@
-* aw_core: the drawn core of Aarwake (to be laid out as one cell): error amplifier,
-* divider and type III network, soft-start.
-* Ports:
-*   VOUT   output sense (top of the divider and network)
-*   VREF   0.6 V bench reference
-*   VC     control voltage, to aw_pwm
-*   SS     soft-start voltage (probe)
-*   SSDONE soft-start done, VIN domain, active high
-*   VALLEY ramp valley from aw_ramp (VC preset while SWEN is low)
-*   IB_EA, IB_SS   bias sinks from aw_bias (10 uA, 2.5 uA)
-*   BEN BENB SWEN SWENB   VIN-domain enables from aw_ls
-*   VIN GND supplies
+* ------------------------------------------------------------------------------------------
+* aw_core.spice: the drawn core: amplifier, network, soft-start
+* ------------------------------------------------------------------------------------------
 .include aw_ea.spice
 .include aw_comp.spice
 .include aw_ss.spice

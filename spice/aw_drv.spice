@@ -1,38 +1,10 @@
-* aw_drv -- tapered gate drivers and the power switches of the Aarwake buck.
-* Ports: DP DN SW GP GN VIN GND
-*   DP  in   VIN logic: high turns MP on (GP pulled low).
-*   DN  in   VIN logic: high turns MN on (GN pulled high), unless in pre-bias mode (below).
-*   SW  out  switch node (to the 4.7 uH inductor).
-*   GP, GN   the real gates of MP and MN (also sensed by aw_dt).
-*   VIN, GND supplies (VIN 2.7 to 5.0 V).
-* Targets (architecture.md, "Blocks", R5): MP <= 0.5 ohm, MN <= 0.4 ohm at ss, 2.7 V, 85 C;
-*   chain delay <= 20 ns; shutdown leakage of MP + MN <= 2 uA at ff, 5.0 V, 85 C.
-* Chains: DP -> GP five inverters (odd: DP high gives GP low), DN -> GN a NAND2 with PBMB and
-*   three inverters (DN high gives GN high unless PBM), each stage about x4 wider than the one before.
-* Measured figures (Rdson, delays, edges, gate charge, overlap, leakage): doc/blocks.md,
-*   "aw_drv" (decks benches/blocks/drv_rdson.sp, drv_sw.sp, drv_leak.sp).
-* Pre-bias mode (design review R8, case C1; notes/failures.md "Wake-up handover"): after
-*   switching has been idle (DP and DN both low for 0.13 to 0.45 us: SWEN low, shutdown), MN
-*   stays off (PBM high) until one N window (DN high) ends in which SW never rose above about
-*   0.8 V after a 30 ns blanking: the inductor current stayed positive on MN's body diode
-*   through the whole off time, i.e. continuous conduction. In discontinuous conduction the
-*   current reaches zero and SW rings up toward 2 VOUT, so a start into a charged, lightly
-*   loaded output runs on MN's body diode and cannot sink current; a start from 0 V reaches
-*   continuous conduction within the first microseconds of the soft-start ramp (the output
-*   charging current), so MN is on long before the ramp ends and nothing changes at SSDONE.
-*   Once MN is on, SW stays low in every N window and the mode holds until switching stops.
-*   With switching running the latch has two DC solutions: an .ic inside the cell starts
-*   every transient with PBM low (MN enabled, the running state of the steady-state benches);
-*   a start from shutdown sets it again through the idle timer right after the operating point.
-* Measured with the pre-bias mode: doc/blocks.md, "aw_drv" (benches/restart.sp and
-*   benches/blocks/drv_prebias.py).
-* Junctions: switches drawn as 20 um fingers, nf = 50 per instance, drains shared between
-*   finger pairs: AD = AS = 0.29 um x W, PD = 25 x 1.16 um (drain strips, no gate edge),
-*   PS = 24 x 1.16 + 2 x 20.58 um (two end strips).  Inverters: one finger, AD = AS = 0.29 W,
-*   PD = PS = 2 (W + 0.29).
+* ------------------------------------------------------------------------------------------
+* aw_drv.spice: tapered gate drivers and power switches
+* ------------------------------------------------------------------------------------------
 
 .subckt aw_drv DP DN SW GP GN VIN GND
 * ---- power switches, L = 0.5 um (minimum, lowest Rdson per gate charge)
+*      20 um fingers, nf 50: AD = AS = 0.29 W, PD = 25 x 1.16, PS = 24 x 1.16 + 2 x 20.58
 XMP SW GP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=50 m=29 ad=290 as=290 pd=29 ps=69 $ 29 mm: 0.35 ohm at ss_hot 2.7 V (<= 0.5 target, R5 sizing)
 XMN SW GN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 m=10 ad=290 as=290 pd=29 ps=69 $ 10 mm: 0.32 ohm at ss_hot 2.7 V (<= 0.4 target)
 
@@ -60,8 +32,8 @@ XN3N n3 n2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 nf=4 ad=18.6 as=18.6 
 XN4P GN n3 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=256 l=0.5 nf=16 ad=74 as=74 pd=10 ps=43 $ x32 only: MN turns on slower than off (about 20 pF gate)
 XN4N GN n3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=512 l=0.5 nf=32 ad=149 as=149 pd=19 ps=52 $ x128: turns MN off fast and holds GN low against SW dV/dt through Cgd
 
-* ---- pre-bias mode (see the header): PBM high holds MN off. Set by the idle timer, cleared
-*   at the end of an N window with no rise of SW (continuous conduction).
+* ---- pre-bias mode (doc/design.md, "aw_drv"): PBM high holds MN off. Set by the idle
+*      timer, cleared at the end of an N window with no rise of SW (continuous conduction).
 * SW sense: pass NMOS (gate VIN: swl <= VIN - Vt, no gate overstress downstream)
 XBSP swl VIN SW GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass: swl follows SW from -0.8 V to VIN - Vt
 XBMD dcmn swl dms GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ SW high: pulls dcmn low (trip near Vt, 0.6 to 0.9 V)
@@ -122,11 +94,8 @@ XBCT tmr GND sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF timing cap
 XBTIP tn tmr VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tn low once tmr passes VIN/2
 XBTIN tn tmr GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ tn low once tmr passes VIN/2
 * PBM latch: pbm = NAND(tn, pbmb), pbmb = NAND(en, pbm). tn low sets it (idle), en low clears it.
-*   With switching running and neither input active the latch has two DC solutions; the
-*   transient's operating point starts it with MN enabled (the running state of the
-*   steady-state benches), and any start from shutdown sets it within nanoseconds of the
-*   operating point through tn, since the idle timer sits charged there.
-.ic v(pbm)=0
+*   two DC solutions while switching runs: a running bench sets PBM low by its own .ic;
+*   from shutdown the charged idle timer sets it at the operating point
 XBP1P pbm tn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pbm = NAND(tn, pbmb), weak
 XBP2P pbm pbmb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pbm = NAND(tn, pbmb), weak
 XBP1N pbm tn pk1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND stack

@@ -1,17 +1,6 @@
-* aw_ea: error amplifier of the Aarwake buck (folded cascode, PMOS input pair in weak inversion)
-* Ports: VREF SS (two + inputs in parallel: the lower gate takes the current), FB (- input),
-*   VC (output), VALLEY (preset level and anti-windup reference, ~0.7 V from aw_ramp),
-*   IB (own PMOS diode; aw_bias sinks 10 uA), BEN/BENB (bias enable), SWEN (low: VC preset
-*   to VALLEY), VIN, GND.
-* Targets (tt): gm >= 250 uS; gm/(2 pi C_VC) >= 25 MHz; DC gain >= 60 dB; VC 0.5 V to VIN-0.5 V;
-*   offset sigma <= 2 mV; <= 60 uA from VIN (IB's 10 uA included).
-* BEN low: IB, VCP, mirror gate to VIN; VBN, VCN, VG to GND; no static current; VC to GND.
-* SWEN low, BEN high: VC preset to VALLEY through two series NMOS (gates BEN and SWENB).
-*   SWENB is made here by a small inverter from SWEN (the port list carries SWEN only).
-* Anti-windup: follower MNC (VIN to VC) whose gate VG is a replica diode MNR on VALLEY at 1 uA:
-*   it only conducts when VC drops about 0.1 V below VALLEY.
-* Measured figures (gm, gain, offset, follower, R2 lag, preset) and the decks that made them:
-*   doc/blocks.md, "aw_ea" and "aw_core" (decks benches/blocks/ea_*.sp, core_r2.sp).
+* ------------------------------------------------------------------------------------------
+* aw_ea.spice: folded-cascode error amplifier, PMOS input pair
+* ------------------------------------------------------------------------------------------
 .subckt aw_ea VREF SS FB VC VALLEY IB BEN BENB SWEN VIN GND
 * ---- bias from IB (10 uA sunk by aw_bias)
 XMPB IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; diode, 10 uA, Vov ~0.3 V

@@ -1,21 +1,6 @@
-* aw_pwm -- PWM comparator of the Aarwake buck (SKY130 g5v0d10v5, VIN domain)
-*
-* Ports: VC RAMP PWM IB BEN BENB VIN GND
-*   VC    error-amplifier output (+ input), 0.5 to 2.4 V
-*   RAMP  ramp from aw_ramp (- input), 0.7 to 1.9 V
-*   PWM   VIN when VC > RAMP and BEN high, else 0 V
-*   IB    gate=drain of this block's PMOS diode; aw_bias sinks 10 uA from it
-*   BEN/BENB  bias enable pair from aw_ls (BEN low: no static current, PWM low)
-* Topology: complementary NMOS and PMOS input pairs, each a symmetric OTA
-*   (three current mirrors per pair), both output currents summed on one
-*   high-impedance node OUT that swings rail to rail, then an inverter and a
-*   NOR with BENB. (Input drains tied straight to OUT were tried first: OUT was
-*   clamped between the two tail nodes; see notes/failures.md, "Timing path".)
-*   Either pair alone gives a full output swing, so the input range covers
-*   0.5 V (PMOS pair) to 2.4 V (NMOS pair) at VIN 2.7 V.
-* Targets (Aarwake architecture, "Blocks", aw_pwm): delay <= 30 ns at 20 mV overdrive both
-*   edges at every corner; <= 80 uA at tt; small input capacitance at VC.
-* Measured figures: doc/blocks.md, "aw_pwm" (deck benches/blocks/pwm.sp).
+* ------------------------------------------------------------------------------------------
+* aw_pwm.spice: PWM comparator, complementary input pairs
+* ------------------------------------------------------------------------------------------
 .subckt aw_pwm VC RAMP PWM IB BEN BENB VIN GND
 * ---- bias: aw_bias sinks 10 uA from the PMOS diode
 XMPB  IB   IB   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1

@@ -1,26 +1,6 @@
-* aw_ss: soft-start of the Aarwake buck (SSDONE threshold of design review D2 and D3)
-* Ports: SS (soft-start ramp, to aw_ea's SS input), SSDONE (active high, 0/VIN), VREF (0.6 V
-*   bench reference: drives one gate here, no DC current), IB (own PMOS diode; aw_bias sinks
-*   2.5 uA), BEN/BENB, SWEN/SWENB, VIN, GND.
-* Targets (tt): 0.75 uA into 100 pF = 7.5 mV/us (6.7 mV/us with cap high, review R4);
-*   SS held at GND while SWEN low or BEN low; SS runs on toward VIN; <= 5 uA in all (IB's
-*   2.5 uA included); BEN low: no current, SSDONE low; SSDONE low while SWEN is low.
-* SSDONE threshold (design review D2): a ratio of VREF with margin over the handover, and no
-*   DC current from VREF (D3). Amplifier A1 (PMOS pair, NMOS mirror, NMOS common-source
-*   output with a PMOS load, Miller compensation with a nulling resistor) buffers VREF with a
-*   gain of 1.25 set by equal res_high_po units (one on top, four below): VTH = 1.25 VREF =
-*   VREF + 150 mV. A2 compares SS with VTH (PMOS pair, NMOS mirror, NMOS gain stage with a
-*   PMOS load, then a VIN-side inverter: SSDONE full swing 0/VIN). A2 trips about 19 mV past
-*   VTH on the 7.5 mV/us ramp (its current-starved first stage), so SSDONE rises at about
-*   VREF + 168 mV. aw_ea's follower reaches FB = VREF - 12 mV at SS = VREF + 69 mV (tt),
-*   + 91 mV (ss_hot), + 93 mV (ff_hot) (aw_ea.spice): about 70 mV of margin, over 30 sigma of
-*   the threshold's own mismatch. Each mV of threshold costs about 0.13 us of SSDONE.
-* Sizes: current units W 2 L 16 (0.25 uA each; 32 um2 halves the slope's spread against
-*   W 1 L 8); A1 and A2 pairs W 32 L 8 (256 um2) in weak inversion, mirrors W 8 L 20
-*   (W/L 0.4, so their gm and their share of the offset are well below the pair's).
-* Measured figures (slope, threshold over the corners and 30 mismatch samples, the
-*   buffer's loop gain, currents): doc/blocks.md, "aw_ss" (benches/blocks/ss_threshold.sp,
-*   ss_loop.py).
+* ------------------------------------------------------------------------------------------
+* aw_ss.spice: soft-start ramp and its done comparator
+* ------------------------------------------------------------------------------------------
 .subckt aw_ss SS SSDONE VREF IB BEN BENB SWEN SWENB VIN GND
 * ---- long-L PMOS mirror from IB, equal units of W=2 L=16 (0.25 uA each)
 XMPD IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode, 10 units at 2.5 uA

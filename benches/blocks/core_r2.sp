@@ -1,17 +1,5 @@
-Aarwake block bench: design review R2, the realised network against the ideal one
-* One deck for every corner: signoff supplies the models (slow corners with res and cap high,
-* fast with low), the temperature and {vdd} (`make block BLOCK=aw_core CORNER=...`).
-* Figures are tabled in doc/blocks.md.
-* Real: the drawn core aw_core (aw_ea, aw_comp, aw_ss; signoff simulates its extraction once
-*   it is drawn, with --schematic its schematic), VC loaded by
-*   aw_pwm's input (biased, RAMP held at 1.3 V, 200 mV below VC). Ideal: the same aw_comp
-*   driven by an ideal amplifier (gain 1e6, no poles). VC/VOUT of the real over the ideal,
-*   10 kHz to 3 MHz: phase and gain error at several frequencies and the worst up to 120 kHz
-*   (2 fc at 2.7 V), 160 kHz (3.6 V) and 200 kHz (5.0 V). Limits of review R2: <= 6 deg and
-*   <= 1 dB up to 2 fc.
-* DC: each VOUT is 1.8 V plus a servo term from VC through 1 GH into 1 F (open at AC), so VC
-*   settles near 1.5 V without touching the AC transfer. SWEN high: SS runs to its top, so the
-*   VREF input leads.
+core_r2.sp: realised network against the ideal (design review R2)
+* ------------------------------------------------------------------------------------------
 .include ../../spice/aw_core.spice
 VIN vin 0 {vdd}
 VREF vref 0 0.6

@@ -1,10 +1,5 @@
-Aarwake block bench: aw_drv leakage with both switches off
-* One deck for every corner: signoff supplies the models, the temperature and {vdd}
-* (`make block BLOCK=aw_drv CORNER=ff_hot` is the shutdown case of design review R1).
-* Figures are tabled in doc/blocks.md.
-* DP and DN low. SW held at 0 V (the off bench loads VOUT with a resistor, so SW sits near
-* 0 V and MP with its drain junction sees all of VIN), then at 1.8 V. Current from VIN and into
-* SW, averaged over a transient (not an operating point).
+drv_leak.sp: aw_drv leakage, both switches off
+* ------------------------------------------------------------------------------------------
 VIN vin 0 {vdd}
 VDP dp 0 0
 VDN dn 0 0

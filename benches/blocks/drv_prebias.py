@@ -19,10 +19,12 @@ $SIGNOFF_NETLIST; it works in $SIGNOFF_DIR and prints
                     share of VIN (a false clear needs it near 0)"""
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import aw_wave as wave  # noqa: E402
 
 run = os.environ.get("SIGNOFF_DIR", ".")
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -59,24 +61,16 @@ for _ in range(3):
 t_end = t
 
 
-def pwl(points):
-    out, last = [], -1.0
-    for a, b in points:
-        a = max(a, last + 1e-12)
-        out.append(f"{a:.12g} {b:.4g}")
-        last = a
-    return "pwl(" + " ".join(out) + ")"
-
-
 deck = f"""aw_drv pre-bias mode
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
 vin  VIN 0 {vdd}
-vdn  DN 0 {pwl(dn)}
-vdp  DP 0 {pwl(dp)}
-vsw  swi 0 {pwl(sw)}
+vdn  DN 0 {wave.pwl(dn)}
+vdp  DP 0 {wave.pwl(dp)}
+vsw  swi 0 {wave.pwl(sw)}
 rsw  swi SW 20
 xdrv DP DN SW GP GN VIN 0 aw_drv
+.ic v(xdrv.pbm)=0
 .tran 1n {t_end:.6g}
 .options method=gear reltol=1e-3
 .control
@@ -87,14 +81,7 @@ wrdata drv_prebias.dat v(xdrv.pbm) v(xdrv.en) v(GN)
 .endc
 .end
 """
-path = os.path.join(run, "drv_prebias.sp")
-with open(path, "w") as f:
-    f.write(deck)
-res = subprocess.run(["ngspice", "-b", path], cwd=run, capture_output=True, text=True)
-with open(os.path.join(run, "drv_prebias.log"), "w") as f:
-    f.write(res.stdout + res.stderr)
-if res.returncode != 0 or "rror" in res.stdout + res.stderr:
-    sys.exit("ngspice failed: see drv_prebias.log")
+wave.run_ngspice("drv_prebias", deck)
 
 d = np.loadtxt(os.path.join(run, "drv_prebias.dat"), skiprows=1)
 tt, pbm, en, gn = d[:, 0], d[:, 1], d[:, 2], d[:, 3]

@@ -1,15 +1,11 @@
-Aarwake block bench: aw_drv on-resistance of the power switches
-* One deck for every corner: signoff supplies the models, the temperature and {vdd}
-* (`make block BLOCK=aw_drv CORNER=...`; design review R5 sizes them at ss_hot). Figures are
-* tabled in doc/blocks.md.
-* Two instances: XA with MP on (DP high) sourcing 0.2 A out of SW; XB with MN on (DN high)
-* sinking 0.2 A into SW. Rdson = drop / 0.2 A, read at the end of a 1 us transient: aw_drv's
-* pre-bias latch has two DC solutions, and its own initial condition (MN enabled) holds only
-* in a transient.
+drv_rdson.sp: aw_drv switch on-resistance at 0.2 A
+* ------------------------------------------------------------------------------------------
 VIN vin 0 {vdd}
 XA vin 0 swa gpa gna vin 0 aw_drv
 IA swa 0 0.2
 XB 0 vin swb gpb gnb vin 0 aw_drv
+* MN enabled: the running state, not the pre-bias mode
+.ic v(xa.pbm)=0 v(xb.pbm)=0
 IB vin swb 0.2
 .tran 10n 1u
 .meas tran vin_end find v(vin) at=1u

@@ -1,18 +1,12 @@
-Aarwake block bench: aw_drv switching into the filter at 0.2 A
-* One deck for every corner: signoff supplies the models, the temperature and {vdd}
-* (`make block BLOCK=aw_drv CORNER=...`). Figures are tabled in doc/blocks.md.
-* 1 MHz, 4.7 uH / 10 uF at 1.8 V, 0.2 A. DP and DN from ideal pulses with 15 ns gaps (a
-* stand-in for aw_dt). Open loop at a fixed duty of 1.8 V / VIN + 20 ns; the output starts at
-* 1.8 V with 0.2 A in the inductor and drifts little over the 10 us run. VIN ramps up over
-* 100 ns (a step at t = 0 with uic stopped the first ff run). Figures from cycle 9 (8 to 9 us);
-* levels in fractions of VIN (50 % for delays, 10 and 90 % for edges). Gear integration: with
-* the trapezoidal rule ff_cold stopped at 9.4 us (timestep too small at GP).
+drv_sw.sp: aw_drv switching into the filter at 0.2 A
+* ------------------------------------------------------------------------------------------
 .param per=1u ton={1.8u/vdd + 20n} dt=15n tr=1n
 VIN vin 0 PWL(0 0 100n {vdd})
 * DP high (MP on) for ton; DN high (MN on) in the rest, 15 ns gaps on both sides
 VDP dp 0 PULSE(0 {vdd} {dt} {tr} {tr} {ton-tr} {per})
 VDN dn 0 PULSE(0 {vdd} {ton+2*dt+tr} {tr} {tr} {per-ton-2*dt-3*tr} {per})
 XDRV dp dn sw gp gn vin 0 aw_drv
+.ic v(xdrv.pbm)=0
 VSWI sw swl 0
 L1 swl vl 4.7u ic=0.2
 RL vl vo 0.1

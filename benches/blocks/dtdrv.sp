@@ -34,6 +34,8 @@ XR clkh ramp blank valley vref ib ben benb vin 0 aw_ramp
 CRAMP ramp 0 20f
 XDT pwm blank swen ssdone gp gn dp dn vin 0 aw_dt
 XDRV dp dn sw gp gn vin 0 aw_drv
+* MN enabled from the start: the running state, not the pre-bias mode
+.ic v(xdrv.pbm)=0
 ISW sw 0 0.2
 * replica switches for the thresholds, each diode-connected at 200 uA from its own source
 * (no current in VIN)

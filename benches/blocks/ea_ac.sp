@@ -1,15 +1,5 @@
-Aarwake block bench: aw_ea open-loop AC and supply current
-* One deck for every corner: signoff supplies the models, the temperature and {vdd}
-* (`make block BLOCK=aw_ea CORNER=...`). Figures are tabled in doc/blocks.md.
-* Copy A: VC loaded by 0.15 pF (comparator input), DC loop closed through 1 GH so VC sits at
-*   1.5 V: open-loop gain A(f), DC gain, unity-gain frequency and 180 deg plus the phase
-*   there (the margin as a follower into 0.15 pF; in the converter the network loads it).
-* Copy B: VC held at 1.5 V by a 0 V AC-grounded source: gm = i(VC)/v(FB).
-* Copy C: inputs quiet, VC driven: output resistance and output capacitance.
-* Supply current of copy A (VINA), IB's 10 uA included: transient, BEN high (averaged 20 to
-*   40 us) and BEN low (80 to 100 us; the bench's ideal 10 uA IB sink keeps running then and is
-*   subtracted).
-* aw_ea is a part of the drawn core aw_core: the deck includes its schematic.
+ea_ac.sp: aw_ea open-loop AC and supply current
+* ------------------------------------------------------------------------------------------
 .include ../../spice/aw_ea.spice
 VIN vin 0 {vdd}
 VREF vref 0 0.6

@@ -1,11 +1,5 @@
-Aarwake block bench: aw_ea as a unity-gain follower, FB - VREF against SS
-* One deck for every corner: signoff supplies the models, the temperature and {vdd}
-* (`make block BLOCK=aw_ea CORNER=...`). Design review R4: the SS at which FB reaches
-* VREF - 12 mV. Figures are tabled in doc/blocks.md.
-* FB = VC, SS swept from 0.4 to 1.0 V. VALLEY at 0.2 V here: with FB = VC near 0.6 V the
-* anti-windup clamp (VC >= VALLEY - 0.1 V) would otherwise hold VC; in the converter VC sits
-* near VALLEY + 0.2 to + 1.2 V, not at FB.
-* aw_ea is a part of the drawn core aw_core: the deck includes its schematic.
+ea_follow.sp: aw_ea follower, FB - VREF against SS
+* ------------------------------------------------------------------------------------------
 .include ../../spice/aw_ea.spice
 VIN vin 0 {vdd}
 VREF vref 0 0.6

@@ -1,10 +1,5 @@
-Aarwake block bench: aw_ea input offset, one mismatch sample a run
-* One deck for every corner: signoff supplies the models, the temperature and {vdd}; with
-* `--samples N` (or a row's samples) each run draws its own fixed-seed mismatch sample, and
-* without it the run gives the systematic offset. Table in doc/mismatch.md.
-* Unity-gain loop with a level shift, FB = VC - 0.9 V, so VC sits at 1.5 V and FB - VREF is
-* the input-referred offset (systematic and random). SS at 2.0 V: the VREF input is active.
-* aw_ea is a part of the drawn core aw_core: the deck includes its schematic.
+ea_offset.sp: aw_ea input offset, one sample a run
+* ------------------------------------------------------------------------------------------
 .include ../../spice/aw_ea.spice
 VIN vin 0 {vdd}
 VREF vref 0 0.6

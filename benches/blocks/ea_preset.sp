@@ -1,11 +1,5 @@
-Aarwake block bench: aw_ea preset of VC to VALLEY and the anti-windup clamp
-* One deck for every corner: signoff supplies the models, the temperature and {vdd}
-* (`make block BLOCK=aw_ea CORNER=...`). Figures are tabled in doc/blocks.md.
-* VALLEY an ideal 0.7 V, VC loaded 0.15 pF. 0-20 us BEN low (VC to GND); 20-40 us BEN high,
-* SWEN low (VC preset to VALLEY, FB = 0.65 V pushing VC down); 40-60 us SWEN high,
-* FB = 0.65 V (VC slews down: the clamp holds it); 60-80 us FB = 0.55 V (VC rises to the top
-* of its range). Prints VC in each phase and the VIN current with BEN low and while clamped.
-* aw_ea is a part of the drawn core aw_core: the deck includes its schematic.
+ea_preset.sp: aw_ea preset to VALLEY and anti-windup clamp
+* ------------------------------------------------------------------------------------------
 .include ../../spice/aw_ea.spice
 VIN vin 0 {vdd}
 VREF vref 0 0.6

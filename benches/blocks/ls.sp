@@ -27,10 +27,11 @@ VCK ck 0 PULSE(0 {vddd} 0.5u 1n 1n 499n 1u)
 VSDA sda 0 PWL(0 0 2.2u 0 2.201u {vdd} 6.2u {vdd} 6.201u 0)
 VSDB sdb 0 PWL(0 0 2.2u 0 2.201u {vin_lo} 6.2u {vin_lo} 6.201u 0)
 VSDC sdc 0 PWL(0 0 2.2u 0 2.201u {vin_hi} 6.2u {vin_hi} 6.201u 0)
-XA be se ck ssda bena benba swena swenba clkha sda vddda vina 0 aw_ls
-XB be se ck ssdb benb benbb swenb swenbb clkhb sdb vdddb vinb 0 aw_ls
-XC be se ck ssdc benc benbc swenc swenbc clkhc sdc vdddc vinc 0 aw_ls
-XD be se ck ssdd bend benbd swend swenbd clkhd sdd vdddd vind 0 aw_ls
+XA be se ck ssda boa bena benba swena swenba clkha sda 0 vddda vina 0 aw_ls
+XB be se ck ssdb bob benb benbb swenb swenbb clkhb sdb 0 vdddb vinb 0 aw_ls
+XC be se ck ssdc boc benc benbc swenc swenbc clkhc sdc 0 vdddc vinc 0 aw_ls
+XD be se ck ssdd bod bend benbd swend swenbd clkhd sdd bgd vdddd vind 0 aw_ls
+* BGOOD low at A, B, C; left to its weak pull-down at D; BIAS_OK (boa to bod) unloaded
 CA1 bena 0 0.5p
 CA2 benba 0 0.5p
 CA3 swena 0 0.5p

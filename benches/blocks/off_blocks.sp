@@ -24,8 +24,8 @@ rclk  CLKG CLK {r_logic}
 .model aw_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/aw_seq.vvp"]
 .model aw_to_d adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
 .model aw_to_a dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=0.5n t_fall=0.5n)
-aadc [CLK RUN SS_DONE] [d_clk d_run d_ssdone] aw_to_d
-aseq [d_clk d_run d_ssdone] [d_bias_en d_sw_en d_clk_vin d_pg] aw_seq_rtl
+aadc [CLK RUN SS_DONE BIAS_OK] [d_clk d_run d_ssdone d_bias_ok] aw_to_d
+aseq [d_clk d_run d_ssdone d_bias_ok] [d_bias_en d_sw_en d_clk_vin d_pg] aw_seq_rtl
 adac [d_bias_en d_sw_en d_clk_vin d_pg] [BIAS_EN SW_EN CLK_VIN PG] aw_to_a
 * one supply source a block
 vs_ls   VIN VIN_LS 0
@@ -36,17 +36,19 @@ vs_ramp VIN VIN_RAMP 0
 vs_pwm  VIN VIN_PWM 0
 vs_dt   VIN VIN_DT 0
 vs_drv  VIN VIN_DRV 0
-xls   BIAS_EN SW_EN CLK_VIN SS_DONE BEN BENB SWEN SWENB CLKH SSDONE VDDD_LS VIN_LS 0 aw_ls
-xbias IBIAS BEN BENB IB_EA IB_PWM IB_RAMP IB_SS VIN_BIAS 0 aw_bias
+vs_prot VIN VIN_PROT 0
+xls   BIAS_EN SW_EN CLK_VIN SS_DONE BIAS_OK BEN BENB SWEN SWENB CLKH SSDONE BGOOD VDDD_LS VIN_LS 0 aw_ls
+xbias IBIAS BEN BENB VREF IB_EA IB_PWM IB_RAMP IB_SS IB_PROT BGOOD VIN_BIAS 0 aw_bias
 xcore VOUT VREF VC SS SSDONE VALLEY IB_EA IB_SS BEN BENB SWEN SWENB VIN_CORE 0 aw_core
 xramp CLKH RAMP BLANK VALLEY VREF IB_RAMP BEN BENB VIN_RAMP 0 aw_ramp
 xpwm  VC RAMP PWM IB_PWM BEN BENB VIN_PWM 0 aw_pwm
-xdt   PWM BLANK SWEN SSDONE GP GN DP DN VIN_DT 0 aw_dt
+xprot BLANK SWEN BGOOD SS SWENQ IB_PROT BEN BENB VREF VIN_PROT 0 aw_prot
+xdt   PWM BLANK SWENQ SSDONE GP GN DP DN VIN_DT 0 aw_dt
 xdrv  DP DN SW GP GN VIN_DRV 0 aw_drv
 xf    SW VOUT 0 aw_filter
 rload VOUT 0 180
 .save i(vin) i(vddd) i(vs_ls) i(vd_ls) i(vs_bias) i(vs_core) i(vs_ramp) i(vs_pwm)
-+ i(vs_dt) i(vs_drv) v(IBIAS) v(CLK) v(CLKH) v(SW)
++ i(vs_dt) i(vs_drv) i(vs_prot) v(IBIAS) v(CLK) v(CLKH) v(SW)
 .tran 5n 50u
 .options method=gear reltol=1e-3 abstol=1p
 .meas tran ls_run avg i(vs_ls) from=10u to=20u
@@ -73,6 +75,9 @@ rload VOUT 0 180
 .meas tran drv_run avg i(vs_drv) from=10u to=20u
 .meas tran drv_low avg i(vs_drv) from=25u to=35u
 .meas tran drv_high avg i(vs_drv) from=40u to=50u
+.meas tran prot_run avg i(vs_prot) from=10u to=20u
+.meas tran prot_low avg i(vs_prot) from=25u to=35u
+.meas tran prot_high avg i(vs_prot) from=40u to=50u
 .meas tran vin_run avg i(vin) from=10u to=20u
 .meas tran vin_low avg i(vin) from=25u to=35u
 .meas tran vin_high avg i(vin) from=40u to=50u
@@ -110,6 +115,9 @@ rload VOUT 0 180
 .meas tran drv_run_na param='drv_run*1e9'
 .meas tran drv_low_na param='drv_low*1e9'
 .meas tran drv_high_na param='drv_high*1e9'
+.meas tran prot_run_na param='prot_run*1e9'
+.meas tran prot_low_na param='prot_low*1e9'
+.meas tran prot_high_na param='prot_high*1e9'
 .meas tran total_run_ua param='-(vin_run + vddd_run)*1e6'
 .meas tran total_low_ua param='-(vin_low + vddd_low)*1e6'
 .meas tran total_high_ua param='-(vin_high + vddd_high)*1e6'

@@ -1,15 +1,5 @@
-Aarwake block bench: aw_pwm, delay, supply current and input capacitance
-* One deck for every corner: signoff supplies the models, the temperature and {vdd}
-* (`make block BLOCK=aw_pwm CORNER=...`). Figures are tabled in doc/blocks.md.
-* Stand-ins: IB an ideal 10 uA sink (aw_bias), stopped with BEN; BEN and BENB ideal (aw_ls).
-* Step test: RAMP held at 0.6, 1.3 and 2.2 V; VC steps from 100 mV below RAMP to 20 mV above
-*   (PWM rise) and from 100 mV above to 20 mV below (PWM fall): delay from VC crossing RAMP to
-*   PWM crossing VIN/2.
-* Ramp test: RAMP 1 MHz, 0.7 to 1.9 V (1.333 V/us) against VC 1.3 V: delay after the crossing.
-* Current from VIN (IB's 10 uA included), VC 100 mV above and below RAMP 1.3 V; BEN low from
-*   25 us: VIN current and the PWM level.
-* Input capacitance at VC: AC at 1 MHz, VC at 0.5 V, 100 mV below RAMP (cin_lo, RAMP 0.6 V) and
-*   above it (cin_hi, RAMP 0.4 V).
+pwm.sp: aw_pwm delay and current
+* ------------------------------------------------------------------------------------------
 VVIN VIN 0 {vdd}
 VBEN BEN 0 pwl(0 {vdd} 25u {vdd} 25.01u 0)
 VBENB BENB 0 pwl(0 0 25u 0 25.01u {vdd})

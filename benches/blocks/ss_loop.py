@@ -8,15 +8,18 @@ that signoff supplies ($SIGNOFF_NETLIST) with that one gate moved to a new port;
 and size is the cell's own. Bias: the corner's VIN, VREF 0.6 V, IB 2.5 uA, BEN and SWEN high,
 SS at 0.3 V.
 
-A command bench (cell aw_ss): signoff runs it at each corner with $SIGNOFF_HEADER (models,
-corner, temperature, parameters) and $SIGNOFF_NETLIST; it works in $SIGNOFF_DIR and prints
+A command bench (cell aw_core, run with --schematic: the extracted core is one flat cell with
+no aw_ss in it): signoff runs it at each corner with $SIGNOFF_HEADER (models, corner,
+temperature, parameters) and $SIGNOFF_NETLIST; it works in $SIGNOFF_DIR and prints
 vth_v, dc_gain_db, fc_khz, pm_deg and gm_db (gain margin at the -180 degree point)."""
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import aw_wave as wave  # noqa: E402
 
 run = os.environ.get("SIGNOFF_DIR", ".")
 header = os.environ["SIGNOFF_HEADER"]
@@ -62,15 +65,8 @@ wrdata ss_loop.dat ac1.v(fbt) ac1.v(fbg) ac2.i(vp)
 .endc
 .end
 """
-path = os.path.join(run, "ss_loop.sp")
-with open(path, "w") as f:
-    f.write(deck)
-res = subprocess.run(["ngspice", "-b", path], cwd=run, capture_output=True, text=True)
-with open(os.path.join(run, "ss_loop.log"), "w") as f:
-    f.write(res.stdout + res.stderr)
-if res.returncode != 0 or "rror" in res.stdout + res.stderr:
-    sys.exit("ngspice failed: see ss_loop.log")
-vth = re.search(r"v\(xss\.vth\)\s*=\s*(\S+)", res.stdout)
+out = wave.run_ngspice("ss_loop", deck)
+vth = re.search(r"v\(xss\.vth\)\s*=\s*(\S+)", out)
 if not vth:
     sys.exit("no operating point printed")
 

@@ -1,22 +1,5 @@
-Aarwake block bench: aw_ss soft-start slope, SSDONE threshold and supply current
-* Design review D2 (threshold a ratio of VREF with margin over the handover) and D3 (no DC
-* current from VREF). One aw_ss at the corner's VIN. Run through signoff at any corner,
-* with fixed-seed mismatch samples for the threshold's spread:
-*   signoff sim signoff/aarwake.toml ss_threshold --corner tt --samples 30
-* (a bench with no row). aw_ss is a child of the drawn aw_core, so the deck includes its
-* schematic itself. VREF is the bench's 0.6 V through 40 kohm
-* (benches/sources.spice), so any DC current into VREF would show in vth_mv and trip_mv.
-* IB: an ideal 2.5 uA sink standing in for aw_bias, stopped with BEN.
-* Sequence: BEN at 1 us, SWEN at 5 us (SS released), SWEN low at 190 us, BEN low at 200 us.
-* Prints (mV and uA as named):
-*   slope_mv_us     SS slope from 0.2 to 0.6 V
-*   vth_mv          the threshold buffer's output VTH less the 0.6 V source, at 90 us
-*   trip_mv         SS when SSDONE crosses VIN/2, less the 0.6 V source (the handover point)
-*   trip_us         SSDONE's rise after SWEN
-*   i_ramp_ua, i_done_ua   VIN current while SS ramps (40 to 80 us) and after SSDONE
-*   i_off_na        VIN current with BEN low (220 to 240 us)
-*   ssdone_early_v  highest SSDONE before 80 us (BEN and SWEN edges: no glitch)
-*   iref_na         mean current out of the 0.6 V source, 10 to 180 us
+ss_threshold.sp: aw_ss slope and SSDONE threshold
+* ------------------------------------------------------------------------------------------
 .include ../../spice/aw_ss.spice
 vin    VIN 0 {vdd}
 vref   VREFS 0 0.6

@@ -1,0 +1,27 @@
+core_fb.sp: drawn core as a follower, FB against SS
+* ------------------------------------------------------------------------------------------
+* ---- input pair's soft minimum for the model: VOUT = VC + 0.3 V, SS swept
+.include header.spice
+.include cells.spice
+VINB  vinb 0 {vdd}
+VBEN  ben 0 {vdd}
+VBENB benb 0 0
+VSW   swen 0 {vdd}
+VSWB  swenb 0 0
+VVAL  valley 0 0.7
+VREF  vref 0 0.6
+* ---- B: the loop closed by VOUT = VC + 0.3 V
+EB    vob1 0 vcb 0 1
+VOFB  vob vob1 0.3
+VSSB  ssb 0 1.0
+IEB   ibb 0 10u
+ISB   isb 0 2.5u
+XB    vob vref vcb ssb ssdb valley ibb isb ben benb swen swenb vinb 0 aw_core
+.control
+set wr_singlescale
+set wr_vecnames
+op
+dc VSSB 0.4 1.0 4m
+wrdata core_fb.dat v(xb.fb)
+.endc
+.end

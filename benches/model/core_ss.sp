@@ -1,0 +1,41 @@
+core_ss.sp: drawn core soft-start, slope, current, SSDONE trip
+* ------------------------------------------------------------------------------------------
+* ---- soft-start for the model: SWEN at 2 us (E), SS held at 0.3 V (F)
+.include header.spice
+.include cells.spice
+.csparam vh={vdd/2}
+VIN   vin 0 {vdd}
+VINF  vinf 0 {vdd}
+VBEN  ben 0 {vdd}
+VBENB benb 0 0
+VSWE  swen 0 PWL(0 0 2u 0 2.01u {vdd})
+VSWEB swenb 0 PWL(0 {vdd} 2u {vdd} 2.01u 0)
+VSWF  swenf 0 {vdd}
+VSWFB swenbf 0 0
+VVAL  valley 0 0.7
+VREF  vref 0 0.6
+* ---- E: SWEN rises at 2 us, SS free
+VOE   voe 0 0
+IEE   ibe 0 10u
+ISE   ise 0 2.5u
+XE    voe vref vce sse ssde valley ibe ise ben benb swen swenb vin 0 aw_core
+* ---- F: SS held at 0.3 V
+VOF   vof 0 1.8
+VSSF  ssf 0 0.3
+IEF   ibf 0 10u
+ISF   isf 0 2.5u
+XF    vof vref vcf ssf ssdf valley ibf isf ben benb swenf swenbf vinf 0 aw_core
+.options method=gear reltol=1e-4
+.control
+save v(sse) v(ssde) i(vssf)
+op
+let i_ss = i(vssf)
+print i_ss
+tran 0.1u 140u 0 0.2u
+meas tran t01 when v(sse)=0.1 rise=1
+meas tran t05 when v(sse)=0.5 rise=1
+meas tran ss_trip find v(sse) when v(ssde)=$&vh rise=1
+let slope_v_s = 0.4/(t05 - t01)
+print slope_v_s ss_trip
+.endc
+.end

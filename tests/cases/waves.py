@@ -1,0 +1,153 @@
+# ------------------------------------------------------------------------------------------
+# waves.py: known-answer waveforms for the measurement tests
+# ------------------------------------------------------------------------------------------
+"""Signals with answers known in closed form, written as ngspice wrdata files
+(wr_singlescale, wr_vecnames), so that the post scripts read them as they read a run."""
+import numpy as np
+
+DT = 5e-9                       # 5 ns grid, near the benches' step
+
+
+def write(path, t, cols):
+    """A wrdata file: a header of names, then one row a time point."""
+    names = ["time"] + list(cols)
+    data = np.column_stack([t] + [np.asarray(cols[k], float) for k in cols])
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        np.savetxt(f, data, fmt="%.9e")
+
+
+def grid(t_end, dt=DT):
+    return np.arange(0.0, t_end + dt / 2, dt)
+
+
+def pulses(t, t_from, period, width, first=0.0, high=1.0, widths=None):
+    """A pulse train from t_from: each period starts high for `width` (or widths[k])."""
+    y = np.zeros_like(t)
+    k = np.floor((t - t_from) / period)
+    phase = t - t_from - k * period
+    w = np.full_like(t, width)
+    if widths is not None:
+        for i, wk in widths.items():
+            w[k == i] = wk
+    y[(t >= t_from) & (phase >= first) & (phase < first + w)] = high
+    return y
+
+
+# ---- step ----------------------------------------------------------------------------
+STEP_T, STEP_END = 40e-6, 80e-6
+
+
+def step_wave(dip=0.05, before=1.8, final=1.79, tau=2e-6, fall=1e-6, second_dip=None):
+    """VOUT flat at `before`, at 40 us a linear fall of `dip` over 1 us, then an exponential
+    to `final`; second_dip = (time, depth) adds a later, separate dip below `final`."""
+    t = grid(STEP_END)
+    v = np.full_like(t, before)
+    lo = before - dip
+    on = (t >= STEP_T) & (t < STEP_T + fall)
+    v[on] = before - dip * (t[on] - STEP_T) / fall
+    rec = t >= STEP_T + fall
+    v[rec] = final - (final - lo) * np.exp(-(t[rec] - STEP_T - fall) / tau)
+    if second_dip is not None:
+        t2, depth = second_dip
+        v -= depth * np.exp(-((t - t2) / 0.3e-6) ** 2)
+    return t, {"v(vout)": v}
+
+
+def step_answer(dip=0.05, final=1.79, tau=2e-6, fall=1e-6, before=1.8):
+    """Recovery: the exponential's last entry into final +- 2 %."""
+    lo = before - dip
+    band = 0.02 * final
+    return fall + tau * np.log((final - lo) / band)
+
+
+# ---- loop ----------------------------------------------------------------------------
+TONES = np.array([20, 40, 60, 80, 100, 140, 200, 280, 400, 560]) * 1e3
+
+
+def loop_wave(fc=70e3, phase_deg=lambda f: -120.0 + 0 * f, amp=1e-3, t_end=110e-6,
+              ripple=5e-3, drift=2e3, swap=False):
+    """VOUT = 1.8 V + the sum of the tones (+ 1 MHz ripple and a slow drift); VOUTF =
+    -T(f) x VOUT's tone, with |T| = fc/f and the phase given (degrees)."""
+    t = grid(t_end, 2.5e-9)
+    y = np.full_like(t, 1.8) + drift * 1e-6 * t + ripple * np.sin(2 * np.pi * 1e6 * t)
+    x = np.full_like(t, 1.8) + drift * 1e-6 * t + ripple * np.sin(2 * np.pi * 1e6 * t)
+    for f in TONES:
+        th = 2 * np.pi * f * t
+        g = fc / f
+        ph = np.radians(phase_deg(f))
+        y += amp * np.sin(th)
+        x += -g * amp * np.sin(th + ph)
+    cols = {"v(vout)": y, "v(voutf)": x}
+    if swap:
+        cols = {"v(vout)": x, "v(voutf)": y}
+    return t, cols
+
+
+# ---- wake ----------------------------------------------------------------------------
+WAKE_RUN, WAKE_END = 2e-6, 160e-6
+
+
+def wake_wave(peak=1.7, final=1.8, tau=10e-6, t_ramp=(12e-6, 92e-6), vin=3.6, vddd=1.8,
+              ripple=0.0, dp_widths=None, t_pg=125e-6):
+    """A wake-up: VOUT 0 until 12 us, a line to `peak` at 92 us, then an exponential to
+    `final`. BEN at 4 us, SWEN at 9 us, SS at 7.5 mV/us from SWEN, SSDONE at 100 us, PG at
+    t_pg; BLANK 100 ns each us from BEN; DP 500 ns each us from SWEN (dp_widths: period
+    index -> width); FB = VOUT/3, VREF = 0.6 V."""
+    t = grid(WAKE_END)
+    t0, t1 = t_ramp
+    v = np.zeros_like(t)
+    on = (t >= t0) & (t < t1)
+    v[on] = peak * (t[on] - t0) / (t1 - t0)
+    tail = t >= t1
+    v[tail] = final + (peak - final) * np.exp(-(t[tail] - t1) / tau)
+    if ripple:
+        saw = (t * 1e6) % 1.0
+        v[tail] += ripple * (2 * np.abs(saw[tail] - 0.5) - 0.5)   # zero-mean triangle
+    step = lambda at, hi: np.where(t >= at, hi, 0.0)
+    ss = np.clip((t - 9e-6) * 7.5e3, 0, None)
+    cols = {
+        "v(vout)": v,
+        "v(pg)": step(t_pg, vddd),
+        "v(xdut.xana.ben)": step(4e-6, vin),
+        "v(xdut.xana.swen)": step(9e-6, vin),
+        "v(xdut.xana.ss)": ss,
+        "v(xdut.xana.ssdone)": step(100e-6, vin),
+        "v(vref)": np.full_like(t, 0.6),
+        "v(xdut.xana.xcore.fb)": v / 3,
+        "v(xdut.xana.dp)": pulses(t, 9e-6, 1e-6, 0.5e-6, first=0.2025e-6, high=vin, widths=dp_widths),
+        "v(xdut.xana.blank)": pulses(t, 4e-6, 1e-6, 0.1e-6, first=0.0025e-6, high=vin),
+    }
+    return t, cols
+
+
+def wake_settle(peak=1.7, final=1.8, tau=10e-6, t_ramp=(12e-6, 92e-6)):
+    """Settling time from RUN for wake_wave with no ripple: the tail's entry into 2 %."""
+    band = 0.02 * final
+    return t_ramp[1] + tau * np.log(abs(final - peak) / band) - WAKE_RUN
+
+
+# ---- restart -------------------------------------------------------------------------
+RESTART_END = 60e-6
+
+
+def restart_wave(dips=((10e-6, 0.004), (30e-6, 0.010)), sinks=((12e-6, -0.05), (32e-6, -0.2)),
+                 vin=3.6):
+    """VOUT at 1.8 V with Gaussian dips (time, depth); I(L) 0 with Gaussian excursions
+    (time, value); SSDONE at 20 us; DP pulses from 25 us; the pre-bias latch (pbm) at VIN
+    until 40 us."""
+    t = grid(RESTART_END)
+    v = np.full_like(t, 1.8)
+    for at, depth in dips:
+        v -= depth * np.exp(-((t - at) / 0.5e-6) ** 2)
+    il = np.zeros_like(t)
+    for at, value in sinks:
+        il += value * np.exp(-((t - at) / 0.5e-6) ** 2)
+    cols = {
+        "v(vout)": v,
+        "i(vil)": il,
+        "v(xdut.xana.ssdone)": np.where(t >= 20e-6, vin, 0.0),
+        "v(xdut.xana.dp)": pulses(t, 25e-6, 1e-6, 0.3e-6, first=0.0025e-6, high=vin),
+        "v(xdut.xana.xdrv.pbm)": np.where(t >= 40e-6, 0.0, vin),
+    }
+    return t, cols

@@ -1,0 +1,311 @@
+# ------------------------------------------------------------------------------------------
+# test_measure.py: known answers for aw_wave and the post scripts
+# ------------------------------------------------------------------------------------------
+"""Each post script runs as signoff runs it (python3 benches/X_post.py, SIGNOFF_DIR set) on
+a waveform from tests/cases/waves.py whose figures are known in closed form; tolerances are
+far inside a factor of 2, a swapped edge or a flipped sign. Missing, short and garbled
+wrdata files must make the script fail."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import aw_wave  # noqa: E402
+import waves    # noqa: E402
+
+
+def post(script, folder, env=None):
+    """Run a post script in `folder`; return (exit code, figures, output)."""
+    e = dict(os.environ, SIGNOFF_DIR=str(folder))
+    e.update(env or {})
+    p = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=e,
+                       capture_output=True, text=True, timeout=300)
+    figs = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", p.stdout, re.M)}
+    return p.returncode, figs, p.stdout + p.stderr
+
+
+def figures(script, folder, env=None):
+    rc, figs, out = post(script, folder, env)
+    assert rc == 0, out
+    return figs
+
+
+# ---- aw_wave ---------------------------------------------------------------------------
+def test_read_by_name(tmp_path, monkeypatch):
+    t = waves.grid(1e-6)
+    waves.write(tmp_path / "a.dat", t, {"v(VOUT)": 2 * t, "i(vil)": -t})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    w = aw_wave.read("a.dat")
+    assert set(w) == {"time", "v(vout)", "i(vil)"}
+    assert np.allclose(w["v(vout)"], 2 * t) and np.allclose(w["i(vil)"], -t)
+
+
+@pytest.mark.parametrize("text", [
+    None,                                                    # missing
+    "time v(vout)\n0 1\n1e-9 1\n",                           # short: 2 rows
+    "time v(vout)\n" + "".join(f"{i}e-9 1.8 0.3\n" for i in range(20)),   # a column too many
+    "time v(vout)\n" + "".join(f"{i}e-9 1.8\n" for i in range(12)) + "3e-9 1.8\n",  # time back
+    "time v(vout)\n" + "".join(f"{i}e-9 1.8\n" for i in range(12)) + "13e-9 nan?x\n",  # garbled
+    "",                                                      # empty
+])
+def test_read_refuses_bad_files(tmp_path, monkeypatch, text):
+    if text is not None:
+        (tmp_path / "a.dat").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises((SystemExit, ValueError, OSError)):
+        aw_wave.read("a.dat")
+
+
+def test_mean_over():
+    t = waves.grid(10e-6)
+    y = 1.8 + 0.1 * np.sin(2 * np.pi * 1e6 * t) + 1e3 * t     # 1 mV/us ramp
+    # whole periods: the sine averages out, the line gives its midpoint
+    assert aw_wave.mean_over(t, y, 2e-6, 6e-6) == pytest.approx(1.8 + 4e-3, abs=2e-6)
+    with pytest.raises(SystemExit):
+        aw_wave.mean_over(t, y, 5e-6, 12e-6)                  # past the end
+
+
+def test_settle_time():
+    t = waves.grid(20e-6)
+    y = 1.0 - np.exp(-t / 2e-6)
+    # within 2 % of 1.0 from t = 2 ln 50 us
+    assert aw_wave.settle_time(t, y, 0.0, 1.0, 0.02) == pytest.approx(2e-6 * np.log(50), abs=1e-8)
+    # measured from a later start
+    assert aw_wave.settle_time(t, y, 1e-6, 1.0, 0.02) == pytest.approx(2e-6 * np.log(50) - 1e-6, abs=1e-8)
+    assert aw_wave.settle_time(t, np.ones_like(t), 0.0, 1.0, 0.02) == 0.0
+    with pytest.raises(SystemExit):
+        aw_wave.settle_time(t, y, 0.0, 2.0, 0.02)             # never within the band
+
+
+def test_first_rise():
+    t = waves.grid(10e-6)
+    y = np.where((t > 2e-6) & (t < 3e-6), 1.0, 0.0) + np.where(t > 6e-6, 1.0, 0.0)
+    assert aw_wave.first_rise(t, y, 0.5, 0.0) == pytest.approx(2e-6, abs=1e-8)
+    assert aw_wave.first_rise(t, y, 0.5, 4e-6) == pytest.approx(6e-6, abs=1e-8)
+    assert aw_wave.first_rise(t, y, 1.5, 0.0) is None
+
+
+def test_emit_refuses_nan(capsys):
+    aw_wave.emit("x_v", 1.23456)
+    assert capsys.readouterr().out == "x_v = 1.2346\n"
+    with pytest.raises(SystemExit):
+        aw_wave.emit("x_v", float("nan"))
+
+
+# ---- step_post -------------------------------------------------------------------------
+def test_step_known(tmp_path):
+    t, cols = waves.step_wave()
+    waves.write(tmp_path / "step.dat", t, cols)
+    f = figures("step_post.py", tmp_path)
+    assert f["undershoot_mv"] == pytest.approx(50.0, abs=0.05)
+    assert f["recovery_us"] == pytest.approx(waves.step_answer() * 1e6, abs=0.01)
+    assert f["vout_before_v"] == pytest.approx(1.8, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.08, 0.03), (0.03, 0.08)])
+def test_step_deepest_dip_in_either_order(tmp_path, first, second):
+    # a first dip, then a separate second one after recovery: the deeper counts, and the
+    # recovery runs to the last entry into the band
+    t, cols = waves.step_wave(dip=first, second_dip=(70e-6, second + 0.01))
+    waves.write(tmp_path / "step.dat", t, cols)
+    f = figures("step_post.py", tmp_path)
+    deepest = max(first, second + 0.01 + 0.01)               # the second sits on 1.79 V
+    assert f["undershoot_mv"] == pytest.approx(deepest * 1e3, abs=0.2)
+    band = 0.02 * 1.79
+    if second + 0.01 > band:
+        assert f["recovery_us"] > 30.0                        # it left the band at 70 us
+
+
+def test_step_fails_on_missing_and_garbled(tmp_path):
+    rc, _, _ = post("step_post.py", tmp_path)
+    assert rc != 0
+    (tmp_path / "step.dat").write_text("time v(vout)\n0 1.8\n1e-6 x\n")
+    rc, _, _ = post("step_post.py", tmp_path)
+    assert rc != 0
+
+
+def test_step_fails_on_short_run(tmp_path):
+    t, cols = waves.step_wave()
+    keep = t < 60e-6                                         # the run stopped at 60 us
+    waves.write(tmp_path / "step.dat", t[keep], {k: v[keep] for k, v in cols.items()})
+    rc, _, _ = post("step_post.py", tmp_path)
+    assert rc != 0
+
+
+# ---- loop_post -------------------------------------------------------------------------
+def test_loop_crossover_and_margin(tmp_path):
+    t, cols = waves.loop_wave(fc=70e3)
+    waves.write(tmp_path / "loop.dat", t, cols)
+    f = figures("loop_post.py", tmp_path)
+    assert f["fc_khz"] == pytest.approx(70.0, rel=2e-3)       # read between 60 and 80 kHz
+    assert f["pm_deg"] == pytest.approx(60.0, abs=0.2)
+
+
+def test_loop_margin_sign_and_gain_margin(tmp_path):
+    # phase falling through -180 at 300 kHz: PM at 70 kHz and GM between 280 and 400 kHz
+    ph = lambda f: -90.0 - 90.0 * f / 300e3
+    t, cols = waves.loop_wave(fc=70e3, phase_deg=ph)
+    waves.write(tmp_path / "loop.dat", t, cols)
+    f = figures("loop_post.py", tmp_path)
+    assert f["pm_deg"] == pytest.approx(180 + ph(70e3), abs=0.5)
+    assert f["gm_db"] == pytest.approx(20 * np.log10(300e3 / 70e3), abs=0.3)
+
+
+def test_loop_crossover_between_other_tones(tmp_path):
+    t, cols = waves.loop_wave(fc=170e3, phase_deg=lambda f: -135.0 + 0 * f)
+    waves.write(tmp_path / "loop.dat", t, cols)
+    f = figures("loop_post.py", tmp_path)
+    assert f["fc_khz"] == pytest.approx(170.0, rel=2e-3)      # between 140 and 200 kHz
+    assert f["pm_deg"] == pytest.approx(45.0, abs=0.2)
+
+
+def test_loop_swapped_columns_fail(tmp_path):
+    # VOUT and VOUTF swapped: |T| rises with f, so there is no single crossing of 0 dB
+    t, cols = waves.loop_wave(fc=70e3, swap=True)
+    waves.write(tmp_path / "loop.dat", t, cols)
+    rc, figs, _ = post("loop_post.py", tmp_path)
+    assert rc != 0 and "pm_deg" not in figs
+
+
+def test_loop_fails_on_short_window(tmp_path):
+    t, cols = waves.loop_wave(t_end=90e-6)
+    waves.write(tmp_path / "loop.dat", t, cols)
+    rc, _, _ = post("loop_post.py", tmp_path)
+    assert rc != 0
+
+
+# ---- wake_post -------------------------------------------------------------------------
+def test_wake_settle_and_events(tmp_path):
+    t, cols = waves.wake_wave()
+    waves.write(tmp_path / "wake.dat", t, cols)
+    f = figures("wake_post.py", tmp_path)
+    settle = waves.wake_settle() * 1e6
+    assert f["vout_final_v"] == pytest.approx(1.8, abs=2e-4)
+    assert f["settle_us"] == pytest.approx(settle, abs=0.02)
+    assert f["overshoot_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert f["ben_us"] == pytest.approx(2.0, abs=0.01)
+    assert f["swen_us"] == pytest.approx(7.0, abs=0.01)
+    assert f["ss_vref_us"] == pytest.approx(87.0, abs=0.01)   # 0.6 V / 7.5 mV/us after SWEN
+    assert f["ssdone_us"] == pytest.approx(98.0, abs=0.01)
+    assert f["pg_us"] == pytest.approx(123.0, abs=0.01)
+    assert f["pg_after_settle_us"] == pytest.approx(123.0 - settle, abs=0.03)
+    assert f["blank_ns"] == pytest.approx(100.0, abs=1.0)
+    assert f["duty_max_pct"] == pytest.approx(50.0, abs=0.1)
+    # handover: FB at VREF - 12 mV, so VOUT at 1.764 V, on the tail
+    t_hit = 92e-6 + 10e-6 * np.log(0.1 / 0.036)
+    assert f["handover_mv"] == pytest.approx((t_hit - 9e-6) * 7.5e3 * 1e3 - 600, abs=2.5)
+
+
+def test_wake_overshoot(tmp_path):
+    t, cols = waves.wake_wave(peak=1.85)
+    waves.write(tmp_path / "wake.dat", t, cols)
+    f = figures("wake_post.py", tmp_path)
+    assert f["overshoot_pct"] == pytest.approx(0.05 / 1.8 * 100, abs=0.02)
+    assert f["settle_us"] == pytest.approx(waves.wake_settle(peak=1.85) * 1e6, abs=0.02)
+
+
+def test_wake_pg_before_settle_is_negative(tmp_path):
+    t, cols = waves.wake_wave(t_pg=95e-6)
+    waves.write(tmp_path / "wake.dat", t, cols)
+    f = figures("wake_post.py", tmp_path)
+    assert f["pg_after_settle_us"] == pytest.approx(93.0 - waves.wake_settle() * 1e6, abs=0.03)
+    assert f["pg_after_settle_us"] < 0
+    assert f["pg_vout_dev_pct"] > 2.0
+
+
+def test_wake_final_value_from_the_tail_with_ripple(tmp_path):
+    # a slow tail (tau 20 us) still 2.5 mV short at the end, under a 20 mV triangle ripple:
+    # the fitted final value is the asymptote, not the last 10 us' mean
+    t, cols = waves.wake_wave(peak=1.75, tau=20e-6, ripple=0.02)
+    waves.write(tmp_path / "wake.dat", t, cols)
+    f = figures("wake_post.py", tmp_path)
+    assert f["vout_final_v"] == pytest.approx(1.8, abs=5e-4)
+    assert f["tail_tau_us"] == pytest.approx(20.0, rel=0.1)
+    assert f["vout_end_v"] < 1.8 - 1e-3
+
+
+@pytest.mark.parametrize("order", [(0.7e-6, 0.6e-6), (0.6e-6, 0.7e-6)])
+def test_wake_longest_duty_in_either_order(tmp_path, order):
+    t, cols = waves.wake_wave(dp_widths={10: order[0], 50: order[1]})
+    waves.write(tmp_path / "wake.dat", t, cols)
+    f = figures("wake_post.py", tmp_path)
+    assert f["duty_max_pct"] == pytest.approx(70.0, abs=0.1)
+    assert f["duty_headroom_pct"] == pytest.approx(100 - 10 - 70, abs=0.2)
+
+
+def test_wake_fails_on_missing_and_short(tmp_path):
+    rc, _, _ = post("wake_post.py", tmp_path)
+    assert rc != 0
+    t, cols = waves.wake_wave()
+    keep = t < 120e-6
+    waves.write(tmp_path / "wake.dat", t[keep], {k: v[keep] for k, v in cols.items()})
+    rc, _, _ = post("wake_post.py", tmp_path)
+    assert rc != 0
+
+
+# ---- restart_post ----------------------------------------------------------------------
+@pytest.mark.parametrize("sinks, dips", [
+    (((12e-6, -0.05), (32e-6, -0.2)), ((10e-6, 0.004), (30e-6, 0.010))),
+    (((12e-6, -0.2), (32e-6, -0.05)), ((10e-6, 0.010), (30e-6, 0.004))),
+])
+def test_restart_worst_in_either_order(tmp_path, sinks, dips):
+    t, cols = waves.restart_wave(dips=dips, sinks=sinks)
+    waves.write(tmp_path / "restart.dat", t, cols)
+    f = figures("restart_post.py", tmp_path)
+    assert f["il_min_a"] == pytest.approx(-0.2, abs=1e-3)
+    assert f["dip_mv"] == pytest.approx(10.0, abs=0.05)
+    assert f["ssdone_us"] == pytest.approx(18.0, abs=0.01)
+    assert f["first_pulse_us"] == pytest.approx(23.0, abs=0.01)
+    assert f["regulating_us"] == pytest.approx(35.0, abs=0.01)
+    assert f["mn_on_us"] == pytest.approx(38.0, abs=0.01)
+
+
+def test_restart_rising_output_has_no_dip(tmp_path):
+    t, cols = waves.restart_wave(dips=((10e-6, -0.02),))     # a bump up, never below the start
+    waves.write(tmp_path / "restart.dat", t, cols)
+    f = figures("restart_post.py", tmp_path)
+    assert f["dip_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_restart_fails_on_missing_column(tmp_path):
+    t, cols = waves.restart_wave()
+    del cols["i(vil)"]
+    waves.write(tmp_path / "restart.dat", t, cols)
+    rc, _, _ = post("restart_post.py", tmp_path)
+    assert rc != 0
+
+
+# ---- loop_split_post -------------------------------------------------------------------
+def test_loop_split_ramp_slope_and_vc_ripple(tmp_path):
+    # VOUT and VOUTF as in the loop case; VC 1.2 V with a 20 mV triangle at 1 MHz and tones
+    # of 10 uV; RAMP a 0.7 to 1.9 V sawtooth over 0.9 us of each 1 us period
+    t, cols = waves.loop_wave(fc=70e3, t_end=170e-6)
+    ph = (t * 1e6) % 1.0
+    vc = 1.2 + 0.02 * (np.abs(ph - 0.5) - 0.25) * 2
+    for f in waves.TONES:
+        vc = vc + 1e-5 * np.sin(2 * np.pi * f * t)
+    ramp = np.where(ph < 0.9, 0.7 + 1.2 * ph / 0.9, 1.9 - 1.2 * (ph - 0.9) / 0.1)
+    cols.update({"v(xdut.vc)": vc, "v(xdut.ramp)": ramp})
+    waves.write(tmp_path / "loop_split.dat", t, cols)
+    rc, f, out = post("loop_split_post.py", tmp_path, {"SIGNOFF_VDD": "3.6"})
+    assert rc == 0, out
+    assert f["ramp_slope_v_per_us"] == pytest.approx(1.2 / 0.9, rel=1e-3)
+    assert f["vc_ripple_mv"] == pytest.approx(20.0, abs=0.3)
+    # the loop gain line of the crossover's neighbours: |T| = 70/60 and 70/80
+    assert re.search(r"tone_60k: T 1\.34 dB -120\.0 deg", out), out
+    assert re.search(r"tone_80k: T -1\.16 dB -120\.0 deg", out), out
+
+
+def test_loop_split_fails_without_vc(tmp_path):
+    t, cols = waves.loop_wave(fc=70e3, t_end=170e-6)
+    waves.write(tmp_path / "loop_split.dat", t, cols)
+    rc, _, _ = post("loop_split_post.py", tmp_path, {"SIGNOFF_VDD": "3.6"})
+    assert rc != 0

@@ -471,3 +471,144 @@ block bench is named.
   against 620 on the body diode), the longer wake run, and 120 us of controller clocking
   before the loop takes over in `restart` (540 points a microsecond).
 - Fix: not found; `restart` has minutes = 20. The wake bench's minutes (10) needs the same.
+
+## Measurement code
+
+### The loop reading's detrend took part of each tone with it
+- Symptom: the first known-answer case of tests/test_measure.py (|T| = 70 kHz/f, phase
+  -120 deg at every tone, tones of equal 1 mV) read fc 94.5 kHz and 40.6 deg of margin against
+  70 kHz and 60 deg. With the bench's own amplitudes (6 mV at 20 kHz to 0.6 mV at 560 kHz,
+  T/(1+T) and -1/(1+T) on the two sides) the same script read -124 deg at 60 and 80 kHz against
+  -120 deg, and 16.7 dB against 10.9 dB at 20 kHz.
+- Cause: loop_post.py and loop_split_post.py took a straight line fitted to each waveform off
+  before the single-tone DFT. Over a window of one to a few periods a sine is not orthogonal to
+  a line, so the fitted line carried a share of every low tone and the DFT then missed it.
+- Fix: benches/aw_wave.py `tones`: one least-squares fit of all the tones, the 1 and 2 MHz
+  ripple and the straight line together; both post scripts use it. The case now reads 70.0 kHz
+  and 60.0 deg. On the switching run (`loop`, tt, 2.7 V, run folder of that day) the tones at
+  60 and 80 kHz read within 1.5 deg and 0.4 dB of one another whether the settling is taken as
+  a line, a quadratic or a line with an exponential of tau 5 to 40 us (the phase at crossover
+  spans -100.9 to -103.7 deg), against -105.5 and -107.5 deg with the line taken off first;
+  the bench now reads fc 66.0 kHz and PM 78.2 deg there (67.7 kHz and 79.1 deg with the
+  quadratic), against 66.7 kHz and 73.8 deg recorded before. The 20 kHz tone (one period in the window)
+  moves by up to 6 dB with the trend's form and is not used near crossover. Every `loop` figure recorded before this fix (README, doc/design_review.rst,
+  doc/loop_reading.md) is from the old reading; the phase-margin rows are rerun by the sign-off.
+
+## The sequencer: bench and flow
+
+### The bench saw unknown outputs that were known
+- Symptom: the first run of the new sequencer bench failed every monitor with "an output is
+  x or z", while the same outputs printed as 0.
+- Cause: Icarus 13 returns 1 from `$isunknown` on a concatenation of known bits (and 1 from
+  its negation too).
+- Fix: the benches test `(^{...}) === 1'bx`, a reduction that turns x for any unknown bit.
+
+### The wake counts were one cycle short
+- Symptom: "pg took 21 cycles after ss_done, expected 22" at random wakes, RTL and gates.
+- Cause: the bench found the model's ss_done and bias_ok by polling every quarter period and
+  counted clock edges from the poll, not from the edge.
+- Fix: edges are counted from the signal's own rising edge (counters reset at posedge).
+
+### STA left the clock gate unchecked
+- Symptom: OpenSTA timed the latch but reported no clock-gating check on clk_vin's AND, and
+  clk_vin as an unconstrained output.
+- Cause: OpenSTA infers a gating check only where the gated clock reaches a register; clk_vin
+  leaves the block for aw_ls. A plain data check pairs the wrong edges (setup against the
+  edge before the launch, hold a period late).
+- Fix: `flow/sta.tcl` finds the AND behind clk_vin's buffers, checks that it is fed by CLK
+  and the latch, and sets the enable's setup against CLK's rise and hold against its fall,
+  aligned by `set_multicycle_path -setup 1` and `-hold -1`. Its hold at ff, -40 C, 1.95 V,
+  0.108 ns after the 0.1 ns uncertainty, is the block's worst (registers: 0.109 ns); the
+  flow does not repair this check, so its margin is what placement left.
+
+### KLayout's DRC wrote no report and exited 0
+- Symptom: the first DRC run of the routed GDS ended with a RuntimeError and exit code 0.
+- Cause: the deck takes `report=` relative to the input GDS's folder.
+- Fix: absolute paths, and `flow/flow.py` fails when the report is missing, an ERROR line is
+  logged, or the report holds fewer than 100 rule categories.
+
+## Protections (design review R9 to R11, D1)
+
+### The clock-loss timer's reset held it empty
+- Symptom: aw_prot's first block run (tt, CLKH running, then stopped): the timer node D
+  peaked at 51 mV instead of about 0.25 V each half period, and no trip followed the stop.
+- Cause: the edge delay had one inversion too many: the node named CKD was CLKH delayed and
+  inverted, so each reset stack (CLKH with CKDB, CLKH inverted with CKD) conducted for nearly
+  the whole phase instead of the 30 ns after an edge.
+- Fix: the third inverter's output is CKDB and the fourth's CKD. D then peaks at 0.22 to
+  0.30 V and the trip comes 1.06 to 1.40 us after the last edge (tt, ss_cold, ff_hot).
+
+### A W2 L2 PMOS mirror gave twice its current at a high Vsd
+- Symptom: with L = 2 PMOS units the timer tripped 0.6 us after the last edge at tt and, at
+  ff_hot, D reached 1.5 V in a normal half period: the clock read as lost while running.
+- Cause: a W2 L2 mirror of a W4 L2 diode at 2.5 uA gave 2.69 uA at Vsd 3.3 V against 1.49 uA
+  at the diode's own Vsd (tt): the thick-oxide PMOS's channel-length modulation at L = 2.
+- Fix: every PMOS unit of aw_prot and of aw_bias's bias-good comparator is W2 L8 (diodes of
+  two units): 1.25 to 1.30 uA from Vsd 0.6 V to VIN at tt, ss_cold and ff_hot.
+
+### The running benches' operating point found the clock lost
+- Symptom: the first `clkloss` run (tt, 200 mA): SS_DONE fell within 1 us of the start, no
+  high-side pulse followed and VOUT sagged: the soft-start had begun again from the
+  operating point.
+- Cause: an operating point has no clock edge, so the timer's current charged D to VIN: the
+  transient started with the clock lost, SWENQ low and SS discharged. Every bench that starts
+  from running.spice's operating point would have done the same.
+- Fix: `.ic v(D)=0` inside aw_prot, as aw_drv's pre-bias latch has its own; a start from
+  shutdown has D at 0 through BENB anyway.
+
+### The VDDD-good detector's pull-up drew 0.196 uA at -40 C
+- Symptom: `vinnovddd` at ss_cold: aw_ls's VIN current with VDDD up and VIN at 5.0 V was
+  0.196 uA against the 0.2 uA the review allows the detector (0.166 uA at ff_hot).
+- Cause: the weak pull-up (24 x W0.42 L20 PMOS, gates at GND) was sized from its current at
+  ss_cold, 2.7 V (0.04 uA); the R11 bench takes every corner to 5.0 V, where (VIN - Vt)
+  squared and the cold mobility give five times as much.
+- Fix: 32 in series (L = 20 is the kit's longest bin; a W0.42 L50 device has no model):
+  0.147 uA at ss_cold, 0.126 to 0.127 uA at tt and ff_hot, VIN at 5.0 V.
+
+## Real-number model and efficiency
+
+### The model's loop rang at the filter's resonance
+- Symptom: first model run, tt: VOUT swung +-70 mV at about 40 kHz after a load step and
+  through the whole wake-up, VC lagging VOUT instead of leading it.
+- Cause: C3's voltage at the start of the step was read after VOUT had been updated, so its
+  backward-Euler current saw VOUT as constant: the R3-C3 zero was gone.
+- Fix: C3's voltage taken before the output update; the step then undershoots 30 mV and
+  the loop settles as on transistors.
+
+### The model bench overwrote signoff's netlist with an include of itself
+- Symptom: drv.sp ended with signal 11 and an empty log.
+- Cause: run.py wrote `cells.spice` (`.include $SIGNOFF_NETLIST`) into $SIGNOFF_DIR, where
+  signoff's netlist already has that name: ngspice included the file from itself.
+- Fix: a wrapper only where signoff's path differs from the deck's name.
+
+### The idle deck took current out of VIN
+- Symptom: idle.sp read -126 mA from VIN, SW at 4.9 V.
+- Cause: running.spice's initial state (VC at the duty, VOUT 1.8 V) with VOUT held at 1.9 V:
+  the first cycles ran the stage backwards, a boost into VIN, while the filter rang.
+- Fix: running.spice less its `.ic` lines for this deck, VOUT held from the operating point:
+  VC sits below the ramp from the start, 176 uA at tt.
+
+### The model's efficiency read 1.8 points under the transistors'
+- Symptom: tt, 100 mA: model 94.0 %, transistors 95.8 %.
+- Cause: 40 us after the operating point VOUT was still rising (2.7 mV over the 20 periods
+  read): the output capacitor took about 4 mW that the load never saw.
+- Fix: the model and benches/eff_post.py both subtract the output filter's stored energy
+  over the window; the model then reads 95.8 %.
+
+### The running state at ss_cold is not settled when the fault comes (open)
+- Symptom: `vdddloss` at ss_cold read VOUT at most 1.864 V and `clkloss` at ss_cold, 10 mA,
+  1.852 V, against 1.854 V; VOUT at the fault itself was 1.862 V (15 us in) and 1.848 V
+  (10 us in): the faults added only 1.9 and 3.9 mV.
+- Cause: benches/running.spice's operating point (VC from the lossless duty, the EA's
+  network at DC) leaves the loop 3 % high at ss_cold, 2.7 V for tens of microseconds; the
+  protection benches start their fault 10 to 15 us in to stay near 4 minutes a run.
+- Fix: not yet. The decks print vout_at_fault_v and vout_rise_mv beside vout_max_v; a longer
+  settling (step.sp waits 40 us) costs about 1.5 minutes a run, a settled initial state none.
+
+### aw_prot makes every switching run about a quarter slower (open)
+- Symptom: 4 us of the vout bench's running state at tt: 27.8 s of transient with aw_prot
+  against 22.1 s with aw_prot replaced by a wire (10289 against 9025 Newton iterations,
+  2542 against 2300 time points; `.options acct`, run folder speed/).
+- Cause: the timer's two resets and its RC edge delay add time points at each CLKH edge,
+  and its 43 devices and the detector's 32 add to each iteration's load.
+- Fix: not yet; the timer could share aw_ramp's clock inverter and a shorter delay chain.

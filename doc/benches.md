@@ -1,0 +1,221 @@
+# Aarwake benches: what each one runs
+
+How each bench drives the macro or its block and what it reads. The decks carry only a
+banner and short labels; the figures they print are judged by `signoff run` where a row
+names them (signoff/aarwake.toml) and tabled in doc/blocks.md, doc/mismatch.md and the
+datasheet.
+
+## 1. Macro benches
+
+### vout.sp
+
+Output voltage at 10 mA from the operating point, every corner, with mismatch.
+Row vout_accuracy: |VOUT - 1.8 V| in %, the mean over the last 20 switching periods, after
+100 us (more than five loop time constants) of settling from the operating point. The
+error amplifier's fixed-seed mismatch reaches the output through the loop.
+
+### line.sp
+
+VOUT at 100 mA with VIN 2.7 V, then 5.0 V, in one transient.
+Row line_regulation: |VOUT(5.0 V) - VOUT(2.7 V)|, each the mean over 20 switching periods
+after settling: 60 us at 2.7 V from the operating point, a 20 us ramp to 5.0 V, then 60 us.
+
+### step.sp
+
+20 to 200 mA load step from the operating point.
+Rows load_step_undershoot and load_step_recovery: 40 us of settling at 20 mA from the
+operating point, the step at 40 us (100 ns edge), 40 us after it. benches/step_post.py
+reads step.dat and prints undershoot_mv and recovery_us.
+
+### loop.sp
+
+Loop gain from small sines injected into the switching transient.
+Row phase_margin. Ten sines at multiples of 20 kHz (20 to 560 kHz, about 0.5 to 4 times
+the crossover at 2.7 and 5.0 V) in series between the filter's output VOUTF and the
+macro's sense pin VOUT, from the operating point at 100 mA. benches/loop_post.py takes
+T = -V(VOUTF)/V(VOUT) at each tone by one least-squares fit of the tones, the switching
+ripple and a line over 50 us (whole periods of every tone) after 60 us of settling, and prints fc_khz, pm_deg and the gain margin.
+Amplitudes fall from 6 mV at 20 kHz to 0.6 mV at 560 kHz: above its zeros the type III
+network's gain is about f/20 kHz, so each tone moves VC by about 10 to 15 mV and all of
+them together keep the duty well inside 0 to 90 % (equal 8 mV tones swung VC by about
+1 V and saturated the modulator: notes/failures.md).
+
+### wake.sp
+
+Wake-up from RUN with a resistive load, whole aw_buck with its sequencer.
+Rows wake_time and wake_overshoot at loads of 10 and 200 mA (parameter iload), as a
+resistor of 1.8 V / iload: a current source would pull VOUT below 0 V through MN's body
+diode before RUN (design review R12). RUN rises at 2 us from shutdown with VOUT at 0 V.
+benches/wake_post.py reads wake.dat and prints settle_us, overshoot_pct, the events of the
+sequence and PG against the 2 % band (R6, D5), the handover point (R4: FB, SS and the VREF
+pin) and the highest duty against BLANK (R5: the high-side command DP and BLANK). Its tolerances (reltol 3e-3, vntol 100 uV) are looser than the
+steady-state benches' (1e-3, 10 uV): its rows read a 2 % band (36 mV) and a 3 % overshoot,
+and the run must stay near 5 minutes on one core.
+
+### off.sp
+
+Shutdown current, RUN low, the clock running.
+Row shutdown_current: current from VIN and VDDD together, averaged over 20 us of a
+transient (never an operating point), with CLK running at 1 MHz (design review R1) and
+VOUT discharged into a resistive load. The bench's own reference and bias sources are not
+counted. 
+### iq.sp
+
+Controller quiescent current with switching halted.
+Row quiescent_current: RUN high from 2 us, the sequencer through its RTL, VOUT's sense
+pin held at 1.9 V (above regulation), so the error amplifier holds VC below the ramp and
+neither switch turns on; SW has no filter, only 1 Mohm to ground. Current from VIN and
+VDDD together, averaged over 20 us after SWEN (the soft-start still charging, the ramp,
+comparator and shifters running at 1 MHz). Bench sources are not counted.
+
+### restart.sp
+
+RUN rising into an output still charged to 1.8 V, no load.
+Design review R8 and a second review of the plan, case C1: VOUT charged to 1.8 V, no load
+but the macro's own divider, RUN low from the start (the sequencer in reset, SS
+discharged), RUN high at 2 us. aw_drv's pre-bias mode keeps MN off until a cycle of
+continuous conduction, so the converter starts on MN's body diode; the run goes on until
+the loop has taken over from the soft-start at every corner (first pulses near 110 us at
+the fast corners, 145 us at the slow ones) and then regulates for 10 us or more.
+benches/restart_post.py reads restart.dat and prints il_min_a (lowest inductor current
+after RUN), dip_mv (VOUT at RUN less its lowest value after RUN), when SSDONE rose, when
+the first high-side pulse came and whether MN was enabled.
+
+### pg_novin.sp
+
+VIN absent with VDDD and RUN high, PG must stay low.
+Design review R6 and a second review of the plan, case C3: VIN at 0 V, VDDD at the
+corner's level, RUN high from 1 us and the clock running. SSDONE reads "not done" through
+the VDDD-side down path, so the sequencer never raises PG. Prints pg_max_v over 40 us.
+
+### loop_split.sp
+
+The loop gain split at VC, from the switching transient (design review D6).
+A design bench with no row, run at any corner through signoff sim (bench `loopsplit`).
+The loop bench's ten sines (benches/loop.sp, same amplitudes) between VOUTF and VOUT, from
+the operating point at 100 mA, 100 us of window after 70 us of settling: twice the loop
+bench's window. benches/loop_split_post.py reads VOUT, VOUTF and VC by the same fit
+and prints, at each tone, T = -VOUTF/VOUT split into the compensator VC/VOUT and the
+modulator with the power stage VOUTF/VC, beside the averaged modulator and power stage
+(ramp slope, filter, DCR and switch resistance), and VC's ripple: where the switching
+reading and an averaged prediction part, this shows in which half.
+
+
+## 2. Block benches
+
+One deck a block, run at any locked corner through `signoff sim` (`make block BLOCK=...
+CORNER=...`); signoff supplies the models, the temperature and the corner's parameters.
+
+### core_r2.sp
+
+Design review R2: the realised network against the ideal one.
+Real: the drawn core aw_core (aw_ea, aw_comp, aw_ss; signoff simulates its extraction once
+it is drawn, with --schematic its schematic), VC loaded by
+aw_pwm's input (biased, RAMP held at 1.3 V, 200 mV below VC). Ideal: the same aw_comp
+driven by an ideal amplifier (gain 1e6, no poles). VC/VOUT of the real over the ideal,
+10 kHz to 3 MHz: phase and gain error at several frequencies and the worst up to 120 kHz
+(2 fc at 2.7 V), 160 kHz (3.6 V) and 200 kHz (5.0 V). Limits of review R2: <= 6 deg and
+<= 1 dB up to 2 fc.
+DC: each VOUT is 1.8 V plus a servo term from VC through 1 GH into 1 F (open at AC), so VC
+settles near 1.5 V without touching the AC transfer. SWEN high: SS runs to its top, so the
+VREF input leads.
+
+### drv_leak.sp
+
+aw_drv leakage with both switches off.
+DP and DN low. SW held at 0 V (the off bench loads VOUT with a resistor, so SW sits near
+0 V and MP with its drain junction sees all of VIN), then at 1.8 V. Current from VIN and into
+SW, averaged over a transient (not an operating point).
+
+### drv_rdson.sp
+
+aw_drv on-resistance of the power switches.
+Two instances: XA with MP on (DP high) sourcing 0.2 A out of SW; XB with MN on (DN high)
+sinking 0.2 A into SW. Rdson = drop / 0.2 A, read at the end of a 1 us transient: aw_drv's
+pre-bias latch has two DC solutions, and the deck's initial condition (MN enabled) holds
+only in a transient.
+
+### drv_sw.sp
+
+aw_drv switching into the filter at 0.2 A.
+1 MHz, 4.7 uH / 10 uF at 1.8 V, 0.2 A. DP and DN from ideal pulses with 15 ns gaps (a
+stand-in for aw_dt). Open loop at a fixed duty of 1.8 V / VIN + 20 ns; the output starts at
+1.8 V with 0.2 A in the inductor and drifts little over the 10 us run. VIN ramps up over
+100 ns (a step at t = 0 with uic stopped the first ff run). Figures from cycle 9 (8 to 9 us);
+levels in fractions of VIN (50 % for delays, 10 and 90 % for edges). Gear integration: with
+the trapezoidal rule ff_cold stopped at 9.4 us (timestep too small at GP).
+
+### ea_ac.sp
+
+aw_ea open-loop AC and supply current.
+Copy A: VC loaded by 0.15 pF (comparator input), DC loop closed through 1 GH so VC sits at
+1.5 V: open-loop gain A(f), DC gain, unity-gain frequency and 180 deg plus the phase
+there (the margin as a follower into 0.15 pF; in the converter the network loads it).
+Copy B: VC held at 1.5 V by a 0 V AC-grounded source: gm = i(VC)/v(FB).
+Copy C: inputs quiet, VC driven: output resistance and output capacitance.
+Supply current of copy A (VINA), IB's 10 uA included: transient, BEN high (averaged 20 to
+40 us) and BEN low (80 to 100 us; the bench's ideal 10 uA IB sink keeps running then and is
+subtracted).
+aw_ea is a part of the drawn core aw_core: the deck includes its schematic.
+
+### ea_follow.sp
+
+aw_ea as a unity-gain follower, FB - VREF against SS.
+FB = VC, SS swept from 0.4 to 1.0 V. VALLEY at 0.2 V here: with FB = VC near 0.6 V the
+anti-windup clamp (VC >= VALLEY - 0.1 V) would otherwise hold VC; in the converter VC sits
+near VALLEY + 0.2 to + 1.2 V, not at FB.
+aw_ea is a part of the drawn core aw_core: the deck includes its schematic.
+
+### ea_offset.sp
+
+aw_ea input offset, one mismatch sample a run.
+`--samples N` (or a row's samples) each run draws its own fixed-seed mismatch sample, and
+without it the run gives the systematic offset. Table in doc/mismatch.md.
+Unity-gain loop with a level shift, FB = VC - 0.9 V, so VC sits at 1.5 V and FB - VREF is
+the input-referred offset (systematic and random). SS at 2.0 V: the VREF input is active.
+aw_ea is a part of the drawn core aw_core: the deck includes its schematic.
+
+### ea_preset.sp
+
+aw_ea preset of VC to VALLEY and the anti-windup clamp.
+VALLEY an ideal 0.7 V, VC loaded 0.15 pF. 0-20 us BEN low (VC to GND); 20-40 us BEN high,
+SWEN low (VC preset to VALLEY, FB = 0.65 V pushing VC down); 40-60 us SWEN high,
+FB = 0.65 V (VC slews down: the clamp holds it); 60-80 us FB = 0.55 V (VC rises to the top
+of its range). Prints VC in each phase and the VIN current with BEN low and while clamped.
+aw_ea is a part of the drawn core aw_core: the deck includes its schematic.
+
+### pwm.sp
+
+aw_pwm, delay, supply current and input capacitance.
+Stand-ins: IB an ideal 10 uA sink (aw_bias), stopped with BEN; BEN and BENB ideal (aw_ls).
+Step test: RAMP held at 0.6, 1.3 and 2.2 V; VC steps from 100 mV below RAMP to 20 mV above
+(PWM rise) and from 100 mV above to 20 mV below (PWM fall): delay from VC crossing RAMP to
+PWM crossing VIN/2.
+Ramp test: RAMP 1 MHz, 0.7 to 1.9 V (1.333 V/us) against VC 1.3 V: delay after the crossing.
+Current from VIN (IB's 10 uA included), VC 100 mV above and below RAMP 1.3 V; BEN low from
+25 us: VIN current and the PWM level.
+Input capacitance at VC: AC at 1 MHz, VC at 0.5 V, 100 mV below RAMP (cin_lo, RAMP 0.6 V) and
+above it (cin_hi, RAMP 0.4 V).
+
+### ss_threshold.sp
+
+aw_ss soft-start slope, SSDONE threshold and supply current.
+Design review D2 (threshold a ratio of VREF with margin over the handover) and D3 (no DC
+current from VREF). One aw_ss at the corner's VIN. Run through signoff at any corner,
+with fixed-seed mismatch samples for the threshold's spread:
+signoff sim signoff/aarwake.toml ss_threshold --corner tt --samples 30
+(a bench with no row). aw_ss is a child of the drawn aw_core, so the deck includes its
+schematic itself. VREF is the bench's 0.6 V through 40 kohm
+(benches/sources.spice), so any DC current into VREF would show in vth_mv and trip_mv.
+IB: an ideal 2.5 uA sink standing in for aw_bias, stopped with BEN.
+Sequence: BEN at 1 us, SWEN at 5 us (SS released), SWEN low at 190 us, BEN low at 200 us.
+Prints (mV and uA as named):
+slope_mv_us     SS slope from 0.2 to 0.6 V
+vth_mv          the threshold buffer's output VTH less the 0.6 V source, at 90 us
+trip_mv         SS when SSDONE crosses VIN/2, less the 0.6 V source (the handover point)
+trip_us         SSDONE's rise after SWEN
+i_ramp_ua, i_done_ua   VIN current while SS ramps (40 to 80 us) and after SSDONE
+i_off_na        VIN current with BEN low (220 to 240 us)
+ssdone_early_v  highest SSDONE before 80 us (BEN and SWEN edges: no glitch)
+iref_na         mean current out of the 0.6 V source, 10 to 180 us
+

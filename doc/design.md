@@ -1,0 +1,150 @@
+# Aarwake design notes
+
+How each block works and why it is sized as it is. The netlists keep the reason for each
+size beside its device; measured block figures are in doc/blocks.md, doc/mismatch.md and
+doc/crossings.md, the macro's in doc/datasheet.md. Port lists of the macro are in the
+datasheet's pin table.
+
+## 1. aw_ea: error amplifier
+
+A folded cascode with a PMOS input pair in weak inversion. Ports: VREF and SS are two
+positive inputs in parallel (the lower gate takes the tail current, so the amplifier follows
+the lower of the soft-start and the reference), FB the negative input, VC the output,
+VALLEY the preset level and anti-windup reference (about 0.7 V from aw_ramp), IB its own
+PMOS diode (aw_bias sinks 10 uA), BEN and BENB the bias enable, SWEN (low presets VC to
+VALLEY).
+
+| target (tt) | value |
+|---|---|
+| gm | >= 250 uS |
+| gm / (2 pi C_VC) | >= 25 MHz |
+| DC gain | >= 60 dB |
+| VC range | 0.5 V to VIN - 0.5 V |
+| offset sigma | <= 2 mV |
+| supply | <= 60 uA from VIN, IB's 10 uA included |
+
+- BEN low: IB, VCP and the mirror gate go to VIN; VBN, VCN, VG to GND; VC to GND; no static
+  current.
+- SWEN low with BEN high: VC is preset to VALLEY through two series NMOS (gates BEN and
+  SWENB); SWENB comes from a small inverter inside.
+- Anti-windup: a follower MNC from VIN to VC, its gate VG a replica diode MNR on VALLEY at
+  1 uA, conducts only once VC falls about 0.1 V below VALLEY.
+
+## 2. aw_comp: divider and type III network
+
+VOUT is 1.8 V at FB = VREF = 0.6 V: R1 = 2 Rb, from equal res_high_po units. The two zeros
+sit together near 16.6 kHz, below the filter's 23 kHz double pole (margin at ff_hot, 2.7 V);
+the two poles together at 1.6 MHz, the ESR zero. Values come from
+benches/blocks/loop_design.py, which predicts fc 63.1 kHz at 2.7 V and 104.4 kHz at 5.0 V
+(tt) and a worst PM of 60.3 deg (ff_hot, 2.7 V, 10 mA) with the fixed ramp.
+
+| element | value (tt) |
+|---|---|
+| R1 | 480 kohm (6 units of 80 k) |
+| Rb | 240 kohm (3 units) |
+| R2 | 400 kohm (5 units) |
+| R3 | 4.97 kohm |
+| C1 | 23.6 pF |
+| C2 | 0.249 pF |
+| C3 | 20.0 pF |
+
+MIM plates: the first terminal (c0) is the top plate; bottom plates sit on VOUT and VC, the
+low-impedance nodes; FB sees only top plates (C2's top, R3 and R2).
+
+## 3. aw_ss: soft-start and its done threshold
+
+0.75 uA into 100 pF: 7.5 mV/us (6.7 mV/us with cap high; design review R4). SS is held at
+GND while SWEN or BEN is low and runs on toward VIN after the ramp; at most 5 uA in all (IB's
+2.5 uA included); BEN low draws nothing and holds SSDONE low, as does SWEN low.
+
+The SSDONE threshold (design review D2) is a ratio of VREF with margin over the handover,
+and VREF carries no DC current (D3). Amplifier A1 (PMOS pair, NMOS mirror, NMOS
+common-source output with a PMOS load, Miller compensation with a nulling resistor) buffers
+VREF with a gain of 1.25 set by equal res_high_po units (one over four): VTH = 1.25 VREF =
+VREF + 150 mV. A2 compares SS with VTH (PMOS pair, NMOS mirror, NMOS gain stage with a PMOS
+load, then a VIN-side inverter: SSDONE swings 0 to VIN) and trips about 19 mV past VTH on
+the 7.5 mV/us ramp, so SSDONE rises at about VREF + 168 mV. aw_ea's follower reaches FB =
+VREF - 12 mV at SS = VREF + 69 mV (tt), + 91 mV (ss_hot) and + 93 mV (ff_hot): about 70 mV
+of margin, over 30 sigma of the threshold's own mismatch. Each mV of threshold costs about
+0.13 us of SSDONE.
+
+Sizes: current units W 2 L 16 (0.25 uA each; 32 um2 halves the slope's spread against W 1
+L 8); the A1 and A2 pairs W 32 L 8 (256 um2) in weak inversion; mirrors W 8 L 20 (W/L 0.4,
+so their gm and share of the offset stay well below the pair's).
+
+## 4. aw_core: the drawn core
+
+aw_ea, aw_comp and aw_ss as one cell, laid out in Magic (section 8) and simulated extracted
+in every macro bench. Its ports: VOUT (the divider's top), VREF, VC (to aw_pwm), SS (a probe),
+SSDONE (VIN domain), VALLEY (from aw_ramp), IB_EA and IB_SS (bias sinks of 10 and 2.5 uA from
+aw_bias), BEN, BENB, SWEN, SWENB (VIN-domain enables from aw_ls), VIN, GND.
+
+## 5. aw_pwm: PWM comparator
+
+Complementary NMOS and PMOS input pairs, each a symmetric OTA (three current mirrors a
+pair), their output currents summed on one high-impedance node that swings rail to rail,
+then an inverter and a NOR with BENB. Either pair alone gives a full output swing, so the
+input range covers 0.5 V (PMOS pair) to 2.4 V (NMOS pair) at VIN 2.7 V. Input drains tied
+straight to the output node were tried first: the node was clamped between the two tails
+(notes/failures.md, "Timing path"). PWM is VIN when VC > RAMP and BEN is high. Targets
+(architecture, "Blocks", aw_pwm): delay <= 30 ns at 20 mV overdrive on both edges at every
+corner; <= 80 uA at tt; a small input capacitance at VC.
+
+## 6. aw_drv: drivers and power switches
+
+DP high turns MP on (GP low), DN high turns MN on (GN high) unless the pre-bias mode holds
+it off. GP and GN are the real gates, sensed by aw_dt. Targets (architecture, "Blocks",
+design review R5): MP <= 0.5 ohm and MN <= 0.4 ohm at ss, 2.7 V, 85 C; chain delay <= 20 ns;
+shutdown leakage of both switches <= 2 uA at ff, 5.0 V, 85 C. DP to GP is five inverters;
+DN to GN a NAND2 with PBMB and three inverters; each stage about 4 times the one before.
+The switches are drawn as 20 um fingers, 50 a device, drains shared between finger pairs:
+AD = AS = 0.29 W, PD = 25 x 1.16 um, PS = 24 x 1.16 + 2 x 20.58 um; inverters one finger,
+AD = AS = 0.29 W, PD = PS = 2 (W + 0.29).
+
+Pre-bias mode (design review R8, case C1): after switching has been idle (DP and DN both
+low for 0.13 to 0.45 us: SWEN low, or shutdown), MN stays off (PBM high) until an N window
+(DN high) ends in which SW never rose above about 0.8 V after a 30 ns blanking: the
+inductor current stayed positive on MN's body diode through the whole off time, that is,
+continuous conduction. In discontinuous conduction the current reaches zero and SW rings
+toward 2 VOUT, so a start into a charged, lightly loaded output runs on MN's body diode and
+cannot sink current; a start from 0 V reaches continuous conduction within the first
+microseconds of the soft-start ramp, so MN is on long before the ramp ends and nothing
+changes at SSDONE. Once MN is on, SW stays low in every N window and the mode holds until
+switching stops. With switching running the latch has two DC solutions: the steady-state
+benches start it with PBM low (benches/running.spice's initial state); a start from shutdown
+sets it through the idle timer right after the operating point. A 320 ohm, 45 pF snubber
+from SW damps the ring of the inductor with the node's capacitance (about 11 MHz) in
+discontinuous conduction, at C VIN^2 f = 0.6 mW at 3.6 V.
+
+## 7. aw_seq: the wake-up sequencer
+
+RUN low clears every register at once and holds every output low; clk_vin falls at the
+next low phase of CLK, so it never makes a short pulse. RUN is synchronised by two
+flip-flops and bias_en follows it. sw_en rises after N_BIAS = 4 cycles of bias_en with the
+synchronised bias_ok high; bias_ok low holds the count at zero, and bias_ok falling while
+switching drops sw_en and pg and waits again (design review R10). pg rises N_PG = 20 cycles
+after a rising ss_done seen after sw_en (synchronised by two flip-flops); an ss_done already
+high before sw_en does not count (R6). pg drops at once when ss_done falls and waits for the
+next rising edge; it is also gated by the raw ss_done and bias_ok, so it drops with no clock
+once the VIN side's clock-loss timer has discharged SS (R9). N_PG = 20 puts pg past VOUT's
+15 to 20 us tail at the slow corners (notes/failures.md, "PG before VOUT settles at ss_hot").
+
+## 8. Layout of aw_core
+
+layout/aw_core.tcl draws the core in Magic from the kit's device generators
+($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl, sky130::*_draw with the parameters of
+sky130::*_defaults); layout/aw_core.py runs it (make layout). Plan, in um:
+
+- left column: rows of devices, each with a channel of metal-3 tracks above and below; a
+  terminal reaches its net's track by a metal-2 stub (via1 at the terminal, via2 on the
+  track); in normal orientation source, drain and body go up, gates down;
+- spine column: one vertical metal-2 line a net for every net used in more than one channel
+  and for every port; tracks end on it with a via2; ports are labelled on it;
+- right column: the MIM arrays; their plates reach the spines on metal 4 (via3, via2).
+
+Matching: the EA's three-input PMOS pair is one 26-finger device (common centroid, a dummy
+at each end); XMN1/XMN2 and XMP5/XMP6 are ABBA arrays with end dummies; the divider and
+network resistors are one array of equal units with a dummy at each end, and so are the
+soft-start's; its PMOS current units are one stack with a dummy at each end. The EA pair and
+the soft-start comparator A2 (pair and mirror) stand inside a p+ substrate ring (GND) and
+an N-well ring (VIN). GND is the substrate: every p+ tap is on GND.
