@@ -128,9 +128,10 @@ model: check-point rtl layout
 	signoff sim $(CONFIG) model --corner $(corner_name) $(at_args) --out $(BUILD)/model
 	@cat $(BUILD)/model/spec/table.md
 
-# ---- not built yet --------------------------------------------------------------------
+# ---- datasheet: doc/datasheet.md and its plots from the last sign-off run, or RUN=build/bench
+RUN ?= build/signoff/aarwake
 datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+	python3 doc/datasheet.py --run $(RUN)
 
 clean:
 	rm -rf $(BUILD)

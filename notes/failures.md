@@ -612,3 +612,14 @@ block bench is named.
 - Cause: the timer's two resets and its RC edge delay add time points at each CLKH edge,
   and its 43 devices and the detector's 32 add to each iteration's load.
 - Fix: not yet; the timer could share aw_ramp's clock inverter and a shorter delay chain.
+
+### The clock-loss timer slowed every switching run by a quarter
+- Symptom: with aw_prot in the macro, 4 us of `vout` took 27.8 s against 22.1 s (tt).
+- Cause: the timer was emptied after both CLKH edges by a pulse made from an RC delay
+  (100 kohm, 0.3 pF) squared by weak inverters: two slow edges a period that the simulator
+  followed with small steps.
+- Fix: the timer is emptied by aw_ramp's BLANK (100 ns after each CLKH rise), one NMOS, and
+  the delay chain is gone. `prot` block bench: D peaks 0.533 V (ff_cold) and 0.410 V (ss_cold)
+  in running against VREF's 0.6 V; the switches turn off 1.15 to 1.47 us after the last rising
+  edge; `clkloss` at ss_cold, 200 mA, held high and low: every row met (VOUT at most 1.822 V).
+  The speed of a whole switching run with it was not measured again.
