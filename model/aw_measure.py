@@ -2,8 +2,14 @@
 # aw_measure.py: wake-up, load-step and efficiency figures from waveforms
 # ------------------------------------------------------------------------------------------
 """One definition for the model's waveforms and the transistors'; failures raise."""
+import os
+import sys
+
 import numpy as np
 from scipy.optimize import curve_fit
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from aw_wave import first_rise, mean_over, settle_time  # noqa: E402,F401  the benches' own
 
 PERIOD = 1e-6
 
@@ -24,14 +30,6 @@ def read(path):
 
 
 # ---- averages -----------------------------------------------------------------------------
-def mean_over(t, y, t0, t1):
-    """Time average of y over [t0, t1], trapezoids on the samples."""
-    if t[0] > t0 or t[-1] < t1 - 1e-12:
-        raise ValueError(f"waveform covers {t[0]:.3g} to {t[-1]:.3g} s, not {t0:.3g} to {t1:.3g} s")
-    grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
-    return np.trapezoid(np.interp(grid, t, y), grid) / (t1 - t0)
-
-
 def period_means(t, y, t0, t1, step=5e-9):
     """y averaged over a sliding whole clock period, from t0 to t1."""
     grid = np.arange(t0, t1, step)
@@ -59,19 +57,6 @@ def final_value(t, v, t_end):
     return vf, tau
 
 
-def settle_time(t, y, t_start, final, band):
-    """From t_start until y stays within final +- band (0 if it never leaves)."""
-    after = t >= t_start
-    outside = np.abs(y[after] - final) > band
-    if not np.any(outside):
-        return 0.0
-    last = np.nonzero(outside)[0][-1]
-    ta = t[after]
-    if last + 1 >= len(ta):
-        raise ValueError("the waveform never settles within the band before its end")
-    return ta[last + 1] - t_start
-
-
 def wake(t, v, t_run, t_end):
     """settle_us (2 % of final, from RUN), overshoot_pct, final_v, tail_tau_us."""
     final, tau = final_value(t, v, t_end)
@@ -80,12 +65,6 @@ def wake(t, v, t_run, t_end):
     over = max(0.0, (v[after].max() - final) / final * 100)
     return {"settle_us": settle * 1e6, "overshoot_pct": over, "final_v": final,
             "tail_tau_us": (tau * 1e6) if tau is not None else float("nan")}
-
-
-def first_rise(t, y, level, t_start):
-    """First time at or after t_start where y reaches level, or None."""
-    hit = np.nonzero((t >= t_start) & (y >= level))[0]
-    return t[hit[0]] if len(hit) else None
 
 
 # ---- load step ----------------------------------------------------------------------------

@@ -309,3 +309,17 @@ def test_loop_split_fails_without_vc(tmp_path):
     waves.write(tmp_path / "loop_split.dat", t, cols)
     rc, _, _ = post("loop_split_post.py", tmp_path, {"SIGNOFF_VDD": "3.6"})
     assert rc != 0
+
+
+# ---- model/aw_measure (the model bench's figures) ----------------------------------------
+def test_model_measure_wake_and_step():
+    sys.path.insert(0, str(ROOT / "model"))
+    import aw_measure
+    t, cols = waves.wake_wave(peak=1.85)
+    r = aw_measure.wake(t, cols["v(vout)"], waves.WAKE_RUN, waves.WAKE_END)
+    assert r["settle_us"] == pytest.approx(waves.wake_settle(peak=1.85) * 1e6, abs=0.02)
+    assert r["overshoot_pct"] == pytest.approx(0.05 / 1.8 * 100, abs=0.02)
+    t, cols = waves.step_wave()
+    s = aw_measure.step(t, cols["v(vout)"], waves.STEP_T, waves.STEP_END)
+    assert s["undershoot_mv"] == pytest.approx(50.0, abs=0.05)
+    assert s["recovery_us"] == pytest.approx(waves.step_answer() * 1e6, abs=0.01)
