@@ -623,3 +623,19 @@ block bench is named.
   in running against VREF's 0.6 V; the switches turn off 1.15 to 1.47 us after the last rising
   edge; `clkloss` at ss_cold, 200 mA, held high and low: every row met (VOUT at most 1.822 V).
   The speed of a whole switching run with it was not measured again.
+
+### CI over its time
+- Symptom: the CI of the model, protections and flow (commit 9253d7b) was stopped at its
+  7200 s during `signoff run signoff/aarwake.toml`; the run before them took 4073 s.
+- Cause: about 80 switching runs at about 500 time points and 2500 Newton iterations per
+  simulated microsecond, each iteration about 4 ms of BSIM4 loading for 460 transistors;
+  the model bench, restart at four corners and the protection benches added about 2000
+  simulated microseconds to the 6900 of the run before.
+- Measured (vout deck of sample 1, tt, 3.6 V, 10 mA, 60 us, four runs side by side, run
+  folder speed/): reltol 1e-3 with a 5 ns step ceiling 517 s, 20 ns ceiling 527 s; reltol
+  3e-3 with 5 ns 309 s, with 20 ns 237 s. VOUT averaged over 40 to 60 us: 1.79449, 1.79412,
+  1.79413, 1.79422 V (0.4 mV apart). KLU in place of Sparse 1.3: about 15 % less time, not used.
+- Fix: vout, step, loop, loop_split, restart and eff run at reltol 3e-3 with a 20 ns ceiling,
+  as wake already did. line keeps reltol 1e-3 (its row is a difference of two averages with
+  under 1 mV of margin at ss_hot before); the protection benches keep it for their
+  millivolt rows (prot_settle).
