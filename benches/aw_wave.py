@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 import numpy as np
+from scipy.optimize import curve_fit
 
 
 def run_dir():
@@ -40,19 +41,24 @@ def pwl(points):
     return "pwl(" + " ".join(out) + ")"
 
 
-def read(name):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    path = os.path.join(run_dir(), name)
+def read_table(path, fail=SystemExit):
+    """Columns of a whitespace table with a header line (ngspice's wrdata with wr_singlescale
+    and wr_vecnames, or the model's file), by lower-case name; FAIL is raised on a short,
+    ragged or unordered table."""
     with open(path) as f:
         header = f.readline().split()
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] < 10 or data.shape[1] != len(header):
-        raise SystemExit(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {header}")
+        raise fail(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {header}")
     cols = {key.lower(): data[:, i] for i, key in enumerate(header)}
-    t = cols["time"]
-    if np.any(np.diff(t) < 0):
-        raise SystemExit(f"{path}: time is not monotonic")
+    if np.any(np.diff(cols["time"]) < 0):
+        raise fail(f"{path}: time is not monotonic")
     return cols
+
+
+def read(name):
+    """Columns of a wrdata file in the run's folder, by name."""
+    return read_table(os.path.join(run_dir(), name))
 
 
 def mean_over(t, y, t0, t1):
@@ -81,6 +87,36 @@ def first_rise(t, y, level, t_start):
     """First time at or after t_start where y reaches level, or None if it never does."""
     hit = np.nonzero((t >= t_start) & (y >= level))[0]
     return t[hit[0]] if len(hit) else None
+
+
+PERIOD = 1e-6   # the bench clock
+
+
+def period_means(t, y, t0, t1, step=5e-9):
+    """y averaged over each whole clock period sliding from t0 to t1: (centre times, means)."""
+    grid = np.arange(t0, t1, step)
+    n = int(round(PERIOD / step))
+    avg = np.convolve(np.interp(grid, t, y), np.ones(n) / n, mode="valid")
+    return grid[: len(avg)] + PERIOD / 2, avg
+
+
+def tail_final(t, v, t_end):
+    """VOUT's final value: the asymptote of vf - a exp(-x / tau) fitted to VOUT averaged over
+    whole periods in the last 30 us (the slowest closed-loop pole, tau 15 to 21 us, still
+    decays at the end of a run at the slow corners). The mean of the last 10 us stands in if
+    the fit fails, its tau is outside 1 to 200 us, or it lands over 3 % from that mean.
+    Returns (final, tau or None, why the fit was not used or None)."""
+    end = mean_over(t, v, t_end - 10e-6, t_end)
+    centre, avg = period_means(t, v, t_end - 31e-6, t_end)
+    x = centre - (t_end - 30e-6)
+    model = lambda x, vf, a, tau: vf - a * np.exp(-x / tau)
+    try:
+        (vf, a, tau), _ = curve_fit(model, x, avg, p0=[end, 0.0, 15e-6], maxfev=2000)
+    except (RuntimeError, ValueError) as err:
+        return end, None, f"tail fit failed ({err})"
+    if not (1e-6 < tau < 200e-6) or abs(vf - end) > 0.03 * end:
+        return end, None, f"tail fit not used (tau {tau * 1e6:.3g} us, asymptote {vf:.4f} V)"
+    return vf, tau, None
 
 
 def tones(t, y, freqs, t0, t1, n=100_000, trend=1, ripple=(1e6, 2e6)):

@@ -3,13 +3,12 @@
 # ------------------------------------------------------------------------------------------
 """Settling, overshoot, the sequence's events, the handover and the highest duty."""
 import numpy as np
-from scipy.optimize import curve_fit
 
 import aw_wave as wave
 
 T_RUN = 2e-6
 T_END = 160e-6
-PERIOD = 1e-6
+PERIOD = wave.PERIOD
 
 w = wave.read("wake.dat")
 t, v = w["time"], w["v(vout)"]
@@ -18,35 +17,9 @@ wave.emit("vout_end_v", end)                                    # mean of the la
 wave.emit("final_drift_mv", (end - wave.mean_over(t, v, T_END - 20e-6, T_END - 10e-6)) * 1e3, "{:.2f}")
 
 
-def period_mean(y, t0, t1, step=5e-9):
-    """y averaged over each 1 us period sliding from t0 to t1: (centre times, means)."""
-    grid = np.arange(t0, t1, step)
-    n = int(round(PERIOD / step))
-    avg = np.convolve(np.interp(grid, t, y), np.ones(n) / n, mode="valid")
-    return grid[: len(avg)] + PERIOD / 2, avg
-
-
-def fitted_final():
-    """Asymptote of Vf - A exp(-t/tau) fitted to VOUT averaged over each period in the last
-    30 us: the slowest closed-loop pole (tau 15 to 21 us) still decays at the end of the run at
-    the slow corners. The mean of the last 10 us stands in if the fit fails, or its tau is
-    outside 1 to 200 us, or it lands over 3 % from that mean."""
-    centre, avg = period_mean(v, T_END - 31e-6, T_END)
-    x = centre - (T_END - 30e-6)
-    model = lambda x, vf, a, tau: vf - a * np.exp(-x / tau)
-    try:
-        (vf, a, tau), _ = curve_fit(model, x, avg, p0=[end, 0.0, 15e-6], maxfev=2000)
-    except (RuntimeError, ValueError) as err:
-        print(f"tail fit failed ({err}): the final value is the mean of the last 10 us")
-        return end, None
-    if not (1e-6 < tau < 200e-6) or abs(vf - end) > 0.03 * end:
-        print(f"tail fit not used (tau {tau * 1e6:.3g} us, asymptote {vf:.4f} V): "
-              "the final value is the mean of the last 10 us")
-        return end, None
-    return vf, tau
-
-
-final, tau = fitted_final()
+final, tau, why = wave.tail_final(t, v, T_END)
+if why:
+    print(f"{why}: the final value is the mean of the last 10 us")
 after = t >= T_RUN
 settle = wave.settle_time(t, v, T_RUN, final, 0.02 * final) * 1e6
 wave.emit("vout_final_v", final)
@@ -91,7 +64,7 @@ if missing:
 # ---- R4: SS - VREF when the period-averaged FB first reaches VREF - 12 mV
 t_ben = T_RUN + events["ben_us"] * 1e-6 if events["ben_us"] is not None else T_RUN
 vref = wave.mean_over(t, w["v(vref)"], t_ben, T_END)
-t_avg, fb_avg = period_mean(w["v(xdut.xana.xcore.fb)"], T_RUN, T_END)
+t_avg, fb_avg = wave.period_means(t, w["v(xdut.xana.xcore.fb)"], T_RUN, T_END)
 hit = np.nonzero(fb_avg >= vref - 0.012)[0]
 if len(hit):
     ss_at = np.interp(t_avg[hit[0]], t, w["v(xdut.xana.ss)"])

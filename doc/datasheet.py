@@ -98,6 +98,21 @@ def table(header, rows):
 
 
 # ---- plots ---------------------------------------------------------------------------------
+def dress(ax, xlabel, ylabel, title, legend=True):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    if legend:
+        ax.legend(fontsize=8)
+    ax.grid(alpha=0.3, which="both")
+
+
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def plot_wake(spec, out):
     fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=90)
     w = None
@@ -107,14 +122,8 @@ def plot_wake(spec, out):
         ax.plot(w["time"] * 1e6, w["v(vout)"], label=f"VOUT, {float(load) * 1e3:.0f} mA")
     ax.plot(w["time"] * 1e6, w["v(xdut.xana.ss)"], label="SS", lw=0.8)
     ax.plot(w["time"] * 1e6, w["v(pg)"], label="PG", lw=0.8)
-    ax.set_xlabel("time (us); RUN rises at 2 us")
-    ax.set_ylabel("V")
-    ax.set_title("Wake-up, tt, 3.6 V, 27 C (bench wake)")
-    ax.legend(fontsize=8)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "wake_tt.png")
-    plt.close(fig)
+    dress(ax, "time (us); RUN rises at 2 us", "V", "Wake-up, tt, 3.6 V, 27 C (bench wake)")
+    save(fig, out / "wake_tt.png")
 
 
 def plot_step(spec, out):
@@ -123,13 +132,9 @@ def plot_step(spec, out):
     fig, ax = plt.subplots(figsize=(6.4, 3.0), dpi=90)
     keep = w["time"] > 30e-6
     ax.plot(w["time"][keep] * 1e6, w["v(vout)"][keep] * 1e3, lw=0.8)
-    ax.set_xlabel("time (us); 20 to 200 mA at 40 us")
-    ax.set_ylabel("VOUT (mV)")
-    ax.set_title("Load step, tt, 3.6 V (bench step)")
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "step_tt.png")
-    plt.close(fig)
+    dress(ax, "time (us); 20 to 200 mA at 40 us", "VOUT (mV)", "Load step, tt, 3.6 V (bench step)",
+          legend=False)
+    save(fig, out / "step_tt.png")
 
 
 def loop_tones(spec, corner, vdd):
@@ -153,9 +158,7 @@ def plot_loop(spec, out):
     am.legend(fontsize=8)
     for a in (am, ph):
         a.grid(alpha=0.3, which="both")
-    fig.tight_layout()
-    fig.savefig(out / "loop_tt.png")
-    plt.close(fig)
+    save(fig, out / "loop_tt.png")
 
 
 def sweeps(spec):
@@ -183,14 +186,8 @@ def plot_eff(sw, transistor, out):
         ax.plot(sw["iload_ma"][k], sw["eff_pct"][k], "-", label=f"model, VIN {vin:.1f} V")
     if transistor is not None:
         ax.plot([100], [transistor], "ks", label="transistors, 3.6 V, tt")
-    ax.set_xlabel("load (mA)")
-    ax.set_ylabel("efficiency (%)")
-    ax.set_title("Efficiency against load (model, tt; bench model and eff)")
-    ax.legend(fontsize=8)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "eff_tt.png")
-    plt.close(fig)
+    dress(ax, "load (mA)", "efficiency (%)", "Efficiency against load (model, tt; bench model and eff)")
+    save(fig, out / "eff_tt.png")
 
 
 # ---- the sheet -----------------------------------------------------------------------------

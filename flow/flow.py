@@ -24,6 +24,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+from common import die, env  # noqa: E402  (flow/common.py)
 FLOW = ROOT / "flow"
 
 # ---- corners: the flow repairs slow and fast; STA also reads each at the other temperature
@@ -33,18 +34,6 @@ STA_CORNERS = [
     ("fast",      "ff_n40C_1v95"),
     ("fast_hot",  "ff_100C_1v95"),
 ]
-
-
-def die(msg: str) -> None:
-    print(f"flow: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name: str) -> Path:
-    value = os.environ.get(name)
-    if not value:
-        die(f"{name} is not set")
-    return Path(value)
 
 
 def run(cmd: list, log: Path, cwd: Path = None, extra: dict = None) -> str:

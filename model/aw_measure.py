@@ -6,55 +6,24 @@ import os
 import sys
 
 import numpy as np
-from scipy.optimize import curve_fit
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-from aw_wave import first_rise, mean_over, settle_time  # noqa: E402,F401  the benches' own
-
-PERIOD = 1e-6
+from aw_wave import (PERIOD, first_rise, mean_over, period_means, read_table,  # noqa: E402,F401
+                     settle_time, tail_final)  # the benches' own
 
 
 # ---- reading ------------------------------------------------------------------------------
 def read(path):
-    """Columns of a whitespace table with a header line (the model's file, or ngspice's
-    wrdata with wr_singlescale and wr_vecnames), by lower-case name."""
-    with open(path) as f:
-        header = f.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != len(header):
-        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {header}")
-    cols = {key.lower(): data[:, i] for i, key in enumerate(header)}
-    if np.any(np.diff(cols["time"]) < 0):
-        raise ValueError(f"{path}: time is not monotonic")
-    return cols
-
-
-# ---- averages -----------------------------------------------------------------------------
-def period_means(t, y, t0, t1, step=5e-9):
-    """y averaged over a sliding whole clock period, from t0 to t1."""
-    grid = np.arange(t0, t1, step)
-    n = int(round(PERIOD / step))
-    avg = np.convolve(np.interp(grid, t, y), np.ones(n) / n, mode="valid")
-    return grid[: len(avg)] + PERIOD / 2, avg
+    """Columns of the model's file or of ngspice's wrdata, by lower-case name."""
+    return read_table(path, fail=ValueError)
 
 
 # ---- wake-up ------------------------------------------------------------------------------
 def final_value(t, v, t_end):
-    """VOUT's final value: the asymptote of vf - a exp(-x / tau) fitted to VOUT averaged over
-    whole periods in the last 30 us (the loop's slowest pole is still decaying at the end),
-    as benches/wake_post.py takes it; the mean of the last 10 us where the fit fails, its
-    tau is outside 1 to 200 us, or it lands over 3 % from that mean."""
-    end = mean_over(t, v, t_end - 10e-6, t_end)
-    x, avg = period_means(t, v, t_end - 31e-6, t_end)
-    x = x - (t_end - 30e-6)
-    model = lambda x, vf, a, tau: vf - a * np.exp(-x / tau)
-    try:
-        (vf, a, tau), _ = curve_fit(model, x, avg, p0=[end, 0.0, 15e-6], maxfev=2000)
-    except (RuntimeError, ValueError):
-        return end, None
-    if not (1e-6 < tau < 200e-6) or abs(vf - end) > 0.03 * end:
-        return end, None
-    return vf, tau
+    """VOUT's final value and the tail's tau (None where the mean of the last 10 us stands
+    in), as benches/wake_post.py takes it."""
+    final, tau, _ = tail_final(t, v, t_end)
+    return final, tau
 
 
 def wake(t, v, t_run, t_end):

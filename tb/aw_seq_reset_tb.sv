@@ -11,22 +11,22 @@ module aw_seq_reset_tb;
     logic [3:0] out_a, out_b;         // {bias_en, sw_en, clk_vin, pg}
     always #(T / 2) clk = ~clk;
 
+    wire  [1:0] clks = {clk_b, clk};
+    wire  [3:0] outs [2];
+    assign out_a = outs[0];
+    assign out_b = outs[1];
+    for (genvar i = 0; i < 2; i++) begin : dut
 `ifdef GATE
-    aw_seq dut_a (
+        aw_seq u (
 `else
-    aw_seq #(.N_BIAS(4), .N_PG(20)) dut_a (
+        aw_seq #(.N_BIAS(4), .N_PG(20)) u (
 `endif
-        .clk(clk), .run(run), .ss_done(ss_done), .bias_ok(bias_ok),
-        .bias_en(out_a[3]), .sw_en(out_a[2]), .clk_vin(out_a[1]), .pg(out_a[0]));
-`ifdef GATE
-    aw_seq dut_b (
-`else
-    aw_seq #(.N_BIAS(4), .N_PG(20)) dut_b (
-`endif
-        .clk(clk_b), .run(run), .ss_done(ss_done), .bias_ok(bias_ok),
-        .bias_en(out_b[3]), .sw_en(out_b[2]), .clk_vin(out_b[1]), .pg(out_b[0]));
+            .clk(clks[i]), .run(run), .ss_done(ss_done), .bias_ok(bias_ok),
+            .bias_en(outs[i][3]), .sw_en(outs[i][2]), .clk_vin(outs[i][1]), .pg(outs[i][0]));
+    end
 
     int  failures = 0, passes = 0;
+    `include "aw_tb_finish.svh"
     bit  mon = 1'b0;
 
     function automatic void check(input bit ok, input string what);
@@ -99,17 +99,13 @@ module aw_seq_reset_tb;
         edges(5);
         check(out_a === 4'b0000 && out_b === 4'b0000, "outputs not low in reset with inputs unknown again");
 
-        $display("failures = %0d", failures);
-        $display("%0d passed, %0d failed", passes, failures);
-        $finish;
+        finish_bench();
     end
 
     initial begin
         repeat (BOUND) @(posedge clk);
         failures++;
         $display("FAIL: bench did not finish within %0d clock cycles", BOUND);
-        $display("failures = %0d", failures);
-        $display("%0d passed, %0d failed", passes, failures);
-        $finish;
+        finish_bench();
     end
 endmodule

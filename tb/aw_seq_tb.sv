@@ -34,6 +34,7 @@ module aw_seq_tb;
 
     // ---- counting ---------------------------------------------------------------------------
     int    failures = 0, passes = 0;
+    `include "aw_tb_finish.svh"
     string where = "power-on";
     bit    mon = 1'b0;                 // monitors on: from the end of the power-on reset
 
@@ -375,9 +376,7 @@ module aw_seq_tb;
         wake(800.0, RUNNING);
         shut(400.0);
 
-        $display("failures = %0d", failures);
-        $display("%0d passed, %0d failed", passes, failures);
-        $finish;
+        finish_bench();
     end
 
     // ---- a bound by clock count -------------------------------------------------------------
@@ -385,8 +384,6 @@ module aw_seq_tb;
         repeat (BOUND) @(posedge ref_clk);
         where = "bound";
         fail($sformatf("bench did not finish within %0d clock cycles", BOUND));
-        $display("failures = %0d", failures);
-        $display("%0d passed, %0d failed", passes, failures);
-        $finish;
+        finish_bench();
     end
 endmodule

@@ -17,24 +17,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+from common import die, env  # noqa: E402  (flow/common.py)
 
 # ---- the runs -------------------------------------------------------------------------------
 RTL    = ["rtl/aw_seq.sv"]
 BENCH  = ["tb/aw_analog_model.sv", "tb/aw_seq_tb.sv"]
 RESET  = ["tb/aw_seq_reset_tb.sv"]
 GATE_DEFS = ["-DGATE", "-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
-
-
-def die(msg: str) -> None:
-    print(f"seq: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name: str) -> Path:
-    value = os.environ.get(name)
-    if not value:
-        die(f"{name} is not set")
-    return Path(value)
 
 
 def synthesise(out: Path) -> Path:
@@ -58,8 +48,8 @@ def synthesise(out: Path) -> Path:
 def simulate(name: str, sources: list, defines: list, out: Path) -> tuple:
     """Compiles and runs one bench; returns (passed, failed)."""
     vvp = out / f"{name}.vvp"
-    comp = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(vvp), *sources],
-                          capture_output=True, text=True)
+    comp = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), *defines,
+                           "-o", str(vvp), *sources], capture_output=True, text=True)
     if comp.returncode != 0:
         print(comp.stdout + comp.stderr, file=sys.stderr)
         die(f"{name}: iverilog failed (exit {comp.returncode})")
