@@ -323,3 +323,52 @@ def test_model_measure_wake_and_step():
     s = aw_measure.step(t, cols["v(vout)"], waves.STEP_T, waves.STEP_END)
     assert s["undershoot_mv"] == pytest.approx(50.0, abs=0.05)
     assert s["recovery_us"] == pytest.approx(waves.step_answer() * 1e6, abs=0.01)
+
+
+# ---- eff_post (power out over power in, filter energy kept) -------------------------------
+def test_eff_known(tmp_path):
+    t, cols = waves.eff_wave()
+    waves.write(tmp_path / "eff.dat", t, cols)
+    f = figures("eff_post.py", tmp_path)
+    assert f["eff_pct"] == pytest.approx(waves.eff_answer(), abs=0.01)
+    assert f["p_vin_mw"] == pytest.approx(3.6 * 52.5, rel=1e-3)
+    assert f["p_vddd_uw"] == pytest.approx(90.0, rel=1e-3)
+    assert f["p_out_mw"] == pytest.approx(180.0, rel=1e-4)
+    assert f["stored_nj"] == pytest.approx(0.5 * 4.7e-6 * (0.12 ** 2 - 0.1 ** 2) * 1e9, rel=1e-3)
+
+
+def test_eff_counts_vddd_and_the_stored_energy_with_their_signs(tmp_path):
+    # more VDDD power lowers the figure; an inductor that gives energy back raises it
+    t, cols = waves.eff_wave(i_vddd=2e-3, il=(0.12, 0.10))
+    waves.write(tmp_path / "eff.dat", t, cols)
+    f = figures("eff_post.py", tmp_path)
+    assert f["eff_pct"] == pytest.approx(waves.eff_answer(i_vddd=2e-3, il=(0.12, 0.10)), abs=0.01)
+    assert f["eff_pct"] < waves.eff_answer(i_vddd=0.0, il=(0.12, 0.10))
+    assert f["stored_nj"] < 0
+
+
+def test_eff_fails_on_missing_column_and_short_run(tmp_path):
+    t, cols = waves.eff_wave()
+    del cols["i(vddd)"]
+    waves.write(tmp_path / "eff.dat", t, cols)
+    assert post("eff_post.py", tmp_path)[0] != 0
+    t, cols = waves.eff_wave()
+    keep = t < 50e-6
+    waves.write(tmp_path / "eff.dat", t[keep], {k: v[keep] for k, v in cols.items()})
+    assert post("eff_post.py", tmp_path)[0] != 0
+
+
+def test_model_measure_efficiency():
+    sys.path.insert(0, str(ROOT / "model"))
+    import aw_measure
+    t = np.linspace(0.0, 60e-6, 6001)
+    # cumulative energies: 189 mW from VIN, 90 uW from VDDD, 180 mW out, 10.34 nJ stored
+    e_store = np.clip((t - 40e-6) / 20e-6, 0.0, 1.0) * 10.34e-9
+    r = aw_measure.efficiency(t, 0.189 * t, 90e-6 * t, 0.180 * t, e_store, 40e-6, 20)
+    p_in = 0.189 + 90e-6 - 10.34e-9 / 20e-6
+    assert r["eff_pct"] == pytest.approx(0.180 / p_in * 100, abs=1e-6)
+    assert r["p_in_mw"] == pytest.approx(p_in * 1e3, rel=1e-9)
+    with pytest.raises(ValueError):
+        aw_measure.efficiency(t, 0.189 * t, 90e-6 * t, 0.180 * t, e_store, 50e-6, 20)
+    with pytest.raises(ValueError):
+        aw_measure.efficiency(t, -0.189 * t, 0 * t, 0.180 * t, 0 * t, 40e-6, 20)

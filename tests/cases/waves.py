@@ -151,3 +151,35 @@ def restart_wave(dips=((10e-6, 0.004), (30e-6, 0.010)), sinks=((12e-6, -0.05), (
         "v(xdut.xana.xdrv.pbm)": np.where(t >= 40e-6, 0.0, vin),
     }
     return t, cols
+
+
+# ---- efficiency (benches/eff_post.py; filter 4.7 uH, 0.1 ohm, 10 uF of benches/plant.spice)
+EFF_END = 60e-6
+EFF_L, EFF_RL = 4.7e-6, 0.1
+
+
+def eff_wave(i_in=0.0525, i_vddd=50e-6, il=(0.10, 0.12), vin=3.6, vddd=1.8, vout=1.8):
+    """The VIN source delivering i_in (ngspice's i(vin) negative) with a 1 MHz ripple of
+    whole periods, VDDD delivering i_vddd, VOUTF at vout, the inductor's current rising
+    linearly from il[0] at 40 us to il[1] at 60 us, the capacitor's voltage constant."""
+    t = grid(EFF_END)
+    ramp = np.clip((t - 40e-6) / 20e-6, 0.0, 1.0)
+    i_l = il[0] + (il[1] - il[0]) * ramp
+    cols = {
+        "v(vin)": np.full_like(t, vin),
+        "i(vin)": -(i_in + 0.02 * np.sin(2 * np.pi * 1e6 * t)),
+        "v(cinx)": np.zeros_like(t),
+        "v(vddd)": np.full_like(t, vddd),
+        "i(vddd)": np.full_like(t, -i_vddd),
+        "v(voutf)": np.full_like(t, vout),
+        "v(xf.nl)": vout + i_l * EFF_RL,
+        "v(xf.nc)": np.zeros_like(t),
+    }
+    return t, cols
+
+
+def eff_answer(i_in=0.0525, i_vddd=50e-6, il=(0.10, 0.12), vin=3.6, vddd=1.8, vout=1.8):
+    """Efficiency in % over 40 to 60 us: 0.1 A out over VIN's and VDDD's power less the
+    inductor's stored energy gained in the window."""
+    stored = 0.5 * EFF_L * (il[1] ** 2 - il[0] ** 2) / 20e-6
+    return vout * 0.1 / (vin * i_in + vddd * i_vddd - stored) * 100
