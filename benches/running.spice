@@ -1,10 +1,8 @@
-* The running state of Aarwake for the steady-state benches (vout, line, step, loop):
-* aw_analog driven as the sequencer leaves it once running (BIAS_EN and SW_EN high,
-* CLK_VIN the 1 MHz bench clock), with the bench's reference, bias and filter.
-* The deck adds the cell's source `vin` (node CELL, see sources.spice), the load at node
-* VOUTF and the initial state.
-* VOUT is the macro's sense pin; the loop bench injects its tones between VOUTF and VOUT,
-* the other benches join them with vsense.
+* ------------------------------------------------------------------------------------------
+* running.spice: the running state for the steady-state benches
+* ------------------------------------------------------------------------------------------
+* aw_analog as the sequencer leaves it running; the deck adds `vin`, the load at VOUTF and
+* the initial state; the loop bench injects between VOUTF and VOUT, others join them
 .include ../spice/aw_analog.spice
 .include plant.spice
 .include sources.spice

@@ -1,13 +1,6 @@
-* aw_analog: every analog block of Aarwake, the macro less the sequencer.
-* Ports:
-*   VIN GND  supplies (GND is the substrate's)
-*   VDDD     1.8 V logic supply (aw_ls's VDDD side)
-*   SW       switch node, to the 4.7 uH inductor
-*   VOUT     output sense
-*   VREF     0.6 V bench reference
-*   IBIAS    10 uA bench bias into the pin
-*   BIAS_EN SW_EN CLK_VIN   from the sequencer (VDDD logic)
-*   SS_DONE BIAS_OK  to the sequencer (VDDD logic)
+* ------------------------------------------------------------------------------------------
+* aw_analog.spice: every analog block, the macro less aw_seq
+* ------------------------------------------------------------------------------------------
 .include aw_core.spice
 .include aw_bias.spice
 .include aw_ls.spice

@@ -1,21 +1,7 @@
-* aw_bias -- bias distribution of the Aarwake buck: the bench's 10 uA into an NMOS diode,
-* mirrored out to each block's PMOS diode.
-* Ports: IBIAS BEN BENB VREF IB_EA IB_PWM IB_RAMP IB_SS IB_PROT BGOOD VIN GND
-*   IBIAS   in   10 uA into the pin from the bench (finite-compliance source)
-*   BEN/BENB in  VIN logic from aw_ls; BEN low opens the diode's feed, BENB high clamps the
-*                mirror gate to GND: no static path, every output off (R1); BENB also holds
-*                the IBIAS pin near GND, so the pin has a defined state in shutdown (D4)
-*   IB_EA, IB_PWM, IB_RAMP  sink 10 uA each; IB_SS, IB_PROT sink 2.5 uA (compliance about 0.5 V to VIN)
-*   VREF    0.6 V bench reference, one gate (bias-good threshold)
-*   BGOOD   out  VIN logic: high while IBIAS is above about 6 uA (design review R10)
-* Targets: <= 20 uA beyond IBIAS itself; outputs from about 0.5 V to VIN; no current with BEN
-*   low, from VIN or from the pin's source into VIN; the pin near GND with BEN low.
-* Mirror: one unit NMOS W 6 um, L 8 um (2.5 uA each; W 6 keeps Vdsat low for the 0.5 V end of
-*   the compliance, W 2 lost 2.6 % there; long L for matching and output
-*   resistance); diode 4 units, 10 uA outputs 4 units, IB_SS 1 unit; every unit its own
-*   instance so each keeps its own mismatch draw.
-* Measured figures: doc/blocks.md, "aw_bias" (deck benches/blocks/bias.sp).
-* All devices one finger: AD = AS = 0.29 W, PD = PS = 2 (W + 0.29).
+* ------------------------------------------------------------------------------------------
+* aw_bias.spice: bias mirror and bias-good comparator
+* ------------------------------------------------------------------------------------------
+* All devices one finger: AD = AS = 0.29 W, PD = PS = 2 (W + 0.29); doc/design.md, aw_bias
 
 .subckt aw_bias IBIAS BEN BENB VREF IB_EA IB_PWM IB_RAMP IB_SS IB_PROT BGOOD VIN GND
 XSW IBIAS BEN ng GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch, BEN low opens the diode's feed; small drop at 10 uA

@@ -1,16 +1,8 @@
-* aw_buck: the Aarwake macro, aw_analog with the sequencer aw_seq.
-* Until aw_seq is synthesised, its RTL (rtl/aw_seq.sv, compiled by `make rtl` to
-* build/rtl/aw_seq.vvp) runs here through ngspice's d_cosim (Icarus), bridged at VDDD
-* levels; no VDDD current is counted for it (Aarwake architecture, "Between domains").
-* The bridges need the parameter vddd (a corner parameter in signoff). $ROOT is the
-* project's root; signoff substitutes it.
-* Ports:
-*   VIN GND VDDD   supplies
-*   SW             switch node
-*   VOUT           output sense
-*   RUN CLK        VDDD logic inputs (RUN asynchronous, CLK 1 MHz)
-*   VREF IBIAS     bench reference (0.6 V) and bias (10 uA into the pin)
-*   PG             power good, VDDD logic
+* ------------------------------------------------------------------------------------------
+* aw_buck.spice: the macro, aw_analog with aw_seq
+* ------------------------------------------------------------------------------------------
+* aw_seq's RTL through d_cosim (Icarus); bridges at VDDD levels (corner parameter vddd);
+* $ROOT is the project's root, set by signoff
 .include aw_analog.spice
 
 .subckt aw_buck VIN GND VDDD SW VOUT RUN CLK VREF IBIAS PG

@@ -1,26 +1,7 @@
-* aw_dt -- dead-time and enable logic of the Aarwake buck (SKY130 g5v0d10v5, static CMOS on VIN)
-*
-* Ports: PWM BLANK SWEN SSDONE GPS GNS DP DN VIN GND
-*   PWM     from aw_pwm (high: high side wanted)
-*   BLANK   from aw_ramp (about 100 ns each period): high side off, so duty <= 90 %
-*   SWEN    switching enable from aw_ls: low holds both switches off
-*   SSDONE  from aw_ss: not used any more (kept in the port list). A start into a charged
-*           output is handled by aw_drv's pre-bias mode (review R8, case C1), which keeps MN
-*           off until a cycle of continuous conduction; SSDONE only gates PG (aw_seq).
-*   GPS     sensed gate of MP (MP off when GPS is near VIN)
-*   GNS     sensed gate of MN (MN off when GNS is near GND)
-*   DP, DN  to aw_drv: DP high turns MP on, DN high turns MN on
-* Logic:  P request = PWM and not BLANK and SWEN
-*         N request = not P request and SWEN
-*         DP = P request and (GNS sensed low);  DN = N request and (GPS sensed high)
-*   GNS is sensed by an inverter skewed to trip low (strong NMOS, weak long PMOS), GPS by
-*   one skewed to trip high (strong PMOS, weak long NMOS), so each switch is seen off
-*   only once its gate is near its off rail: break-before-make through the real gates.
-*   Dead time = sensing + two gates + the driver's delay to the other gate's threshold.
-* Targets (Aarwake architecture, "Blocks", aw_dt): dead time 5 to 20 ns on each edge at tt, no overlap, no static current.
-* Measured figures (dead times, overlap, current): doc/blocks.md, "aw_dt" (decks
-*   benches/blocks/dt.sp, dtdrv.sp) and doc/mismatch.md.
-*
+* ------------------------------------------------------------------------------------------
+* aw_dt.spice: dead-time and enable logic
+* ------------------------------------------------------------------------------------------
+* break-before-make through the sensed real gates; doc/design.md, aw_dt
 .subckt aw_dt PWM BLANK SWEN SSDONE GPS GNS DP DN VIN GND
 * ---- requests
 XMI1P  BLB   BLANK VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1

@@ -1,21 +1,7 @@
-* aw_ls -- level shifters between the sequencer's VDDD domain and the VIN domain.
-* Ports: BIAS_EN SW_EN CLK_VIN SS_DONE BIAS_OK BEN BENB SWEN SWENB CLKH SSDONE BGOOD VDDD VIN GND
-*   BIAS_EN, SW_EN, CLK_VIN  in  VDDD logic (sky130_fd_sc_hd outputs, 0 to VDDD)
-*   BEN/BENB, SWEN/SWENB, CLKH out VIN logic (0 to VIN), BEN follows BIAS_EN, SWEN follows SW_EN,
-*                                CLKH follows CLK_VIN
-*   SSDONE   in   VIN logic from aw_ss; SS_DONE out VDDD logic, same polarity (non-inverting)
-*   BGOOD    in   VIN logic from aw_bias; BIAS_OK out VDDD logic, same polarity (design review R10)
-* Targets (Aarwake architecture, "Blocks"; design review R6, R7): each up edge within 15 ns at
-*   (ss, -40 C, vddd 1.6, VIN 5.0) and (ff, 85 C, vddd 1.95, VIN 2.7); CLKH duty near 50 %;
-*   no static current with inputs at rails; SSDONE pull-down well under 1 uA at 5.0 V;
-*   VIN = 0 with VDDD up reads SS_DONE and BIAS_OK low; VDDD absent forces BEN, SWEN, CLKH low
-*   (design review R11, D1) through a VIN-side VDDD-good detector of at most 0.2 uA.
-* Up-shifter: VDDD-side thick inverters make in/inb; NMOS pull-downs; cross-coupled PMOS
-*   pull-ups, each in series with a PMOS limiter whose gate is the same-side input, so the
-*   side being pulled down has its pull-up starved: with its gate at VDDD the limiter is nearly
-*   off at VIN 2.7; at VIN 5.0 it stays on and the L = 1 cross pair limits the current.
-* Measured figures: doc/blocks.md, "aw_ls" (deck benches/blocks/ls.sp).
-* All devices one finger: AD = AS = 0.29 W, PD = PS = 2 (W + 0.29).
+* ------------------------------------------------------------------------------------------
+* aw_ls.spice: level shifters and VDDD-good detector
+* ------------------------------------------------------------------------------------------
+* All devices one finger: AD = AS = 0.29 W, PD = PS = 2 (W + 0.29); doc/design.md, aw_ls
 
 * ---- one up-shifter: A (VDDD logic) -> Y (VIN logic, same polarity), YB its complement;
 *   NV high (VDDD absent) forces Y low

@@ -1,40 +1,7 @@
-* aw_ramp -- ramp generator, valley reference and blanking one-shot of the Aarwake buck
-*   (SKY130 g5v0d10v5, VIN domain)
-*
-* Ports: CLKH RAMP BLANK VALLEY VREF IB BEN BENB VIN GND
-*   CLKH    1 MHz 50 % clock, 0 to VIN (from aw_ls)
-*   RAMP    sawtooth 0.7 -> 1.9 V: reset to VALLEY during BLANK, then 1.333 V/us
-*   BLANK   one-shot, about 100 ns high on each CLKH rising edge (high with BEN low)
-*   VALLEY  0.7 V = VREF * 7/6, buffered; also presets the EA output while SWEN is low
-*   VREF    0.6 V bench reference (drives one PMOS gate here: no DC current)
-*   IB      aw_bias sinks 10 uA from it, through the PMOS diode and 30 kohm (cascode bias)
-*   BEN/BENB  bias enable pair (BEN low: no static current, RAMP = VALLEY = 0, BLANK high)
-* How it works:
-*   - Ramp current: a FIXED 5 uA PMOS mirror from IB (not VREF over a resistor, per the
-*     second review of the plan, case C2; the architecture's "Blocks" row still names VREF over
-*     a resistor, see README "Changes to the plan"), cascoded so that it does not move with
-*     VIN, into a 3.7 pF cap_mim_m3_1 whose bottom plate sits on VALLEY, so the
-*     reset switch shorts the cap across itself: the reset charge never leaves the cap
-*     and VALLEY only ever sees the constant 5 uA ramp current (plus switch injection).
-*   - VALLEY: two-stage op-amp (PMOS pair at 0.6 V, NMOS common-source output sinking
-*     the 5 uA ramp current and a 15 uA PMOS load), gain 7/6 set by a ratio of
-*     equal res_high_po units (1 over 6), Miller Cc with a nulling resistor.
-*   - BLANK: CLKH rising starts a 5 uA charge of a 0.83 pF MIM from 0 V (current on only
-*     while BLANK is high, through a switch that is also its cascode; the cap held at 0 while
-*     CLKH is low); a PMOS-pair comparator against VREF ends the pulse: width = C*VREF/I +
-*     comparator delay, independent of VIN and of device thresholds (an inverter chain, by
-*     estimate only, would spread about 3:1 over 2.7 to 5.0 V and the corners). What is
-*     left is the MIM's +-11.5 % and mismatch: the highest duty stays between about 85 and
-*     89.6 % (doc/blocks.md, doc/mismatch.md).
-* Targets (Aarwake architecture, "Blocks", aw_ramp): valley 0.7 V +-50 mV, 1.333 V/us, BLANK 80 to
-*   150 ns at every corner and the highest duty it allows <= 90 % (the specification's duty
-*   limit), <= 40 uA at tt. VALLEY settles its preset load within 10 mV in
-*   2 us: the real load (design review D7, benches/blocks/ramp_load.sp) is VC's 0.3 pF with
-*   C1 (24 pF) behind R2 (400 kohm) through the EA's preset switch, not the 30 pF that the
-*   first cut sized the buffer for (benches/blocks/ramp.sp keeps that case).
-* Measured figures: doc/blocks.md, "aw_ramp" (decks benches/blocks/ramp.sp, ramp_load.sp,
-*   dtdrv.sp); crossings in doc/crossings.md, mismatch in doc/mismatch.md.
-*
+* ------------------------------------------------------------------------------------------
+* aw_ramp.spice: ramp, valley buffer and blanking one-shot
+* ------------------------------------------------------------------------------------------
+* doc/design.md, aw_ramp
 .subckt aw_ramp CLKH RAMP BLANK VALLEY VREF IB BEN BENB VIN GND
 * ---- bias: aw_bias sinks 10 uA from the PMOS diode
 XMPB   IBG   IBG   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1

@@ -1,19 +1,6 @@
-Aarwake block bench: aw_bias outputs, shutdown state of the IBIAS pin, bias at wake
-* One deck for every corner: signoff supplies the models, the temperature and {vdd}
-* (`make block BLOCK=aw_bias CORNER=...`). Figures are tabled in doc/blocks.md.
-* The bench's own sources come from benches/sources.spice: instance A takes the bench's
-* IBIAS source itself (10 uA with finite compliance, a diode to a rail at VIN); B, C and P
-* each get the same source of their own (ibx, dclx).
-* Outputs held at 1.0 V (A, P), VIN - 1 V (B) and 0.5 V (C, the low end of the compliance).
-* P adds 1 pF on its pin, a pad with its ESD diodes, which the bench's ideal source lacks: the
-* charge that a pin held in shutdown brings to the wake (design review D4).
-* BEN low 0-5 us (shutdown), high 5-25 us (wake, then settled currents), low again 25-40 us.
-* Figures: each output's current with BEN high (15-24 us) and low (30-39 us); the IBIAS pin
-* voltage in shutdown (2-4.5 us) and with BEN high; after BEN rises, the highest output
-* current of A and P against its settled value, its value 1 us after BEN, and the time after
-*   which it stays within 1 % of the settled value.
-* Gear integration: with the trapezoidal rule the run crawled at ff, 85 C, VIN 2.7 V (1 us took
-* 40 s; ringing on the pins held by XPD in shutdown).
+bias.sp: aw_bias outputs, shutdown pin and bias at wake
+* ------------------------------------------------------------------------------------------
+* gear: the trapezoidal rule crawled at ff, 85 C, 2.7 V (pins ringing in shutdown)
 .options method=gear
 .include ../sources.spice
 vin CELL 0 {vdd}

@@ -1,21 +1,5 @@
-Aarwake block bench: aw_dt dead time with a stand-in driver
-* One deck for every corner: signoff supplies the models, the temperature and {vdd}
-* (`make block BLOCK=aw_dt CORNER=...`). Figures are tabled in doc/blocks.md; dtdrv.sp runs
-* aw_dt with the real aw_drv.
-* Stand-in for aw_drv: transistor inverter chains on their own supply VDRV (so VIN carries
-*   aw_dt alone), DP -> 3 inverters -> GP, DN -> 4 inverters -> GN, each gate loaded with 40 pF,
-*   last stages sized for about 10 ns (the first estimate of aw_drv's delay); GPS = GP and
-*   GNS = GN close the sense loop.
-* Thresholds from two diode-connected replica switches (W 1000, L 0.5) at 100 nA * W/L: Vgs
-*   there (as dtdrv.sp). MN is on above GN = Vtn, MP on below GP = VIN - |Vtp|. Dead time =
-*   from one gate crossing its threshold to the other's.
-* Stimulus: BLANK 100 ns at each 1 us; PWM high 20 to 600 ns of each period (period 9 high
-*   through the next BLANK: duty limit); SWEN low 0-2 us and from 12 us; SSDONE high (aw_dt
-*   no longer uses it: aw_drv's pre-bias mode keeps MN off after a restart).
-* Figures: dead times at the BLANK end (a: N off, P on) and at the PWM fall (b: P off, N on),
-*   also in the duty-limit period; overlap = max over the run of min(GN - Vtn, VIN - Vtp - GP)
-*   (below 0: never both on); both off with SWEN low; aw_dt's VIN
-*   current, switching (6 to 11 us) and static (SWEN low, between BLANK pulses, 13.3 to 13.95 us).
+dt.sp: aw_dt dead time with a stand-in driver
+* ------------------------------------------------------------------------------------------
 VVIN VIN 0 {vdd}
 VDRV VDRV 0 {vdd}
 VPWM PWM 0 pwl(0 0 0.02u 0 0.021u {vdd} 0.6u {vdd} 0.601u 0 1.02u 0 1.021u {vdd} 1.6u {vdd}

@@ -1,21 +1,5 @@
-Aarwake block bench: dead time and highest duty with the real driver and the real BLANK
-* One deck for every corner: signoff supplies the models (slow corners with res and cap high,
-* fast with low), the temperature and {vdd} (`make block BLOCK=aw_dt CORNER=...`); with
-* `--samples N` each run is one fixed-seed mismatch sample of aw_ramp, aw_dt and aw_drv.
-* Figures are tabled in doc/blocks.md and doc/mismatch.md.
-* aw_ramp makes BLANK from a 1 MHz CLKH (rising at 0.5 us + k); aw_dt takes an ideal PWM and
-* senses the real gates GP and GN of aw_drv, whose switch node SW carries 0.2 A out to the load
-* (the inductor's current over one period: SW swings to VIN with MP on, to MN's body diode
-* with both off). Stand-ins: IB an ideal 10 uA sink, VREF 0.6 V, BEN, SWEN and SSDONE high.
-* PWM: cycles 0 to 2 high from 20 ns after CLKH rises for 1.8 V / VIN + 20 ns (normal
-* operation), then high from cycle 3 on (duty limit: only BLANK turns MP off).
-* Thresholds from two diode-connected replica switches (W 1000, L 0.5, large so that their own
-*   mismatch is small) at 100 nA * W/L: Vgs there. MN is on above GN = Vtn, MP on below
-*   GP = VIN - |Vtp|.
-* Figures: dead times in cycle 2 (a: BLANK end, N off to P on; b: PWM fall, P off to N on)
-*   and in cycle 4 (a_lim: BLANK end; b_lim: BLANK start); their least; overlap = max over
-*   the run of min(GN - Vtn, VIN - |Vtp| - GP) (below 0: never both on); BLANK width and the
-*   highest duty (the share of cycle 4 with GP below VIN - |Vtp|).
+dtdrv.sp: dead time and highest duty, real driver and BLANK
+* ------------------------------------------------------------------------------------------
 .param ton={1.8e-6/vdd + 20e-9}
 VVIN vin 0 {vdd}
 VBEN ben 0 {vdd}

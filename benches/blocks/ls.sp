@@ -1,15 +1,5 @@
-Aarwake block bench: aw_ls level shifters, both ends of VIN
-* One deck for every corner: signoff supplies the models, the temperature, {vdd} and {vddd}
-* (`make block BLOCK=aw_ls CORNER=...`; design review R7 asks for both ends of VIN at the
-* corner's vddd, so instance B runs at 2.7 V and C at 5.0 V whatever the corner's VIN).
-* Figures are tabled in doc/blocks.md.
-* Four instances: A at VIN = {vdd}, B at 2.7 V, C at 5.0 V, D at VIN = 0 (unpowered VIN with
-* VDDD up: SS_DONE must read low).
-* Inputs are ideal VDDD pulses (stand-in for the sequencer's hd cells); SSDONE an ideal VIN pulse
-* (stand-in for aw_ss); D's SSDONE is left to the block's own weak pull-down.
-* Loads: 0.5 pF on BEN, BENB, SWEN, SWENB (many block inputs), 0.2 pF on CLKH, 5 fF on SS_DONE.
-* Delays from the input's VDDD/2 crossing to the output's VIN/2 crossing (and back for SSDONE).
-* Idle currents averaged over windows of a transient with every input at a rail.
+ls.sp: aw_ls level shifters at both ends of VIN
+* ------------------------------------------------------------------------------------------
 .param vin_lo=2.7 vin_hi=5.0
 VDDA vddda 0 {vddd}
 VDDB vdddb 0 {vddd}

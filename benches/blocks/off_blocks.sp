@@ -1,15 +1,5 @@
-Aarwake block bench: shutdown current of each block, clock running and stopped (review R1)
-* One deck for every corner: signoff supplies the models, the temperature, {vdd} and {vddd}
-* (`make block BLOCK=aw_analog CORNER=ff_hot`: 5.0 V, 85 C, the corner of review R1).
-* Figures are tabled in doc/blocks.md.
-* The blocks of aw_analog, wired as in spice/aw_analog.spice but each with its own zero-volt
-* source from VIN (and aw_ls from VDDD); the core aw_core is one block (drawn, so signoff
-* simulates its extraction), with the sequencer's RTL through d_cosim, bridged as
-* in spice/aw_buck.spice (no VDDD current is modelled for it until it is synthesised). The
-* bench's sources from benches/sources.spice; VOUT loaded by 180 ohm as in benches/off.sp.
-* RUN low throughout. CLK runs 0-20 us, stays low 20-35 us and high 35-50 us. Each current is
-* averaged over 10-20 us (running), 25-35 us (stopped low) and 40-50 us (stopped high).
-* CLKH is read from 2 us on and, apart, over the first 2 us (the RTL's first clock edge).
+off_blocks.sp: shutdown current of each block (design review R1)
+* ------------------------------------------------------------------------------------------
 .include ../sources.spice
 .include ../plant.spice
 vin   CELL 0 {vdd}

@@ -1,12 +1,5 @@
 prot.sp: aw_prot's clock-loss timer, its gate and its currents
 * ------------------------------------------------------------------------------------------
-* ---- one deck for every corner (`make block BLOCK=aw_prot CORNER=...`)
-* BLANK as aw_ramp makes it: 100 ns high after each CLKH rise. A: CLKH stops high after its
-* rising edge at 5.5 us; B: stops low after its falling edge at 6.0 us (in both the last BLANK
-* starts at 5.5 us); C: shutdown as the macro has it (BEN, SWEN, BGOOD low, BLANK high,
-* aw_bias's sink off);
-* D: BGOOD falls at 8 us with the clock running. Each has its own VIN source and 100 pF on SS;
-* A, B and D an ideal 2.5 uA sink on IB (aw_bias's unit).
 .param t_a=5.5u t_b=6u
 vina  vina 0 {vdd}
 vinb  vinb 0 {vdd}

@@ -1,16 +1,5 @@
-Aarwake block bench: aw_ramp ramp, valley, BLANK and the 30 pF preset load
-* One deck for every corner: signoff supplies the models (slow corners with res and cap high,
-* fast with low), the temperature and {vdd} (`make block BLOCK=aw_ramp CORNER=...`).
-* Figures are tabled in doc/blocks.md; ramp_load.sp runs the VALLEY buffer with its real load.
-* Stand-ins: IB an ideal 10 uA sink (aw_bias, off while BEN is low); VREF an ideal 0.6 V;
-*   CLKH a 1 MHz 50 % clock at VIN, gated by BEN as the sequencer does; 20 fF on RAMP for
-*   aw_pwm's input; the EA preset switch an ideal 1 kohm switch to 30 pF (initially 0 V),
-*   closed from 0 to 8 us (BEN rises at 1 us, so VALLEY has 2 us to 3 us to settle it): the
-*   first cut's preset target, not the real load (ramp_load.sp).
-* Figures: BLANK width, RAMP at the end of BLANK against VALLEY, ramp slope and peak, VALLEY
-*   level and ripple, VALLEY error 2 us after BEN with 30 pF, average VIN current (IB's 10 uA
-*   included) over 5 periods, and with BEN low the VIN current and the RAMP, VALLEY, BLANK
-*   levels.
+ramp.sp: aw_ramp ramp, valley, BLANK, 30 pF preset load
+* ------------------------------------------------------------------------------------------
 VVIN VIN 0 {vdd}
 VBEN BEN 0 pwl(0 0 1u 0 1.01u {vdd} 25u {vdd} 25.01u 0)
 VBENB BENB 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 25u 0 25.01u {vdd})

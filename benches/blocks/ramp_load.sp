@@ -1,27 +1,5 @@
-Aarwake block bench: aw_ramp's VALLEY buffer with its real load (design review D7, ramp_preset)
-* One deck for every corner: signoff supplies the models (slow corners with res and cap high,
-* fast with low), the temperature and {vdd} (`make block BLOCK=aw_ramp CORNER=...`).
-* Figures are tabled in doc/blocks.md.
-* VALLEY's real load: the drawn core aw_core (signoff simulates its extraction once it is
-* drawn: the EA's preset switch to VC, with C2, C1 behind R2, the EA's output and the wiring on
-* VC; the anti-windup replica diode on VALLEY) and aw_pwm's input on VC, beside the ramp's own
-* capacitors. VOUT at 0 V: the wake
-* starts from a discharged output. Stand-ins: ideal bias sinks (10 uA to aw_ramp, aw_ea and
-* aw_pwm, 2.5 uA to aw_ss) that start with BEN; CLKH a 1 MHz 50 % clock at VIN gated by BEN.
-* aw_ramp has its own 0.6 V reference VREFR (the EA's VREF stays still) for the tests below.
-* Loop gain: the buffer is a non-inverting amplifier with feedback factor b = 6/7 (the divider
-*   of equal res_high_po units), so its loop gain follows from the closed loop H = VALLEY/VREFR
-*   as T = b H / (1 - b H) (the pair's common-mode gain neglected). AC at the operating point,
-*   clock stopped (RAMP then rests near VIN, so the 4 pF ramp capacitor also loads VALLEY
-*   through the ramp mirror: heavier than while ramping), once with SWEN low (preset on:
-*   the whole preset load) and once with SWEN high. Crossover (the last 0 dB crossing: above
-*   the nulling zero |T| runs flat near 1 up to the output pole), phase margin there, gain
-*   margin at -180 deg.
-* Transient: BEN rises at 1 us, SWEN 4 us later (the sequencer's N_BIAS = 4 cycles).
-*   ramp_preset: VALLEY 2 us after BEN (at 3 us) against its settled value with the same
-*   load (the operating point with SWEN low), and VC - VALLEY just before SWEN rises (VC's
-*   preset). Then the clock stops at 12 us and VREFR steps by 10 mV at 16 us (SWEN high) and
-*   back at 26 us (SWEN low again from 20 us, preset load): overshoot of VALLEY.
+ramp_load.sp: VALLEY buffer with its real load (design review D7)
+* ------------------------------------------------------------------------------------------
 .include ../../spice/aw_core.spice
 VIN vin 0 {vdd}
 VREF vref 0 0.6

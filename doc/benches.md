@@ -106,6 +106,24 @@ reading and an averaged prediction part, this shows in which half.
 One deck a block, run at any locked corner through `signoff sim` (`make block BLOCK=...
 CORNER=...`); signoff supplies the models, the temperature and the corner's parameters.
 
+### bias.sp
+
+One deck for every corner: signoff supplies the models, the temperature and {vdd}
+(`make block BLOCK=aw_bias CORNER=...`). Figures are tabled in doc/blocks.md.
+The bench's own sources come from benches/sources.spice: instance A takes the bench's
+IBIAS source itself (10 uA with finite compliance, a diode to a rail at VIN); B, C and P
+each get the same source of their own (ibx, dclx).
+Outputs held at 1.0 V (A, P), VIN - 1 V (B) and 0.5 V (C, the low end of the compliance).
+P adds 1 pF on its pin, a pad with its ESD diodes, which the bench's ideal source lacks: the
+charge that a pin held in shutdown brings to the wake (design review D4).
+BEN low 0-5 us (shutdown), high 5-25 us (wake, then settled currents), low again 25-40 us.
+Figures: each output's current with BEN high (15-24 us) and low (30-39 us); the IBIAS pin
+voltage in shutdown (2-4.5 us) and with BEN high; after BEN rises, the highest output
+current of A and P against its settled value, its value 1 us after BEN, and the time after
+which it stays within 1 % of the settled value.
+Gear integration: with the trapezoidal rule the run crawled at ff, 85 C, VIN 2.7 V (1 us took
+40 s; ringing on the pins held by XPD in shutdown).
+
 ### core_r2.sp
 
 Design review R2: the realised network against the ideal one.
@@ -144,6 +162,46 @@ stand-in for aw_dt). Open loop at a fixed duty of 1.8 V / VIN + 20 ns; the outpu
 100 ns (a step at t = 0 with uic stopped the first ff run). Figures from cycle 9 (8 to 9 us);
 levels in fractions of VIN (50 % for delays, 10 and 90 % for edges). Gear integration: with
 the trapezoidal rule ff_cold stopped at 9.4 us (timestep too small at GP).
+
+### dt.sp
+
+One deck for every corner: signoff supplies the models, the temperature and {vdd}
+(`make block BLOCK=aw_dt CORNER=...`). Figures are tabled in doc/blocks.md; dtdrv.sp runs
+aw_dt with the real aw_drv.
+Stand-in for aw_drv: transistor inverter chains on their own supply VDRV (so VIN carries
+aw_dt alone), DP -> 3 inverters -> GP, DN -> 4 inverters -> GN, each gate loaded with 40 pF,
+last stages sized for about 10 ns (the first estimate of aw_drv's delay); GPS = GP and
+GNS = GN close the sense loop.
+Thresholds from two diode-connected replica switches (W 1000, L 0.5) at 100 nA * W/L: Vgs
+there (as dtdrv.sp). MN is on above GN = Vtn, MP on below GP = VIN - |Vtp|. Dead time =
+from one gate crossing its threshold to the other's.
+Stimulus: BLANK 100 ns at each 1 us; PWM high 20 to 600 ns of each period (period 9 high
+through the next BLANK: duty limit); SWEN low 0-2 us and from 12 us; SSDONE high (aw_dt
+no longer uses it: aw_drv's pre-bias mode keeps MN off after a restart).
+Figures: dead times at the BLANK end (a: N off, P on) and at the PWM fall (b: P off, N on),
+also in the duty-limit period; overlap = max over the run of min(GN - Vtn, VIN - Vtp - GP)
+(below 0: never both on); both off with SWEN low; aw_dt's VIN
+current, switching (6 to 11 us) and static (SWEN low, between BLANK pulses, 13.3 to 13.95 us).
+
+### dtdrv.sp
+
+One deck for every corner: signoff supplies the models (slow corners with res and cap high,
+fast with low), the temperature and {vdd} (`make block BLOCK=aw_dt CORNER=...`); with
+`--samples N` each run is one fixed-seed mismatch sample of aw_ramp, aw_dt and aw_drv.
+Figures are tabled in doc/blocks.md and doc/mismatch.md.
+aw_ramp makes BLANK from a 1 MHz CLKH (rising at 0.5 us + k); aw_dt takes an ideal PWM and
+senses the real gates GP and GN of aw_drv, whose switch node SW carries 0.2 A out to the load
+(the inductor's current over one period: SW swings to VIN with MP on, to MN's body diode
+with both off). Stand-ins: IB an ideal 10 uA sink, VREF 0.6 V, BEN, SWEN and SSDONE high.
+PWM: cycles 0 to 2 high from 20 ns after CLKH rises for 1.8 V / VIN + 20 ns (normal
+operation), then high from cycle 3 on (duty limit: only BLANK turns MP off).
+Thresholds from two diode-connected replica switches (W 1000, L 0.5, large so that their own
+mismatch is small) at 100 nA * W/L: Vgs there. MN is on above GN = Vtn, MP on below
+GP = VIN - |Vtp|.
+Figures: dead times in cycle 2 (a: BLANK end, N off to P on; b: PWM fall, P off to N on)
+and in cycle 4 (a_lim: BLANK end; b_lim: BLANK start); their least; overlap = max over
+the run of min(GN - Vtn, VIN - |Vtp| - GP) (below 0: never both on); BLANK width and the
+highest duty (the share of cycle 4 with GP below VIN - |Vtp|).
 
 ### ea_ac.sp
 
@@ -184,6 +242,44 @@ FB = 0.65 V (VC slews down: the clamp holds it); 60-80 us FB = 0.55 V (VC rises 
 of its range). Prints VC in each phase and the VIN current with BEN low and while clamped.
 aw_ea is a part of the drawn core aw_core: the deck includes its schematic.
 
+### ls.sp
+
+One deck for every corner: signoff supplies the models, the temperature, {vdd} and {vddd}
+(`make block BLOCK=aw_ls CORNER=...`; design review R7 asks for both ends of VIN at the
+corner's vddd, so instance B runs at 2.7 V and C at 5.0 V whatever the corner's VIN).
+Figures are tabled in doc/blocks.md.
+Four instances: A at VIN = {vdd}, B at 2.7 V, C at 5.0 V, D at VIN = 0 (unpowered VIN with
+VDDD up: SS_DONE must read low).
+Inputs are ideal VDDD pulses (stand-in for the sequencer's hd cells); SSDONE an ideal VIN pulse
+(stand-in for aw_ss); D's SSDONE is left to the block's own weak pull-down.
+Loads: 0.5 pF on BEN, BENB, SWEN, SWENB (many block inputs), 0.2 pF on CLKH, 5 fF on SS_DONE.
+Delays from the input's VDDD/2 crossing to the output's VIN/2 crossing (and back for SSDONE).
+Idle currents averaged over windows of a transient with every input at a rail.
+
+### off_blocks.sp
+
+One deck for every corner: signoff supplies the models, the temperature, {vdd} and {vddd}
+(`make block BLOCK=aw_analog CORNER=ff_hot`: 5.0 V, 85 C, the corner of review R1).
+Figures are tabled in doc/blocks.md.
+The blocks of aw_analog, wired as in spice/aw_analog.spice but each with its own zero-volt
+source from VIN (and aw_ls from VDDD); the core aw_core is one block (drawn, so signoff
+simulates its extraction), with the sequencer's RTL through d_cosim, bridged as
+in spice/aw_buck.spice (no VDDD current is modelled for it until it is synthesised). The
+bench's sources from benches/sources.spice; VOUT loaded by 180 ohm as in benches/off.sp.
+RUN low throughout. CLK runs 0-20 us, stays low 20-35 us and high 35-50 us. Each current is
+averaged over 10-20 us (running), 25-35 us (stopped low) and 40-50 us (stopped high).
+CLKH is read from 2 us on and, apart, over the first 2 us (the RTL's first clock edge).
+
+### prot.sp
+
+one deck for every corner (`make block BLOCK=aw_prot CORNER=...`)
+BLANK as aw_ramp makes it: 100 ns high after each CLKH rise. A: CLKH stops high after its
+rising edge at 5.5 us; B: stops low after its falling edge at 6.0 us (in both the last BLANK
+starts at 5.5 us); C: shutdown as the macro has it (BEN, SWEN, BGOOD low, BLANK high,
+aw_bias's sink off);
+D: BGOOD falls at 8 us with the clock running. Each has its own VIN source and 100 pF on SS;
+A, B and D an ideal 2.5 uA sink on IB (aw_bias's unit).
+
 ### pwm.sp
 
 aw_pwm, delay, supply current and input capacitance.
@@ -196,6 +292,47 @@ Current from VIN (IB's 10 uA included), VC 100 mV above and below RAMP 1.3 V; BE
 25 us: VIN current and the PWM level.
 Input capacitance at VC: AC at 1 MHz, VC at 0.5 V, 100 mV below RAMP (cin_lo, RAMP 0.6 V) and
 above it (cin_hi, RAMP 0.4 V).
+
+### ramp.sp
+
+One deck for every corner: signoff supplies the models (slow corners with res and cap high,
+fast with low), the temperature and {vdd} (`make block BLOCK=aw_ramp CORNER=...`).
+Figures are tabled in doc/blocks.md; ramp_load.sp runs the VALLEY buffer with its real load.
+Stand-ins: IB an ideal 10 uA sink (aw_bias, off while BEN is low); VREF an ideal 0.6 V;
+CLKH a 1 MHz 50 % clock at VIN, gated by BEN as the sequencer does; 20 fF on RAMP for
+aw_pwm's input; the EA preset switch an ideal 1 kohm switch to 30 pF (initially 0 V),
+closed from 0 to 8 us (BEN rises at 1 us, so VALLEY has 2 us to 3 us to settle it): the
+first cut's preset target, not the real load (ramp_load.sp).
+Figures: BLANK width, RAMP at the end of BLANK against VALLEY, ramp slope and peak, VALLEY
+level and ripple, VALLEY error 2 us after BEN with 30 pF, average VIN current (IB's 10 uA
+included) over 5 periods, and with BEN low the VIN current and the RAMP, VALLEY, BLANK
+levels.
+
+### ramp_load.sp
+
+One deck for every corner: signoff supplies the models (slow corners with res and cap high,
+fast with low), the temperature and {vdd} (`make block BLOCK=aw_ramp CORNER=...`).
+Figures are tabled in doc/blocks.md.
+VALLEY's real load: the drawn core aw_core (signoff simulates its extraction once it is
+drawn: the EA's preset switch to VC, with C2, C1 behind R2, the EA's output and the wiring on
+VC; the anti-windup replica diode on VALLEY) and aw_pwm's input on VC, beside the ramp's own
+capacitors. VOUT at 0 V: the wake
+starts from a discharged output. Stand-ins: ideal bias sinks (10 uA to aw_ramp, aw_ea and
+aw_pwm, 2.5 uA to aw_ss) that start with BEN; CLKH a 1 MHz 50 % clock at VIN gated by BEN.
+aw_ramp has its own 0.6 V reference VREFR (the EA's VREF stays still) for the tests below.
+Loop gain: the buffer is a non-inverting amplifier with feedback factor b = 6/7 (the divider
+of equal res_high_po units), so its loop gain follows from the closed loop H = VALLEY/VREFR
+as T = b H / (1 - b H) (the pair's common-mode gain neglected). AC at the operating point,
+clock stopped (RAMP then rests near VIN, so the 4 pF ramp capacitor also loads VALLEY
+through the ramp mirror: heavier than while ramping), once with SWEN low (preset on:
+the whole preset load) and once with SWEN high. Crossover (the last 0 dB crossing: above
+the nulling zero |T| runs flat near 1 up to the output pole), phase margin there, gain
+margin at -180 deg.
+Transient: BEN rises at 1 us, SWEN 4 us later (the sequencer's N_BIAS = 4 cycles).
+ramp_preset: VALLEY 2 us after BEN (at 3 us) against its settled value with the same
+load (the operating point with SWEN low), and VC - VALLEY just before SWEN rises (VC's
+preset). Then the clock stops at 12 us and VREFR steps by 10 mV at 16 us (SWEN high) and
+back at 26 us (SWEN low again from 20 us, preset load): overshoot of VALLEY.
 
 ### ss_threshold.sp
 
@@ -218,4 +355,3 @@ i_ramp_ua, i_done_ua   VIN current while SS ramps (40 to 80 us) and after SSDONE
 i_off_na        VIN current with BEN low (220 to 240 us)
 ssdone_early_v  highest SSDONE before 80 us (BEN and SWEN edges: no glitch)
 iref_na         mean current out of the 0.6 V source, 10 to 180 us
-

@@ -74,7 +74,7 @@ so their gm and share of the offset stay well below the pair's).
 
 ## 4. aw_core: the drawn core
 
-aw_ea, aw_comp and aw_ss as one cell, laid out in Magic (section 8) and simulated extracted
+aw_ea, aw_comp and aw_ss as one cell, laid out in Magic (section 14) and simulated extracted
 in every macro bench. Its ports: VOUT (the divider's top), VREF, VC (to aw_pwm), SS (a probe),
 SSDONE (VIN domain), VALLEY (from aw_ramp), IB_EA and IB_SS (bias sinks of 10 and 2.5 uA from
 aw_bias), BEN, BENB, SWEN, SWENB (VIN-domain enables from aw_ls), VIN, GND.
@@ -129,7 +129,107 @@ next rising edge; it is also gated by the raw ss_done and bias_ok, so it drops w
 once the VIN side's clock-loss timer has discharged SS (R9). N_PG = 20 puts pg past VOUT's
 15 to 20 us tail at the slow corners (notes/failures.md, "PG before VOUT settles at ss_hot").
 
-## 8. Layout of aw_core
+## 8. aw_bias: bias distribution and bias-good
+
+The bench's 10 uA into the IBIAS pin feeds an NMOS diode of four units, mirrored to each
+block's own PMOS diode: IB_EA, IB_PWM and IB_RAMP sink 10 uA, IB_SS and IB_PROT 2.5 uA, each
+output compliant from about 0.5 V to VIN. A unit is one NMOS W 6 um, L 8 um (2.5 uA): W 6
+keeps Vdsat low for the 0.5 V end of the compliance (W 2 lost 2.6 % there); the long L is
+for matching and output resistance. Every unit is its own instance, so each draws its own
+mismatch.
+
+| target (tt) | value |
+|---|---|
+| supply beyond IBIAS | <= 20 uA |
+| output compliance | 0.5 V to VIN |
+| BEN low | no current from VIN or from the pin's source |
+
+- BEN low opens the diode's feed and BENB clamps the mirror gate to GND: no static path,
+  every output off (design review R1). BENB also holds the IBIAS pin near GND, so the pin
+  has a defined state in shutdown (D4).
+- BGOOD (VIN logic) is high while IBIAS is above about 6 uA: a quarter of IBIAS into
+  400 kohm against VREF, whose pin sees one gate (design review R10).
+
+## 9. aw_ls: level shifters and VDDD-good
+
+Up-shifters take BIAS_EN, SW_EN and CLK_VIN from the sequencer's VDDD domain to BEN/BENB,
+SWEN/SWENB and CLKH (0 to VIN); down-shifters take SSDONE and BGOOD back as SS_DONE and
+BIAS_OK, the same polarity. Targets (architecture, "Blocks"; design review R6, R7): each up
+edge within 15 ns at ss, -40 C, VDDD 1.6 V, VIN 5.0 V and at ff, 85 C, VDDD 1.95 V,
+VIN 2.7 V; CLKH duty near 50 %; no static current with inputs at the rails; the SSDONE
+pull-down well under 1 uA at 5.0 V.
+
+- Up-shifter: VDDD-side thick-oxide inverters make the input and its complement; NMOS
+  pull-downs; cross-coupled PMOS pull-ups, each in series with a PMOS limiter whose gate is
+  the same side's input, so the side being pulled down has its pull-up starved. With its
+  gate at VDDD the limiter is nearly off at VIN 2.7 V; at 5.0 V it stays on and the L = 1
+  cross pair limits the current.
+- VIN at 0 V with VDDD up reads SS_DONE and BIAS_OK low.
+- VDDD absent: a VIN-side VDDD-good detector of at most 0.2 uA forces BEN, SWEN and CLKH
+  low (design review R11, D1), so the latches can not hold a switch on; a power-up with VIN
+  before VDDD starts every output low.
+
+## 10. aw_dt: dead time and enable
+
+P request = PWM and not BLANK and SWEN; N request = not P request and SWEN. DP = P request
+and GNS sensed low; DN = N request and GPS sensed high. GNS (MN's real gate) is sensed by an
+inverter skewed to trip low (strong NMOS, weak long PMOS), GPS (MP's) by one skewed to trip
+high, so each switch is seen off only once its gate is near its off rail: break-before-make
+through the real gates. Dead time = sensing + two gates + the driver's delay to the other
+gate's threshold. Targets (architecture, "Blocks", aw_dt): 5 to 20 ns on each edge at tt, no
+overlap, no static current. SSDONE stays in the port list and is not used: a start into a
+charged output is handled by aw_drv's pre-bias mode (section 6).
+
+## 11. aw_ramp: ramp, valley and blanking
+
+- Ramp: a fixed 5 uA PMOS mirror from IB, cascoded so that it does not move with VIN, into a
+  3.7 pF MIM whose bottom plate sits on VALLEY, so the reset switch shorts the cap across
+  itself: the reset charge never leaves the cap and VALLEY sees only the constant ramp
+  current. RAMP runs 0.7 to 1.9 V at 1.333 V/us (second review of the plan, C2: not VREF
+  over a resistor).
+- VALLEY = VREF x 7/6 = 0.7 V: a two-stage amplifier (PMOS pair at 0.6 V, NMOS
+  common-source output sinking the ramp's 5 uA and a 15 uA PMOS load), the gain set by equal
+  res_high_po units (1 over 6), Miller capacitor with a nulling resistor. Its real load is
+  VC's 0.3 pF with C1 (24 pF) behind R2 (400 kohm) through the EA's preset switch (design
+  review D7), not the 30 pF the first cut sized it for.
+- BLANK: each CLKH rise starts a 5 uA charge of a 0.83 pF MIM from 0 V; a PMOS-pair
+  comparator against VREF ends the pulse, so its width is C VREF / I plus the comparator's
+  delay, free of VIN and thresholds (an inverter chain would spread about 3:1 over the
+  input range and corners). The MIM's +-11.5 % and mismatch leave the highest duty between
+  about 85 and 89.6 %.
+- BEN low: no static current, RAMP = VALLEY = 0, BLANK high.
+
+| target | value |
+|---|---|
+| VALLEY | 0.7 V +- 50 mV |
+| slope | 1.333 V/us |
+| BLANK, every corner | 80 to 150 ns, highest duty <= 90 % |
+| supply (tt) | <= 40 uA |
+| VALLEY preset | within 10 mV in 2 us |
+
+## 12. aw_prot: clock-loss timer and switching gate
+
+A 2.5 pF MIM at node D is charged by 1.25 uA (one unit of a PMOS mirror on IB_PROT's 2.5 uA)
+and emptied by one NMOS while aw_ramp's BLANK is high, 100 ns after each CLKH rise. With the
+clock running D peaks at 0.41 V (ss_cold) to 0.53 V (ff_cold), under VREF's 0.6 V; with CLK
+stopped high or low (no BLANK) the switches turn off 1.15 to 1.47 us after the last rising
+edge (block bench prot). A comparator of the form of aw_ramp's BLANK
+comparator (VREF sees a gate only) then takes SWENQ low, which turns both switches off
+through aw_dt, and discharges SS, so SSDONE falls and the sequencer's raw gate drops PG with
+no clock (design review R9). BGOOD low gates SWENQ as well (R10). At an operating point no
+clock edge has emptied D: a running bench starts D at 0 by its own initial state; from
+shutdown BENB holds it at 0.
+
+## 13. aw_analog and aw_buck: the macro
+
+aw_analog joins every analog block: the sequencer's outputs BIAS_EN, SW_EN and CLK_VIN enter
+through aw_ls, SS_DONE and BIAS_OK leave through it. aw_buck adds the sequencer aw_seq: in
+the transistor benches its RTL (rtl/aw_seq.sv, compiled by `make rtl`) runs through ngspice's
+d_cosim (Icarus), bridged at VDDD levels with a single threshold at VDDD / 2 (a band between
+two thresholds gives the RTL an unknown state on every edge, which it takes as a second
+clock edge); no VDDD current is counted for it (architecture, "Between domains").
+
+## 14. Layout of aw_core
 
 layout/aw_core.tcl draws the core in Magic from the kit's device generators
 ($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl, sky130::*_draw with the parameters of
