@@ -70,7 +70,7 @@ run with ``make block``. Figures are on the extracted core where the bench holds
    * - R9
      - a stopped clock removes the ramp reset and the duty limit
      - critical
-     - clock-loss timer in ``aw_prot`` on the VIN side: 1.25 uA into 2.5 pF, shorted for 30 ns after each CLKH edge, against VREF; no edge for 1.05 to 1.40 us turns both switches off (SWENQ to ``aw_dt``) and discharges SS, so PG drops through ``aw_seq``'s raw ss_done gate
+     - clock-loss timer in ``aw_prot`` on the VIN side: 1.25 uA into 2.5 pF against VREF, emptied by one NMOS while aw_ramp's BLANK is high (100 ns after each CLKH rise; the first form, a 30 ns pulse after each CLKH edge from an RC delay, slowed every switching run by a quarter: notes/failures.md); no BLANK for 1.15 to 1.47 us (``benches/blocks/prot.sp`` over the corners) turns both switches off (SWENQ to ``aw_dt``) and discharges SS, so PG drops through ``aw_seq``'s raw ss_done gate
      - ``clkloss`` (rows clkloss_*), CLK held high and low for 50 us from 10 and 200 mA, resistive load, ``signoff sim``: ff_hot: trip 1.05 to 1.08 us after the last edge, PG's gate low after 2.26 to 2.29 us, VOUT 1.03 to 1.79 V, abs I(L) at most 0.40 A, both gates off; ss_cold: trip 1.39 to 1.41 us, PG's gate low after 2.22 to 2.23 us, VOUT 1.06 to 1.852 V (the top is the running state's own settling at 10 us from the operating point, already near 1.85 V at the last edge: 2.3 mV under the 1.854 V limit), abs I(L) at most 0.39 A; tt (design runs, 15 us from the operating point): trip 1.22 and 1.24 us, PG 2.2 us, abs I(L) at most 0.32 A
    * - R10
      - a missing or low bias current is not detected
@@ -133,7 +133,7 @@ run with ``make block``. Figures are on the extracted core where the bench holds
        67.8 deg measured at ff_hot, 2.7 V)
      - major
      - a second measurement: other amplitudes, a longer window, the loop split at VC
-     - ``loop`` with half amplitudes and a 100 us window, and ``benches/loop_split.sp`` at ff_hot and tt (doc/loop_reading.md): 67.3 to 74.8 deg at ff_hot, 2.7 V; the compensator half matches the ideal network within 0.2 dB and 2 deg, the modulator half carries 4 to 17 deg of lead from VC's 189 mV ripple, which an averaged model lacks. Closed
+     - ``loop`` with half amplitudes and a 100 us window, and ``benches/loop_split.sp`` at ff_hot and tt (doc/loop_reading.md): 67.3 to 74.8 deg at ff_hot, 2.7 V; the compensator half matches the ideal network within 0.2 dB and 2 deg, the modulator half carries 4 to 17 deg of lead from VC's 189 mV ripple, which an averaged model lacks. Since then the tones are read by one joint least-squares fit of the tones, the switching ripple and a line (``aw_wave.tones``): a line fitted first and taken off had moved the reading by about 4 deg near crossover (notes/failures.md). Closed
    * - D7
      - the VALLEY buffer's stability is not shown with its real load
      - minor
