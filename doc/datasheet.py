@@ -236,6 +236,14 @@ def review_summary():
     return ids
 
 
+def worst_of(got, lo, hi):
+    """The worst value of a row's points and where: the least for a lone minimum, else the
+    greatest."""
+    allv = [v[0] for v in got.values()]
+    worst = min(allv) if lo is not None and hi is None else max(allv)
+    return worst, [w for w, v in got.items() if v[0] == worst][0]
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--run", default="build/signoff/aarwake", help="sign-off run folder")
@@ -298,9 +306,7 @@ def main():
         unit = next(iter(got.values()))[1]
         tt = [v[0] for w, v in got.items() if w.split()[0] == "tt"]
         lo, hi = lim[row][0], lim[row][1]
-        allv = [v[0] for v in got.values()]
-        worst = min(allv) if lo is not None and hi is None else max(allv)
-        wh = [w for w, v in got.items() if v[0] == worst][0]
+        worst, wh = worst_of(got, lo, hi)
         net = kind(next(iter(got.values()))[2], bench)
         rows.append((words, limit_text(lim[row]),
                      "/".join(fmt(x) for x in tt) if tt else "-", fmt(worst), wh, net, bench))
@@ -314,9 +320,7 @@ def main():
         for row in proj:
             got = {w: v for (r, w), v in vals.items() if r == row}
             lo, hi = lim.get(row, (None, None, "", ""))[:2]
-            allv = [v[0] for v in got.values()]
-            worst = min(allv) if lo is not None and hi is None else max(allv)
-            wh = [w for w, v in got.items() if v[0] == worst][0]
+            worst, wh = worst_of(got, lo, hi)
             prow.append((row, limit_text(lim[row]) if row in lim else "-", fmt(worst, 3), wh,
                          len(got)))
         md.append(table(["row", "limit", "worst", "at", "points"], prow) + "\n")
