@@ -17,10 +17,9 @@ vt9  t8   t9  sin(0 0.8m 400k)
 vt10 t9   VOUTF sin(0 0.6m 560k)
 .save v(VOUT) v(VOUTF) v(xdut.VC) v(xdut.RAMP)
 * ---- 70 us settling, 100 us window
-.tran 20n 170u
-* reltol 3e-3, 20 ns step ceiling: averages within 0.4 mV of reltol 1e-3 and a 5 ns
-* ceiling in 2.2 times less time (notes/failures.md, "CI over its time")
-.options method=gear reltol=3e-3 vntol=10u abstol=1n
+.tran 5n 170u
+* reltol 1e-3: at 3e-3 the tones' phases were noise (notes/failures.md, "CI over its time")
+.options method=gear reltol=1e-3 vntol=10u abstol=1n
 .control
 run
 set wr_singlescale
