@@ -635,7 +635,11 @@ block bench is named.
   folder speed/): reltol 1e-3 with a 5 ns step ceiling 517 s, 20 ns ceiling 527 s; reltol
   3e-3 with 5 ns 309 s, with 20 ns 237 s. VOUT averaged over 40 to 60 us: 1.79449, 1.79412,
   1.79413, 1.79422 V (0.4 mV apart). KLU in place of Sparse 1.3: about 15 % less time, not used.
-- Fix: vout, step, loop, loop_split, restart and eff run at reltol 3e-3 with a 20 ns ceiling,
-  as wake already did. line keeps reltol 1e-3 (its row is a difference of two averages with
+- Fix: vout, step, restart and eff run at reltol 3e-3 with a 20 ns ceiling, as wake
+  already did. loop and loop_split first did too, and their tones became noise: at tt,
+  2.7 V the crossover read 70.9 kHz against 59.5 kHz at 1e-3, and at ff_cold and ss_hot,
+  5.0 V the phases wrapped to -290 deg (local `bash .ci/run` on bd15e5d); the tones are a
+  few millivolts, under what 3e-3 of VOUT lets the steps carry. They keep reltol 1e-3 and
+  5 ns. line keeps reltol 1e-3 (its row is a difference of two averages with
   under 1 mV of margin at ss_hot before); the protection benches keep it for their
   millivolt rows (prot_settle).
