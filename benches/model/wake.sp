@@ -11,7 +11,8 @@ vrun  RUND 0 pwl(0 0 2u 0 {2u + t_edge} {vddd})
 xf    SW VOUT 0 aw_filter
 rload VOUT 0 {1.8/iload}
 .save v(VOUT) v(PG) v(xdut.xana.SWEN) v(xdut.xana.SS) v(xdut.xana.VC)
-.tran 5n 160u
+* 20 ns step ceiling: 7 % less time than 5 ns (notes/failures.md, "CI over its time")
+.tran 20n 160u
 .options method=gear reltol=3e-3 vntol=100u abstol=10n
 .control
 run

@@ -640,6 +640,8 @@ block bench is named.
   2.7 V the crossover read 70.9 kHz against 59.5 kHz at 1e-3, and at ff_cold and ss_hot,
   5.0 V the phases wrapped to -290 deg (local `bash .ci/run` on bd15e5d); the tones are a
   few millivolts, under what 3e-3 of VOUT lets the steps carry. They keep reltol 1e-3 and
-  5 ns. line keeps reltol 1e-3 (its row is a difference of two averages with
+  5 ns. wake and the model bench's transistor wake-up keep their reltol 3e-3 and take the
+  20 ns ceiling: 40 us of the wake at 200 mA, tt, took 395 s against 428 s at 5 ns (two
+  runs side by side, run folder speed/wk). line keeps reltol 1e-3 (its row is a difference of two averages with
   under 1 mV of margin at ss_hot before); the protection benches keep it for their
   millivolt rows (prot_settle).
