@@ -13,7 +13,9 @@ Runs named ``CI`` are rows of ``signoff run signoff/aarwake.toml`` (every locked
 the CI run named in ``README.md``; ``sim BENCH CORNER`` is ``signoff sim
 signoff/aarwake.toml BENCH --corner CORNER``; block decks are in ``benches/blocks/`` and
 run with ``make block``. Figures are on the extracted core where the bench holds
-``aw_core`` (every macro bench since the core was drawn).
+``aw_core`` (every macro bench since the core was drawn). The *protection run* is ``signoff
+sim signoff/aarwake.toml clkloss vdddloss vinnovddd biasbad biasloss pgvin`` at each row's
+corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
 
 .. list-table::
    :header-rows: 1
@@ -71,17 +73,17 @@ run with ``make block``. Figures are on the extracted core where the bench holds
      - a stopped clock removes the ramp reset and the duty limit
      - critical
      - clock-loss timer in ``aw_prot`` on the VIN side: 1.25 uA into 2.5 pF against VREF, emptied by one NMOS while aw_ramp's BLANK is high (100 ns after each CLKH rise; the first form, a 30 ns pulse after each CLKH edge from an RC delay, slowed every switching run by a quarter: notes/failures.md); no BLANK for 1.15 to 1.47 us (``benches/blocks/prot.sp`` over the corners) turns both switches off (SWENQ to ``aw_dt``) and discharges SS, so PG drops through ``aw_seq``'s raw ss_done gate
-     - ``clkloss`` (rows clkloss_*), CLK held high and low for 50 us from 10 and 200 mA, resistive load, ``signoff sim``: ff_hot: trip 1.05 to 1.08 us after the last edge, PG's gate low after 2.26 to 2.29 us, VOUT 1.03 to 1.79 V, abs I(L) at most 0.40 A, both gates off; ss_cold: trip 1.39 to 1.41 us, PG's gate low after 2.22 to 2.23 us, VOUT 1.06 to 1.852 V (the top is the running state's own settling at 10 us from the operating point, already near 1.85 V at the last edge: 2.3 mV under the 1.854 V limit), abs I(L) at most 0.39 A; tt (design runs, 15 us from the operating point): trip 1.22 and 1.24 us, PG 2.2 us, abs I(L) at most 0.32 A
+     - ``clkloss`` (rows clkloss_*), CLK held high and low for 50 us from 10 and 200 mA, resistive load, at ss_cold and ff_hot (protection run): switches off 0.66 to 1.51 us after the last rising edge, PG's gate low after 1.83 to 2.37 us (limit 5), VOUT 1.026 to 1.851 V (limits 0 and 1.854 V; the top is the running state's own settling at ss_cold, 10 mA: ``prot_settle``), abs I(L) at most 0.395 A (limit 0.6), gate drive at most 0.53 uV. Closed
    * - R10
      - a missing or low bias current is not detected
      - major
      - bias-good comparator in ``aw_bias``: IBIAS/4 into 400 kohm against VREF (good above 5.2 to 6.6 uA over the five corners), with a unit gated by the bias in its output stage and a weak pull-up, so no IBIAS at all reads bad; BGOOD gates SWENQ and SS in ``aw_prot`` and reaches ``aw_seq`` (bias_ok) through a second down path in ``aw_ls``
-     - ``biasbad`` (IBIAS 0 and 3 uA from shutdown, tt and ss_cold): no switch command (DP, DN at most 33 uV), VOUT at most 0.6 uV, PG 0 V; ``biasloss`` (pin opened while running at 10 mA, tt): switches off 0.15 us after, BIAS_OK low 0.15 us after, VOUT at most 1.79 V; with good bias SWEN comes 7.5 us after RUN against 5.5 us (tt, first 12 us of ``wake`` at 200 mA; the whole ``wake`` run did not end in 30 minutes, not rerun to the end)
+     - ``biasbad`` (IBIAS 0 and 3 uA from shutdown, tt and ss_cold; protection run): no switch command (DP, DN at most 30 uV), VOUT at most 0.55 uV, PG 0 V; ``biasloss`` (pin opened while running at 10 mA, tt): switches off (gate drive 0.33 uV), PG low 0.15 us after, VOUT at most 1.796 V. Closed
    * - R11
      - VIN present without VDDD leaves the shifters in their power-up state
      - critical
      - VDDD-good detector in ``aw_ls`` (32 x W0.42 L20 PMOS pull-up against an NMOS on VDDD, a MIM from VIN and a weak latching helper): VDDD absent pulls each up-shifter's latch to its low state
-     - ``vinnovddd`` (VDDD 0 V, VIN 0 to 5.0 V in 10 us; tt, ss_cold, ff_hot): SW within 25 mV of 0 V, BEN, SWEN and CLKH at most 35 uV once VIN is past 2.3 V (0.42 to 0.70 V at most below it), IIN 0.04 to 0.16 uA at 5.0 V, aw_ls 0.016 to 0.057 uA with VDDD at 0 V and 0.126 to 0.147 uA with VDDD up (limit 0.2)
+     - ``vinnovddd`` (VDDD 0 V, VIN 0 to 5.0 V in 10 us; tt, ss_cold, ff_hot; protection run): SW within 25 mV of 0 V, BEN, SWEN and CLKH at most 35 uV late in the ramp, IIN 0.04 to 0.16 uA at 5.0 V, aw_ls's detector 0.016 to 0.057 uA with VDDD at 0 V and 0.126 to 0.147 uA with VDDD up (limit 0.2). Closed
    * - R12
      - a current-source load before RUN pulls VOUT below 0 V through MN's body diode
      - minor
@@ -106,7 +108,7 @@ run with ``make block``. Figures are on the extracted core where the bench holds
      - VDDD or CLK lost while running leaves MN on: I(L) -1.86 A, VOUT -0.79 V
      - critical
      - clock-loss timer and VDDD-good detector (R9, R11)
-     - ``vdddloss`` (VDDD and the sequencer's outputs to 0 V in 1 us, 10 mA; tt, ss_cold): switches off 1.22 us after (the timer), BEN forced low 1.33 us after (tt), VOUT at least 1.72 V, abs I(L) at most 0.34 A; with ``clkloss`` (R9) and ``vinnovddd`` (R11)
+     - ``vdddloss`` (VDDD and the sequencer's outputs to 0 V in 1 us, 10 mA; tt, ss_cold; protection run): shifter outputs at most 4 nV after, switches off, VOUT at least 1.742 V, abs I(L) at most 0.19 A; with ``clkloss`` (R9) and ``vinnovddd`` (R11). Closed
    * - D2
      - SSDONE's threshold follows the resistor corner and carries 8.2 mV sigma of offset:
        SSDONE, MN's enable and PG's count can come before VOUT is in band

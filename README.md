@@ -30,39 +30,45 @@ Levels (`spice/`): `aw_buck` = `aw_analog` + `aw_seq`; `aw_analog` = every analo
 
 ## Results
 
-Every row of the specification, with the extracted core and the rest schematic and the
-bench's real sources. "bench" is `make bench` at tt (3.6 V, 27 C) on the circuits of commit
-7a6856a, run here on 2026-12-23 (53.8 minutes on 8 cores, 270 core-minutes); the corners
-were not run on this design here (a wake-up run takes 30 to 40 minutes on this machine):
-the CI run after this commit judges them.
+Every row of the specification, with the extracted core, the rest schematic and the bench's
+real sources. The runs, all on this machine on 2026-12-23:
+- *local CI*: `bash .ci/run` on a clean clone of bd15e5d, stopped after 2 h with vout, line,
+  step, off and one wake run ended (wake runs reached their 60-minute time-out with 11 runs
+  on 8 cores; its loop runs at reltol 3e-3 were noise and are not used);
+- *loop run*: `signoff sim signoff/aarwake.toml loop` at every corner on a441071 (reltol 1e-3);
+- *bench*: `make bench` at tt (3.6 V, 27 C) on the circuits of 7a6856a, with the earlier
+  tolerances (wake, iq, the model and efficiency);
+- *protection run*: doc/design_review.rst, commit 4c57e5f; `make flow` and `make seq` on
+  the final commit's flow and benches.
 
-| row | limit | tt (bench) | corners | status |
-|---|---|---|---|---|
-| vout_accuracy | <= 3 % | 0.05 / 0.17 / 0.39 % (3 mismatch samples) | not run here | met at tt |
-| line_regulation | <= 20 mV | 14.71 mV | not run here (19.15 mV at ss_hot before the protections) | met at tt |
-| load_step_undershoot | <= 90 mV | 26.65 mV | not run here | met at tt |
-| load_step_recovery | <= 20 us | 0 us (never outside 2 %) | not run here | met at tt |
-| phase_margin | >= 45 deg | 75.0 deg at 2.7 V (fc 59.5 kHz), 74.2 deg at 5.0 V (fc 100.2 kHz) | not run here | met at tt |
-| wake_time | <= 150 us | 116.86 us (10 mA), 116.82 us (200 mA) | ss_hot 200 mA: 137.1 us (the model bench's own wake deck, before the BLANK-reset timer) | met at tt |
-| wake_overshoot | <= 3 % | 0 % | not run here | met at tt |
-| shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.161 uA (tt process) | not run here | met at tt |
-| quiescent_current | <= 300 uA | 174.3 uA | tt only | met |
-| model_wake_match | <= 10 % | 4.12 % | ss_hot 0.64 % (model helper run) | met at tt |
-| sequencer_bench | = 0 | 0 failures (604 checks, RTL and gates) | no corner | met |
-| sequencer_setup_slack | >= 0 ns | 497.87 ns (ss_n40C_1v60, routed, 5 % derate) | slow and fast in one run | met |
-| sequencer_hold_slack | >= 0 ns | 0.108 ns (ff_n40C_1v95, the clock gate's enable) | slow and fast in one run | met |
-| sequencer_drc | = 0 | 0 markers (kit KLayout deck) | - | met |
-| sequencer_lvs | = 0 | 0 mismatches (Magic, netgen) | - | met |
-| efficiency (stretch) | >= 85 % | 95.8 % (model); 95.77 % on transistors (`eff`) | - | met |
-| load_step_recovery_fast (stretch) | <= 5 us | 0 us | not run here | met at tt |
+| row | limit | tt | worst over the corners | run | status |
+|---|---|---|---|---|---|
+| vout_accuracy | <= 3 % | 0.44 / 0.02 / 0.19 % (3 mismatch samples) | 0.44 % (tt sample 1) | local CI | met |
+| line_regulation | <= 20 mV | 14.71 mV | 19.35 mV (ss_hot) | local CI | met |
+| load_step_undershoot | <= 90 mV | 24.37 mV | 43.50 mV (ff_hot) | local CI | met |
+| load_step_recovery | <= 20 us | 0 us | 5.00 us (ff_cold) | local CI | met |
+| phase_margin | >= 45 deg | 75.0 deg at 2.7 V (fc 59.5 kHz), 74.2 deg at 5.0 V (fc 100.2 kHz) | 65.6 deg (ff_cold, 2.7 V) | loop run | met |
+| wake_time | <= 150 us | 116.86 us (10 mA), 116.82 us (200 mA) | ss_hot, 10 mA: 132.01 us; the other corners not run to the end here | bench; local CI | met where run |
+| wake_overshoot | <= 3 % | 0 % | ss_hot, 10 mA: 0 % | bench; local CI | met where run |
+| shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.161 uA | 0.231 uA (ff) | local CI | met |
+| quiescent_current | <= 300 uA | 174.3 uA | tt only | bench | met |
+| model_wake_match | <= 10 % | 4.12 % | not run at the other corners on this design here | bench | met at tt |
+| sequencer_bench | = 0 | 0 failures (604 checks, RTL and gates) | no corner | `make seq` | met |
+| sequencer_setup_slack | >= 0 ns | 497.87 ns (ss_n40C_1v60, routed, 5 % derate) | slow and fast in one run | `make flow` | met |
+| sequencer_hold_slack | >= 0 ns | 0.108 ns (ff_n40C_1v95, the clock gate's enable) | slow and fast in one run | `make flow` | met |
+| sequencer_drc | = 0 | 0 markers (kit KLayout deck) | - | `make flow` | met |
+| sequencer_lvs | = 0 | 0 mismatches (Magic, netgen) | - | `make flow` | met |
+| efficiency (stretch) | >= 85 % | 95.8 % (model) | tt only | bench | met |
+| efficiency_transistors (project) | >= 85 % | 95.54 % (`eff`, reltol 3e-3; 95.77 % at 1e-3 in the bench run) | tt only | `signoff sim ... eff`, 4c57e5f | met |
+| load_step_recovery_fast (stretch) | <= 5 us | 0 us | 5.00 us (ff_cold) | local CI | met, at the limit |
 
-The flow's figures are from `signoff sim signoff/aarwake.toml flow` (no corner); the model's
-ss_hot figure from a run of the model bench's decks. Protections (design review R9 to R11,
-D1), as project rows: CLK stopped high or low at ss_cold, 200 mA: switches off 1.0 to 1.5 us
-after the last edge, VOUT 1.057 to 1.822 V, |I(L)| <= 0.39 A, PG low 1.8 to 2.3 us after the
-last edge (`clkloss`, this design); the other protection rows were run on the first form of
-the timer (doc/design_review.rst). Nothing is out of reach by three attempts; the open items
-are in `signoff/pending` (printed by `make test`).
+The project's protection rows (design review R9 to R11, D1: clock stopped high or low at
+10 and 200 mA, VDDD lost while running, VIN ramped without VDDD, IBIAS missing, low or
+opened) were all met in the protection run: VOUT 1.026 to 1.851 V with the clock lost
+(limit 1.854 V), |I(L)| at most 0.395 A, PG low 1.83 to 2.37 us after the last clock edge,
+every switch off. Nothing is out of reach by three attempts; the open items are in
+`signoff/pending` (printed by `make test`). The CI after each commit runs every row at every
+corner; its figures are the sign-off's.
 
 ![wake-up at tt](doc/wake_tt.png)
 ![loop gain at tt](doc/loop_tt.png)
