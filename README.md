@@ -48,11 +48,11 @@ real sources. The runs, all on this machine on 2026-12-23:
 | load_step_undershoot | <= 90 mV | 24.37 mV | 43.50 mV (ff_hot) | local CI | met |
 | load_step_recovery | <= 20 us | 0 us | 5.00 us (ff_cold) | local CI | met |
 | phase_margin | >= 45 deg | 75.0 deg at 2.7 V (fc 59.5 kHz), 74.2 deg at 5.0 V (fc 100.2 kHz) | 65.6 deg (ff_cold, 2.7 V) | loop run | met |
-| wake_time | <= 150 us | 116.86 us (10 mA), 116.82 us (200 mA) | ss_hot, 10 mA: 132.01 us; the other corners not run to the end here | bench; local CI | met where run |
+| wake_time | <= 150 us | 116.86 us (10 mA), 116.82 us (200 mA) | ss_hot, 10 mA: 132.01 us; ff_cold, 200 mA: 91.91 us (the model bench's own wake deck); the others not run to the end here | bench; local CI | met where run |
 | wake_overshoot | <= 3 % | 0 % | ss_hot, 10 mA: 0 % | bench; local CI | met where run |
 | shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.161 uA | 0.231 uA (ff) | local CI | met |
 | quiescent_current | <= 300 uA | 174.3 uA | tt only | bench | met |
-| model_wake_match | <= 10 % | 4.12 % | not run at the other corners on this design here | bench | met at tt |
+| model_wake_match | <= 10 % | 4.12 % | ff_cold: 3.24 % (transistors 91.91 us); the other corners not run on this design here | bench; `signoff sim ... model --corner ff_cold`, 4c57e5f | met where run |
 | sequencer_bench | = 0 | 0 failures (604 checks, RTL and gates) | no corner | `make seq` | met |
 | sequencer_setup_slack | >= 0 ns | 497.87 ns (ss_n40C_1v60, routed, 5 % derate) | slow and fast in one run | `make flow` | met |
 | sequencer_hold_slack | >= 0 ns | 0.108 ns (ff_n40C_1v95, the clock gate's enable) | slow and fast in one run | `make flow` | met |
