@@ -93,7 +93,7 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - enabling MN at SSDONE with VC wound down sinks current and dips VOUT
      - critical
      - aw_drv's pre-bias mode: after an idle spell MN stays off until one N window ends with SW never above about 0.8 V (continuous conduction); the start runs on MN's body diode; a 320 ohm, 45 pF RC snubber on SW damps the switch node's ring in discontinuous conduction (0.6 mW at 3.6 V)
-     - ``restart`` at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V (eight runs, ``signoff sim``): lowest I(L) -1.6 to -6.2 mA (limit -0.3 A), dip 0.04 to 0.05 mV (limit 36 mV), every run to its end (158 us). Closed
+     - ``restart`` at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V (eight runs, ``signoff sim``): lowest I(L) -1.6 to -6.2 mA (limit -0.3 A), dip 0.04 to 0.05 mV (limit 36 mV), every run to its end (158 us); again at reltol 3e-3 (``signoff sim signoff/aarwake.toml restart``, commit 4c57e5f): lowest I(L) -2.4 to -6.2 mA, dip 0.04 to 0.05 mV. Closed
    * - C2
      - the matched ramp makes the crossover go as RC squared
      - major

@@ -66,7 +66,9 @@ The project's protection rows (design review R9 to R11, D1: clock stopped high o
 10 and 200 mA, VDDD lost while running, VIN ramped without VDDD, IBIAS missing, low or
 opened) were all met in the protection run: VOUT 1.026 to 1.851 V with the clock lost
 (limit 1.854 V), |I(L)| at most 0.395 A, PG low 1.83 to 2.37 us after the last clock edge,
-every switch off. Nothing is out of reach by three attempts; the open items are in
+every switch off. restart into a charged output (design review C1) at tt, ss_cold, ff_hot,
+ff_cold, 2.7 and 5.0 V: lowest I(L) -2.4 to -6.2 mA (limit -0.3 A), dip 0.04 to 0.05 mV
+(`signoff sim ... restart`, 4c57e5f). Nothing is out of reach by three attempts; the open items are in
 `signoff/pending` (printed by `make test`). The CI after each commit runs every row at every
 corner; its figures are the sign-off's.
 
