@@ -8,8 +8,7 @@ vsense VOUTF VOUT 0
 iload  VOUTF 0 0.1
 .save v(VIN) i(vin) v(cinx) v(VDDD) i(vddd) v(VOUTF) v(xf.nl) v(xf.nc)
 .tran 20n 60u
-* reltol 3e-3, 20 ns step ceiling: averages within 0.4 mV of reltol 1e-3 and a 5 ns
-* ceiling in 2.2 times less time (notes/failures.md, "CI over its time")
+* reltol 3e-3, 20 ns step ceiling, as vout (notes/failures.md, "CI over its time")
 .options method=gear reltol=3e-3 vntol=10u abstol=1n
 .control
 run

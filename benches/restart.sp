@@ -11,8 +11,7 @@ xf    swl VOUT 0 aw_filter
 .save v(VOUT) i(vil) v(xdut.xana.SSDONE) v(xdut.xana.DP) v(xdut.xana.xdrv.pbm)
 * ---- on until the loop has taken over at every corner (first pulses 110 to 145 us)
 .tran 20n 158u
-* reltol 3e-3, 20 ns step ceiling: averages within 0.4 mV of reltol 1e-3 and a 5 ns
-* ceiling in 2.2 times less time (notes/failures.md, "CI over its time")
+* reltol 3e-3, 20 ns step ceiling, as vout (notes/failures.md, "CI over its time")
 .options method=gear reltol=3e-3 vntol=10u abstol=1n
 .control
 run

@@ -9,8 +9,7 @@ iload  VOUTF 0 pwl(0 0.02 40u 0.02 40.1u 0.2)
 .save v(VOUT)
 * ---- 40 us after the step
 .tran 20n 80u
-* reltol 3e-3, 20 ns step ceiling: averages within 0.4 mV of reltol 1e-3 and a 5 ns
-* ceiling in 2.2 times less time (notes/failures.md, "CI over its time")
+* reltol 3e-3, 20 ns step ceiling, as vout (notes/failures.md, "CI over its time")
 .options method=gear reltol=3e-3 vntol=10u abstol=1n
 .control
 run

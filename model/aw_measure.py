@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-from aw_wave import (PERIOD, first_rise, mean_over, period_means, read_table,  # noqa: E402,F401
+from aw_wave import (PERIOD, first_rise, mean_over, read_table,  # noqa: E402,F401
                      settle_time, tail_final)  # the benches' own
 
 
@@ -19,16 +19,9 @@ def read(path):
 
 
 # ---- wake-up ------------------------------------------------------------------------------
-def final_value(t, v, t_end):
-    """VOUT's final value and the tail's tau (None where the mean of the last 10 us stands
-    in), as benches/wake_post.py takes it."""
-    final, tau, _ = tail_final(t, v, t_end)
-    return final, tau
-
-
 def wake(t, v, t_run, t_end):
     """settle_us (2 % of final, from RUN), overshoot_pct, final_v, tail_tau_us."""
-    final, tau = final_value(t, v, t_end)
+    final, tau, _ = tail_final(t, v, t_end)   # as benches/wake_post.py takes it
     settle = settle_time(t, v, t_run, final, 0.02 * final)
     after = t >= t_run
     over = max(0.0, (v[after].max() - final) / final * 100)

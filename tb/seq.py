@@ -9,7 +9,6 @@ Exits non-zero when a step can't run: synthesis, a compile, a simulation, or a c
 that is missing."""
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
