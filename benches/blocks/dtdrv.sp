@@ -29,7 +29,9 @@ ITP tgp 0 200u
 XTP tgp tgp 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=290 as=290 pd=29 ps=69
 .control
 save v(gp) v(gn) v(blank) v(vin) v(sw) v(tg) v(tgp)
-tran 0.1n 5.6u
+* 0.5 ns step ceiling: dead times read 0.3 ns lower than at 0.1 ns, in 3.7 times less time
+* (notes/failures.md, "CI over its time")
+tran 0.1n 5.6u 0 0.5n
 let vtn_v = v(tg)[0]
 let vtp_v = v(tgp)[0]
 let vin_v = v(vin)[0]

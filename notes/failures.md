@@ -645,3 +645,50 @@ block bench is named.
   runs side by side, run folder speed/wk). line keeps reltol 1e-3 (its row is a difference of two averages with
   under 1 mV of margin at ss_hot before); the protection benches keep it for their
   millivolt rows (prot_settle).
+
+### CI over its time, second try
+- Symptom: the CI of eb85e32, with the first try's tolerances, was again stopped at 7200 s
+  inside `signoff run signoff/aarwake.toml`.
+- Cause: the benches around the whole macro (wake, restart, the model bench's transistor
+  wake-up, pgvin, biasbad, iq, off) carry the sequencer as XSPICE bridges and a d_cosim
+  instance, and with any XSPICE instance in a deck ngspice lowers trtol from 7 to 1. At
+  tt, 10 us of the vout deck took 1477 time points with no XSPICE instance and 7190 with
+  one adc_bridge on a constant node (274 s against 50 s; run folders c/v10, c/v10y of
+  this machine). The switching edges took about 130 steps of 30 to 50 ps each in `wake`
+  against 3 to 4 in `vout`; a wake run took about 48 minutes of one core here.
+- Measured besides (tt, this machine, 8 runs side by side):
+  - `.options bypass=1`: 1.64 times less time on 10 us of vout, 1.1 on wake, none on
+    restart; but `loop` read fc 66.6 kHz and PM 78.0 deg at 2.7 V against 59.5 kHz and
+    75.0 deg without it, as at reltol 3e-3. Not used.
+  - KLU: 608 s against 616 s on 60 us of vout. Not used.
+  - `dtdrv` with a 0.5 ns step ceiling: 34 s a sample against 125 s; dead time 6.21 to
+    6.25 ns against 6.53 to 6.62 ns at 0.1 ns (lower, so the row's reading is the harsher),
+    highest duty and gate overlap within 0.02 % and 0.005 V. At 0.2 ns: 104 s.
+  - `vout` from 120 to 60 us: at tt the 10 us means moved by at most 3 mV after 40 us
+    (1794.1, 1797.0 and 1801.5 mV over 40 to 60 us against 1792.1, 1799.7 and 1803.5 mV
+    over 100 to 120 us, samples 1 to 3; run folder expvout_tt).
+- Fix: `set xtrtol=7` in the sign-off's [spice] init: trtol 7, SPICE's own and the one
+  every other deck of the project already ran at; `dtdrv` at 0.5 ns; `vout` 60 us, read
+  over 40 to 60 us; the benches listed longest first in signoff/aarwake.toml. The wake,
+  restart and model figures with trtol 7 are in doc/design_review.rst and README.md with
+  their runs.
+
+### Line regulation read on an unsettled tail (open)
+- Symptom: `line` gives 14.7 mV at tt and 19.4 mV at ss_hot against 20 mV, far more than
+  the EA's gain explains. Its 10 us means of VOUT (run folder expline, tt and ss_hot):
+  at 2.7 V still falling 1 to 6 mV in 10 us at 40 to 60 us; after the ramp to 5.0 V an
+  overshoot to 1.94 V that decays with a time constant of 16 to 25 us, still 8 mV (tt)
+  and 15 mV (ss_hot) in 10 us at 120 to 140 us, where the reading is taken.
+- Cause: the 20 us ramp of 2.3 V excites the loop's slow closed-loop pole (the type III
+  zeros below crossover), and the operating point's VC from the lossless duty starts
+  2.7 V up to 40 mV high at ss_hot; 60 us at each end is three time constants at most.
+  The reading at 5.0 V is high on its decaying tail, so the row's figure overstates the
+  settled difference (about 2 mV at tt, by extrapolating the decay of the 10 us means).
+- Tried: each input its own run in one deck (alterparam, reset): 20 us from the formula's
+  VC, then from the mean VC of that pass corrected for VOUT's distance from 1.8 V
+  (run folder b/line2). At tt, 2.7 V VOUT then moved 0.09 mV from 10 to 40 us; at ss_hot
+  6.1 mV (the correction overshot); at tt, 5.0 V the second pass's operating point came
+  up with VC at 0.58 V and no switching, VOUT falling at 10 mV/us. Not kept.
+- Fix: not yet. The deck keeps the ramp and its reading, which errs high against the
+  limit; pending `line_settle`.
+
