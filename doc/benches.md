@@ -50,7 +50,9 @@ benches/wake_post.py reads wake.dat and prints settle_us, overshoot_pct, the eve
 sequence and PG against the 2 % band (R6, D5), the handover point (R4: FB, SS and the VREF
 pin) and the highest duty against BLANK (R5: the high-side command DP and BLANK). Its tolerances (reltol 3e-3, vntol 100 uV) are looser than the
 steady-state benches' (1e-3, 10 uV): its rows read a 2 % band (36 mV) and a 3 % overshoot,
-and the run must stay near 5 minutes on one core.
+and its runs are the sign-off's longest. Like every deck of the sign-off it runs at trtol 7:
+ngspice lowers trtol to 1 where a deck holds XSPICE instances (the sequencer's bridges), and
+the sign-off's `set xtrtol=7` restores it (notes/failures.md, "CI over its time, second try").
 
 ### off.sp
 
@@ -198,6 +200,8 @@ operation), then high from cycle 3 on (duty limit: only BLANK turns MP off).
 Thresholds from two diode-connected replica switches (W 1000, L 0.5, large so that their own
 mismatch is small) at 100 nA * W/L: Vgs there. MN is on above GN = Vtn, MP on below
 GP = VIN - |Vtp|.
+The transient takes a 0.5 ns step ceiling: at tt its dead times read about 0.3 ns lower than
+at 0.1 ns, the highest duty within 0.02 %, in a quarter of the time.
 Figures: dead times in cycle 2 (a: BLANK end, N off to P on; b: PWM fall, P off to N on)
 and in cycle 4 (a_lim: BLANK end; b_lim: BLANK start); their least; overlap = max over
 the run of min(GN - Vtn, VIN - |Vtp| - GP) (below 0: never both on); BLANK width and the

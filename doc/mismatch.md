@@ -42,7 +42,9 @@ duty that BLANK allows.
 | highest duty (%): mean, sigma | 87.19, 0.28 | 85.36, 0.36 | 85.10, 0.29 | 88.89, 0.23 | 89.09, 0.28 |
 | highest duty: least, greatest (%) | 86.56, 87.73 | 84.51, 86.05 | 84.46, 85.65 | 88.41, 89.33 | 88.45, 89.64 |
 
-The rows run tt, ss_hot and ff_cold; ss_cold and ff_hot were run the same way, to see all five
+The table's runs took a 0.1 ns step ceiling; the deck now takes 0.5 ns, where at tt the dead
+times read about 0.3 ns lower and the highest duty within 0.02 % (notes/failures.md, "CI over
+its time, second try"). The rows run tt, ss_hot and ff_cold; ss_cold and ff_hot were run the same way, to see all five
 corners.
 
 Every sample holds all three rows: the least dead time is 3.20 ns (ff_cold), the gates keep

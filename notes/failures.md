@@ -669,7 +669,7 @@ block bench is named.
     over 100 to 120 us, samples 1 to 3; run folder expvout_tt).
 - Fix: `set xtrtol=7` in the sign-off's [spice] init: trtol 7, SPICE's own and the one
   every other deck of the project already ran at; `dtdrv` at 0.5 ns; `vout` 60 us, read
-  over 40 to 60 us; the benches listed longest first in signoff/aarwake.toml. The wake,
+  over 40 to 60 us. The wake,
   restart and model figures with trtol 7 are in doc/design_review.rst and README.md with
   their runs.
 
