@@ -7,14 +7,14 @@ vin    CELL 0 {vdd}
 vsense VOUTF VOUT 0
 iload  VOUTF 0 0.01
 .save v(VOUT) v(SW)
-* ---- 40 us to settle, 20 periods read (notes/failures.md, "CI over its time")
-.tran 20n 60u
+* ---- 100 us to settle (over five loop time constants), 20 periods read
+.tran 20n 120u
 * reltol 3e-3, 20 ns step ceiling: averages within 0.4 mV of reltol 1e-3 and a 5 ns
 * ceiling in 2.2 times less time (notes/failures.md, "CI over its time")
 .options method=gear reltol=3e-3 vntol=10u abstol=1n
-.meas tran vout_avg avg v(VOUT) from=40u to=60u
+.meas tran vout_avg avg v(VOUT) from=100u to=120u
 * mismatch of the EA reaches VOUT through the loop
 .meas tran error_pct param='abs(vout_avg - 1.8)/1.8*100'
 .meas tran vout_mv param='vout_avg*1000'
-.meas tran sw_max max v(SW) from=40u to=60u
+.meas tran sw_max max v(SW) from=100u to=120u
 .end

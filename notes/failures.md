@@ -664,12 +664,13 @@ block bench is named.
   - `dtdrv` with a 0.5 ns step ceiling: 34 s a sample against 125 s; dead time 6.21 to
     6.25 ns against 6.53 to 6.62 ns at 0.1 ns (lower, so the row's reading is the harsher),
     highest duty and gate overlap within 0.02 % and 0.005 V. At 0.2 ns: 104 s.
-  - `vout` from 120 to 60 us: at tt the 10 us means moved by at most 3 mV after 40 us
-    (1794.1, 1797.0 and 1801.5 mV over 40 to 60 us against 1792.1, 1799.7 and 1803.5 mV
-    over 100 to 120 us, samples 1 to 3; run folder expvout_tt).
+  - `vout` from 120 to 60 us, read over 40 to 60 us: at tt the 10 us means moved by at
+    most 3 mV after 40 us (run folder expvout_tt), but at ss_cold and ss_hot the 60 us
+    runs read 0.62 to 0.88 % (VOUT 1811 to 1816 mV, local `.ci/run` of c18aef1) where the
+    120 us runs had read at most 0.44 %: VOUT still falls from the operating point's high
+    start there. vout keeps its 120 us.
 - Fix: `set xtrtol=7` in the sign-off's [spice] init: trtol 7, SPICE's own and the one
-  every other deck of the project already ran at; `dtdrv` at 0.5 ns; `vout` 60 us, read
-  over 40 to 60 us. The wake,
+  every other deck of the project already ran at; `dtdrv` at 0.5 ns. The wake,
   restart and model figures with trtol 7 are in doc/design_review.rst and README.md with
   their runs.
 
