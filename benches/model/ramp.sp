@@ -20,11 +20,12 @@ meas tran t_br when v(blank)=$&vh rise=1 from=1.5u
 meas tran t_bf when v(blank)=$&vh fall=1 from=1.5u
 meas tran valley avg v(valley) from=1.5u to=2.5u
 let v02 = valley + 0.2
-let v10 = valley + 1.0
+* valley + 0.8 V: at ss_cold, 2.7 V the ramp does not reach valley + 1.0 V within the period
+let v08 = valley + 0.8
 meas tran t02 when v(ramp)=$&v02 rise=1 from=t_bf
-meas tran t10 when v(ramp)=$&v10 rise=1 from=t_bf
+meas tran t08 when v(ramp)=$&v08 rise=1 from=t_bf
 let t_blank_ns = (t_bf - t_br)*1e9
-let slope_v_us = 0.8/(t10 - t02)*1e-6
+let slope_v_us = 0.6/(t08 - t02)*1e-6
 print valley t_blank_ns slope_v_us
 .endc
 .end

@@ -42,8 +42,9 @@ duty that BLANK allows.
 | highest duty (%): mean, sigma | 87.19, 0.28 | 85.36, 0.36 | 85.10, 0.29 | 88.89, 0.23 | 89.09, 0.28 |
 | highest duty: least, greatest (%) | 86.56, 87.73 | 84.51, 86.05 | 84.46, 85.65 | 88.41, 89.33 | 88.45, 89.64 |
 
-The table's runs took a 0.1 ns step ceiling; the deck now takes 0.5 ns, where at tt the dead
-times read about 0.3 ns lower and the highest duty within 0.02 % (notes/failures.md, "CI over
+The table's runs took a 0.1 ns step ceiling; the deck now takes 0.5 ns, where the dead times
+read about 0.3 ns lower at tt and 0.6 ns lower at ff_cold (least 2.60 ns), and the highest
+duty at ff_cold 89.75 % against 89.64 % (notes/failures.md, "CI over
 its time, second try"). The rows run tt, ss_hot and ff_cold; ss_cold and ff_hot were run the same way, to see all five
 corners.
 

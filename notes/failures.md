@@ -595,6 +595,14 @@ block bench is named.
 - Fix: the model and benches/eff_post.py both subtract the output filter's stored energy
   over the window; the model then reads 95.8 %.
 
+### The model bench failed at ss_cold: the ramp never reached valley + 1.0 V
+- Symptom: `signoff sim ... model --corner ss_cold` (first run of the model at that corner
+  on this design): ramp.sp's `meas t10` out of interval, no figure.
+- Cause: at ss_cold, 2.7 V aw_ramp rises about 1.17 V/us from BLANK's end, so valley +
+  1.0 V falls at the period's end or after it; the slope was read from valley + 0.2 V to
+  valley + 1.0 V.
+- Fix: the slope read from valley + 0.2 V to valley + 0.8 V, within the period at every corner.
+
 ### The running state at ss_cold is not settled when the fault comes (open)
 - Symptom: `vdddloss` at ss_cold read VOUT at most 1.864 V and `clkloss` at ss_cold, 10 mA,
   1.852 V, against 1.854 V; VOUT at the fault itself was 1.862 V (15 us in) and 1.848 V
@@ -663,14 +671,17 @@ block bench is named.
   - KLU: 608 s against 616 s on 60 us of vout. Not used.
   - `dtdrv` with a 0.5 ns step ceiling: 34 s a sample against 125 s; dead time 6.21 to
     6.25 ns against 6.53 to 6.62 ns at 0.1 ns (lower, so the row's reading is the harsher),
-    highest duty and gate overlap within 0.02 % and 0.005 V. At 0.2 ns: 104 s.
+    highest duty and gate overlap within 0.02 % and 0.005 V. At 0.2 ns: 104 s. Over 30
+    samples at ff_cold (0.5 ns): least dead time 2.60 ns against 3.20 ns, highest duty
+    89.75 % against 89.64 % at 0.1 ns: both read toward their limits.
   - `vout` from 120 to 60 us, read over 40 to 60 us: at tt the 10 us means moved by at
     most 3 mV after 40 us (run folder expvout_tt), but at ss_cold and ss_hot the 60 us
     runs read 0.62 to 0.88 % (VOUT 1811 to 1816 mV, local `.ci/run` of c18aef1) where the
     120 us runs had read at most 0.44 %: VOUT still falls from the operating point's high
     start there. vout keeps its 120 us.
 - Fix: `set xtrtol=7` in the sign-off's [spice] init: trtol 7, SPICE's own and the one
-  every other deck of the project already ran at; `dtdrv` at 0.5 ns. The wake,
+  every other deck of the project already ran at; `restart` keeps trtol 1 ("Restart at
+  trtol 7", below); `dtdrv` at 0.5 ns. The wake,
   restart and model figures with trtol 7 are in doc/design_review.rst and README.md with
   their runs.
 
@@ -692,4 +703,18 @@ block bench is named.
   up with VC at 0.58 V and no switching, VOUT falling at 10 mV/us. Not kept.
 - Fix: not yet. The deck keeps the ramp and its reading, which errs high against the
   limit; pending `line_settle`.
+
+### Restart at trtol 7 (open)
+- Symptom: with the sign-off's `set xtrtol=7`, `restart` at 5.0 V: lowest I(L) -0.544 A
+  (tt) and -1.019 A (ss_cold), dip 233 and 322 mV, MN on at 116.6 and 82.7 us, first
+  pulses at 117.6 and 85.7 us; at 2.7 V (tt, ss_cold) as before: -3.8 and -2.7 mA, 0.04 mV,
+  MN off (run folder f/restart of d360da2). At trtol 1 all eight points had read -2.4 to
+  -6.2 mA and 0.04 to 0.05 mV (4c57e5f).
+- Cause: not found. aw_drv's pre-bias start decides from SW's edges within a few
+  nanoseconds; at trtol 7 the edges take steps of several nanoseconds (3 to 4 points an edge
+  in the running benches against about 130 at trtol 1), so the decision follows the
+  simulator's steps. Which of the two a real part would do is not shown: a decision that
+  turns on a few nanoseconds leaves a margin to be found in aw_drv.
+- Fix: `restart` sets `xtrtol=1` in its own control block and keeps ngspice's finer steps;
+  pending `restart_trtol` until the pre-bias decision is shown to hold with margin.
 
