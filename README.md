@@ -35,16 +35,17 @@ real sources. The runs, all on this machine on 2026-12-23 and 24:
 - *local CI*: `bash .ci/run` on a clean clone of bd15e5d, stopped after 2 h with vout, line,
   step and off ended (their decks are unchanged since);
 - *loop run*: `signoff sim signoff/aarwake.toml loop` at every corner on a441071 (reltol 1e-3);
-- *trtol 7 runs*: `signoff sim` on d360da2 with `set xtrtol=7` (notes/failures.md, "CI over
+- *trtol 7 runs*: `signoff sim` on c18aef1 and d360da2 (the same decks) with `set xtrtol=7` (notes/failures.md, "CI over
   its time, second try"): wake at all five corners; the model bench at tt, ss_hot, ff_hot and
   ff_cold, and at ss_cold with ramp.sp's slope read to valley + 0.8 V (the committed deck;
-  the others read it to valley + 1.0 V); biasbad, pgvin, vinnovddd and iq at tt;
+  the others read it to valley + 1.0 V); biasbad at tt and ss_cold, pgvin, vinnovddd and iq
+  at tt;
 - *restart runs*: `signoff sim ... restart` at its eight points on 4c57e5f, with ngspice's
-  trtol 1, which restart.sp keeps; at 5.0 V, tt and ss_cold, again on this commit's deck;
+  trtol 1, which restart.sp keeps; at 5.0 V, tt and ss_cold, again on 2f44dd6's deck;
 - *dtdrv run*: 30 mismatch samples at tt, ss_hot and ff_cold with the 0.5 ns step ceiling;
-- *bench*: `make bench` at tt on 7a6856a (iq, the model's efficiency);
-- *protection run*: doc/design_review.rst, commit 4c57e5f; `make flow` and `make seq` on
-  the final commit's flow and benches.
+- *bench*: `make bench` at tt on 7a6856a (eff at reltol 1e-3);
+- *protection run*: doc/design_review.rst, commit 4c57e5f; `make flow` and `make seq` of
+  2026-12-23 (the flow and the sequencer's benches are unchanged since eb85e32).
 
 | row | limit | tt | worst over the corners | run | status |
 |---|---|---|---|---|---|
@@ -57,7 +58,7 @@ real sources. The runs, all on this machine on 2026-12-23 and 24:
 | wake_overshoot | <= 3 % | 0 % | 0.293 % (ff_hot, 10 mA) | trtol 7 runs | met |
 | shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.161 uA | 0.231 uA (ff) | local CI | met |
 | quiescent_current | <= 300 uA | 174.4 uA | tt only | trtol 7 runs | met |
-| model_wake_match | <= 10 % | 6.68 % (transistors 120.03 us, model 112.01 us) | MODEL_WORST | trtol 7 runs | met |
+| model_wake_match | <= 10 % | 6.68 % (transistors 120.03 us, model 112.01 us) | 6.68 % (tt); ss_cold 5.75 %, ff_hot 2.99 %, ff_cold 2.06 %, ss_hot 0.85 % | trtol 7 runs | met |
 | sequencer_bench | = 0 | 0 failures (604 checks, RTL and gates) | no corner | `make seq` | met |
 | sequencer_setup_slack | >= 0 ns | 497.87 ns (ss_n40C_1v60, routed, 5 % derate) | slow and fast in one run | `make flow` | met |
 | sequencer_hold_slack | >= 0 ns | 0.108 ns (ff_n40C_1v95, the clock gate's enable) | slow and fast in one run | `make flow` | met |
@@ -76,7 +77,8 @@ running, VIN ramped without VDDD, IBIAS missing, low or opened) were all met in 
 protection run: VOUT 1.026 to 1.851 V with the clock lost (limit 1.854 V), |I(L)| at most
 0.395 A, PG low 1.83 to 2.37 us after the last clock edge, every switch off. restart into a
 charged output (design review C1) at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V: lowest
-I(L) -2.4 to -6.2 mA (limit -0.3 A), dip 0.04 to 0.05 mV (restart runs); at trtol 7 the
+I(L) -2.4 to -6.2 mA (limit -0.3 A), dip 0.04 to 0.05 mV (restart runs; on 2f44dd6's deck
+at 5.0 V: -5.9 mA and 0.05 mV at tt, -5.8 mA and 0.04 mV at ss_cold); at trtol 7 the
 5.0 V points failed (pending `restart_trtol`). dtdrv: least dead time 2.60 ns (ff_cold), highest duty
 89.75 % (ff_cold; limit 90 %), gates never both on (dtdrv run). Nothing is out of reach by three
 attempts; the open items are in `signoff/pending` (printed by `make test`). The CI after
