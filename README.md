@@ -38,7 +38,8 @@ real sources. The runs, all on this machine on 2026-12-23 and 24:
 - *trtol 7 runs*: `signoff sim` on c18aef1 and d360da2 (the same decks) with `set xtrtol=7` (notes/failures.md, "CI over
   its time, second try"): wake at all five corners; the model bench at tt, ss_hot, ff_hot and
   ff_cold, and at ss_cold with ramp.sp's slope read to valley + 0.8 V (the committed deck;
-  the others read it to valley + 1.0 V); biasbad at tt and ss_cold, pgvin, vinnovddd and iq
+  the others read it to valley + 1.0 V; at tt again with the committed deck: 6.68 %, the
+  same); biasbad at tt and ss_cold, pgvin, vinnovddd and iq
   at tt;
 - *restart runs*: `signoff sim ... restart` at its eight points on 4c57e5f, with ngspice's
   trtol 1, which restart.sp keeps; at 5.0 V, tt and ss_cold, again on 2f44dd6's deck;
