@@ -58,7 +58,7 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - critical
      - non-inverting down path with a defined level; PG after a rising ss_done seen after
        sw_en, dropped when it falls
-     - ``wake`` (pg_after_settle_us) and ``pgvin``: PG 1.5 us (tt), 6.6 to 7.7 us (ff_hot), 1.4 to 5.6 us (ss_cold) after VOUT stays within 2 % of its fitted final value; at ss_hot, 200 mA 5.5 us before with N_PG = 8; with N_PG = 20 and trtol 7 (``signoff sim ... wake`` at all five corners, d360da2): PG 6.49 to 24.7 us after, the least at ss_cold, 200 mA, 9.4 us at ss_hot, 200 mA; PG 0 V without VIN (pgvin). Closed
+     - ``wake`` (pg_after_settle_us) and ``pgvin``: PG 1.5 us (tt), 6.6 to 7.7 us (ff_hot), 1.4 to 5.6 us (ss_cold) after VOUT stays within 2 % of its fitted final value; at ss_hot, 200 mA 5.5 us before with N_PG = 8; with N_PG = 20 and trtol 7 (``signoff sim ... wake`` at all five corners, d360da2, and the same figures in the local CI of aea2581): PG 6.49 to 24.7 us after, the least at ss_cold, 200 mA, 9.4 us at ss_hot, 200 mA; PG 0 V without VIN (pgvin). Closed
    * - R7
      - the level shifter sized at one corner: CLKH slow or stuck at ss_cold, 5.0 V
      - major
@@ -93,7 +93,7 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - enabling MN at SSDONE with VC wound down sinks current and dips VOUT
      - critical
      - aw_drv's pre-bias mode: after an idle spell MN stays off until one N window ends with SW never above about 0.8 V (continuous conduction); the start runs on MN's body diode; a 320 ohm, 45 pF RC snubber on SW damps the switch node's ring in discontinuous conduction (0.6 mW at 3.6 V)
-     - ``restart`` at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V (eight runs, ``signoff sim``): lowest I(L) -1.6 to -6.2 mA (limit -0.3 A), dip 0.04 to 0.05 mV (limit 36 mV), every run to its end (158 us); again at reltol 3e-3 (``signoff sim signoff/aarwake.toml restart``, commit 4c57e5f): lowest I(L) -2.4 to -6.2 mA, dip 0.04 to 0.05 mV. At trtol 7 (the sign-off's setting for the other XSPICE decks) the 5.0 V points at tt and ss_cold turned MN on early: -0.544 and -1.019 A, dip 233 and 322 mV (d360da2); restart keeps trtol 1 and the decision's margin in aw_drv is open (``restart_trtol``, notes/failures.md). Closed at trtol 1
+     - ``restart`` at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V (eight runs, ``signoff sim``): lowest I(L) -1.6 to -6.2 mA (limit -0.3 A), dip 0.04 to 0.05 mV (limit 36 mV), every run to its end (158 us); again at reltol 3e-3 (``signoff sim signoff/aarwake.toml restart``, commit 4c57e5f): lowest I(L) -2.4 to -6.2 mA, dip 0.04 to 0.05 mV. In the local CI of aea2581 (trtol 1, which restart.sp keeps): -2.4 to -6.2 mA, 0.04 to 0.05 mV at all eight points. At trtol 7 (the sign-off's setting for the other XSPICE decks) the 5.0 V points at tt and ss_cold failed (-0.544 and -1.019 A, dip 233 and 322 mV): with every input of aw_drv's latches static and SW at 1.80 V, one 8 to 11 ns step took PBM (and at ss_cold F) to the other state, a jump of the solution and not a decision of the circuit (notes/failures.md, "Restart at trtol 7"). Closed
    * - C2
      - the matched ramp makes the crossover go as RC squared
      - major

@@ -31,57 +31,48 @@ Levels (`spice/`): `aw_buck` = `aw_analog` + `aw_seq`; `aw_analog` = every analo
 ## Results
 
 Every row of the specification, with the extracted core, the rest schematic and the bench's
-real sources. The runs, all on this machine on 2026-12-23 and 24:
-- *local CI*: `bash .ci/run` on a clean clone of bd15e5d, stopped after 2 h with vout, line,
-  step and off ended (their decks are unchanged since);
-- *loop run*: `signoff sim signoff/aarwake.toml loop` at every corner on a441071 (reltol 1e-3);
-- *trtol 7 runs*: `signoff sim` on c18aef1 and d360da2 (the same decks) with `set xtrtol=7` (notes/failures.md, "CI over
-  its time, second try"): wake at all five corners; the model bench at tt, ss_hot, ff_hot and
-  ff_cold, and at ss_cold with ramp.sp's slope read to valley + 0.8 V (the committed deck;
-  the others read it to valley + 1.0 V; at tt again with the committed deck: 6.68 %, the
-  same); biasbad at tt and ss_cold, pgvin, vinnovddd and iq
-  at tt;
-- *restart runs*: `signoff sim ... restart` at its eight points on 4c57e5f, with ngspice's
-  trtol 1, which restart.sp keeps; at 5.0 V, tt and ss_cold, again on 2f44dd6's deck;
-- *dtdrv run*: 30 mismatch samples at tt, ss_hot and ff_cold with the 0.5 ns step ceiling;
-- *bench*: `make bench` at tt on 7a6856a (eff at reltol 1e-3);
-- *protection run*: doc/design_review.rst, commit 4c57e5f; `make flow` and `make seq` of
-  2026-12-23 (the flow and the sequencer's benches are unchanged since eb85e32).
+real sources, from one run: *local CI*, `bash .ci/run` on a clean clone of aea2581 with an
+empty HOME, on this project's 8-core machine on 2026-12-24. It took 3457 s (the spec rows
+3230 s, about 420 core-minutes) and ended SIGNOFF PASS for both configurations: 42 of 42
+items and 3 of 3 planted faults of `signoff/aarwake.toml`, DRC, LVS, extraction, 2 rows and
+1 fault of `signoff/aw_core.toml`.
 
-| row | limit | tt | worst over the corners | run | status |
-|---|---|---|---|---|---|
-| vout_accuracy | <= 3 % | 0.44 / 0.02 / 0.19 % (3 mismatch samples) | 0.44 % (tt sample 1) | local CI | met |
-| line_regulation | <= 20 mV | 14.71 mV | 19.35 mV (ss_hot), read on an unsettled tail (pending `line_settle`) | local CI | met |
-| load_step_undershoot | <= 90 mV | 24.37 mV | 43.50 mV (ff_hot) | local CI | met |
-| load_step_recovery | <= 20 us | 0 us | 5.00 us (ff_cold) | local CI | met |
-| phase_margin | >= 45 deg | 75.0 deg at 2.7 V (fc 59.5 kHz), 74.2 deg at 5.0 V (fc 100.2 kHz) | 65.6 deg (ff_cold, 2.7 V) | loop run | met |
-| wake_time | <= 150 us | 116.99 us (10 mA), 120.03 us (200 mA) | 138.01 us (ss_cold, 200 mA) | trtol 7 runs | met |
-| wake_overshoot | <= 3 % | 0 % | 0.293 % (ff_hot, 10 mA) | trtol 7 runs | met |
-| shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.161 uA | 0.231 uA (ff) | local CI | met |
-| quiescent_current | <= 300 uA | 174.4 uA | tt only | trtol 7 runs | met |
-| model_wake_match | <= 10 % | 6.68 % (transistors 120.03 us, model 112.01 us) | 6.68 % (tt); ss_cold 5.75 %, ff_hot 2.99 %, ff_cold 2.06 %, ss_hot 0.85 % | trtol 7 runs | met |
-| sequencer_bench | = 0 | 0 failures (604 checks, RTL and gates) | no corner | `make seq` | met |
-| sequencer_setup_slack | >= 0 ns | 497.87 ns (ss_n40C_1v60, routed, 5 % derate) | slow and fast in one run | `make flow` | met |
-| sequencer_hold_slack | >= 0 ns | 0.108 ns (ff_n40C_1v95, the clock gate's enable) | slow and fast in one run | `make flow` | met |
-| sequencer_drc | = 0 | 0 markers (kit KLayout deck) | - | `make flow` | met |
-| sequencer_lvs | = 0 | 0 mismatches (Magic, netgen) | - | `make flow` | met |
-| efficiency (stretch) | >= 85 % | 95.8 % (model) | tt only | trtol 7 runs | met |
-| efficiency_transistors (project) | >= 85 % | 95.54 % (`eff`, reltol 3e-3; 95.77 % at 1e-3 in the bench run) | tt only | `signoff sim ... eff`, 4c57e5f | met |
-| load_step_recovery_fast (stretch) | <= 5 us | 0 us | 5.00 us (ff_cold) | local CI | met, at the limit |
+| row | limit | tt | worst over the corners | status |
+|---|---|---|---|---|
+| vout_accuracy | <= 3 % | 0.44 / 0.02 / 0.19 % (3 mismatch samples) | 0.44 % (tt sample 1) | met |
+| line_regulation | <= 20 mV | 14.71 mV | 19.35 mV (ss_hot), read on an unsettled tail (pending `line_settle`) | met |
+| load_step_undershoot | <= 90 mV | 24.37 mV | 43.50 mV (ff_hot) | met |
+| load_step_recovery | <= 20 us | 0 us | 5.00 us (ff_cold) | met |
+| phase_margin | >= 45 deg | 75.02 deg at 2.7 V (fc 59.49 kHz), 74.18 deg at 5.0 V (fc 100.15 kHz) | 65.60 deg (ff_cold, 2.7 V) | met |
+| wake_time | <= 150 us | 116.99 us (10 mA), 120.03 us (200 mA) | 138.01 us (ss_cold, 200 mA) | met |
+| wake_overshoot | <= 3 % | 0 % | 0.293 % (ff_hot, 10 mA) | met |
+| shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.161 uA | 0.231 uA (ff_hot) | met |
+| quiescent_current | <= 300 uA | 174.4 uA | tt only | met |
+| model_wake_match | <= 10 % | 6.68 % (transistors 120.03 us) | 6.68 % (tt); ss_cold 5.75 %, ff_hot 2.99 %, ff_cold 2.06 %, ss_hot 0.85 % | met |
+| sequencer_bench | = 0 | 0 failures (604 checks, RTL and gates) | no corner | met |
+| sequencer_setup_slack | >= 0 ns | 497.87 ns (ss_n40C_1v60, routed, 5 % derate) | slow and fast in one run | met |
+| sequencer_hold_slack | >= 0 ns | 0.108 ns (ff_n40C_1v95, the clock gate's enable) | slow and fast in one run | met |
+| sequencer_drc | = 0 | 0 markers (kit KLayout deck) | - | met |
+| sequencer_lvs | = 0 | 0 mismatches (Magic, netgen) | - | met |
+| efficiency (stretch) | >= 85 % | 95.8 % (model) | tt only | met |
+| efficiency_transistors (project) | >= 85 % | 95.54 % (`eff`) | tt only | met |
+| load_step_recovery_fast (stretch) | <= 5 us | 0 us | 5.00 us (ff_cold) | met, at the limit |
 
-PG rises 6.49 to 24.7 us after VOUT stays within 2 % of its fitted final value at every
-corner and both loads (trtol 7 runs; the least at ss_cold, 200 mA), so design review R6 and
+In the same run: PG rises 6.49 to 24.7 us after VOUT stays within 2 % of its fitted final
+value at every corner and both loads (the least at ss_cold, 200 mA), so design review R6 and
 D5 hold at all five corners. At ss_cold and ss_hot VOUT still moves 7 to 8 mV over the wake
-run's last 10 us; their settle times rest on the fitted tail. The project's protection rows
-(design review R9 to R11, D1: clock stopped high or low at 10 and 200 mA, VDDD lost while
-running, VIN ramped without VDDD, IBIAS missing, low or opened) were all met in the
-protection run: VOUT 1.026 to 1.851 V with the clock lost (limit 1.854 V), |I(L)| at most
-0.395 A, PG low 1.83 to 2.37 us after the last clock edge, every switch off. restart into a
-charged output (design review C1) at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V: lowest
-I(L) -2.4 to -6.2 mA (limit -0.3 A), dip 0.04 to 0.05 mV (restart runs; on 2f44dd6's deck
-at 5.0 V: -5.9 mA and 0.05 mV at tt, -5.8 mA and 0.04 mV at ss_cold); at trtol 7 the
-5.0 V points failed (pending `restart_trtol`). dtdrv: least dead time 2.60 ns (ff_cold), highest duty
-89.75 % (ff_cold; limit 90 %), gates never both on (dtdrv run). Nothing is out of reach by three
+run's last 10 us, so their settle times rest on a fitted tail; read against 1.800 V instead,
+VOUT last leaves the 2 % band 88.9 to 139.9 us after RUN (the latest at ss_hot, 200 mA;
+read from the run's wake.dat files). The project's protection rows (design review R9 to
+R11, D1: clock stopped high or low at 10 and 200 mA, VDDD lost while running, VIN ramped
+without VDDD, IBIAS missing, low or opened) are all met: VOUT 1.026 to 1.851 V with the
+clock lost (limit 1.854 V), |I(L)| at most 0.395 A, PG low 1.83 to 2.37 us after the last
+clock edge, every switch off. Restart into a charged output (design review C1) at tt,
+ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V: lowest I(L) -2.4 to -6.2 mA (limit -0.3 A), dip
+0.04 to 0.05 mV, at ngspice's trtol 1 (at trtol 7 the solution jumped between states of
+aw_drv's latches with no input moving: notes/failures.md, "Restart at trtol 7"). dtdrv over
+30 mismatch samples at tt, ss_hot and ff_cold: least dead time 2.60 ns (ff_cold), highest
+duty 89.75 % (ff_cold; limit 90 %), gates never both on. Nothing is out of reach by three
 attempts; the open items are in `signoff/pending` (printed by `make test`). The CI after
 each commit runs every row at every corner; its figures are the sign-off's.
 

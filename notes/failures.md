@@ -704,17 +704,41 @@ block bench is named.
 - Fix: not yet. The deck keeps the ramp and its reading, which errs high against the
   limit; pending `line_settle`.
 
-### Restart at trtol 7 (open)
+### Restart at trtol 7
 - Symptom: with the sign-off's `set xtrtol=7`, `restart` at 5.0 V: lowest I(L) -0.544 A
   (tt) and -1.019 A (ss_cold), dip 233 and 322 mV, MN on at 116.6 and 82.7 us, first
   pulses at 117.6 and 85.7 us; at 2.7 V (tt, ss_cold) as before: -3.8 and -2.7 mA, 0.04 mV,
   MN off (run folder f/restart of d360da2). At trtol 1 all eight points had read -2.4 to
   -6.2 mA and 0.04 to 0.05 mV (4c57e5f).
-- Cause: not found. aw_drv's pre-bias start decides from SW's edges within a few
-  nanoseconds; at trtol 7 the edges take steps of several nanoseconds (3 to 4 points an edge
-  in the running benches against about 130 at trtol 1), so the decision follows the
-  simulator's steps. Which of the two a real part would do is not shown: a decision that
-  turns on a few nanoseconds leaves a margin to be found in aw_drv.
-- Fix: `restart` sets `xtrtol=1` in its own control block and keeps ngspice's finer steps;
-  pending `restart_trtol` until the pre-bias decision is shown to hold with margin.
+- First guess (wrong): the pre-bias decision follows the simulator's steps on SW's edges.
+- Cause: a jump of the solution in one time step, with nothing moving. The same deck with
+  aw_drv's mode nodes saved (`signoff sim ... restart --corner tt --at vdd=5.0` and
+  `--corner ss_cold`, aea2581, `xtrtol=1` taken out; run folders exp/r7tt, exp/r7sc):
+  before the jump DN, DND, EN and TMR were static at their rails and SW sat at 1.80 V for
+  microseconds (no pulse yet); in one step of 8.1 ns (tt, 118.617 to 118.625 us) PBM went
+  from 5.00 to 0.70 V and GN to 4.68 V; at ss_cold in one step of 11.3 ns PBM and F both
+  fell (5.00 to 0.47 V) and GN rose to 4.81 V. No input of either latch moved, so no
+  decision of the circuit was taken: Newton settled on another solution of the whole
+  deck.
+- Tried: the latch's weak pull-ups on PBM (W 0.42, L 2) at the others' minimum size
+  (W 1, L 0.5), tt, 5.0 V, trtol 7: PBM jumped again, at 9.64 us, from 5.00 to 0.51 V and
+  back to 3.65 V in the next step (no physical path does that), MN on, -0.480 A. Not kept.
+- Fix: `restart` keeps `xtrtol=1`: at trtol 1 the eight points hold (4c57e5f, and this
+  deck in the CI of aea2581). The other decks with the sequencer's bridges run at trtol 7;
+  wake at tt, 200 mA at trtol 1 (run folder exp2/w1) ended at 1.7966 V against 1.7973 V at
+  trtol 7, same SSDONE (109.34 us) and PG (130.50 us); its settle time read 116.94 against
+  120.03 us, the difference being the fitted final value (1.8003 against 1.8039 V, next note).
 
+### The wake's settle time rests on a fitted tail at the slow corners
+- Symptom: `wake` at tt, 200 mA read 116.94 us at trtol 1 and 120.03 us at trtol 7 while
+  VOUT at the run's end differed by 0.7 mV. In the local CI of aea2581 VOUT still moved 7 to
+  8 mV over the last 10 us at ss_cold and ss_hot; the fit was refused at ss_cold, 10 mA and
+  ff_hot, 200 mA (the last 10 us mean stands in), and at ss_cold, 200 mA it put the final
+  value 22.6 mV above VOUT's end (time constant 33 us).
+- Cause: VOUT's slow tail after the soft-start (time constants 7 to 33 us in the fits: the
+  type III zeros below crossover leave a slow closed-loop pole, the same tail that line
+  reads); the run ends 37 us after SSDONE at the slow corners, so the final value, and with
+  it the 2 % band, is an extrapolation.
+- Fix: none in the bench yet. Read against 1.800 V instead (the wake.dat files of that run),
+  VOUT last leaves the 2 % band 88.9 to 139.9 us after RUN, under 150 us at every point
+  (latest ss_hot, 200 mA), so the row does not hang on the fit.
