@@ -15,7 +15,8 @@ xf    swl VOUT 0 aw_filter
 .options method=gear reltol=3e-3 vntol=10u abstol=1n
 .control
 * trtol 1, ngspice's own where the sequencer's XSPICE bridges are, over the sign-off's 7: at
-* 7 the pre-bias start turned MN on early at 5.0 V (notes/failures.md, "Restart at trtol 7")
+* 7 the solution jumped to MN on at 5.0 V with aw_drv's latch inputs static (notes/failures.md,
+* "Restart at trtol 7")
 set xtrtol=1
 run
 set wr_singlescale

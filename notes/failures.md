@@ -703,6 +703,17 @@ block bench is named.
   up with VC at 0.58 V and no switching, VOUT falling at 10 mV/us. Not kept.
 - Fix: not yet. The deck keeps the ramp and its reading, which errs high against the
   limit; pending `line_settle`.
+- Tried second (2026-12-24, run folders exp4/p_tt, p_ss_cold, p_ss_hot: `signoff sim ... vout`
+  on a copy of afb6296 with running.spice's VC preset made a parameter): a first pass of
+  20 us, its mean VC over 10 to 20 us set as the preset (`alterparam`, `reset`), then 80 us.
+  With the committed preset VOUT's 10 us means at ss_cold, sample 1 run 1810, 1868, 1856 ...
+  1794 mV (110 to 120 us), at tt within 12 mV throughout. With the measured preset the first
+  excursion is gone (1783 to 1786 mV in the first 10 us, then within 10 mV of the end),
+  but VOUT still moves 1 to 3 mV in 10 us at 50 to 80 us (ss_hot, sample 1: 1794.7, 1794.6,
+  1793.7 mV; the 120 us single pass reads 1792.2). The slow tail is the loop's own (a
+  closed-loop pole near the type III zeros), excited by any start, not the preset's error
+  alone; a two-pass deck saves 17 % of vout's time and reads no more settled a value. Not
+  kept; the same holds for the protection benches' start (prot_settle).
 
 ### Restart at trtol 7
 - Symptom: with the sign-off's `set xtrtol=7`, `restart` at 5.0 V: lowest I(L) -0.544 A
