@@ -32,7 +32,7 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - major
      - the sequencer gates the VIN-side clock with bias_en; BEN clamps every mirror-fed
        node; per-block currents read
-     - ``off`` at every process, 5.0 V, 85 C (``signoff run signoff/aw_core.toml``, extracted core): 0.028 to 0.107 uA. Per block (``benches/blocks/off_blocks.sp``, ff_hot, CLK running, stopped low, stopped high): 0.110 uA in all, 96.8 nA of it aw_drv's switches; the clock costs nothing on the VIN side (doc/blocks.md). Closed
+     - ``off`` at every process, 5.0 V, 85 C (``signoff run signoff/aw_core.toml``, extracted core, local CI of aea2581): 0.126 to 0.231 uA (the table had read 0.028 to 0.107 uA from a run before the protections were added; the rise was not traced). Per block (``benches/blocks/off_blocks.sp``, ff_hot, CLK running, stopped low, stopped high): 0.110 uA in all, 96.8 nA of it aw_drv's switches; the clock costs nothing on the VIN side (doc/blocks.md). Closed
    * - R2
      - the EA specified by GBW alone: with gm near 20 uS the network loses 24 deg at fc
      - major
@@ -42,7 +42,7 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - crossover moved with the res and cap corners: undershoot 92 to 95 mV at ss_hot
      - major
      - superseded by C2 (fixed ramp current, network sized with the zeros moving)
-     - ``step`` and ``loop`` at the slow corners (CI run): ss_cold undershoot 37.7 mV against 0.18/(2 pi fc C) = 29.9 mV (fc 86.1 kHz at 2.7 V, C 11.15 uF with cap high); ss_hot 40.9 mV against 32.4 mV (fc 79.2 kHz); the 8 mV between is the ESR step and the duty term. Limit 90 mV. Closed
+     - ``step`` and ``loop`` at the slow corners (CI run): ss_cold undershoot 35.79 mV against 0.18/(2 pi fc C) = 29.9 mV (fc 86.0 kHz at 2.7 V, C 11.15 uF with cap high); ss_hot 41.12 mV against 30.7 mV (fc 83.6 kHz); the 5.9 and 10.4 mV between are of the size that the architecture gives the ESR step (1.8 mV) and the duty-limit term (up to 22 mV at ss_hot). Limit 90 mV. Closed
    * - R4
      - the wake budget stopped at SS = VREF; the EA's soft minimum leaves FB low there
      - major
@@ -98,7 +98,7 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - the matched ramp makes the crossover go as RC squared
      - major
      - ramp current a fixed mirror of IBIAS into MIM; network sized with the zeros moving
-     - ``benches/blocks/loop_design.py``; ``loop`` at every corner: PM 68.2 to 80.8 deg at 2.7 V where run (CI run). Closed
+     - ``benches/blocks/loop_design.py``; ``loop`` at every corner: PM 65.6 to 82.7 deg at 2.7 V and 68.0 to 74.2 deg at 5.0 V, fc 50.9 to 86.0 kHz at 2.7 V and 70.1 to 109.3 kHz at 5.0 V over the five corners (CI run). Closed
    * - C3
      - an unpowered VIN reads as "done"
      - major
