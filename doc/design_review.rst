@@ -37,7 +37,7 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - the EA specified by GBW alone: with gm near 20 uS the network loses 24 deg at fc
      - major
      - gm >= 250 uS, gm/(2 pi C_VC) >= 25 MHz, C2 its own MIM
-     - ``benches/blocks/core_r2.sp`` on the extracted core: 3.8 to 5.3 deg up to 2 fc at tt, ss_cold, ss_hot, ff_cold; ff_hot 6.56 deg at 200 kHz against 6 deg, and 8.48 / 6.07 deg at two crossed corners (doc/blocks.md, doc/crossings.md). Open: ``R2_corners``; ``loop`` holds 68.2 deg at ff_hot, 2.7 V regardless
+     - ``benches/blocks/core_r2.sp`` on the extracted core, read up to twice each point's own crossover (fc from the CI run's ``loop``): 6.31 deg at tt, 5.0 V, 7.30 and 8.20 deg at ss_hot, 2.7 and 5.0 V, against 6 deg; 2.51 to 5.66 deg at the other seven points; 8.48 / 6.07 deg at 200 kHz at two crossed corners; at fc itself at most about 4 deg (doc/blocks.md, doc/crossings.md). Open: ``R2_corners``; ``loop`` holds 65.6 to 82.7 deg at every corner regardless
    * - R3
      - crossover moved with the res and cap corners: undershoot 92 to 95 mV at ss_hot
      - major

@@ -117,6 +117,29 @@ The figure that applies at each corner is in bold. ff_hot misses the 6 deg by 0.
 200 kHz (open: R2_corners). The first cut's figure (schematic, 0.15 pF on VC, tt) was 5.7 deg
 at 200 kHz; the extracted wiring adds about 1 deg there.
 
+Read instead up to twice each point's own crossover (fc from the `loop` runs of the local CI
+of aea2581; `core_r2` at both inputs of every corner on aece4f2's deck with read points added
+at each 2 fc, run folders exp5/r2_*), the budget misses at tt, 5.0 V and at ss_hot, not at
+ff_hot:
+
+| corner, VIN | fc (kHz) | 2 fc (kHz) | worst lag up to 2 fc (deg) |
+|---|---|---|---|
+| tt, 2.7 V | 59.5 | 119 | 3.98 |
+| tt, 5.0 V | 100.2 | 200 | **6.31** |
+| ss_cold, 2.7 V | 86.0 | 172 | 5.66 |
+| ss_cold, 5.0 V | 98.2 | 196 | 5.26 |
+| ss_hot, 2.7 V | 83.6 | 167 | **7.30** |
+| ss_hot, 5.0 V | 109.3 | 219 | **8.20** |
+| ff_hot, 2.7 V | 50.9 | 102 | 3.37 |
+| ff_hot, 5.0 V | 71.5 | 143 | 4.53 |
+| ff_cold, 2.7 V | 53.0 | 106 | 2.51 |
+| ff_cold, 5.0 V | 70.1 | 140 | 3.12 |
+
+At fc itself, the point that the phase-margin budget takes, the lag is at most about 4 deg
+(ss_hot, 5.0 V, 109 kHz: 3.77 deg up to 106 kHz, 4.27 deg up to 119 kHz); the gain error
+stays within 0.36 dB up to 200 kHz. The loop's phase margin, read on the switching
+transistors with this core, is 65.6 to 82.7 deg (open: R2_corners).
+
 ## aw_ramp
 
 Decks `ramp.sp` (the ramp with the first cut's 30 pF preset load), `ramp_load.sp` (the VALLEY
