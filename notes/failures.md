@@ -753,3 +753,24 @@ block bench is named.
 - Fix: none in the bench yet. Read against 1.800 V instead (the wake.dat files of that run),
   VOUT last leaves the 2 % band 88.9 to 139.9 us after RUN, under 150 us at every point
   (latest ss_hot, 200 mA), so the row does not hang on the fit.
+
+### The EA's lag read up to each point's own crossover (R2_corners, second attempt)
+- Symptom: `core_r2` on the extracted core, read up to twice each point's crossover from the
+  CI's `loop` runs, misses the review's 6 deg at tt, 5.0 V (6.31 deg at 200 kHz) and at
+  ss_hot (7.30 deg at 167 kHz, 2.7 V; 8.20 deg at 219 kHz, 5.0 V); the earlier reading took
+  120 and 200 kHz at every corner and showed only ff_hot (doc/blocks.md).
+- Cause: the lag falls with the EA's transconductance: ss_hot has the lowest gm and the
+  highest crossover, so 2 fc and the lag grow together there.
+- Tried (schematic core in the `core_r2` decks that `signoff sim` wrote, EA changed only;
+  run folders exp5/trial_*): tail 50 uA (XMPT m=5, sinks W 34.5) gave 4.70, 3.97 and 3.41
+  deg where the schematic read 7.07, 5.99 and 5.10 (ss_hot 5.0 V at 219 kHz, ss_hot 2.7 V at
+  167 kHz, tt 5.0 V at 200 kHz); tail 60 uA (m=6, sinks W 40) 4.09, 3.45 and 2.98 deg.
+  With the extracted wiring's 1.1 to 1.3 deg on top, 50 uA would leave about 5.8 deg at
+  ss_hot, 5.0 V and 60 uA about 5.2 deg.
+- Not kept in this stop: 30 uA more of VIN current (iq about 204 uA against 300), the EA
+  over its 60 uA budget, the core's layout redrawn (XMPT and the XMN1/XMN2 array), and a
+  folded output that slews 35 uA instead of about 20, which moves the anti-windup clamp's
+  level that the restart and wake hand-overs start from. Each of those needs its run. The
+  architecture's aw_ea row asks for 6 deg at fc, which every point meets (at most about
+  4 deg); the 2 fc reading is design review R2's run, and the phase margin it protects reads
+  65.6 to 82.7 deg on the switching transistors.
