@@ -37,7 +37,7 @@ empty HOME, on this project's 8-core machine on 2026-12-24. It took 3457 s (the 
 items and 3 of 3 planted faults of `signoff/aarwake.toml`, DRC, LVS, extraction, 2 rows and
 1 fault of `signoff/aw_core.toml`. The same run on a clean clone of 4eaeda8 (since aea2581 only documents, notes, the pending
 list and a comment in restart.sp changed) gave the same figures in 3644 s, with trial runs
-beside it.
+beside it, and on 2086571 in 3856 s with nothing beside it.
 
 | row | limit | tt | worst over the corners | status |
 |---|---|---|---|---|
