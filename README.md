@@ -34,10 +34,11 @@ Every row of the specification, with the extracted core, the rest schematic and 
 real sources, from one run: *local CI*, `bash .ci/run` on a clean clone of aea2581 with an
 empty HOME, on this project's 8-core machine on 2026-12-24. It took 3457 s (the spec rows
 3230 s, about 420 core-minutes) and ended SIGNOFF PASS for both configurations: 42 of 42
-items and 3 of 3 planted faults of `signoff/aarwake.toml`, DRC, LVS, extraction, 2 rows and
-1 fault of `signoff/aw_core.toml`. The same run on a clean clone of 4eaeda8 (since aea2581 only documents, notes, the pending
-list and a comment in restart.sp changed) gave the same figures in 3644 s, with trial runs
-beside it, and on 2086571 in 3856 s with nothing beside it.
+items and 3 of 3 planted faults of `signoff/aarwake.toml`; DRC, LVS, extraction, 2 of 2
+spec items and 1 fault of `signoff/aw_core.toml`. The same run on clean clones of 4eaeda8
+and 2086571 (since aea2581 only documents, notes, the pending list and a comment in
+restart.sp changed) gave the same figures in 3644 s, with trial runs beside it, and in
+3856 s with nothing beside it.
 
 | row | limit | tt | worst over the corners | status |
 |---|---|---|---|---|

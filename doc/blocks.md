@@ -98,9 +98,9 @@ now 87.4 mV); preset 0.677 V, clamp 0.599 V; offset over 20 samples in one deck,
 
 Deck `core_r2.sp`: the drawn core (extracted), VC loaded by aw_pwm's input, against the same
 aw_comp driven by an ideal amplifier, 10 kHz to 3 MHz. Limit of review R2: phase lag <= 6 deg
-and gain error <= 1 dB up to 2 fc. 2 fc is taken as 120 kHz at the 2.7 V corners and 200 kHz
-at the 5.0 V corners (the last CI run's `loop` at tt: fc 63.6 kHz at 2.7 V, 92.9 kHz at
-5.0 V; the specification's 55 and 100 kHz), and 160 kHz at tt's 3.6 V, between them.
+and gain error <= 1 dB up to 2 fc. In the first table 2 fc is the specification's nominal
+crossover doubled: 120 kHz at the 2.7 V corners, 200 kHz at the 5.0 V corners and 160 kHz
+at tt's 3.6 V; the second table takes each point's own crossover.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -113,8 +113,9 @@ at the 5.0 V corners (the last CI run's `loop` at tt: fc 63.6 kHz at 2.7 V, 92.9
 | lag at 1 MHz (deg) | 38.8 | 34.5 | 42.4 | 41.1 | 30.4 |
 | gain error at 1 MHz (dB) | -2.22 | -2.56 | -3.85 | -1.67 | -0.80 |
 
-The figure that applies at each corner is in bold. ff_hot misses the 6 deg by 0.56 deg at
-200 kHz (open: R2_corners). The first cut's figure (schematic, 0.15 pF on VC, tt) was 5.7 deg
+The figure that applies at each corner under the nominal crossovers is in bold; read that
+way only ff_hot misses the 6 deg (by 0.56 deg at 200 kHz), read at each point's own
+crossover (second table) tt at 5.0 V and ss_hot miss instead (open: R2_corners). The first cut's figure (schematic, 0.15 pF on VC, tt) was 5.7 deg
 at 200 kHz; the extracted wiring adds about 1 deg there.
 
 Read instead up to twice each point's own crossover (fc from the `loop` runs of the local CI

@@ -64,9 +64,8 @@ Blank cells: the block has no passive device, so P1 to P4 are its locked corners
 
 - No block stops working at any of the six points.
 - aw_core, design review R2: 8.48 deg (P3) and 6.07 deg (P4) of lag at 200 kHz against 6 deg,
-  on top of the locked corners' misses (doc/blocks.md: read up to each point's own 2 fc,
-  6.31 deg at tt, 5.0 V and 7.30 / 8.20 deg at ss_hot, 2.7 / 5.0 V). The fast corners at 5.0 V with res and cap high
-  are the worst; the gain error stays under 0.4 dB. aw_ea and aw_comp are another block
+  on top of the locked corners' own misses (doc/blocks.md, "aw_core"). The fast corners at
+  5.0 V with res and cap high are the worst; the gain error stays under 0.4 dB. aw_ea and aw_comp are another block
   group's; listed, not mended here (R2_corners).
 - aw_dt: the dead time with the real driver falls to 4.0 ns at X1 and 3.2 ns at P4 (and at
   the locked ff_cold), under the architecture's 5 ns target; it never reaches zero and the

@@ -176,6 +176,6 @@ doc/design_review.rst holds 22 findings (R1, R2, R3, R4, R5, R6, R7, R8, R9, R10
 | R2_corners | EA lag against the ideal network up to twice each point's own crossover (design review R2, 6 deg): 6.31 deg at tt, 5.0 V (200 kHz), 7.30 deg at ss_hot, 2.7 V (167 kHz) and 8.20 deg at ss_hot, 5.0 V (219 kHz); the other seven points 2.51 to 5.66 deg; 8.48 and 6.07 deg at 200 kHz at the crossed corners P3, P4; at fc itself, where the architecture's aw_ea budget reads it (6 deg at fc), at most about 4 deg, and the loop's PM 65.6 to 82.7 deg (doc/blocks.md, doc/crossings.md); two attempts: a schematic trial with a 60 uA tail reads about 5.2 deg at ss_hot, 5.0 V with the wiring added, at 30 uA over the EA's 60 uA budget; not drawn (notes/failures.md, "The EA's lag read up to each point's own crossover") |
 | fc_2v7 | crossover at 2.7 V is 59.5 kHz at tt against the specified "near 55 kHz", 50.9 (ff_hot), 53.0 (ff_cold), 83.6 (ss_hot), 86.0 kHz (ss_cold); PM 65.6 to 82.7 deg at 2.7 V and 68.0 to 74.2 deg at 5.0 V (local CI of aea2581); the VC ripple's lead compresses the VIN ratio of fc (doc/loop_reading.md): 100.15 / 59.49 = 1.68 at tt against 5.0 / 2.7 = 1.85, so no gain of the network puts both ends on the specification's 100 and 55 kHz (a mid-band gain 0.96 times today's would give about 96 and 57 kHz; not tried, the network is in the drawn core); one attempt |
 | crossings_dead_time | dead time with the real driver 3.2 to 4.0 ns at ff_cold and the crossed corners X1, P4, under the architecture's 5 ns target (above zero in every sample; doc/crossings.md); a longer built-in delay of the same kind (long-L inverters) scales both ends alike and cannot hold 5 to 20 ns: 3.2 ns at P4 against 14.9 ns at P2 is a ratio of 4.6 against the target's 4; a delay set by a bias current is the next step (not tried) |
-| prot_settle | the protection benches start from the running state at ss_cold before it has settled: clkloss at ss_cold, 10 mA reads VOUT at most 1.8512 V against 1.854 V (protection run, doc/design_review.rst), the top being the running state's own settling, not the protection's |
+| prot_settle | the protection benches start from the running state at ss_cold before it has settled: clkloss at ss_cold, 10 mA reads VOUT at most 1.8512 V against 1.854 V (protection run, doc/design_review.rst), the top being the running state's own settling, not the protection's; the same slow tail of the loop as line_settle (one attempt there: a measured VC preset, notes/failures.md, "Line regulation read on an unsettled tail") |
 | ci_time | the whole CI is over the 30 minutes planned: `bash .ci/run` on a clean clone of aea2581 took 3457 s on this project's 8-core machine (2026-12-24; the spec rows 3230 s, about 420 core-minutes), 4eaeda8 3644 s with trial runs beside it, 2086571 3856 s alone: loop 87 core-minutes (10 runs of about 9), restart 71 (8 runs at trtol 1, up to 11 minutes each), vout 58, line 52, wake 51, the model bench 39; a restart run at trtol 7 takes about 4 minutes but the solution jumps there (notes/failures.md, "Restart at trtol 7") |
-| line_settle | line reads VOUT at each input on a tail still moving 1 to 15 mV in 10 us (overshoot of the 2.7 to 5.0 V ramp, time constant 16 to 25 us): 14.7 mV at tt, 19.4 mV at ss_hot, against about 2 mV settled at tt by extrapolation; one attempt at two settled operating points failed (notes/failures.md, "Line regulation read on an unsettled tail") |
+| line_settle | line reads VOUT at each input on a tail still moving 1 to 15 mV in 10 us (overshoot of the 2.7 to 5.0 V ramp, time constant 16 to 25 us): 14.7 mV at tt, 19.4 mV at ss_hot, against about 2 mV settled at tt by extrapolation; two attempts: two settled operating points failed, and a VC preset measured in a first pass removed the first excursion but not the loop's slow tail (notes/failures.md, "Line regulation read on an unsettled tail") |

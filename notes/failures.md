@@ -759,8 +759,8 @@ block bench is named.
   CI's `loop` runs, misses the review's 6 deg at tt, 5.0 V (6.31 deg at 200 kHz) and at
   ss_hot (7.30 deg at 167 kHz, 2.7 V; 8.20 deg at 219 kHz, 5.0 V); the earlier reading took
   120 and 200 kHz at every corner and showed only ff_hot (doc/blocks.md).
-- Cause: the lag falls with the EA's transconductance: ss_hot has the lowest gm and the
-  highest crossover, so 2 fc and the lag grow together there.
+- Cause: the lag grows as the EA's transconductance falls: ss_hot has the lowest gm and
+  the highest crossover, so 2 fc and the lag grow together there.
 - Tried (schematic core in the `core_r2` decks that `signoff sim` wrote, EA changed only;
   run folders exp5/trial_*): tail 50 uA (XMPT m=5, sinks W 34.5) gave 4.70, 3.97 and 3.41
   deg where the schematic read 7.07, 5.99 and 5.10 (ss_hot 5.0 V at 219 kHz, ss_hot 2.7 V at
