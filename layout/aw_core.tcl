@@ -372,10 +372,10 @@ rowwell
 # resistors at the left, the soft-start's transistors (aw_ss) beside them, between a channel
 # below (rB) and one above (rT) that the resistor ends share.
 #
-# aw_comp: one array of 16 equal res_high_po_0p35 units of l = 79.4 um: dummy, R1 R2 R1 Rb R2
-# R1 Rb R2 R1 R2 Rb R1 R2 R1, dummy. R1 (6 units) is symmetric about the centre and Rb's
-# three units sit on it too (4, 7, 11), so the divider ratio sees no first-order gradient.
-# Units join in series top to top and bottom to bottom. R3 (l = 4.03) is one unit beside.
+# aw_comp: one array of 17 equal res_high_po_0p35 units of l = 79.4 um: dummy, R1 R2 R1 Rb R2
+# R1 R2 Rb R2 R1 R2 Rb R1 R2 R1, dummy. R1 (6 units), Rb (3: 4, 8, 12) and R2 (6) are each
+# symmetric about the centre unit 8, so the divider ratio sees no first-order gradient.
+# Units join in series top to top and bottom to bottom. R3 (l = 5.05) is one unit beside.
 # aw_ss: one array of 23 units of l = 100 um: dummy, then the gain-setting divider of A1
 # (XRT1 and XRB1..4 are 400 um each, drawn as 4 and 16 series units of 100 um: T at 3, 8, 14,
 # 19, symmetric about the centre, B elsewhere), the nulling resistor XRZA (one unit, centre),
@@ -384,10 +384,10 @@ set RL 79.4
 set SL 100
 set RH [+ [/ [+ $RL 5.29] 2.0] 0.265]
 set SH [+ [/ [+ $SL 5.29] 2.0] 0.265]
-set yt [chan rB [+ $yt 0.8] {FB GND VOUT n1 r1b r1d rbb r2a r2c ss_t1 ss_t3 ss_b1 ss_b3 ss_b5 ss_b7 ss_b9 ss_b11 ss_b13 ss_b15 ss_cza}]
+set yt [chan rB [+ $yt 0.8] {FB GND VOUT r1b r1d rbb r2a r2c r2e ss_t1 ss_t3 ss_b1 ss_b3 ss_b5 ss_b7 ss_b9 ss_b11 ss_b13 ss_b15 ss_cza}]
 set yband [+ $yt 0.8]
 set yres [+ $yband $SH]
-set RX [+ [/ [+ [* 15 0.83] 1.48] 2.0] 0.265]
+set RX [+ [/ [+ [* 16 0.83] 1.48] 2.0] 0.265]
 set R3X [+ [* 2 $RX] 1.0 1.005]
 set SX [+ [/ [+ [* 22 0.83] 1.48] 2.0] 0.265]
 set SSX [+ [* 2 $RX] 2.0 2.01 1.0 $SX]
@@ -462,11 +462,11 @@ set yss_top [+ $yt 0.8]
 
 # the band's top channel, then the resistor arrays
 set ytop_band [max $yss_top [+ $yband [* 2 $SH] 0.8]]
-set yt [chan rT $ytop_band {FB GND n3 r1a r1c r1e rba r2b r2d ss_vth ss_fbt ss_t2 ss_b2 ss_b4 ss_b6 ss_b8 ss_b10 ss_b12 ss_b14}]
-set RARR {{GND GND} {r1a VOUT} {FB r2a} {r1a r1b} {rba FB} {r2b r2a} {r1c r1b} {rba rbb}
-          {r2b r2c} {r1c r1d} {r2d r2c} {GND rbb} {r1e r1d} {r2d n1} {r1e FB} {GND GND}}
-resarr XCOMP_R $RL 16 $RARR rT rB GND $RX $yres
-resarr XCOMP_R3 4.03 1 {{n3 FB}} rT rB GND $R3X $yres
+set yt [chan rT $ytop_band {FB GND n1 n3 r1a r1c r1e rba r2b r2d ss_vth ss_fbt ss_t2 ss_b2 ss_b4 ss_b6 ss_b8 ss_b10 ss_b12 ss_b14}]
+set RARR {{GND GND} {r1a VOUT} {FB r2a} {r1a r1b} {rba FB} {r2b r2a} {r1c r1b} {r2b r2c}
+          {rba rbb} {r2d r2c} {r1c r1d} {r2d r2e} {GND rbb} {r1e r1d} {n1 r2e} {r1e FB} {GND GND}}
+resarr XCOMP_R $RL 17 $RARR rT rB GND $RX $yres
+resarr XCOMP_R3 5.05 1 {{n3 FB}} rT rB GND $R3X $yres
 # the soft-start divider chain: VTH, T3 T8 T14 T19, fbt, B21 B20 B18 ... B2 B1, GND
 set SARR {{GND GND} {GND ss_b15} {ss_b14 ss_b15} {ss_vth ss_t1} {ss_b14 ss_b13} {ss_b12 ss_b13}
           {ss_b12 ss_b11} {ss_b10 ss_b11} {ss_t2 ss_t1} {ss_b10 ss_b9} {ss_b8 ss_b9} {ss_vth ss_cza}
@@ -516,16 +516,16 @@ foreach key [lsort [array names ::trkx]] {
     lappend ::tracks [list $n $y [min {*}$xs] [max {*}$xs]]
 }
 
-# ---- MIM block, right of the spines, bottom to top: C1 (13 units of 30 x 30, top n1,
-# bottom VC), C3 (11 units, top n3, bottom VOUT), the soft-start capacitor (55 units as 11 x 5,
-# top SS, bottom GND), then C2 (11 x 11, top FB, bottom VC) with the soft-start's Miller
+# ---- MIM block, right of the spines, bottom to top: C1 (9 units of 30 x 30, top n1,
+# bottom VC), C3 (9 units, top n3, bottom VOUT), the soft-start capacitor (55 units as 11 x 5,
+# top SS, bottom GND), then C2 (10 x 10, top FB, bottom VC) with the soft-start's Miller
 # capacitor XCCA (top x1, bottom cza) beside it. Each array's buses run left on metal 4 to the
 # spines of their nets (XCCA's pass above and below C2); the block sits at the lowest height
 # (from 0, in steps of 0.1 um) where no bus's via stack on its spine touches another net's track.
 # Entries: instance, unit w, nx, ny, top net, bottom net, x offset, new row or beside the last.
-set MIMS {{XCOMP_C1 30 13 1 n1 VC 0 new}  {XCOMP_C3 30 11 1 n3 VOUT 0 new}
+set MIMS {{XCOMP_C1 30 9 1 n1 VC 0 new}   {XCOMP_C3 30 9 1 n3 VOUT 0 new}
           {XSS_CSS 30 11 5 SS GND 0 new}  {XSS_CCA 30 1 1 ss_x1 ss_cza 20 new}
-          {XCOMP_C2 11 1 1 FB VC 0 beside}}
+          {XCOMP_C2 10 1 1 FB VC 0 beside}}
 proc mimplan {y0} {
     set plan {}
     set yb $y0

@@ -37,9 +37,9 @@ RUNIT = 80e3                 # one res_high_po_0p35 unit, l = 79.4 um (80 k at t
                              # the EA loop gain around the network goes with the impedance level (R2 lag)
 R1 = 6 * RUNIT               # 480 k, VOUT to FB
 RB = 3 * RUNIT               # 240 k, FB to GND (R1 = 2 Rb, same units)
-F_Z = 17.0e3                 # both zeros, below f0 = 23.2 kHz: buys PM at ff_hot 2.7 V
+F_Z = 20.0e3                 # both zeros near f0 = 23.2 kHz, a little below: PM at ff_hot 2.7 V
 F_P = 1.6e6                  # both poles at the ESR zero
-FC_5V = 90e3                 # asymptotic crossover at 5.0 V, tt (the full T gives about 100 kHz)
+FC_5V = 97e3                 # asymptotic crossover at 5.0 V, tt: R2 rounds to six units (measured 97 kHz)
 CUNIT = 1.818e-12            # one cap_mim_m3_1 w=30 l=30 at tt (the kit model, read once by hand)
 
 

@@ -186,8 +186,9 @@ The preset target (ramp_preset, "VALLEY brings 30 pF within 17 mV (ss_cold) and 
 (ss_hot) in 2 us, target 10 mV") is met with the real load: VALLEY is within 1.5 mV of its
 settled value 2 us after BEN at every corner. The 30 pF target was wrong: VC's node holds
 only about 0.3 pF to ground (C2 0.25 pF to FB, the comparator's 13 to 22 fF, the EA's output,
-the wiring), while C1 (23.6 pF) sits behind R2 (400 kohm), so in 2 us the preset switch passes
-about 1.75 uA into C1 (tau 9.4 us), not the charge of 30 pF at once. What is left as SWEN rises
+the wiring), while C1 (16.4 pF since the zeros moved to 20 kHz; 23.6 pF when this was run) sits behind
+R2 (480 kohm; 400 kohm then), so in 2 us the preset switch passes about 1.75 uA into C1
+(tau 9.4 us then, 7.9 us now), not the charge of 30 pF at once. What is left as SWEN rises
 is VC 23 to 37 mV below VALLEY: that current through the preset switch's on-resistance, and
 the EA pulling against the switch (aw_ea). VC then starts below the ramp's valley, at zero
 duty, as the soft-start wants. The first cut's 30 pF case stays in `ramp.sp` for comparison.

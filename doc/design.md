@@ -33,20 +33,23 @@ VALLEY).
 ## 2. aw_comp: divider and type III network
 
 VOUT is 1.8 V at FB = VREF = 0.6 V: R1 = 2 Rb, from equal res_high_po units. The two zeros
-sit together near 16.6 kHz, below the filter's 23 kHz double pole (margin at ff_hot, 2.7 V);
-the two poles together at 1.6 MHz, the ESR zero. Values come from
-benches/blocks/loop_design.py, which predicts fc 63.1 kHz at 2.7 V and 104.4 kHz at 5.0 V
-(tt) and a worst PM of 60.3 deg (ff_hot, 2.7 V, 10 mA) with the fixed ramp.
+sit together near 20 kHz, a little below the filter's 23 kHz double pole (margin at ff_hot,
+2.7 V); the two poles together at 1.6 MHz, the ESR zero. Values come from
+benches/blocks/loop_design.py, which predicts fc 63.6 kHz at 2.7 V and 103.8 kHz at 5.0 V
+(tt) and a worst PM of 52.4 deg (ff_hot, 2.7 V, 10 mA) with the fixed ramp. The zeros were
+at 16.6 kHz first; there VOUT's slow closed-loop pole after a line or load change held a
+tail of tens of microseconds (notes/failures.md, "Line regulation read on an unsettled
+tail").
 
 | element | value (tt) |
 |---|---|
 | R1 | 480 kohm (6 units of 80 k) |
 | Rb | 240 kohm (3 units) |
-| R2 | 400 kohm (5 units) |
-| R3 | 4.97 kohm |
-| C1 | 23.6 pF |
-| C2 | 0.249 pF |
-| C3 | 20.0 pF |
+| R2 | 480 kohm (6 units) |
+| R3 | 6.07 kohm |
+| C1 | 16.4 pF (9 units) |
+| C2 | 0.207 pF |
+| C3 | 16.4 pF (9 units) |
 
 MIM plates: the first terminal (c0) is the top plate; bottom plates sit on VOUT and VC, the
 low-impedance nodes; FB sees only top plates (C2's top, R3 and R2).
@@ -190,7 +193,7 @@ charged output is handled by aw_drv's pre-bias mode (section 6).
 - VALLEY = VREF x 7/6 = 0.7 V: a two-stage amplifier (PMOS pair at 0.6 V, NMOS
   common-source output sinking the ramp's 5 uA and a 15 uA PMOS load), the gain set by equal
   res_high_po units (1 over 6), Miller capacitor with a nulling resistor. Its real load is
-  VC's 0.3 pF with C1 (24 pF) behind R2 (400 kohm) through the EA's preset switch (design
+  VC's 0.3 pF with C1 (16 pF) behind R2 (480 kohm) through the EA's preset switch (design
   review D7), not the 30 pF the first cut sized it for.
 - BLANK: each CLKH rise starts a 5 uA charge of a 0.83 pF MIM from 0 V; a PMOS-pair
   comparator against VREF ends the pulse, so its width is C VREF / I plus the comparator's
