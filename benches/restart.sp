@@ -10,8 +10,10 @@ xf    swl VOUT 0 aw_filter
 .ic v(VOUT)=1.8
 .save v(VOUT) i(vil) v(xdut.xana.SSDONE) v(xdut.xana.DP) v(xdut.xana.xdrv.pbm)
 * ---- on until the loop has taken over at every corner (first pulses 110 to 145 us)
-.tran 20n 158u
-* reltol 3e-3, 20 ns step ceiling, as vout (notes/failures.md, "CI over its time")
+.tran 20n 158u 0 5n
+* reltol 3e-3 as vout (notes/failures.md, "CI over its time"); 5 ns step ceiling: across the
+* quiet 20 ns steps before the first pulse aw_drv's mode latch jumped state with its inputs
+* static (notes/failures.md, "Restart's mode latch jumped at trtol 1")
 .options method=gear reltol=3e-3 vntol=10u abstol=1n
 .control
 * trtol 1, ngspice's own where the sequencer's XSPICE bridges are, over the sign-off's 7: at

@@ -154,6 +154,26 @@ one run folder for the block group).
 10. Bench: the PWM source's PWL was built out of time order; ngspice interpolated PWM slowly
     from high to low over 1.6 us and a dead time was measured at the wrong edge. Fix: points
     built in time order.
+11. Dead time 2.8 to 15.1 ns over the locked corners at both inputs and the crossings P1 to
+    P4 with the real driver (`dtdrv`), under the architecture's 5 ns at 5.0 V (tt 4.39,
+    ff_cold 2.97, X1 3.59, P3 4.39, P4 2.80 ns). Cause: the long-L inverters' delay and the
+    weak sensing devices' both shrink with fast transistors and a high VIN, and the long-L
+    gates load the sensing node at 2.7 V. A longer L scales both ends alike (pending
+    `crossings_dead_time`).
+    Tried (attempt 1, block benches only, not yet in the macro; a patch of aw_dt, aw_bias,
+    aw_analog and five decks kept beside the run folders exp6/dt): a timed delay after each
+    sensing inverter, 10 uA (4 units of a PMOS mirror of a new 2.5 uA IB_DT output of aw_bias)
+    into 13 fF of MIM plus about 10 fF of its own node, tripped by an inverter near VIN/2,
+    reset at once, held reset with SWEN low; minimum-size gates on the sensing nodes. `dtdrv`
+    read 7.14 to 14.20 ns at the ten locked points and P1 to P4, overlap at most -0.234 V,
+    highest duty at most 88.69 %; 30 samples at ff_cold: least 7.26 ns, highest duty
+    89.23 %. It costs 2.5 uA from VIN while BEN is high and about 0.7 to 2.1 uA of switching
+    current (`dt.sp`: +3.2 uA at tt, +4.6 uA at ff_hot, 5.0 V); shutdown within 1 nA of
+    before (`off_blocks`). On the way: the VIN-side switches kicked the shared IB by tens of
+    mV for over 10 ns and doubled the delay (0.6 pF of PMOS gate on IB, 46 mV peak to peak
+    left); W 2 / L 1 mirror units gave 0.67 ns sigma (W 2 / L 4: 0.18 to 0.25 ns). Not yet
+    run with the whole macro (wake, restart, vout, loop, the model bench, iq), so not
+    committed into spice/.
 
 ## Power path: aw_drv, aw_ls, aw_bias
 
@@ -685,7 +705,7 @@ block bench is named.
   restart and model figures with trtol 7 are in doc/design_review.rst and README.md with
   their runs.
 
-### Line regulation read on an unsettled tail (open)
+### Line regulation read on an unsettled tail
 - Symptom: `line` gives 14.7 mV at tt and 19.4 mV at ss_hot against 20 mV, far more than
   the EA's gain explains. Its 10 us means of VOUT (run folder expline, tt and ss_hot):
   at 2.7 V still falling 1 to 6 mV in 10 us at 40 to 60 us; after the ramp to 5.0 V an
@@ -714,6 +734,20 @@ block bench is named.
   closed-loop pole near the type III zeros), excited by any start, not the preset's error
   alone; a two-pass deck saves 17 % of vout's time and reads no more settled a value. Not
   kept; the same holds for the protection benches' start (prot_settle).
+- Third attempt, the fix (04a165c): the tail's amplitude is the VC shift a new input needs
+  (about 0.4 V from 2.7 to 5.0 V with the fixed ramp) over the integrator 1/(R1 C1), and its
+  time constant the closed-loop pole beside the zeros. Both zeros moved from 16.6 to about
+  20 kHz, nearer the filter's 23 kHz (as the specification places them), with R2 up from five
+  units to six so that R2 C3, the mid-band gain, stays: C1 23.6 to 16.4 pF (9 units), C3 20.0
+  to 16.4 pF (9 units), C2 0.249 to 0.207 pF, R3 4.97 to 6.07 k. loop_design.py's averaged
+  model put the tail 10 us later at half its height (tt 24.5 to 10.6 mV, ss_hot 39.2 to 19.6
+  mV, 40 us after a 20 us ramp) and the worst PM 8 deg lower. `signoff sim` at the drawn and
+  extracted core (run folders exp6/tt1, line_sh, loop_fc27, wake_tt, wake_fc, step_ff):
+  line 5.68 mV at tt and 6.69 mV at ss_hot (14.71 and 19.35 before); wake's fitted tail
+  8.7 to 12.5 us at tt (33 us at ss_cold before), settle 109.9 us at tt, 200 mA (120.0
+  before); PM 75.8 and 71.5 deg at tt (2.7 and 5.0 V), 58.4 deg at ff_cold, 2.7 V (65.6
+  before); step undershoot 33.8 mV at ff_hot (43.5 before), recovery 3.85 us (5.00 at
+  ff_cold before). The whole run's figures are in README.md.
 
 ### Restart at trtol 7
 - Symptom: with the sign-off's `set xtrtol=7`, `restart` at 5.0 V: lowest I(L) -0.544 A
@@ -739,6 +773,22 @@ block bench is named.
   wake at tt, 200 mA at trtol 1 (run folder exp2/w1) ended at 1.7966 V against 1.7973 V at
   trtol 7, same SSDONE (109.34 us) and PG (130.50 us); its settle time read 116.94 against
   120.03 us, the difference being the fitted final value (1.8003 against 1.8039 V, next note).
+
+### Restart's mode latch jumped at trtol 1
+- Symptom: the local CI of 04a165c (zeros near 20 kHz): `restart` at ss_cold and ff_cold,
+  5.0 V stopped with "timestep too small" (node xdt.gnl) at 79.6 and 75.6 us, so both rows
+  gave no value; I(L) had reached -1.03 A and VOUT 1.628 V before SSDONE.
+- Cause: the same jump as at trtol 7. The deck rerun with aw_drv's latch nodes saved (run
+  folder exp7/a, ss_cold, 5.0 V): DN high and DP low for tens of microseconds (no pulse
+  yet), EN and TN at VIN, and after three quiet steps of 20 ns PBM fell from 5.00 to 1.05 V
+  and PBMB rose to 4.41 V in one step of 4.2 ns (76.625 to 76.630 us), with no input of the
+  latch moving: MN on for good, and the stop at its turn-off 3 us later. The network's new
+  values only moved the step sequence.
+- Fix: a 5 ns step ceiling in `restart.sp` (a tighter step, no tolerance eased). The same
+  deck to 77 us with it (exp7/b): PBM held. `signoff sim ... restart` at tt, ss_cold, ff_hot
+  and ff_cold, 2.7 and 5.0 V (run folder exp7/rst): all eight held MN off until the first
+  pulse, lowest I(L) -3.6 to -6.2 mA, dip 0.03 to 0.05 mV, 9.6 to 13.5 minutes a run with
+  eight side by side (up to 11 before).
 
 ### The wake's settle time rests on a fitted tail at the slow corners
 - Symptom: `wake` at tt, 200 mA read 116.94 us at trtol 1 and 120.03 us at trtol 7 while
