@@ -12,11 +12,11 @@
 
 .subckt aw_analog VIN GND VDDD SW VOUT VREF IBIAS BIAS_EN SW_EN CLK_VIN SS_DONE BIAS_OK
 xls   BIAS_EN SW_EN CLK_VIN SS_DONE BIAS_OK BEN BENB SWEN SWENB CLKH SSDONE BGOOD VDDD VIN GND aw_ls
-xbias IBIAS BEN BENB VREF IB_EA IB_PWM IB_RAMP IB_SS IB_PROT BGOOD VIN GND aw_bias
+xbias IBIAS BEN BENB VREF IB_EA IB_PWM IB_RAMP IB_SS IB_PROT IB_DT BGOOD VIN GND aw_bias
 xcore VOUT VREF VC SS SSDONE VALLEY IB_EA IB_SS BEN BENB SWEN SWENB VIN GND aw_core
 xramp CLKH RAMP BLANK VALLEY VREF IB_RAMP BEN BENB VIN GND aw_ramp
 xpwm  VC RAMP PWM IB_PWM BEN BENB VIN GND aw_pwm
 xprot BLANK SWEN BGOOD SS SWENQ IB_PROT BEN BENB VREF VIN GND aw_prot
-xdt   PWM BLANK SWENQ SSDONE GP GN DP DN VIN GND aw_dt
+xdt   PWM BLANK SWENQ SSDONE GP GN DP DN IB_DT VIN GND aw_dt
 xdrv  DP DN SW GP GN VIN GND aw_drv
 .ends aw_analog

@@ -15,31 +15,35 @@ IBP 0 ibp 10u
 DCP ibp vclx dclx
 VCLX vclx 0 {vdd}
 CPAD ibp 0 1p
-XA IBIAS ben benb VREF eaa pwa rpa ssa pra bga VIN 0 aw_bias
-XB ibb ben benb VREF eab pwb rpb ssb prb bgb VIN 0 aw_bias
-XC ibc ben benb VREF eac pwc rpc ssc prc bgc VIN 0 aw_bias
-XP ibp ben benb VREF eap pwp rpp ssp prp bgp VIN 0 aw_bias
-* IB_PROT (aw_prot's unit) of each instance held as its IB_SS
+XA IBIAS ben benb VREF eaa pwa rpa ssa pra dta bga VIN 0 aw_bias
+XB ibb ben benb VREF eab pwb rpb ssb prb dtb bgb VIN 0 aw_bias
+XC ibc ben benb VREF eac pwc rpc ssc prc dtc bgc VIN 0 aw_bias
+XP ibp ben benb VREF eap pwp rpp ssp prp dtp bgp VIN 0 aw_bias
+* IB_PROT (aw_prot's unit) and IB_DT (aw_dt's) of each instance held as its IB_SS
 VEAA eaa 0 1.0
 VPWA pwa 0 1.0
 VRPA rpa 0 1.0
 VSSA ssa 0 1.0
 VPRA pra 0 1.0
+VDTA dta 0 1.0
 VEAB eab 0 {vdd-1}
 VPWB pwb 0 {vdd-1}
 VRPB rpb 0 {vdd-1}
 VSSB ssb 0 {vdd-1}
 VPRB prb 0 {vdd-1}
+VDTB dtb 0 {vdd-1}
 VEAC eac 0 0.5
 VPWC pwc 0 0.5
 VRPC rpc 0 0.5
 VSSC ssc 0 0.5
 VPRC prc 0 0.5
+VDTC dtc 0 0.5
 VEAP eap 0 1.0
 VPWP pwp 0 1.0
 VRPP rpp 0 1.0
 VSSP ssp 0 1.0
 VPRP prp 0 1.0
+VDTP dtp 0 1.0
 .control
 save v(ibias) v(ibb) v(ibp) i(vin) i(veaa) i(vpwa) i(vrpa) i(vssa) i(veab) i(vpwb) i(vrpb) i(vssb)
 + i(veac) i(vpwc) i(vrpc) i(vssc) i(veap)

@@ -11,7 +11,9 @@ VPWM PWM 0 pwl(0 0 0.02u 0 0.021u {vdd} 0.6u {vdd} 0.601u 0 1.02u 0 1.021u {vdd}
 VBLK BLANK 0 pulse(0 {vdd} 0 1n 1n 99n 1u)
 VSWEN SWEN 0 pwl(0 0 2u 0 2.001u {vdd} 12u {vdd} 12.001u 0)
 VSSD SSDONE 0 {vdd}
-X1 PWM BLANK SWEN SSDONE GP GN DP DN VIN 0 aw_dt
+* aw_bias's IB_DT unit
+IIBDT IBDT 0 2.5u
+X1 PWM BLANK SWEN SSDONE GP GN DP DN IBDT VIN 0 aw_dt
 * stand-in driver, P side: DP high -> GP low
 XP1 GA DP VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XN1 GA DP 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6

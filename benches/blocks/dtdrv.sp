@@ -16,7 +16,9 @@ VPWM pwm 0 pwl(0 0 0.52e-6 0 0.521e-6 {vdd} {0.52e-6+ton} {vdd} {0.521e-6+ton} 0
 XR clkh ramp blank valley vref ib ben benb vin 0 aw_ramp
 * aw_pwm's input on RAMP
 CRAMP ramp 0 20f
-XDT pwm blank swen ssdone gp gn dp dn vin 0 aw_dt
+* aw_bias's IB_DT unit
+IIBDT ibdt 0 2.5u
+XDT pwm blank swen ssdone gp gn dp dn ibdt vin 0 aw_dt
 XDRV dp dn sw gp gn vin 0 aw_drv
 * MN enabled from the start: the running state, not the pre-bias mode
 .ic v(xdrv.pbm)=0

@@ -28,12 +28,12 @@ vs_dt   VIN VIN_DT 0
 vs_drv  VIN VIN_DRV 0
 vs_prot VIN VIN_PROT 0
 xls   BIAS_EN SW_EN CLK_VIN SS_DONE BIAS_OK BEN BENB SWEN SWENB CLKH SSDONE BGOOD VDDD_LS VIN_LS 0 aw_ls
-xbias IBIAS BEN BENB VREF IB_EA IB_PWM IB_RAMP IB_SS IB_PROT BGOOD VIN_BIAS 0 aw_bias
+xbias IBIAS BEN BENB VREF IB_EA IB_PWM IB_RAMP IB_SS IB_PROT IB_DT BGOOD VIN_BIAS 0 aw_bias
 xcore VOUT VREF VC SS SSDONE VALLEY IB_EA IB_SS BEN BENB SWEN SWENB VIN_CORE 0 aw_core
 xramp CLKH RAMP BLANK VALLEY VREF IB_RAMP BEN BENB VIN_RAMP 0 aw_ramp
 xpwm  VC RAMP PWM IB_PWM BEN BENB VIN_PWM 0 aw_pwm
 xprot BLANK SWEN BGOOD SS SWENQ IB_PROT BEN BENB VREF VIN_PROT 0 aw_prot
-xdt   PWM BLANK SWENQ SSDONE GP GN DP DN VIN_DT 0 aw_dt
+xdt   PWM BLANK SWENQ SSDONE GP GN DP DN IB_DT VIN_DT 0 aw_dt
 xdrv  DP DN SW GP GN VIN_DRV 0 aw_drv
 xf    SW VOUT 0 aw_filter
 rload VOUT 0 180

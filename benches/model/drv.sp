@@ -12,7 +12,9 @@ VIN   vin 0 {vdd}
 VSWEN swen 0 {vdd}
 VBL   blank 0 PULSE(0 {vdd} 0 1n 1n {tbl - 1n} 1u)
 VPWM  pwm 0 PULSE(0 {vdd} 20n 1n 1n {tbl + ton - 20n} 1u)
-XDT   pwm blank swen 0 gp gn dp dn vin 0 aw_dt
+* aw_bias's IB_DT unit
+IIBDT ibdt 0 2.5u
+XDT   pwm blank swen 0 gp gn dp dn ibdt vin 0 aw_dt
 XDRV  dp dn sw gp gn vin 0 aw_drv
 .ic v(xdrv.pbm)=0
 ISW   sw 0 {i0}

@@ -228,30 +228,38 @@ at tt, ss_cold and ss_hot are those of the header it had.
 Decks `dt.sp` (aw_dt with a stand-in driver of about 10 ns into 40 pF) and `dtdrv.sp` (aw_dt
 with the real aw_drv and aw_ramp's BLANK, 0.2 A out of SW). Dead time from one gate crossing its
 threshold to the other's; the thresholds are Vgs of a diode-connected replica switch at
-100 nA * W/L, read in the same run (the first cut read them with |Vds| 1.8 V in a deck of
-their own, 30 to 40 mV lower: its tt figures were 11.5 / 10.9 ns). a: N off to P on (BLANK's
-end); b: P off to N on (PWM's fall, or BLANK's start when PWM is held high). Target: 5 to 20 ns
-each edge, no overlap. Figures with aw_dt and aw_drv as committed with aw_drv's pre-bias
-mode; the versions before it (commit 4421a7d) gave the same within 0.15 ns.
+100 nA * W/L, read in the same run. a: N off to P on (BLANK's end); b: P off to N on (PWM's
+fall, or BLANK's start when PWM is held high). Target: 5 to 20 ns each edge, no overlap.
 
-| figure | deck | tt | ss_cold | ss_hot | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| dead time a (ns) | dt | 11.9 | 22.0 | 24.2 | 6.6 | 5.8 |
-| dead time b (ns) | dt | 11.3 | 22.8 | 25.9 | 6.1 | 4.7 |
-| DP to GP, stand-in (ns) | dt | 10.0 | 11.3 | 14.1 | 9.3 | 7.5 |
-| overlap: max of min(GN - Vtn, VIN - Vtp - GP) (V) | dt | -0.63 | -0.85 | -0.65 | -0.42 | -0.58 |
-| VIN current, switching at 1 MHz (uA) | dt | 1.05 | 0.54 | 0.63 | 2.18 | 1.98 |
-| VIN current, static (nA) | dt | 0.15 | 0.10 | 0.35 | 3.15 | 0.15 |
-| dead time a (ns) | dtdrv | 6.60 | 9.72 | 12.92 | 4.72 | 3.27 |
-| dead time b (ns) | dtdrv | 7.05 | 10.68 | 15.02 | 4.95 | 3.22 |
-| dead time a, duty limit (ns) | dtdrv | 6.59 | 9.78 | 12.90 | 4.72 | 3.27 |
-| dead time b, duty limit (ns) | dtdrv | 7.03 | 10.68 | 15.02 | 4.95 | 3.23 |
-| overlap (V) | dtdrv | -0.478 | -0.687 | -0.493 | -0.235 | -0.444 |
-| threshold Vtn / Vtp (V) | dtdrv | 0.748 / -0.951 | 0.890 / -1.126 | 0.717 / -0.899 | 0.619 / -0.794 | 0.790 / -1.020 |
+With the timed delay (doc/design.md, section 10), `dtdrv` at the locked corners at both ends
+of the input, and at the crossed corners P1 to P4 (doc/crossings.md), one run each,
+`signoff sim signoff/aarwake.toml dtdrv` (P1 to P4 as that page says), 2026-12-24, run
+folders exp6/dt/runs/v4_*:
 
-With the real driver the dead time is aw_dt's own: 3.2 ns at ff_cold and 4.7 ns at ff_hot,
-under the 5 ns target, never below zero and never with both gates on (open for aw_dt). Both
-switches stay off with SWEN low (GP 2.70 to 5.00 V, GN under 15 mV, `dt`).
+| point | dead time a / b (ns) | a / b, PWM held high (ns) | overlap (V) | BLANK (ns) | highest duty (%) |
+|---|---|---|---|---|---|
+| tt, 3.6 V | 8.23 / 8.98 | 8.92 / 9.70 | -0.474 | 121.5 | 86.98 |
+| tt, 2.7 V | 9.36 / 11.07 | 9.54 / 11.08 | -0.527 | 121.1 | 86.95 |
+| tt, 5.0 V | 9.26 / 9.93 | 9.02 / 9.87 | -0.381 | 120.4 | 87.06 |
+| ss_cold, 2.7 V | 9.72 / 11.05 | 9.53 / 11.35 | -0.680 | 136.8 | 85.38 |
+| ss_cold, 5.0 V (X1) | 9.45 / 10.34 | 9.59 / 10.44 | -0.546 | 136.3 | 85.46 |
+| ss_hot, 2.7 V | 11.02 / 13.96 | 11.11 / 14.20 | -0.493 | 136.4 | 85.26 |
+| ss_hot, 5.0 V | 10.49 / 12.15 | 10.57 / 12.10 | -0.350 | 136.5 | 85.31 |
+| ff_hot, 2.7 V (X2) | 8.72 / 10.80 | 8.48 / 10.84 | -0.384 | 107.4 | 88.41 |
+| ff_hot, 5.0 V | 8.58 / 9.40 | 8.52 / 9.46 | -0.237 | 106.2 | 88.55 |
+| ff_cold, 2.7 V | 7.48 / 8.76 | 7.14 / 8.72 | -0.583 | 106.9 | 88.59 |
+| ff_cold, 5.0 V | 7.87 / 8.26 | 7.96 / 8.71 | -0.444 | 105.6 | 88.69 |
+| P1 | 9.14 / 10.37 | 9.14 / 10.59 | -0.681 | 110.7 | 88.03 |
+| P2 | 10.21 / 12.99 | 10.17 / 12.87 | -0.490 | 110.9 | 87.90 |
+| P3 | 9.98 / 10.76 | 10.05 / 10.74 | -0.234 | 130.1 | 85.99 |
+| P4 | 9.22 / 9.68 | 8.89 / 9.78 | -0.466 | 130.6 | 86.08 |
+
+The dead time holds 7.14 to 14.20 ns over all fifteen points; the long-L delay before it gave
+2.80 to 15.12 ns (3.0 ns at ff_cold, 5.0 V and 2.8 ns at P4: notes/failures.md, aw_dt item
+11). `dt.sp` with the stand-in driver: 13.07 / 13.59 ns at tt and 10.16 / 10.64 ns at
+ff_hot; VIN current 4.27 uA switching at 1 MHz and 2.50 uA static at tt (6.82 and 2.50 uA
+at ff_hot), the static part being IB_DT's 2.5 uA, drawn only while BEN is high. Both
+switches stay off with SWEN low (GP at VIN, GN under 0.4 mV, `dt`). Mismatch: doc/mismatch.md.
 
 ## aw_drv
 
@@ -317,15 +325,24 @@ bench's sources, RUN low, VOUT on 180 ohm. CLK runs 0-20 us, stays low 20-35 us 
 
 | block | tt, CLK running | ff_hot, CLK running | ff_hot, stopped low | ff_hot, stopped high | ff_cold, CLK running |
 |---|---|---|---|---|---|
-| aw_ls from VIN | 0.104 | 6.541 | 6.541 | 6.541 | 0.112 |
-| aw_ls from VDDD | 0.039 | 1.226 | 1.226 | 1.226 | 0.022 |
-| aw_bias | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| aw_ls from VIN | 59.54 | 126.40 | 126.40 | 126.40 | 182.12 |
+| aw_ls from VDDD | 0.045 | 1.380 | 1.380 | 1.380 | 0.026 |
+| aw_bias | 0.021 | 0.041 | 0.041 | 0.041 | 0.030 |
 | aw_core | 0.103 | 0.595 | 0.595 | 0.595 | 0.141 |
 | aw_ramp | 0.081 | 1.400 | 1.400 | 1.400 | 0.111 |
 | aw_pwm | 0.073 | 0.718 | 0.718 | 0.718 | 0.104 |
-| aw_dt | 0.082 | 2.599 | 2.599 | 2.599 | 0.097 |
-| aw_drv | 0.81 | 96.81 | 96.80 | 96.80 | 14.79 |
-| VIN and VDDD together (uA) | 0.0016 | 0.1105 | 0.1099 | 0.1099 | 0.0161 |
+| aw_prot | 0.047 | 1.310 | 1.310 | 1.310 | 0.047 |
+| aw_dt | 0.149 | 3.261 | 3.261 | 3.261 | 0.179 |
+| aw_drv | 0.78 | 96.80 | 96.80 | 96.80 | 14.75 |
+| VIN and VDDD together (uA) | 0.0609 | 0.2319 | 0.2319 | 0.2319 | 0.1975 |
+
+Run on 2026-12-24 with aw_dt's timed delay (`signoff sim signoff/aarwake.toml off_blocks
+--corner tt,ff_hot,ff_cold`, run folder exp7/dt_off); without it aw_dt read 0.082 and 2.599
+nA at tt and ff_hot, the rest the same. aw_ls's VIN current is its VDDD-good detector (design
+review R11: 32 PMOS of W 0.42, L 20 against an NMOS on VDDD), drawn whenever VDDD is up;
+the table before the protections (0.104 nA at tt, 6.5 nA at ff_hot) had no detector, and
+the detector accounts for the rise of `off` from 0.028 to 0.107 uA then to 0.126 to 0.231 uA
+(110 nA - 6.5 + 126.4 = 230 nA at ff_hot).
 
 The clock costs nothing on the VIN side: the sequencer holds CLK_VIN low with RUN low, and
 every block draws the same with CLK running or stopped. The sequencer's own VDDD current is not counted until it is synthesised (RTL).

@@ -21,9 +21,11 @@ swapped in its model lines (`parameters_res_high` and `parameters_cap_high` for 
 the same folder with signoff's start-up file. Only the decks with a passive device were run
 there (`ramp`, `ramp_load`, `core_r2`, `dtdrv`); the other blocks have none, so P1 to P4 are
 their locked corners. All runs on 2026-12-23, ngspice-45, schematics except the drawn core
-(extracted). `dtdrv` and `dt` ran with aw_dt and aw_drv before aw_drv's pre-bias mode (commit
-4421a7d; at the locked corners the two give the same within 0.15 ns), `drv_rdson` with the
-pre-bias aw_drv (the same switches).
+(extracted), but for `dtdrv`, rerun on 2026-12-24 with aw_dt's timed delay (below). `dt` ran
+with aw_dt's first cut and aw_drv before its pre-bias mode (commit 4421a7d), `drv_rdson` with
+the pre-bias aw_drv (the same switches). `core_r2` ran with the type III network's zeros at
+16.6 kHz, before commit 04a165c moved them to 20 kHz, and was not rerun at X1, X2 and P1 to
+P4 since (the locked corners' new figures: doc/blocks.md, "aw_core").
 
 ## Figures
 
@@ -46,9 +48,9 @@ pre-bias aw_drv (the same switches).
 | aw_ramp | buffer gain margin, running (dB) | stable | 20.9 | 26.8 | 24.6 | 28.3 | 24.1 | 20.8 |
 | aw_ramp | preset: VALLEY error 2 us after BEN (mV) | <= 10 | -0.20 | -0.44 | -0.27 | -0.38 | -2.22 | -0.74 |
 | aw_ramp | preset: overshoot of a 10 mV step (%) | | 0.01 | 0.04 | 0.05 | 0.05 | 0.10 | 4.84 |
-| aw_dt, aw_drv | dead time a / b (ns) (`dtdrv`) | 5 to 20, > 0 | **4.00 / 4.09** | 9.95 / 11.07 | 9.71 / 10.59 | 12.89 / 14.90 | **4.70 / 4.91** | **3.26 / 3.21** |
-| aw_dt, aw_drv | overlap (V) | < 0 | -0.561 | -0.383 | -0.682 | -0.495 | -0.233 | -0.442 |
-| aw_ramp, aw_dt | highest duty (%) | <= 90 | 85.97 | 88.29 | 87.97 | 87.64 | 86.50 | 86.61 |
+| aw_dt, aw_drv | dead time a / b (ns) (`dtdrv`) | 5 to 20, > 0 | 9.45 / 10.34 | 8.72 / 10.80 | 9.14 / 10.37 | 10.21 / 12.99 | 9.98 / 10.76 | 9.22 / 9.68 |
+| aw_dt, aw_drv | overlap (V) | < 0 | -0.546 | -0.384 | -0.681 | -0.490 | -0.234 | -0.466 |
+| aw_ramp, aw_dt | highest duty (%) | <= 90 | 85.46 | 88.41 | 88.03 | 87.90 | 85.99 | 86.08 |
 | aw_dt | dead time a / b, stand-in driver (ns) (`dt`) | 5 to 20 | 7.29 / 6.29 | 18.16 / 18.57 | | | | |
 | aw_pwm | slowest delay at 20 mV (ns) (`pwm`) | <= 30 | 23.3 | 15.4 | | | | |
 | aw_pwm | VIN current, VC above / below RAMP (uA) | <= 80 at tt | 76.3 / 80.4 | 66.7 / 68.3 | | | | |
@@ -67,10 +69,12 @@ Blank cells: the block has no passive device, so P1 to P4 are its locked corners
   on top of the locked corners' own misses (doc/blocks.md, "aw_core"). The fast corners at
   5.0 V with res and cap high are the worst; the gain error stays under 0.4 dB. aw_ea and aw_comp are another block
   group's; listed, not mended here (R2_corners).
-- aw_dt: the dead time with the real driver falls to 4.0 ns at X1 and 3.2 ns at P4 (and at
-  the locked ff_cold), under the architecture's 5 ns target; it never reaches zero and the
-  gates never overlap (the rows `dead_time_positive` and `no_gate_overlap` hold it above zero
-  with mismatch). aw_dt is another block group's; listed, not mended here.
+- aw_dt: with the long-L delay of the first cut the dead time with the real driver fell to
+  4.0 ns at X1 and 3.2 ns at P4 (and 3.0 ns at the locked ff_cold, 5.0 V), under the
+  architecture's 5 ns target. Mended by a delay set by a bias current (doc/design.md,
+  section 10): 8.7 to 13.0 ns at the six points and 7.1 to 14.2 ns over all fifteen points of
+  doc/blocks.md ("aw_dt"), the `dtdrv` rows above (run folders exp6/dt/runs/v4_*). The
+  stand-in driver's `dt` row is of the first cut (not rerun).
 - aw_ramp: the first cut's BLANK and slope moved with VIN by 20 to 25 % (first cut: BLANK
   106 ns at X1 against 132 ns at ss_cold, and the highest duty over 90 % at the fast
   corners); mended by the cascodes (notes/failures.md). The case stays guarded by the row

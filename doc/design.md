@@ -135,8 +135,8 @@ once the VIN side's clock-loss timer has discharged SS (R9). N_PG = 20 puts pg p
 ## 8. aw_bias: bias distribution and bias-good
 
 The bench's 10 uA into the IBIAS pin feeds an NMOS diode of four units, mirrored to each
-block's own PMOS diode: IB_EA, IB_PWM and IB_RAMP sink 10 uA, IB_SS and IB_PROT 2.5 uA, each
-output compliant from about 0.5 V to VIN. A unit is one NMOS W 6 um, L 8 um (2.5 uA): W 6
+block's own PMOS diode: IB_EA, IB_PWM and IB_RAMP sink 10 uA, IB_SS, IB_PROT and IB_DT
+2.5 uA, each output compliant from about 0.5 V to VIN. A unit is one NMOS W 6 um, L 8 um (2.5 uA): W 6
 keeps Vdsat low for the 0.5 V end of the compliance (W 2 lost 2.6 % there); the long L is
 for matching and output resistance. Every unit is its own instance, so each draws its own
 mismatch.
@@ -175,13 +175,21 @@ pull-down well under 1 uA at 5.0 V.
 ## 10. aw_dt: dead time and enable
 
 P request = PWM and not BLANK and SWEN; N request = not P request and SWEN. DP = P request
-and GNS sensed low; DN = N request and GPS sensed high. GNS (MN's real gate) is sensed by an
-inverter skewed to trip low (strong NMOS, weak long PMOS), GPS (MP's) by one skewed to trip
-high, so each switch is seen off only once its gate is near its off rail: break-before-make
-through the real gates. Dead time = sensing + two gates + the driver's delay to the other
-gate's threshold. Targets (architecture, "Blocks", aw_dt): 5 to 20 ns on each edge at tt, no
-overlap, no static current. SSDONE stays in the port list and is not used: a start into a
-charged output is handled by aw_drv's pre-bias mode (section 6).
+and GNS sensed low, delayed; DN = N request and GPS sensed high, delayed. GNS (MN's real
+gate) is sensed by an inverter skewed to trip low (strong NMOS, weak long PMOS), GPS (MP's)
+by one skewed to trip high, so each switch is seen off only once its gate is near its off
+rail: break-before-make through the real gates. Each sensed edge then starts a timed delay:
+10 uA (four units of a PMOS mirror fed by aw_bias's 2.5 uA IB_DT) charges about 23 fF (a
+13 fF MIM and the node's own) to an inverter's threshold near VIN/2, reset at once by the
+opposite edge and held reset with SWEN low. C V / I grows with VIN where the sensing and the
+driver are fastest, so the dead time holds 7 to 14 ns over the corners and the crossed
+corners (doc/blocks.md, "aw_dt"); the long-L inverters it replaces shrank with fast
+transistors and a high VIN (3 ns at ff_cold, 5.0 V: notes/failures.md, aw_dt item 11).
+Dead time = sensing + the timed delay + two gates + the driver's delay to the other gate's
+threshold. Targets (architecture, "Blocks", aw_dt): 5 to 20 ns on each edge, no overlap.
+It draws 2.5 uA of bias from VIN while BEN is high, and nothing with BEN low. SSDONE
+stays in the port list and is not used: a start into a charged output is handled by
+aw_drv's pre-bias mode (section 6).
 
 ## 11. aw_ramp: ramp, valley and blanking
 

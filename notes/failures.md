@@ -171,9 +171,12 @@ one run folder for the block group).
     current (`dt.sp`: +3.2 uA at tt, +4.6 uA at ff_hot, 5.0 V); shutdown within 1 nA of
     before (`off_blocks`). On the way: the VIN-side switches kicked the shared IB by tens of
     mV for over 10 ns and doubled the delay (0.6 pF of PMOS gate on IB, 46 mV peak to peak
-    left); W 2 / L 1 mirror units gave 0.67 ns sigma (W 2 / L 4: 0.18 to 0.25 ns). Not yet
-    run with the whole macro (wake, restart, vout, loop, the model bench, iq), so not
-    committed into spice/.
+    left); W 2 / L 1 mirror units gave 0.67 ns sigma (W 2 / L 4: 0.18 to 0.25 ns).
+    In the macro (commit after 127b0bd), `signoff sim` at tt (run folders exp7/dt_*): wake
+    at 200 mA 109.87 us, overshoot 0.142 % (109.89 us, 0.072 % before); restart at 5.0 V
+    -5.9 mA, 0.04 mV; eff 95.58 % (95.59); iq 176.86 uA (174.3); clkloss at ss_cold, 200 mA
+    met; the model bench at ss_hot 0.79 % wake error; off_blocks: aw_dt 0.149 nA at tt and
+    3.26 nA at ff_hot, 5.0 V with BEN low. Kept; every row in the CI named in README.md.
 
 ## Power path: aw_drv, aw_ls, aw_bias
 
