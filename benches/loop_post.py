@@ -18,14 +18,19 @@ x = wave.tones(t, w["v(voutf)"], TONES, T0, T1)
 T = -x / y
 mag_db = 20 * np.log10(np.abs(T))
 phase = np.degrees(np.unwrap(np.angle(T)))
-# the loop gain's phase starts near -90 (integrator) and falls: keep it in (-360, 0]
-phase -= 360.0 * np.ceil(phase[0] / 360.0)
+above = np.nonzero(mag_db < 0)[0]
+crossed = len(above) > 0 and above[0] > 0 and not np.any(mag_db[above[0]:] > 0)
+# branch: the tone below crossover in (-360, 0], where |T| is near 1 and both voltages
+# carry the tone; at 20 kHz, with |T| near 10, VOUT's tone is small and its phase the
+# least sure (ss_hot, 5.0 V read +2.8 deg there: notes/failures.md, "The loop reading's
+# phase branch")
+k = above[0] - 1 if crossed else 0
+phase -= 360.0 * np.ceil(phase[k] / 360.0)
 for f, m, p in zip(TONES, mag_db, phase):
     wave.emit(f"t_db_{int(f / 1e3)}k", m, "{:.2f}")
     wave.emit(f"t_deg_{int(f / 1e3)}k", p, "{:.1f}")
 
-above = np.nonzero(mag_db < 0)[0]
-if len(above) == 0 or above[0] == 0 or np.any(mag_db[above[0]:] > 0):
+if not crossed:
     raise SystemExit("no single crossing of 0 dB within the tones: crossover not found")
 i = above[0]
 frac = mag_db[i - 1] / (mag_db[i - 1] - mag_db[i])

@@ -159,6 +159,18 @@ def test_loop_margin_sign_and_gain_margin(tmp_path):
     assert f["gm_db"] == pytest.approx(20 * np.log10(300e3 / 70e3), abs=0.3)
 
 
+def test_loop_branch_taken_at_crossover(tmp_path):
+    # the lowest tone's phase read 123 deg off (+3 deg), as at ss_hot, 5.0 V: the margin
+    # is read on the branch of the tones around crossover, not the lowest tone's
+    ph = lambda f: np.where(f < 30e3, 3.0, -120.0)
+    t, cols = waves.loop_wave(fc=70e3, phase_deg=ph)
+    waves.write(tmp_path / "loop.dat", t, cols)
+    f = figures("loop_post.py", tmp_path)
+    assert f["pm_deg"] == pytest.approx(60.0, abs=0.2)
+    assert f["t_deg_20k"] == pytest.approx(3.0, abs=0.5)
+    assert "gm_db" not in f
+
+
 def test_loop_crossover_between_other_tones(tmp_path):
     t, cols = waves.loop_wave(fc=170e3, phase_deg=lambda f: -135.0 + 0 * f)
     waves.write(tmp_path / "loop.dat", t, cols)

@@ -172,7 +172,7 @@ one run folder for the block group).
     before (`off_blocks`). On the way: the VIN-side switches kicked the shared IB by tens of
     mV for over 10 ns and doubled the delay (0.6 pF of PMOS gate on IB, 46 mV peak to peak
     left); W 2 / L 1 mirror units gave 0.67 ns sigma (W 2 / L 4: 0.18 to 0.25 ns).
-    In the macro (commit after 127b0bd), `signoff sim` at tt (run folders exp7/dt_*): wake
+    In the macro (484ed72), `signoff sim` at tt (run folders exp7/dt_*): wake
     at 200 mA 109.87 us, overshoot 0.142 % (109.89 us, 0.072 % before); restart at 5.0 V
     -5.9 mA, 0.04 mV; eff 95.58 % (95.59); iq 176.86 uA (174.3); clkloss at ss_cold, 200 mA
     met; the model bench at ss_hot 0.79 % wake error; off_blocks: aw_dt 0.149 nA at tt and
@@ -792,6 +792,21 @@ block bench is named.
   and ff_cold, 2.7 and 5.0 V (run folder exp7/rst): all eight held MN off until the first
   pulse, lowest I(L) -3.6 to -6.2 mA, dip 0.03 to 0.05 mV, 9.6 to 13.5 minutes a run with
   eight side by side (up to 11 before).
+
+### The loop reading's phase branch
+- Symptom: the local CI of 484ed72 (aw_dt's timed delay): `loop` at ss_hot, 5.0 V read
+  PM -281.61 deg with fc 99.45 kHz and |T| well shaped (20.1 dB at 20 kHz, -0.07 dB at
+  100 kHz); every phase sat 360 deg low (-461.5 deg at 100 kHz).
+- Cause: loop_post.py put the unwrapped phase on its branch by the lowest tone, 20 kHz,
+  assumed near -90 deg. There |T| is near 10, so VOUT carries a tenth of the tone and its
+  phase is the least sure: it read +2.8 deg (-62.6 deg in the CI of 127b0bd), and the
+  branch went one turn down. The 20 kHz phases of the ten points spread from -9 to -129 deg.
+- Fix: the branch is taken at the tone just below crossover, in (-360, 0], where both
+  voltages carry the tone; a known-answer case (tests/cases: the lowest tone 123 deg off)
+  reads 60.0 deg. Applied to the loop.dat files of the CIs of 127b0bd and 484ed72, it gives
+  the same figures at the other nineteen points and 78.39 deg at ss_hot, 5.0 V. The 5.0 V
+  margins moved by up to 8 deg between the two runs (tt 71.47 to 78.52, ff_cold 60.72 to
+  68.72 deg) with only aw_dt changed: the reading's own spread (doc/loop_reading.md).
 
 ### The wake's settle time rests on a fitted tail at the slow corners
 - Symptom: `wake` at tt, 200 mA read 116.94 us at trtol 1 and 120.03 us at trtol 7 while
