@@ -32,33 +32,33 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - major
      - the sequencer gates the VIN-side clock with bias_en; BEN clamps every mirror-fed
        node; per-block currents read
-     - ``off`` at every process, 5.0 V, 85 C (``signoff run signoff/aw_core.toml``, extracted core, local CI of aea2581): 0.126 to 0.231 uA (the table had read 0.028 to 0.107 uA from a run before the protections were added; the rise was not traced). Per block (``benches/blocks/off_blocks.sp``, ff_hot, CLK running, stopped low, stopped high): 0.110 uA in all, 96.8 nA of it aw_drv's switches; the clock costs nothing on the VIN side (doc/blocks.md). Closed
+     - ``off`` at every process, 5.0 V, 85 C (CI run): 0.126 to 0.232 uA (0.161 uA at tt; the table had read 0.028 to 0.107 uA before the protections: the rise is design review R11's VDDD-good detector in ``aw_ls``, 126 nA at ff_hot with VDDD up). Per block (``benches/blocks/off_blocks.sp``, ff_hot, CLK running, stopped low, stopped high, 2026-12-24): 0.232 uA in all, 96.8 nA of it aw_drv's switches and 126.4 nA aw_ls's detector; the clock costs nothing on the VIN side (doc/blocks.md). Closed
    * - R2
      - the EA specified by GBW alone: with gm near 20 uS the network loses 24 deg at fc
      - major
      - gm >= 250 uS, gm/(2 pi C_VC) >= 25 MHz, C2 its own MIM
-     - ``benches/blocks/core_r2.sp`` on the extracted core, read up to twice each point's own crossover (fc from the CI run's ``loop``): 6.31 deg at tt, 5.0 V, 7.30 and 8.20 deg at ss_hot, 2.7 and 5.0 V, against 6 deg; 2.51 to 5.66 deg at the other seven points; 8.48 / 6.07 deg at 200 kHz at two crossed corners; at fc itself at most about 4 deg (doc/blocks.md, doc/crossings.md). Open: ``R2_corners``; ``loop`` holds 65.6 to 82.7 deg at every corner regardless
+     - ``benches/blocks/core_r2.sp`` on the extracted core, read up to twice each point's own crossover (fc from the CI run's ``loop``), with the zeros at 20 kHz: 7.28 and 6.75 deg at ss_hot, 2.7 and 5.0 V, against 6 deg; at most 5.35 deg at the other eight points (tt, 5.0 V); 8.48 / 6.07 deg at 200 kHz at two crossed corners with the zeros at 16.6 kHz; at fc itself at most about 4 deg (doc/blocks.md, doc/crossings.md). Open after three attempts: ``R2_corners``; ``loop`` holds 58.8 to 80.3 deg at every corner regardless
    * - R3
      - crossover moved with the res and cap corners: undershoot 92 to 95 mV at ss_hot
      - major
      - superseded by C2 (fixed ramp current, network sized with the zeros moving)
-     - ``step`` and ``loop`` at the slow corners (CI run): ss_cold undershoot 35.79 mV against 0.18/(2 pi fc C) = 29.9 mV (fc 86.0 kHz at 2.7 V, C 11.15 uF with cap high); ss_hot 41.12 mV against 30.7 mV (fc 83.6 kHz); the 5.9 and 10.4 mV between are of the size that the architecture gives the ESR step (1.8 mV) and the duty-limit term (up to 22 mV at ss_hot). Limit 90 mV. Closed
+     - ``step`` and ``loop`` at the slow corners (CI run): ss_cold undershoot 33.46 mV against 0.18/(2 pi fc C) = 29.3 mV (fc 87.8 kHz at 2.7 V, C 11.15 uF with cap high); ss_hot 33.65 mV against 28.6 mV (fc 89.9 kHz); the 4.2 and 5.1 mV between are of the size that the architecture gives the ESR step (1.8 mV) and the duty-limit term (up to 22 mV at ss_hot). Limit 90 mV. Closed
    * - R4
      - the wake budget stopped at SS = VREF; the EA's soft minimum leaves FB low there
      - major
      - EA pair in weak inversion; SS runs past VREF + 0.3 V; budget to the handover
-     - ``benches/blocks/ea_follow.sp``: FB within 12 mV of VREF at SS = VREF + 44 to 91 mV over the five corners; ``wake`` (handover_mv) 49 to 95 mV; SSDONE at VREF + 168 mV (30 samples, sigma 2 mV); wake 115 us (tt) to 136 us (ss_hot, 200 mA) against 150. The budget now runs to the measured handover. Closed
+     - ``benches/blocks/ea_follow.sp``: FB within 12 mV of VREF at SS = VREF + 44 to 91 mV over the five corners; ``wake`` (handover_mv) 46 to 95 mV (CI run); SSDONE at VREF + 168 mV (30 samples, sigma 2 mV); wake 109.9 us (tt) to 128.2 us (ss_hot, 10 mA) against 150 (CI run). The budget now runs to the measured handover. Closed
    * - R5
      - switches sized at the best-case corner: wake at 200 mA short of duty at ss_hot
      - major
      - MP and MN sized at ss_hot, 2.7 V, 85 C
-     - ``benches/blocks/drv_rdson.sp``: MP 0.347 ohm, MN 0.324 ohm at ss_hot; ``wake`` at ss_hot, 200 mA: highest duty 70.6 % against 86.4 % that BLANK leaves, 15.8 points of headroom (>= 5); against the worst of 30 mismatch samples of BLANK at ss_hot (84.5 %, doc/mismatch.md) 13.9 points. Closed
+     - ``benches/blocks/drv_rdson.sp``: MP 0.347 ohm, MN 0.324 ohm at ss_hot; ``wake`` at ss_hot, 200 mA (CI run): highest duty 71.8 % against 85.8 % that BLANK leaves, 14.0 points of headroom (>= 5); against the worst of 30 mismatch samples of the duty limit at ss_hot in the same run (84.65 %) 12.8 points. Closed
    * - R6
      - SSDONE inverted and floating: PG with VOUT near 0 V, "done" without VIN
      - critical
      - non-inverting down path with a defined level; PG after a rising ss_done seen after
        sw_en, dropped when it falls
-     - ``wake`` (pg_after_settle_us) and ``pgvin``: PG 1.5 us (tt), 6.6 to 7.7 us (ff_hot), 1.4 to 5.6 us (ss_cold) after VOUT stays within 2 % of its fitted final value; at ss_hot, 200 mA 5.5 us before with N_PG = 8; with N_PG = 20 and trtol 7 (``signoff sim ... wake`` at all five corners, d360da2, and the same figures in the local CI of aea2581): PG 6.49 to 24.7 us after, the least at ss_cold, 200 mA, 9.4 us at ss_hot, 200 mA; PG 0 V without VIN (pgvin). Closed
+     - ``wake`` (pg_after_settle_us) and ``pgvin``: PG 1.5 us (tt), 6.6 to 7.7 us (ff_hot), 1.4 to 5.6 us (ss_cold) after VOUT stays within 2 % of its fitted final value; at ss_hot, 200 mA 5.5 us before with N_PG = 8; with N_PG = 20 and trtol 7 (``signoff sim ... wake`` at all five corners, d360da2): PG 6.49 to 24.7 us after; with the zeros at 20 kHz (CI run): 16.3 to 27.8 us after, the least at ss_hot, 10 mA; PG 0 V without VIN (pgvin). Closed
    * - R7
      - the level shifter sized at one corner: CLKH slow or stuck at ss_cold, 5.0 V
      - major
@@ -93,12 +93,12 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - enabling MN at SSDONE with VC wound down sinks current and dips VOUT
      - critical
      - aw_drv's pre-bias mode: after an idle spell MN stays off until one N window ends with SW never above about 0.8 V (continuous conduction); the start runs on MN's body diode; a 320 ohm, 45 pF RC snubber on SW damps the switch node's ring in discontinuous conduction (0.6 mW at 3.6 V)
-     - ``restart`` at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V (eight runs, ``signoff sim``): lowest I(L) -1.6 to -6.2 mA (limit -0.3 A), dip 0.04 to 0.05 mV (limit 36 mV), every run to its end (158 us); again at reltol 3e-3 (``signoff sim signoff/aarwake.toml restart``, commit 4c57e5f): lowest I(L) -2.4 to -6.2 mA, dip 0.04 to 0.05 mV. In the local CI of aea2581 (trtol 1, which restart.sp keeps): -2.4 to -6.2 mA, 0.04 to 0.05 mV at all eight points. At trtol 7 (the sign-off's setting for the other XSPICE decks) the 5.0 V points at tt and ss_cold failed (-0.544 and -1.019 A, dip 233 and 322 mV): with every input of aw_drv's latches static and SW at 1.80 V, one 8 to 11 ns step took PBM (and at ss_cold F) to the other state, a jump of the solution and not a decision of the circuit (notes/failures.md, "Restart at trtol 7"). Closed
+     - ``restart`` at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V (eight runs, ``signoff sim``): lowest I(L) -1.6 to -6.2 mA (limit -0.3 A), dip 0.04 to 0.05 mV (limit 36 mV), every run to its end (158 us); again at reltol 3e-3 (``signoff sim signoff/aarwake.toml restart``, commit 4c57e5f): lowest I(L) -2.4 to -6.2 mA, dip 0.04 to 0.05 mV. In the CI run (trtol 1 and, since 127b0bd, a 5 ns step ceiling, which restart.sp keeps): -3.6 to -6.2 mA, 0.03 to 0.05 mV at all eight points. Without the ceiling the same jump came at trtol 1 at ss_cold and ff_cold, 5.0 V once the network changed (local CI of 04a165c: no value, ngspice stopped; notes/failures.md, "Restart's mode latch jumped at trtol 1"). At trtol 7 (the sign-off's setting for the other XSPICE decks) the 5.0 V points at tt and ss_cold failed (-0.544 and -1.019 A, dip 233 and 322 mV): with every input of aw_drv's latches static and SW at 1.80 V, one 8 to 11 ns step took PBM (and at ss_cold F) to the other state, a jump of the solution and not a decision of the circuit (notes/failures.md, "Restart at trtol 7"). Closed
    * - C2
      - the matched ramp makes the crossover go as RC squared
      - major
      - ramp current a fixed mirror of IBIAS into MIM; network sized with the zeros moving
-     - ``benches/blocks/loop_design.py``; ``loop`` at every corner: PM 65.6 to 82.7 deg at 2.7 V and 68.0 to 74.2 deg at 5.0 V, fc 50.9 to 86.0 kHz at 2.7 V and 70.1 to 109.3 kHz at 5.0 V over the five corners (CI run). Closed
+     - ``benches/blocks/loop_design.py``; ``loop`` at every corner: PM 58.8 to 80.3 deg at 2.7 V and 68.7 to 78.5 deg at 5.0 V, fc 53.5 to 89.9 kHz at 2.7 V and 72.2 to 99.5 kHz at 5.0 V over the five corners (CI run). Closed
    * - C3
      - an unpowered VIN reads as "done"
      - major
@@ -129,7 +129,7 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - wake overshoot 3.26 % at ff, 5.0 V, -40 C; PG before VOUT is within 2 %
      - critical
      - the handover at SSDONE (D2); ``ff_cold`` a locked corner
-     - ``wake`` at ff_cold, both loads: overshoot 0.064 % (200 mA) and 0.082 % (10 mA) against 3 %, wake 89.9 us, PG 11.6 and 11.8 us after VOUT stays within 2 % of its fitted final value (``signoff sim``, the design as committed); at trtol 7 (d360da2): overshoot 0.169 % (200 mA) and 0.123 % (10 mA), wake 90.8 and 93.9 us, PG 24.7 and 21.6 us after. Closed
+     - ``wake`` at ff_cold, both loads: overshoot 0.064 % (200 mA) and 0.082 % (10 mA) against 3 %, wake 89.9 us, PG 11.6 and 11.8 us after VOUT stays within 2 % of its fitted final value (``signoff sim``, the design as committed); at trtol 7 (d360da2): overshoot 0.169 % (200 mA) and 0.123 % (10 mA), wake 90.8 and 93.9 us, PG 24.7 and 21.6 us after; in the CI run: 0.115 % and 0.237 %, wake 87.8 and 88.7 us, PG 27.8 and 26.8 us after. Closed
    * - D6
      - the loop reading at the fast corners is not understood (averaged 55.6 deg against
        67.8 deg measured at ff_hot, 2.7 V)

@@ -31,53 +31,55 @@ Levels (`spice/`): `aw_buck` = `aw_analog` + `aw_seq`; `aw_analog` = every analo
 ## Results
 
 Every row of the specification, with the extracted core, the rest schematic and the bench's
-real sources, from one run: *local CI*, `bash .ci/run` on a clean clone of aea2581 with an
-empty HOME, on this project's 8-core machine on 2026-12-24. It took 3457 s (the spec rows
-3230 s, about 420 core-minutes) and ended SIGNOFF PASS for both configurations: 42 of 42
-items and 3 of 3 planted faults of `signoff/aarwake.toml`; DRC, LVS, extraction, 2 of 2
-spec items and 1 fault of `signoff/aw_core.toml`. The same run on clean clones of 4eaeda8
-and 2086571 (since aea2581 only documents, notes, the pending list and a comment in
-restart.sp changed) gave the same figures in 3644 s, with trial runs beside it, and in
-3856 s with nothing beside it.
+real sources, from one run: *local CI*, `bash .ci/run` on a clean clone of a8fcb7d with an
+empty HOME, on this project's 8-core machine on 2026-12-24. It took 3886 s and ended SIGNOFF
+PASS for both configurations: 42 of 42 items and 3 of 3 planted faults of
+`signoff/aarwake.toml`; DRC, LVS, extraction, 2 of 2 spec items and 1 fault of
+`signoff/aw_core.toml`. The run of 484ed72 before it (4207 s; a8fcb7d changes only the loop
+post script and its tests) gave the same figures but one: `loop` at ss_hot, 5.0 V read -281.6 deg
+on the wrong phase branch (notes/failures.md, "The loop reading's phase branch"); 78.39 deg
+is the same run's data read on the right one.
 
 | row | limit | tt | worst over the corners | status |
 |---|---|---|---|---|
-| vout_accuracy | <= 3 % | 0.44 / 0.02 / 0.19 % (3 mismatch samples) | 0.44 % (tt sample 1) | met |
-| line_regulation | <= 20 mV | 14.71 mV | 19.35 mV (ss_hot), read on an unsettled tail (pending `line_settle`) | met |
-| load_step_undershoot | <= 90 mV | 24.37 mV | 43.50 mV (ff_hot) | met |
-| load_step_recovery | <= 20 us | 0 us | 5.00 us (ff_cold) | met |
-| phase_margin | >= 45 deg | 75.02 deg at 2.7 V (fc 59.49 kHz), 74.18 deg at 5.0 V (fc 100.15 kHz) | 65.60 deg (ff_cold, 2.7 V) | met |
-| wake_time | <= 150 us | 116.99 us (10 mA), 120.03 us (200 mA) | 138.01 us (ss_cold, 200 mA) | met |
-| wake_overshoot | <= 3 % | 0 % | 0.293 % (ff_hot, 10 mA) | met |
-| shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.161 uA | 0.231 uA (ff_hot) | met |
-| quiescent_current | <= 300 uA | 174.4 uA | tt only | met |
-| model_wake_match | <= 10 % | 6.68 % (transistors 120.03 us) | 6.68 % (tt); ss_cold 5.75 %, ff_hot 2.99 %, ff_cold 2.06 %, ss_hot 0.85 % | met |
+| vout_accuracy | <= 3 % | 0.50 / 0.24 / 0.15 % (3 mismatch samples) | 0.57 % (ss_hot sample 1) | met |
+| line_regulation | <= 20 mV | 6.47 mV | 6.96 mV (ss_hot), read on a tail still moving (pending `line_settle`) | met |
+| load_step_undershoot | <= 90 mV | 23.00 mV | 36.67 mV (ff_hot) | met |
+| load_step_recovery | <= 20 us | 0 us | 3.87 us (ff_hot) | met |
+| phase_margin | >= 45 deg | 74.08 deg at 2.7 V (fc 66.60 kHz), 78.52 deg at 5.0 V (fc 92.38 kHz) | 58.77 deg (ff_cold, 2.7 V) | met |
+| wake_time | <= 150 us | 110.03 us (10 mA), 109.87 us (200 mA) | 128.18 us (ss_hot, 10 mA) | met |
+| wake_overshoot | <= 3 % | 0.037 % (10 mA), 0.142 % (200 mA) | 0.384 % (ff_hot, 10 mA) | met |
+| shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.161 uA | 0.232 uA (ff_hot, ff_cold) | met |
+| quiescent_current | <= 300 uA | 176.9 uA | tt only | met |
+| model_wake_match | <= 10 % | 3.59 % (transistors 109.87 us) | 3.59 % (tt); ss_cold 2.56 %, ff_hot 2.18 %, ff_cold 2.10 %, ss_hot 0.79 % | met |
 | sequencer_bench | = 0 | 0 failures (604 checks, RTL and gates) | no corner | met |
 | sequencer_setup_slack | >= 0 ns | 497.87 ns (ss_n40C_1v60, routed, 5 % derate) | slow and fast in one run | met |
 | sequencer_hold_slack | >= 0 ns | 0.108 ns (ff_n40C_1v95, the clock gate's enable) | slow and fast in one run | met |
 | sequencer_drc | = 0 | 0 markers (kit KLayout deck) | - | met |
 | sequencer_lvs | = 0 | 0 mismatches (Magic, netgen) | - | met |
-| efficiency (stretch) | >= 85 % | 95.8 % (model) | tt only | met |
-| efficiency_transistors (project) | >= 85 % | 95.54 % (`eff`) | tt only | met |
-| load_step_recovery_fast (stretch) | <= 5 us | 0 us | 5.00 us (ff_cold) | met, at the limit |
+| efficiency (stretch) | >= 85 % | 95.59 % (model) | tt only | met |
+| efficiency_transistors (project) | >= 85 % | 95.58 % (`eff`) | tt only | met |
+| load_step_recovery_fast (stretch) | <= 5 us | 0 us | 3.87 us (ff_hot) | met |
 
-In the same run: PG rises 6.49 to 24.7 us after VOUT stays within 2 % of its fitted final
-value at every corner and both loads (the least at ss_cold, 200 mA), so design review R6 and
-D5 hold at all five corners. At ss_cold and ss_hot VOUT still moves 7 to 8 mV over the wake
-run's last 10 us, so their settle times rest on a fitted tail; read against 1.800 V instead,
-VOUT last leaves the 2 % band 88.9 to 139.9 us after RUN (the latest at ss_hot, 200 mA;
-read from the run's wake.dat files). The project's protection rows (design review R9 to
-R11, D1: clock stopped high or low at 10 and 200 mA, VDDD lost while running, VIN ramped
-without VDDD, IBIAS missing, low or opened) are all met: VOUT 1.026 to 1.851 V with the
-clock lost (limit 1.854 V), |I(L)| at most 0.395 A, PG low 1.83 to 2.37 us after the last
-clock edge, every switch off. Restart into a charged output (design review C1) at tt,
-ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V: lowest I(L) -2.4 to -6.2 mA (limit -0.3 A), dip
-0.04 to 0.05 mV, at ngspice's trtol 1 (at trtol 7 the solution jumped between states of
-aw_drv's latches with no input moving: notes/failures.md, "Restart at trtol 7"). dtdrv over
-30 mismatch samples at tt, ss_hot and ff_cold: least dead time 2.60 ns (ff_cold), highest
-duty 89.75 % (ff_cold; limit 90 %), gates never both on. Nothing is out of reach by three
-attempts; the open items are in `signoff/pending` (printed by `make test`). The CI after
-each commit runs every row at every corner; its figures are the sign-off's.
+In the same run: PG rises 16.3 to 27.8 us after VOUT stays within 2 % of its fitted final
+value at every corner and both loads (the least at ss_hot, 10 mA), so design review R6 and
+D5 hold at all five corners. The type III zeros sit near 20 kHz since 04a165c (16.6 kHz
+before), which halved the slow tail that line and wake read (local CI of aea2581: line 14.71
+and 19.35 mV at tt and ss_hot, wake 120.03 and 138.01 us at tt and ss_cold, 200 mA). The project's
+protection rows (design review R9 to R11, D1: clock stopped high or low at 10 and 200 mA,
+VDDD lost while running, VIN ramped without VDDD, IBIAS missing, low or opened) are all
+met: VOUT 1.031 to 1.851 V with the clock lost (limit 1.854 V), |I(L)| at most 0.409 A, PG
+low 1.83 to 2.37 us after the last clock edge, every switch off. Restart into a charged
+output (design review C1) at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V: lowest I(L) -3.6
+to -6.2 mA (limit -0.3 A), dip 0.03 to 0.05 mV, at ngspice's trtol 1 with a 5 ns step
+ceiling (without it, aw_drv's mode latch jumped state across quiet 20 ns steps with no
+input moving: notes/failures.md, "Restart's mode latch jumped at trtol 1"). dtdrv over 30
+mismatch samples at tt, ss_hot and ff_cold, with aw_dt's dead time set by a bias current
+since 484ed72: least dead time 7.26 ns (ff_cold; 2.60 ns before), highest duty 89.23 %
+(ff_cold; limit 90 %), gates never both on. Out of reach after three recorded attempts:
+design review R2's 6 deg at ss_hot (`R2_corners`); the other open items are in
+`signoff/pending` (printed by `make test`). The CI after each commit runs every row at
+every corner; its figures are the sign-off's.
 
 ![wake-up at tt](doc/wake_tt.png)
 ![loop gain at tt](doc/loop_tt.png)

@@ -200,9 +200,10 @@ operation), then high from cycle 3 on (duty limit: only BLANK turns MP off).
 Thresholds from two diode-connected replica switches (W 1000, L 0.5, large so that their own
 mismatch is small) at 100 nA * W/L: Vgs there. MN is on above GN = Vtn, MP on below
 GP = VIN - |Vtp|.
-The transient takes a 0.5 ns step ceiling: against 0.1 ns its dead times read about 0.3 ns
-lower at tt and 0.6 ns lower at ff_cold (least of 30 samples 2.60 against 3.20 ns), the
-highest duty 0.1 % higher at ff_cold (89.75 against 89.64 %), in a quarter of the time.
+The transient takes a 0.5 ns step ceiling: against 0.1 ns (aw_dt's first cut) its dead
+times read about 0.3 ns lower at tt and 0.6 ns lower at ff_cold (least of 30 samples 2.60
+against 3.20 ns), the highest duty 0.1 % higher at ff_cold (89.75 against 89.64 %), in a
+quarter of the time.
 Figures: dead times in cycle 2 (a: BLANK end, N off to P on; b: PWM fall, P off to N on)
 and in cycle 4 (a_lim: BLANK end; b_lim: BLANK start); their least; overlap = max over
 the run of min(GN - Vtn, VIN - |Vtp| - GP) (below 0: never both on); BLANK width and the

@@ -141,6 +141,30 @@ At fc itself, the point that the phase-margin budget takes, the lag is at most a
 stays within 0.36 dB up to 200 kHz. The loop's phase margin, read on the switching
 transistors with this core, is 65.6 to 82.7 deg (open: R2_corners).
 
+The tables above are of the network with its zeros at 16.6 kHz. With the zeros at 20 kHz
+(04a165c: R2 six units of 80 kohm, C1 and C3 nine MIM units), `core_r2` on the extracted core
+read up to 120, 160 and 200 kHz at tt and the fast corners and up to 240 kHz in 10 kHz steps
+at the slow ones (run folders exp6/r2_*, exp6/r2b_*), taken at each 2 fc of the local CI of
+a8fcb7d (interpolated between the read points):
+
+| corner, VIN | fc (kHz) | 2 fc (kHz) | worst lag up to 2 fc (deg) |
+|---|---|---|---|
+| tt, 2.7 V | 66.6 | 133 | 4.08 |
+| tt, 5.0 V | 92.4 | 185 | 5.35 |
+| ss_cold, 2.7 V | 87.8 | 176 | 5.32 |
+| ss_cold, 5.0 V | 91.4 | 183 | 4.66 |
+| ss_hot, 2.7 V | 89.9 | 180 | **7.28** |
+| ss_hot, 5.0 V | 99.5 | 199 | **6.75** |
+| ff_hot, 2.7 V | 53.5 | 107 | at most 3.59 (up to 120 kHz) |
+| ff_hot, 5.0 V | 72.2 | 144 | 4.14 |
+| ff_cold, 2.7 V | 53.7 | 107 | at most 2.59 (up to 120 kHz) |
+| ff_cold, 5.0 V | 74.6 | 149 | 3.10 |
+
+At the old network's own 2 fc points the new one reads 0.5 to 0.7 deg less (ss_hot, 5.0 V
+7.46 against 8.20 deg at 219 kHz; tt, 5.0 V 5.80 against 6.31 at 200 kHz); only ss_hot
+still misses (R2_corners, three attempts: notes/failures.md). The loop's phase margin in
+that run is 58.8 to 80.3 deg.
+
 ## aw_ramp
 
 Decks `ramp.sp` (the ramp with the first cut's 30 pF preset load), `ramp_load.sp` (the VALLEY

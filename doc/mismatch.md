@@ -4,8 +4,9 @@ Fixed-seed mismatch samples of the kit's statistical models: each run is one sam
 draws seed N of the section `tt_mm`, `ss_mm` or `ff_mm`, with the corner's passives), 30
 samples a corner, `signoff sim signoff/aarwake.toml BENCH --corner C --samples 30 -j 1`, on
 2026-12-23, ngspice-45, schematics. Statistics over the 30 samples: mean, sigma (n - 1), least
-and greatest. aw_dt and aw_drv as committed, with aw_drv's pre-bias mode (the versions before
-it, commit 4421a7d, gave the same at tt, ss_hot and ff_cold within 0.15 ns and 0.02 %).
+and greatest. The dead-time tables below are marked with the aw_dt they ran on; aw_drv
+with its pre-bias mode (the version before it, commit 4421a7d, gave the same at tt, ss_hot
+and ff_cold within 0.15 ns and 0.02 %).
 
 ## Rows
 
@@ -23,6 +24,23 @@ Each run takes 35 to 60 s on one core, so the rows add 90 runs, about 10 minutes
 `signoff run` on 8 cores.
 
 ## Dead time and the duty limit (`dtdrv.sp`)
+
+With aw_dt's timed delay (484ed72, doc/design.md section 10), the rows' 90 samples in the
+local CI of a8fcb7d (0.5 ns step ceiling), statistics over each corner's 30:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| least dead time of the four (ns): mean, sigma | 8.153, 0.176 | 10.96, 0.156 | 7.666, 0.177 |
+| least dead time: least, greatest sample (ns) | 7.950, 8.696 | 10.68, 11.28 | 7.263, 8.185 |
+| overlap (V): greatest sample | -0.458 | -0.489 | -0.428 |
+| highest duty (%): mean, sigma | 87.03, 0.29 | 85.27, 0.30 | 88.68, 0.28 |
+| highest duty: least, greatest (%) | 86.36, 87.58 | 84.65, 85.82 | 88.10, 89.23 |
+
+Every sample holds all three rows: the least dead time is 7.26 ns (ff_cold), the gates keep
+at least 0.43 V from being on together, and the highest duty is 89.23 % (ff_cold). The
+mirror's units (W 2, L 4) keep the dead time's sigma under 0.18 ns. The table below is of
+aw_dt's first cut, its long-L inverters, before 484ed72.
+
 
 aw_ramp's BLANK from a 1 MHz clock, aw_dt, and aw_drv's real gates; 0.2 A out of SW. Dead
 times a (N off to P on, at BLANK's end) and b (P off to N on, at PWM's fall; a_lim and b_lim
@@ -48,10 +66,10 @@ duty at ff_cold 89.75 % against 89.64 % (notes/failures.md, "CI over
 its time, second try"). The rows run tt, ss_hot and ff_cold; ss_cold and ff_hot were run the same way, to see all five
 corners.
 
-Every sample holds all three rows: the least dead time is 3.20 ns (ff_cold), the gates keep
-at least 0.23 V (ff_hot) from being on together, and the highest duty is 89.64 % (ff_cold).
-The dead time hardly moves with mismatch (sigma 0.12 ns at most): it is set by aw_dt's gate
-delays. BLANK moves by 2.2 to 2.7 % sigma, from the one-shot's comparator and its timing
+With the first cut every sample held all three rows: the least dead time was 3.20 ns
+(ff_cold), the gates kept at least 0.23 V (ff_hot) from being on together, and the highest
+duty was 89.64 % (ff_cold). Its dead time hardly moved with mismatch (sigma 0.12 ns at
+most): it was set by aw_dt's gate delays. BLANK moves by 2.2 to 2.7 % sigma, from the one-shot's comparator and its timing
 mirror.
 
 Before the one-shot's comparator was enlarged (W 2 / L 1 pair, W 1 / L 1 mirror), 28 samples
@@ -59,9 +77,10 @@ at ff_cold gave BLANK 101.7 ns mean with sigma 3.34 ns and a highest duty of 89.
 sigma 0.33 %, greatest 90.11 %: over the limit (notes/failures.md). At tt and ss_hot then:
 BLANK sigma 3.64 and 3.93 ns.
 
-What the duty limit leaves at ss_hot, 200 mA, where the wake needs a duty of about 0.83
-(Aarwake architecture, R5): 85.1 % mean, 84.46 % in the worst sample, about 2 % of headroom
-against the 5 % planned (R5_headroom, open). BLANK's spread over the corners is the MIM's
+What the duty limit leaves at ss_hot, 200 mA: 85.27 % mean, 84.65 % in the worst sample
+(timed delay). The architecture's R5 planned for a duty of about 0.83 there; the wake in the
+local CI of a8fcb7d needs at most 71.8 % at ss_hot, 200 mA, 12.8 points under the worst
+sample (design review R5, closed). BLANK's spread over the corners is the MIM's
 +-11.5 %; with one edge at 90 %, the other cannot reach 88 %.
 
 ## EA input offset (`ea_offset.sp`)

@@ -359,6 +359,9 @@ one run folder for the block group).
   inductor ripple is twice as large, so one network cannot put both ends on the specified
   figures: lowering R2 by 14 % would bring 2.7 V to about 57 kHz and 5.0 V to about 80 kHz.
 - Fix: none yet; the network is drawn. Listed as fc_2v7 with its best figure.
+- Since: the zeros' move to 20 kHz (04a165c, made for line_settle, not for this item) and
+  aw_dt's timed delay (484ed72) put tt at 66.6 kHz (2.7 V) and 92.4 kHz (5.0 V) in the
+  local CI of a8fcb7d, a ratio of 1.39; the same reasoning holds.
 
 ### A whole sign-off run beside design runs did not end in time
 - Symptom: a `bash .ci/run` on a clean clone, started while six design simulations shared
@@ -737,7 +740,7 @@ block bench is named.
   closed-loop pole near the type III zeros), excited by any start, not the preset's error
   alone; a two-pass deck saves 17 % of vout's time and reads no more settled a value. Not
   kept; the same holds for the protection benches' start (prot_settle).
-- Third attempt, the fix (04a165c): the tail's amplitude is the VC shift a new input needs
+- Third attempt (04a165c): the tail's amplitude is the VC shift a new input needs
   (about 0.4 V from 2.7 to 5.0 V with the fixed ramp) over the integrator 1/(R1 C1), and its
   time constant the closed-loop pole beside the zeros. Both zeros moved from 16.6 to about
   20 kHz, nearer the filter's 23 kHz (as the specification places them), with R2 up from five
@@ -750,7 +753,9 @@ block bench is named.
   8.7 to 12.5 us at tt (33 us at ss_cold before), settle 109.9 us at tt, 200 mA (120.0
   before); PM 75.8 and 71.5 deg at tt (2.7 and 5.0 V), 58.4 deg at ff_cold, 2.7 V (65.6
   before); step undershoot 33.8 mV at ff_hot (43.5 before), recovery 3.85 us (5.00 at
-  ff_cold before). The whole run's figures are in README.md.
+  ff_cold before). In the local CI of a8fcb7d (with aw_dt's timed delay): 6.47 mV at tt,
+  6.96 mV at ss_hot. The tail is smaller but still there (about 8 mV in the last 10 us at
+  ss_hot, run folder exp6/linetail), so line_settle stays listed after three attempts.
 
 ### Restart at trtol 7
 - Symptom: with the sign-off's `set xtrtol=7`, `restart` at 5.0 V: lowest I(L) -0.544 A
@@ -822,7 +827,7 @@ block bench is named.
   VOUT last leaves the 2 % band 88.9 to 139.9 us after RUN, under 150 us at every point
   (latest ss_hot, 200 mA), so the row does not hang on the fit.
 
-### The EA's lag read up to each point's own crossover (R2_corners, second attempt)
+### The EA's lag read up to each point's own crossover (R2_corners, attempts 2 and 3)
 - Symptom: `core_r2` on the extracted core, read up to twice each point's crossover from the
   CI's `loop` runs, misses the review's 6 deg at tt, 5.0 V (6.31 deg at 200 kHz) and at
   ss_hot (7.30 deg at 167 kHz, 2.7 V; 8.20 deg at 219 kHz, 5.0 V); the earlier reading took
@@ -842,3 +847,14 @@ block bench is named.
   architecture's aw_ea row asks for 6 deg at fc, which every point meets (at most about
   4 deg); the 2 fc reading is design review R2's run, and the phase margin it protects reads
   65.6 to 82.7 deg on the switching transistors.
+- Third attempt (04a165c, made for line_settle): the network's impedance up 1.2 times (R2
+  six units, C1 and C3 nine) lightens the EA's load at high frequency. `core_r2` on the
+  extracted core up to 240 kHz in 10 kHz steps (run folders exp6/r2_*, exp6/r2b_*), read at
+  each 2 fc of the local CI of a8fcb7d: ss_hot 7.28 deg (2.7 V, 180 kHz) and 6.75 deg
+  (5.0 V, 199 kHz), tt, 5.0 V 5.35 deg (185 kHz). At the old network's own 2 fc points it
+  reads 0.5 to 0.7 deg less: ss_hot, 5.0 V 7.46 against 8.20 deg at 219 kHz, ss_hot, 2.7 V
+  6.67 against 7.30 at 167 kHz, tt, 5.0 V 5.80 against 6.31 at 200 kHz. Still over 6 deg at
+  ss_hot only.
+- Left open: the lag goes as 2 fc over the EA's gm/C at VC; within the EA's 60 uA the
+  tail cannot rise, and ss_hot has both the lowest gm and the highest 2 fc. Three attempts
+  recorded; R2_corners stays listed with its best figure.
