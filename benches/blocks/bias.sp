@@ -19,7 +19,7 @@ XA IBIAS ben benb VREF eaa pwa rpa ssa pra dta bga VIN 0 aw_bias
 XB ibb ben benb VREF eab pwb rpb ssb prb dtb bgb VIN 0 aw_bias
 XC ibc ben benb VREF eac pwc rpc ssc prc dtc bgc VIN 0 aw_bias
 XP ibp ben benb VREF eap pwp rpp ssp prp dtp bgp VIN 0 aw_bias
-* IB_PROT (aw_prot's unit) and IB_DT (aw_dt's) of each instance held as its IB_SS
+* IB_PROT (aw_prot's unit) and IB_DT (aw_dt's) of each instance held as its IB_SS, and read
 VEAA eaa 0 1.0
 VPWA pwa 0 1.0
 VRPA rpa 0 1.0
@@ -46,10 +46,10 @@ VPRP prp 0 1.0
 VDTP dtp 0 1.0
 .control
 save v(ibias) v(ibb) v(ibp) i(vin) i(veaa) i(vpwa) i(vrpa) i(vssa) i(veab) i(vpwb) i(vrpb) i(vssb)
-+ i(veac) i(vpwc) i(vrpc) i(vssc) i(veap)
++ i(veac) i(vpwc) i(vrpc) i(vssc) i(veap) i(vpra) i(vprb) i(vprc) i(vdta) i(vdtb) i(vdtc)
 tran 5n 40u 0 5n
 * currents sunk by each output: a 1.0 V, b VIN - 1 V, c 0.5 V (uA with BEN high, nA with BEN low)
-foreach o ea pw rp ss
+foreach o ea pw rp ss pr dt
   foreach k a b c
     meas tran on avg i(v$o$k) from=15u to=24u
     meas tran off avg i(v$o$k) from=30u to=39u

@@ -49,6 +49,11 @@ it near GND with BEN low (notes/failures.md).
 | wake: within 1 % after (us, P) | 0.40 | 0.38 | 0.43 | 0.41 | 0.37 |
 | VIN current, BEN low (nA) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 
+IB_PROT and IB_DT (aw_dt's timed delay, since 484ed72) are units of the same kind as IB_SS;
+the deck reads them since then: at tt 2.499, 2.515 and 2.478 uA at 1.0 V, VIN - 1 V and
+0.5 V for each, 0.5 to 2.6 pA with BEN low (`signoff sim signoff/aarwake.toml bias --corner
+tt`, run folder exp7/bias_chk; the other corners not rerun).
+
 IB_PWM and IB_RAMP print the same as IB_EA (equal units). Before XPD (the same deck with the
 committed aw_bias): the pin at 4.136 V (tt) and 5.409 V (ff_hot) with BEN low, and with 1 pF
 on the pin every output rose to 9.4 times (tt) and 16.9 times (ff_hot) its settled value as
