@@ -100,6 +100,25 @@ def period_means(t, y, t0, t1, step=5e-9):
     return grid[: len(avg)] + PERIOD / 2, avg
 
 
+def lobes(t, d, floor):
+    """The alternating lobes of d, as (time, value) of each lobe's extreme in time order. A
+    lobe starts where d passes floor / 2 on the side opposite the last lobe (hysteresis, so
+    noise about zero makes none), and only lobes whose extreme reaches floor count."""
+    out = []
+    side, best = 0, None
+    for ti, di in zip(t, d):
+        s = 1 if di > floor / 2 else (-1 if di < -floor / 2 else 0)
+        if s != 0 and s != side:
+            if best is not None:
+                out.append(best)
+            side, best = s, (ti, di)
+        elif s == side and s != 0 and abs(di) > abs(best[1]):
+            best = (ti, di)
+    if best is not None:
+        out.append(best)
+    return [b for b in out if abs(b[1]) >= floor]
+
+
 def tail_final(t, v, t_end):
     """VOUT's final value: the asymptote of vf - a exp(-x / tau) fitted to VOUT averaged over
     whole periods in the last 30 us (the slowest closed-loop pole, tau 15 to 21 us, still

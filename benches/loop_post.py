@@ -8,8 +8,8 @@ import numpy as np
 
 import aw_wave as wave
 
-TONES = np.array([20, 40, 60, 80, 100, 140, 200, 280, 400, 560]) * 1e3
-T0, T1 = 60e-6, 110e-6         # window: 1 period of 20 kHz, 50 of 1 MHz
+TONES = np.array([10, 30, 50, 70, 90, 110, 130, 150, 170, 190, 210, 290, 410]) * 1e3
+T0, T1 = 40e-6, 140e-6         # window: 1 period of 10 kHz, 100 of 1 MHz
 
 w = wave.read("loop.dat")
 t = w["time"]

@@ -110,6 +110,24 @@ def test_step_known(tmp_path):
     assert f["vout_before_v"] == pytest.approx(1.8, abs=1e-4)
 
 
+@pytest.mark.parametrize("zeta", [0.4, 0.6])
+def test_step_ringing_damping(tmp_path, zeta):
+    t, cols = waves.ring_wave(zeta=zeta, f_ring=50e3)
+    waves.write(tmp_path / "step.dat", t, cols)
+    f = figures("step_post.py", tmp_path)
+    assert f["damping"] == pytest.approx(zeta, abs=0.02)
+    assert f["ring_ratio"] == pytest.approx(np.exp(-zeta * np.pi / np.sqrt(1 - zeta ** 2)), rel=0.05)
+    assert f["ring_khz"] == pytest.approx(50.0, rel=0.05)
+
+
+def test_step_no_ringing(tmp_path):
+    # the plain exponential recovery never crosses its final value: no second lobe
+    t, cols = waves.step_wave()
+    waves.write(tmp_path / "step.dat", t, cols)
+    f = figures("step_post.py", tmp_path)
+    assert f["ring_ratio"] == 0.0 and "damping" not in f
+
+
 @pytest.mark.parametrize("first, second", [(0.08, 0.03), (0.03, 0.08)])
 def test_step_deepest_dip_in_either_order(tmp_path, first, second):
     # a first dip, then a separate second one after recovery: the deeper counts, and the
@@ -142,40 +160,40 @@ def test_step_fails_on_short_run(tmp_path):
 
 # ---- loop_post -------------------------------------------------------------------------
 def test_loop_crossover_and_margin(tmp_path):
-    t, cols = waves.loop_wave(fc=70e3)
+    t, cols = waves.loop_wave(fc=80e3)
     waves.write(tmp_path / "loop.dat", t, cols)
     f = figures("loop_post.py", tmp_path)
-    assert f["fc_khz"] == pytest.approx(70.0, rel=2e-3)       # read between 60 and 80 kHz
+    assert f["fc_khz"] == pytest.approx(80.0, rel=2e-3)       # read between 70 and 90 kHz
     assert f["pm_deg"] == pytest.approx(60.0, abs=0.2)
 
 
 def test_loop_margin_sign_and_gain_margin(tmp_path):
-    # phase falling through -180 at 300 kHz: PM at 70 kHz and GM between 280 and 400 kHz
+    # phase falling through -180 at 300 kHz: PM at 80 kHz and GM between 290 and 410 kHz
     ph = lambda f: -90.0 - 90.0 * f / 300e3
-    t, cols = waves.loop_wave(fc=70e3, phase_deg=ph)
+    t, cols = waves.loop_wave(fc=80e3, phase_deg=ph)
     waves.write(tmp_path / "loop.dat", t, cols)
     f = figures("loop_post.py", tmp_path)
-    assert f["pm_deg"] == pytest.approx(180 + ph(70e3), abs=0.5)
-    assert f["gm_db"] == pytest.approx(20 * np.log10(300e3 / 70e3), abs=0.3)
+    assert f["pm_deg"] == pytest.approx(180 + ph(80e3), abs=0.5)
+    assert f["gm_db"] == pytest.approx(20 * np.log10(300e3 / 80e3), abs=0.3)
 
 
 def test_loop_branch_taken_at_crossover(tmp_path):
     # the lowest tone's phase read 123 deg off (+3 deg), as at ss_hot, 5.0 V: the margin
     # is read on the branch of the tones around crossover, not the lowest tone's
-    ph = lambda f: np.where(f < 30e3, 3.0, -120.0)
-    t, cols = waves.loop_wave(fc=70e3, phase_deg=ph)
+    ph = lambda f: np.where(f < 20e3, 3.0, -120.0)
+    t, cols = waves.loop_wave(fc=80e3, phase_deg=ph)
     waves.write(tmp_path / "loop.dat", t, cols)
     f = figures("loop_post.py", tmp_path)
     assert f["pm_deg"] == pytest.approx(60.0, abs=0.2)
-    assert f["t_deg_20k"] == pytest.approx(3.0, abs=0.5)
+    assert f["t_deg_10k"] == pytest.approx(3.0, abs=0.5)
     assert "gm_db" not in f
 
 
 def test_loop_crossover_between_other_tones(tmp_path):
-    t, cols = waves.loop_wave(fc=170e3, phase_deg=lambda f: -135.0 + 0 * f)
+    t, cols = waves.loop_wave(fc=160e3, phase_deg=lambda f: -135.0 + 0 * f)
     waves.write(tmp_path / "loop.dat", t, cols)
     f = figures("loop_post.py", tmp_path)
-    assert f["fc_khz"] == pytest.approx(170.0, rel=2e-3)      # between 140 and 200 kHz
+    assert f["fc_khz"] == pytest.approx(160.0, rel=2e-3)      # between 150 and 170 kHz
     assert f["pm_deg"] == pytest.approx(45.0, abs=0.2)
 
 
@@ -188,7 +206,7 @@ def test_loop_swapped_columns_fail(tmp_path):
 
 
 def test_loop_fails_on_short_window(tmp_path):
-    t, cols = waves.loop_wave(t_end=90e-6)
+    t, cols = waves.loop_wave(t_end=120e-6)
     waves.write(tmp_path / "loop.dat", t, cols)
     rc, _, _ = post("loop_post.py", tmp_path)
     assert rc != 0
@@ -299,10 +317,10 @@ def test_restart_fails_on_missing_column(tmp_path):
 def test_loop_split_ramp_slope_and_vc_ripple(tmp_path):
     # VOUT and VOUTF as in the loop case; VC 1.2 V with a 20 mV triangle at 1 MHz and tones
     # of 10 uV; RAMP a 0.7 to 1.9 V sawtooth over 0.9 us of each 1 us period
-    t, cols = waves.loop_wave(fc=70e3, t_end=170e-6)
+    t, cols = waves.loop_wave(fc=70e3, t_end=170e-6, tones=waves.SPLIT_TONES)
     ph = (t * 1e6) % 1.0
     vc = 1.2 + 0.02 * (np.abs(ph - 0.5) - 0.25) * 2
-    for f in waves.TONES:
+    for f in waves.SPLIT_TONES:
         vc = vc + 1e-5 * np.sin(2 * np.pi * f * t)
     ramp = np.where(ph < 0.9, 0.7 + 1.2 * ph / 0.9, 1.9 - 1.2 * (ph - 0.9) / 0.1)
     cols.update({"v(xdut.vc)": vc, "v(xdut.ramp)": ramp})
@@ -317,7 +335,7 @@ def test_loop_split_ramp_slope_and_vc_ripple(tmp_path):
 
 
 def test_loop_split_fails_without_vc(tmp_path):
-    t, cols = waves.loop_wave(fc=70e3, t_end=170e-6)
+    t, cols = waves.loop_wave(fc=70e3, t_end=170e-6, tones=waves.SPLIT_TONES)
     waves.write(tmp_path / "loop_split.dat", t, cols)
     rc, _, _ = post("loop_split_post.py", tmp_path, {"SIGNOFF_VDD": "3.6"})
     assert rc != 0

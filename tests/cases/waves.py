@@ -54,6 +54,18 @@ def step_wave(dip=0.05, before=1.8, final=1.79, tau=2e-6, fall=1e-6, second_dip=
     return t, {"v(vout)": v}
 
 
+def ring_wave(zeta=0.3, f_ring=50e3, dip=0.04, level=1.79, ripple=5e-3):
+    """VOUT at `level`, and from the 40 us step a damped ring about it, level - dip'
+    exp(-sigma x) sin(omega x) (dip' so that the first lobe is about `dip` deep), with
+    switching ripple on top: successive lobes in the ratio exp(-sigma pi / omega)."""
+    t = grid(STEP_END)
+    w = 2 * np.pi * f_ring
+    sigma = zeta * w / np.sqrt(1 - zeta ** 2)
+    x = np.maximum(t - STEP_T, 0.0)
+    v = level - dip * np.exp(-sigma * x) * np.sin(w * x)
+    return t, {"v(vout)": v + ripple * np.sin(2 * np.pi * 1e6 * t)}
+
+
 def step_answer(dip=0.05, final=1.79, tau=2e-6, fall=1e-6, before=1.8):
     """Recovery: the exponential's last entry into final +- 2 %."""
     lo = before - dip
@@ -62,17 +74,18 @@ def step_answer(dip=0.05, final=1.79, tau=2e-6, fall=1e-6, before=1.8):
 
 
 # ---- loop ----------------------------------------------------------------------------
-TONES = np.array([20, 40, 60, 80, 100, 140, 200, 280, 400, 560]) * 1e3
+LOOP_TONES = np.array([10, 30, 50, 70, 90, 110, 130, 150, 170, 190, 210, 290, 410]) * 1e3
+SPLIT_TONES = np.array([20, 40, 60, 80, 100, 140, 200, 280, 400, 560]) * 1e3
 
 
-def loop_wave(fc=70e3, phase_deg=lambda f: -120.0 + 0 * f, amp=1e-3, t_end=110e-6,
-              ripple=5e-3, drift=2e3, swap=False):
+def loop_wave(fc=70e3, phase_deg=lambda f: -120.0 + 0 * f, amp=1e-3, t_end=140e-6,
+              ripple=5e-3, drift=2e3, swap=False, tones=LOOP_TONES):
     """VOUT = 1.8 V + the sum of the tones (+ 1 MHz ripple and a slow drift); VOUTF =
     -T(f) x VOUT's tone, with |T| = fc/f and the phase given (degrees)."""
     t = grid(t_end, 2.5e-9)
     y = np.full_like(t, 1.8) + drift * 1e-6 * t + ripple * np.sin(2 * np.pi * 1e6 * t)
     x = np.full_like(t, 1.8) + drift * 1e-6 * t + ripple * np.sin(2 * np.pi * 1e6 * t)
-    for f in TONES:
+    for f in tones:
         th = 2 * np.pi * f * t
         g = fc / f
         ph = np.radians(phase_deg(f))
