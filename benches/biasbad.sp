@@ -15,7 +15,7 @@ xf    swl VOUT 0 aw_filter
 rload VOUT 0 180
 .save v(VOUT) i(vil) v(SW) v(PG) v(xdut.BIAS_OK) v(xdut.xana.BEN) v(xdut.xana.SWEN) v(xdut.xana.SWENQ) v(xdut.xana.DP) v(xdut.xana.DN) v(IBIAS)
 .tran 5n 25u
-.options method=gear reltol=1e-3 vntol=10u abstol=1n
+.options method=gear reltol=1e-3 vntol=10u abstol=1n acct
 * ---- after RUN: no switching (SWEN, SWENQ, the switch commands DP and DN, SW), VOUT, PG
 .meas tran ben_min_v min v(xdut.xana.BEN) from=5u to=25u
 .meas tran swen_max_v max v(xdut.xana.SWEN) from=2u to=25u

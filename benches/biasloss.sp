@@ -9,7 +9,7 @@ biasloss.sp: IBIAS removed while running
 vin   CELL 0 {vdd}
 .save v(VOUT) i(vil) v(xdut.SWENQ) v(xdut.GN) v(xdut.GP) v(VIN) v(BIAS_OK) v(SS_DONE)
 .tran 5n {t_off + 25u}
-.options method=gear reltol=1e-3 vntol=10u abstol=1n
+.options method=gear reltol=1e-3 vntol=10u abstol=1n acct
 * ---- switches off (SWENQ), PG low (BIAS_OK: the sequencer's pg is pg_q and ss_done and
 *      bias_ok), VOUT, the inductor current, the gates from 3 us after the pin opens
 .meas tran t_sw when v(xdut.SWENQ)={vdd/2} fall=1 td={t_off}

@@ -9,7 +9,7 @@ clkloss.sp: CLK stopped high or low while running
 vin   CELL 0 {vdd}
 .save v(VOUT) i(vil) v(SS_DONE) v(xdut.SWENQ) v(xdut.GN) v(xdut.GP) v(VIN) v(xdut.SS)
 .tran 5n {t_last + 50u}
-.options method=gear reltol=1e-3 vntol=10u abstol=1n
+.options method=gear reltol=1e-3 vntol=10u abstol=1n acct
 * ---- from the last edge: switches off (SWENQ), PG low (SS_DONE: the sequencer's pg is
 *      pg_q and ss_done and bias_ok), VOUT, the inductor current, the gates after the trip
 .meas tran t_trip when v(xdut.SWENQ)={vdd/2} fall=1 td={t_last}

@@ -12,6 +12,7 @@ iload  VOUTF 0 0.1
 .options method=gear reltol=3e-3 vntol=10u abstol=1n
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata eff.dat v(VIN) i(vin) v(cinx) v(VDDD) i(vddd) v(VOUTF) v(xf.nl) v(xf.nc)

@@ -9,7 +9,7 @@ rsw   SW 0 1meg
 .save i(vin) i(vddd) v(SW) v(xdut.xana.SWEN)
 * ---- VIN and VDDD together over 20 us after SWEN; bench sources not counted
 .tran 5n 40u
-.options method=gear reltol=1e-3 abstol=1p
+.options method=gear reltol=1e-3 abstol=1p acct
 .meas tran i_vin avg i(vin) from=20u to=40u
 .meas tran i_vddd avg i(vddd) from=20u to=40u
 .meas tran iq_ua param='-(i_vin + i_vddd)*1e6'

@@ -22,6 +22,7 @@ vt10 t9   VOUTF sin(0 0.6m 560k)
 .options method=gear reltol=1e-3 vntol=10u abstol=1n
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata loop_split.dat v(VOUT) v(VOUTF) v(xdut.VC) v(xdut.RAMP)

@@ -11,7 +11,7 @@ rload VOUT 0 180
 .save i(vin) i(vddd) v(SW)
 * ---- VIN and VDDD together, averaged over 20 us; bench sources not counted
 .tran 5n 30u
-.options method=gear reltol=1e-3 abstol=1p
+.options method=gear reltol=1e-3 abstol=1p acct
 .meas tran i_vin avg i(vin) from=10u to=30u
 .meas tran i_vddd avg i(vddd) from=10u to=30u
 .meas tran iin_ua param='-(i_vin + i_vddd)*1e6'

@@ -8,7 +8,7 @@ rsw   SW 0 1meg
 rout  VOUT 0 180
 .save v(PG) v(xdut.SS_DONE)
 .tran 5n 40u
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 acct
 .meas tran pg_max_v max v(PG) from=1u to=40u
 .meas tran ss_done_max_v max v(xdut.SS_DONE) from=1u to=40u
 .end

@@ -13,6 +13,7 @@ iload  VOUTF 0 pwl(0 0.02 40u 0.02 40.1u 0.2)
 .options method=gear reltol=3e-3 vntol=10u abstol=1n
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat v(VOUT)

@@ -9,7 +9,7 @@ vdddloss.sp: VDDD removed while running
 vin   CELL 0 {vdd}
 .save v(VOUT) i(vil) v(xdut.SWENQ) v(xdut.GN) v(xdut.GP) v(VIN) v(xdut.BEN) v(xdut.SWEN) v(xdut.CLKH)
 .tran 5n {t_off + 50u}
-.options method=gear reltol=1e-3 vntol=10u abstol=1n
+.options method=gear reltol=1e-3 vntol=10u abstol=1n acct
 * ---- switches off (SWENQ), VOUT, the inductor current, the gates, the shifters forced low
 .meas tran t_sw when v(xdut.SWENQ)={vdd/2} fall=1 td={t_off}
 .meas tran sw_off_us param='(t_sw - t_off)*1e6'

@@ -23,7 +23,7 @@ vl1   CELL1 0 pwl(0 0 10u 5.0)
 xls1  0 0 0 sd1 bo1 ben1 benb1 swen1 swenb1 clkh1 0 0 VDDD CELL1 0 aw_ls
 .save v(SW) v(VOUT) i(vin) i(vl0) i(vl1) v(VIN) v(xdut.BEN) v(xdut.SWEN) v(xdut.CLKH) v(xdut.GP) v(xdut.GN)
 .tran 5n 40u
-.options method=gear reltol=1e-3 abstol=1p
+.options method=gear reltol=1e-3 abstol=1p acct
 * ---- the outputs forced low over the ramp and once VIN is past 2.3 V (5 us), SW static,
 *      currents over the last 10 us (VIN settled at 5.0 V)
 .meas tran ben_max max v(xdut.BEN) from=0 to=40u

@@ -34,6 +34,7 @@ save v(gp) v(gn) v(blank) v(vin) v(sw) v(tg) v(tgp)
 * 0.5 ns step ceiling: dead times read 0.3 ns lower than at 0.1 ns, in 3.7 times less time
 * (notes/failures.md, "CI over its time")
 tran 0.1n 5.6u 0 0.5n
+rusage all
 let vtn_v = v(tg)[0]
 let vtp_v = v(tgp)[0]
 let vin_v = v(vin)[0]
