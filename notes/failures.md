@@ -363,6 +363,51 @@ one run folder for the block group).
   aw_dt's timed delay (484ed72) put tt at 66.6 kHz (2.7 V) and 92.4 kHz (5.0 V) in the
   local CI of a8fcb7d, a ratio of 1.39; the same reasoning holds.
 
+### The loop bench's tones shared bins (design review E5)
+- Symptom: the ten tones on multiples of 20 kHz, read over 50 us, gave margins that moved by
+  up to 8 deg between two CIs with only aw_dt changed (tt, 5.0 V: 71.47 and 78.52 deg), and
+  nothing between the 20 and 40 kHz tones, where the filter resonates.
+- Cause: the sum and difference of two multiples of 20 kHz is a third one, so the
+  modulator's intermodulation of one pair fell on another tone's bin, and the window held
+  one period of the lowest tone.
+- Fix: thirteen tones on odd multiples of 10 kHz (10 to 210 kHz, 290 and 410 kHz) over a
+  100 us window after 40 us. Every second-order product and every switching sideband
+  1 MHz - f then lands on an even multiple, between the tones. At tt, 2.7 V (run folders
+  build/me/r/x_lp1_tt_27 and x_lp2_tt_27 of this machine, `signoff sim` with the new deck
+  at each tolerance): fc 66.5 kHz and 71.9 deg at reltol 1e-3 with a 5 ns ceiling, the
+  tones above crossover within 0.3 dB and 2 deg of the averaged loop model. Reading the
+  same run from 20 or 30 us instead of 40 us moved the margin by 2.0 and 0.2 deg, so 40 us
+  of settling stays. The 10 kHz tone, one period in the window and a fifth of it on VOUT,
+  read 9.5 dB and -45 deg against the model's 14.8 dB and -58 deg; it is not used.
+- Tolerance: one run at 1e-3 and 5 ns took 756 s with eight simulations on the machine
+  (over the 12 minutes a run may take). At ff_cold, 2.7 V, the least margin of the CI:
+  1e-3 and 5 ns 54.3 kHz and 55.19 deg in 678 s, 2e-3 and 20 ns 52.6 kHz and 52.78 deg in
+  334 s (run folders x_lp1_ff_cold_fc27, x_lp2_ff_cold_fc27); at tt, 2.7 V 67.0 kHz and
+  70.24 deg in 312 s. At 3e-3 the tones above crossover scattered by 2 dB (tt, 2.7 V:
+  -6.1, -5.8, -8.2, -7.8 dB at 110 to 170 kHz) and fc read 79.7 kHz; trapezoidal
+  integration at 1e-3 read 68.4 kHz and 72.4 deg in 354 s. The bench runs at 2e-3 with a
+  20 ns ceiling: within 2.4 deg of 1e-3, reading lower. The new tones read 3.6 deg under
+  the old ones' 58.77 deg at ff_cold, 2.7 V.
+
+### The switch node's edges fall inside one time step
+- Symptom: `vout` at tt (reltol 3e-3, 20 ns ceiling, run folder build/me/r/x_eg20_tt):
+  after the first microseconds SW crosses VIN/2 in a single 20 ns step at every edge, with
+  no time point on the edge; GN falls, GP falls and SW rises from 0.012 to 3.607 V within
+  one step, so the dead time and the body diode's conduction are not resolved. The
+  trapezoidal rule at the same settings (x_et20_tt) crossed in one step too and then rang
+  from step to step (SW 3.605, 3.619, 3.604 V).
+- Cause: the comparator's and the drivers' edges are internal, so no breakpoint falls on
+  them, and at trtol 7 with these tolerances the truncation error of one long step across
+  the edge is accepted: Newton lands on the state after the edge.
+- Consequence: the averages that the rows read (VOUT, the duty through the loop) hold,
+  since the loop closes around the quantised duty, but each edge's timing is rounded to the
+  step grid. That rounding is the noise floor of the loop bench's tones (2e-3 against 1e-3
+  above). The efficiency bench runs at the same settings, so its dead-time losses are
+  likely not resolved either (not checked apart; its 95.58 % agrees with the model's,
+  which carries them as a term).
+- Fix: none yet; resolving every edge would take a step ceiling near 1 ns, about ten
+  times the sign-off's time. The dead-time rows are read by `dtdrv` with a 0.5 ns ceiling.
+
 ### A whole sign-off run beside design runs did not end in time
 - Symptom: a `bash .ci/run` on a clean clone, started while six design simulations shared
   the 8 cores, had printed only `step` and four `loop` runs after 45 minutes.
