@@ -33,7 +33,7 @@ XN4P GN n3 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=256 l=0.5 nf=16 ad=74 as=74 pd
 XN4N GN n3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=512 l=0.5 nf=32 ad=149 as=149 pd=19 ps=52 $ x128: turns MN off fast and holds GN low against SW dV/dt through Cgd
 
 * ---- pre-bias mode (doc/design.md, "aw_drv"): PBM high holds MN off. Set by the idle
-*      timer, cleared at the end of an N window with no rise of SW (continuous conduction).
+*      timer, cleared at the end of an N window, opened by a P pulse, with no rise of SW.
 * SW sense: pass NMOS (gate VIN: swl <= VIN - Vt, no gate overstress downstream)
 XBSP swl VIN SW GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass: swl follows SW from -0.8 V to VIN - Vt
 XBMD dcmn swl dms GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ SW high: pulls dcmn low (trip near Vt, 0.6 to 0.9 V)
@@ -44,7 +44,7 @@ XBEVP ev dcmn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 XBEVN ev dcmn GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ ev = SW high
 * DN delayed by about 30 ns (blanking after SW falls, and the end-of-window pulse), its RC edge
 *   squared by three inverters (logic fed by a slow edge saw overlapping thresholds: a false
-*   end-of-window pulse), then DNR a few ns later so that F is reset only after that pulse
+*   end-of-window pulse); dx3, DND inverted, opens F's reset only once that pulse has closed
 XBDIP dnb DN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DN inverted
 XBDIN dnb DN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ DN inverted
 XBRDL dnb dr GND sky130_fd_pr__res_high_po_0p35 l=100 $ 100 k into about 0.3 pF: 30 ns
@@ -55,32 +55,48 @@ XBD3P dx2 dx1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 XBD3N dx2 dx1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ squares the RC edge
 XBD4P dnd dx2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DND = DN delayed 30 ns, sharp edges
 XBD4N dnd dx2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ DND = DN delayed 30 ns, sharp edges
-XBD5P dx3 dnd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow pair: DNR a few ns after DND
-XBD5N dx3 dnd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow pair
-XBD6P dnr dx3 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ DNR: resets F only after the end-of-window pulse has closed
-XBD6N dnr dx3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ DNR
-* F: SW rose in this N window. Set by NAND3(ev, DN, DND) low; reset while DNR is low
+XBD5P dx3 dnd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dx3 = DND inverted: high once the end-of-window pulse has closed
+XBD5N dx3 dnd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ dx3 = DND inverted
+* window flag's set: sn = NAND3(ev, DN, DND) low while SW is high after the blanking
 XBS1P sn ev VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3
 XBS2P sn DN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3
 XBS3P sn dnd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3
 XBS1N sn ev pk3 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 stack
 XBS2N pk3 DN pk4 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 stack
 XBS3N pk4 dnd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 stack
-XBF1P f sn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ F = NAND(sn, fb)
-XBF2P f fb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ F = NAND(sn, fb)
-XBF1N f sn pk7 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ F = NAND(sn, fb)
-XBF2N pk7 fb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ F = NAND(sn, fb)
-XBG1P fb dnr VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FB = NAND(DNR, F): DNR low resets F
-XBG2P fb f VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FB = NAND(DNR, F)
-XBG1N fb dnr pk8 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FB = NAND(DNR, F)
-XBG2N pk8 f GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FB = NAND(DND, F)
+* ---- mode state on capacitors
+* F and PBM each sit on 1 pF, written by 4 um switches and refreshed by a weak keeper. The
+*   keeper moves its node by at most 0.3 V in a 20 ns simulator step, far short of the
+*   readout's threshold, so each step has one solution and the state changes only through a
+*   switch an input has turned on. A regenerative latch of any strength offers its other
+*   state as a second solution of every long step.
+* F's reset, rst = DP and not DND: a P pulse opens a new window once the end-of-window pulse
+*   of the window before has closed. Idling and the wait for the first pulse never reset F.
+XBRS1P rstb DP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND(DP, dx3)
+XBRS2P rstb dx3 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND(DP, dx3)
+XBRS1N rstb DP pk9 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND stack
+XBRS2N pk9 dx3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND stack
+XBRIP rst rstb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rst: drives the 4 um reset switch
+XBRIN rst rstb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rst
+* F high: this window cannot clear the mode (SW rose after the blanking, or no P pulse has
+*   opened it since switching idled)
+XBFS f sn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ set: sn low (SW high in the window), 1 pF in under 10 ns
+XBFI f tn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ set while idle (tn low), a level held by the sequence
+XBFR f rst GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reset: rst high, 1 pF in under 10 ns at 2.7 V
+XBCF f GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: the state
+XBFOP fb f VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ readout fb = not F
+XBFON fb f GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ readout
+XBFKP f fb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, 1 to 6 uA: holds F against leakage only
+XBFKN f fb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, 2 to 20 uA: 0.3 V in 20 ns at most
 * end of a window with no rise of SW: en = NAND3(dnb, DND, FB) low for about 30 ns after DN falls
-XBE1P en dnb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3
-XBE2P en dnd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3
-XBE3P en fb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3
-XBE1N en dnb pk5 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 stack
-XBE2N pk5 dnd pk6 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 stack
-XBE3N pk6 fb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 stack
+XBE1P en dnb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3: dnb low holds en high through the window
+XBE2P en dnd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3
+XBE3P en fb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3: fb low (F set) holds en high
+XBE1N en dnb pk5 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three
+XBE2N pk5 dnd pk6 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 stack
+XBE3N pk6 fb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 stack
+XBENP enb en VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enb drives the 4 um clear switch
+XBENN enb en GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enb
 * idle timer: DP and DN both low charges tmr by a weak PMOS into 0.58 pF (VIN/2 after 0.13 to 0.45 us)
 XBIP1 idp DP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR2(DP, DN) series PMOS
 XBIP2 idle DN idp VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR2 series PMOS
@@ -91,25 +107,19 @@ XBBN busy idle GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 
 XBTP tmr busy VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak charge while idle: tmr reaches VIN/2 after 0.1 to 0.5 us, far above the 5 to 25 ns dead times
 XBTN tmr busy GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties tmr at once while switching
 XBCT tmr GND sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF timing cap
-XBTIP tn tmr VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tn low once tmr passes VIN/2
-XBTIN tn tmr GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ tn low once tmr passes VIN/2
-* PBM latch: pbm = NAND(tn, pbmb), pbmb = NAND(en, pbm). tn low sets it (idle), en low clears it.
-*   two DC solutions while switching runs: a running bench sets PBM low by its own .ic;
-*   from shutdown the charged idle timer sets it at the operating point
-XBP1P pbm tn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pbm = NAND(tn, pbmb), weak
-XBP2P pbm pbmb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pbm = NAND(tn, pbmb), weak
-XBP1N pbm tn pk1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND stack
-XBP2N pk1 pbmb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND stack
-XBQ1P pbmb en VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbmb = NAND(en, pbm), strong
-XBQ2P pbmb pbm VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbmb = NAND(en, pbm), strong
-XBQ1N pbmb en pk2 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND stack
-XBQ2N pk2 pbm GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND stack
-* latch nodes: 0.2 pF each, so that a fast edge nearby (or a long simulator step across one)
-*   cannot flip a state held only by minimum gates
-XBCF f GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF on F
-XBCG fb GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF on FB
-XBCP pbm GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF on PBM
-XBCQ pbmb GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF on PBMB
+XBTIP tn tmr VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tn low once tmr passes VIN/2; drives two 4 um set switches
+XBTIN tn tmr GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tn
+* PBM high: pre-bias mode, MN held off. Set and held set while idle (tn low), cleared by en low
+*   at the end of a window that F lets count. With switching running and neither input active
+*   both states are kept: a running bench sets PBM low by its own .ic; from shutdown the charged
+*   idle timer sets PBM and F at the operating point.
+XBPS pbm tn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ set: tn low, 1 pF in under 10 ns
+XBPR pbm enb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clear: enb high for 30 ns, 1 pF in under 10 ns at 2.7 V
+XBCP pbm GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: the state
+XBPOP pbmb pbm VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ readout pbmb = not PBM, into the GN NAND's 8 um gates
+XBPON pbmb pbm GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ readout
+XBPKP pbm pbmb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, 1 to 6 uA: holds PBM against leakage only
+XBPKN pbm pbmb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, 2 to 20 uA: 0.3 V in 20 ns at most
 * ---- SW snubber: in discontinuous conduction (pre-bias mode, the first cycles of a wake) the
 *   inductor rings with the switch node's junction capacitance once its current is zero:
 *   about 11 MHz, 45 pF, Z0 = sqrt(4.7 uH / 45 pF) = 320 ohm, barely damped. An RC of Z0 and

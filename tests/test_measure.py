@@ -295,6 +295,44 @@ def test_restart_fails_on_missing_column(tmp_path):
     assert rc != 0
 
 
+# ---- runtoggle_post --------------------------------------------------------------------
+def test_runtoggle_figures(tmp_path):
+    # the deeper dip and sink before RUN's fall must not count
+    t, cols = waves.runtoggle_wave()
+    waves.write(tmp_path / "runtoggle.dat", t, cols)
+    f = figures("runtoggle_post.py", tmp_path)
+    assert f["vout_at_fall_v"] == pytest.approx(0.6, abs=1e-3)
+    assert f["il_min_a"] == pytest.approx(-0.1, abs=1e-3)
+    assert f["drop_mv"] == pytest.approx(20.0, abs=0.05)
+    assert f["vout_final_v"] == pytest.approx(1.8, abs=2e-4)
+    assert f["settle_us"] == pytest.approx(waves.runtoggle_settle() * 1e6, abs=0.02)
+    assert f["overshoot_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert f["first_pulse_us"] == pytest.approx(33.0, abs=0.01)
+    assert f["mn_on_us"] == pytest.approx(38.0, abs=0.01)
+
+
+def test_runtoggle_rising_output_has_no_drop(tmp_path):
+    t, cols = waves.runtoggle_wave(droop=-0.05, sinks=((90e-6, -0.3),))
+    waves.write(tmp_path / "runtoggle.dat", t, cols)
+    f = figures("runtoggle_post.py", tmp_path)
+    assert f["drop_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert f["il_min_a"] == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_runtoggle_fails_on_missing_and_short(tmp_path):
+    rc, _, _ = post("runtoggle_post.py", tmp_path)
+    assert rc != 0
+    t, cols = waves.runtoggle_wave()
+    del cols["i(vil)"]
+    waves.write(tmp_path / "runtoggle.dat", t, cols)
+    rc, _, _ = post("runtoggle_post.py", tmp_path)
+    assert rc != 0
+    t, cols = waves.runtoggle_wave(t_end=150e-6)
+    waves.write(tmp_path / "runtoggle.dat", t, cols)
+    rc, _, _ = post("runtoggle_post.py", tmp_path)
+    assert rc != 0
+
+
 # ---- loop_split_post -------------------------------------------------------------------
 def test_loop_split_ramp_slope_and_vc_ripple(tmp_path):
     # VOUT and VOUTF as in the loop case; VC 1.2 V with a 20 mV triangle at 1 MHz and tones

@@ -183,3 +183,45 @@ def eff_answer(i_in=0.0525, i_vddd=50e-6, il=(0.10, 0.12), vin=3.6, vddd=1.8, vo
     inductor's stored energy gained in the window."""
     stored = 0.5 * EFF_L * (il[1] ** 2 - il[0] ** 2) / 20e-6
     return vout * 0.1 / (vin * i_in + vddd * i_vddd - stored) * 100
+
+
+# ---- RUN toggle ----------------------------------------------------------------------
+TOGGLE_FALL, TOGGLE_RISE, TOGGLE_END = 42e-6, 62e-6, 200e-6
+
+
+def runtoggle_wave(v_fall=0.6, droop=0.02, t_low=95e-6, peak=1.7, final=1.8, tau=10e-6,
+                   t_peak=165e-6, sinks=((20e-6, -0.25), (90e-6, -0.1)), t_mn=100e-6,
+                   vin=3.6, t_end=TOGGLE_END):
+    """VOUT 0 until 12 us, a line to v_fall at RUN's fall (42 us) with a deeper dip at 30 us,
+    a line down by `droop` to t_low, a line up to `peak` at t_peak, then an exponential to
+    `final`. I(L) 0 with Gaussian excursions (time, value); DP 300 ns each us from 95 us;
+    the pre-bias latch (pbm) at VIN until t_mn."""
+    t = grid(t_end)
+    v = np.zeros_like(t)
+    up = (t >= 12e-6) & (t < TOGGLE_FALL)
+    v[up] = v_fall * (t[up] - 12e-6) / (TOGGLE_FALL - 12e-6)
+    v -= 0.1 * np.exp(-((t - 30e-6) / 0.5e-6) ** 2) * (t < TOGGLE_FALL)
+    down = (t >= TOGGLE_FALL) & (t < t_low)
+    v[down] = v_fall - droop * (t[down] - TOGGLE_FALL) / (t_low - TOGGLE_FALL)
+    low = v_fall - droop
+    rise = (t >= t_low) & (t < t_peak)
+    v[rise] = low + (peak - low) * (t[rise] - t_low) / (t_peak - t_low)
+    tail = t >= t_peak
+    v[tail] = final + (peak - final) * np.exp(-(t[tail] - t_peak) / tau)
+    il = np.zeros_like(t)
+    for at, value in sinks:
+        il += value * np.exp(-((t - at) / 0.5e-6) ** 2)
+    cols = {
+        "v(vout)": v,
+        "i(vil)": il,
+        "v(xdut.xana.ss)": np.zeros_like(t),
+        "v(xdut.xana.dp)": pulses(t, 95e-6, 1e-6, 0.3e-6, first=0.0025e-6, high=vin),
+        "v(xdut.xana.xdrv.pbm)": np.where(t >= t_mn, 0.0, vin),
+        "v(xdut.xana.xdrv.f)": np.zeros_like(t),
+    }
+    return t, cols
+
+
+def runtoggle_settle(peak=1.7, final=1.8, tau=10e-6, t_peak=165e-6):
+    """The second wake's settling from RUN's second rise: the tail's entry into 2 %."""
+    return t_peak + tau * np.log(abs(final - peak) / (0.02 * final)) - TOGGLE_RISE

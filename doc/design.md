@@ -106,18 +106,33 @@ AD = AS = 0.29 W, PD = PS = 2 (W + 0.29).
 
 Pre-bias mode (design review R8, case C1): after switching has been idle (DP and DN both
 low for 0.13 to 0.45 us: SWEN low, or shutdown), MN stays off (PBM high) until an N window
-(DN high) ends in which SW never rose above about 0.8 V after a 30 ns blanking: the
+that a P pulse opened ends without SW rising above about 0.8 V after a 30 ns blanking: the
 inductor current stayed positive on MN's body diode through the whole off time, that is,
 continuous conduction. In discontinuous conduction the current reaches zero and SW rings
 toward 2 VOUT, so a start into a charged, lightly loaded output runs on MN's body diode and
 cannot sink current; a start from 0 V reaches continuous conduction within the first
-microseconds of the soft-start ramp, so MN is on long before the ramp ends and nothing
-changes at SSDONE. Once MN is on, SW stays low in every N window and the mode holds until
-switching stops. With switching running the latch has two DC solutions: the steady-state
-benches start it with PBM low (benches/running.spice's initial state); a start from shutdown
-sets it through the idle timer right after the operating point. A 320 ohm, 45 pF snubber
-from SW damps the ring of the inductor with the node's capacitance (about 11 MHz) in
-discontinuous conduction, at C VIN^2 f = 0.6 mW at 3.6 V.
+microseconds of the ramp, so MN is on long before the ramp ends and nothing changes at
+SSDONE. Once MN is on, SW stays low in every N window and the mode holds until switching
+stops.
+
+Two flags hold the decision. F marks a window that cannot clear the mode: it is set when SW
+rises in the window and held set while idle, and only a P pulse (DP high once the previous
+end-of-window pulse has closed) resets it. The wait for the first pulse after a start (DN
+high for tens of microseconds) therefore never counts as a window, even with VOUT below the
+0.8 V detector threshold. PBM is set while idle and cleared by the end-of-window pulse EN of
+a window that F lets count.
+
+Each flag is a 1 pF capacitor written by 4 um switches (under 10 ns) and refreshed by a keeper
+of 1 to 20 uA, which moves the node by at most 0.3 V in a 20 ns simulator step. A
+regenerative latch offers its other state as a second solution of every long simulator step,
+and Newton reached it with no input moving (notes/failures.md, "The pre-bias latch jumped
+state with its inputs static"). With the capacitor and weak keeper, each step has one
+solution, and the state changes only through a switch that an input has turned on. With
+switching running and neither input active both states are kept: the steady-state benches
+start PBM low (benches/running.spice's initial state), and a start from shutdown sets PBM and
+F through the idle timer at the operating point. A 320 ohm, 45 pF snubber from SW damps the
+ring of the inductor with the node's capacitance (about 11 MHz) in discontinuous conduction,
+at C VIN^2 f = 0.6 mW at 3.6 V.
 
 ## 7. aw_seq: the wake-up sequencer
 
