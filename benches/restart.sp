@@ -9,8 +9,9 @@ vil   SW swl 0
 xf    swl VOUT 0 aw_filter
 .ic v(VOUT)=1.8
 .save v(VOUT) i(vil) v(xdut.xana.SSDONE) v(xdut.xana.DP) v(xdut.xana.xdrv.pbm) v(xdut.xana.xdrv.f)
-* ---- on until the loop has taken over at every corner (first pulses 110 to 145 us)
-.tran 20n 158u
+* ---- first pulses 93 to 132 us after RUN over the corners and inputs; 148 us leaves 14
+*      periods of the loop after the latest (ss_cold, 2.7 V)
+.tran 20n 148u
 .options method=gear reltol=3e-3 vntol=10u abstol=1n
 .control
 run

@@ -141,3 +141,21 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - minor
      - none needed: the buffer was stable with its real load
      - ``benches/blocks/ramp_load.sp`` at every locked corner and the crossings: phase margin at least 79.7 deg, gain margin at least 20.8 dB, with the real preset and running loads; the preset settles within 2.2 mV in 2 us (target 10 mV), so ``ramp_preset`` is closed too (doc/blocks.md, doc/crossings.md). Closed
+   * - E7
+     - aw_drv's pre-bias latch changes state with no input moving at trtol 7 and 20 ns steps:
+       RUN dropped 40 us into a wake at tt, 10 mA and raised 20 us later, MN on for 8 us with
+       no pulse, I(L) -0.61 A, VOUT 0.60 to 0.17 V; ``restart`` held only at trtol 1 and 5 ns
+     - critical
+     - any regenerative latch offers its other state as a second solution of a long step,
+       and the truncation test passes a one-step jump at trtol 7 (a W 4 symmetric latch
+       jumped too); the window flag F and PBM each on 1 pF, written by 4 um switches and
+       refreshed by a keeper of 1 to 20 uA (0.3 V in 20 ns at most), so each step has one
+       solution; F reset only by a P pulse and held set while idle, so the wait for the first
+       pulse never counts as a window (notes/failures.md)
+     - ``restart`` at trtol 7 and 20 ns, tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V: I(L)
+       -3.0 to -5.8 mA, dip 0.03 to 0.05 mV, MN off throughout; ``runtoggle`` (rows
+       runtoggle_no_sink, runtoggle_no_drop, runtoggle_second_wake) at tt, ss_cold and
+       ff_cold: I(L) -0.05 to -0.12 A, drop 5.9 to 14.1 mV, second wake 88.8 to 119.0 us;
+       ``wake`` at tt: 109.06 and 109.78 us, overshoot 0.101 and 0.141 %; ``drv_prebias``
+       at all five corners (``signoff sim``, run folders build/runs). Closed on these runs,
+       not yet in a CI run

@@ -70,10 +70,13 @@ protection rows (design review R9 to R11, D1: clock stopped high or low at 10 an
 VDDD lost while running, VIN ramped without VDDD, IBIAS missing, low or opened) are all
 met: VOUT 1.031 to 1.851 V with the clock lost (limit 1.854 V), |I(L)| at most 0.409 A, PG
 low 1.83 to 2.37 us after the last clock edge, every switch off. Restart into a charged
-output (design review C1) at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V: lowest I(L) -3.6
-to -6.2 mA (limit -0.3 A), dip 0.03 to 0.05 mV, at ngspice's trtol 1 with a 5 ns step
-ceiling (without it, aw_drv's mode latch jumped state across quiet 20 ns steps with no
-input moving: notes/failures.md, "Restart's mode latch jumped at trtol 1"). dtdrv over 30
+output (design review C1) at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V, at the sign-off's
+trtol 7 and 20 ns steps since aw_drv's mode flags sit on capacitors (design review E7):
+lowest I(L) -3.0 to -5.8 mA (limit -0.3 A), dip 0.03 to 0.05 mV, MN held off throughout
+(`signoff sim ... restart`, run folders build/runs/rs_*, read to 148 us). The RUN toggle
+of design review E7 (`runtoggle`, 10 mA) at tt, ss_cold and ff_cold: lowest I(L) -0.05 to
+-0.12 A (the forced-PWM valley once regulating), VOUT at most 14.1 mV below its value at
+RUN's fall, second wake 88.8 to 119.0 us. dtdrv over 30
 mismatch samples at tt, ss_hot and ff_cold, with aw_dt's dead time set by a bias current
 since 484ed72: least dead time 7.26 ns (ff_cold; 2.60 ns before), highest duty 89.23 %
 (ff_cold; limit 90 %), gates never both on. Out of reach after three recorded attempts:

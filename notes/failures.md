@@ -798,6 +798,79 @@ block bench is named.
   pulse, lowest I(L) -3.6 to -6.2 mA, dip 0.03 to 0.05 mV, 9.6 to 13.5 minutes a run with
   eight side by side (up to 11 before).
 
+### The pre-bias latch jumped state with its inputs static (design review E7)
+- Symptom: design review E7's RUN toggle (RUN dropped 40 us into a wake at tt, 10 mA, raised
+  20 us later) at the sign-off's trtol 7 and 20 ns: PBM fell in one step with DN, EN, F and SW
+  static, MN on for 8 us, I(L) -0.61 A, VOUT 0.60 to 0.17 V. The same jump at 13.69 us in the
+  first wake. `restart` only held at trtol 1 with a 5 ns ceiling.
+- Seen with every node saved (the toggle deck to 16 us, tt, run folder build/exp/j16all):
+  F jumped 3.60 to 0.25 V in one 20 ns step at 13.653 us, the step after BLANK's end had
+  moved aw_ramp's node na by 2.06 V, and PBM, PBMB, n1 to n3, GN and aw_dt's GN sensing all
+  jumped together in the next step (13.673 us). F had already jumped three times before
+  (9.55, 12.65, 12.68 us). Every jump followed a large real edge elsewhere by one step. The
+  same deck with a 5 ns ceiling (t7c5) or at trtol 1 (t1c20) kept both latches; with a 10 ns
+  ceiling (t7c10) PBM jumped at 10.63 us, one step after BLANK fell.
+- Cause: a regenerative latch with no input active has two solutions of each implicit step
+  once its regenerative current can slew its node past threshold within the step (0.2 pF by
+  1 mA: under 1 ns). Newton, started from a predictor stretched across the edge of the step
+  before, reaches the other one. ngspice's truncation test cannot reject it: the charge
+  tolerance scales with the node's own current, so a one-step jump of any size after equal
+  steps h passes with a new step of h sqrt(40.5 trtol reltol) = 0.95 h at trtol 7 and
+  reltol 3e-3 (accepted above 0.9 h) and 0.36 h at trtol 1 (rejected). That is why trtol 1
+  and a 5 ns ceiling hid it.
+- Fix: F and PBM each on 1 pF, written by 4 um switches (under 10 ns) and refreshed by a
+  W 0.42 L 20 keeper (1 to 20 uA, 0.3 V in 20 ns at most). Each step then has one solution,
+  and a state changes only through a switch an input has turned on. The same deck ran to
+  16 us without a jump (c16). `restart`, `runtoggle` and `wake` at trtol 7 and 20 ns below.
+
+### A strong, symmetric latch jumped as well
+- Symptom: both latches redrawn as symmetric NAND pairs of W 4 (about 0.7 mS either way,
+  40 times the old weak side), 0.2 pF on each node: F, PBM and the GN chain jumped together in
+  one 20 ns step at 11.63 us of the same deck, one step after BLANK fell (run folder
+  build/exp/n16). F also jumped and came back at 13.67 us.
+- Cause: strength shortens the time the latch needs to cross, so the second solution exists
+  for more steps, not fewer (previous note).
+- Fix: not kept; the state went onto capacitors with weak keepers.
+
+### The wait for the first pulse counted as a window
+- Symptom (from the logic): F was reset whenever DN was low (DNR) and set only by SW rising
+  above about 0.8 V. After RUN low, F was reset; in the wait for the first pulse (DN high for
+  30 us and more) SW sat at VOUT. With VOUT below the 0.8 V detector, as after the toggle
+  (0.47 to 0.77 V), the first DN fall fired EN and cleared PBM at the first pulse, before any
+  window had shown continuous conduction. The review's run of the old latch at trtol 1 and
+  5 ns (I(L) -0.114 A at 100 us and falling) fits this; it was not rerun.
+- Fix: F reset only by a P pulse (DP high once DND has fallen) and held set while idle, so
+  idling and the wait never count. In `runtoggle` MN is let on 2 to 10 us after the second
+  wake's first pulse, once the current is continuous.
+
+### The window flag's set gate went missing in the rewrite
+- Symptom: `drv_prebias` at tt with the first rewrite: cleared_in_ccm 0, gn_on_after 0; F
+  stuck near 1.7 V, sn at 1.5 to 2.5 V whatever SW did.
+- Cause: the NAND3 that makes sn fell inside the replaced block, so sn floated.
+- Fix: the NAND3 restored; `drv_prebias` at all five corners: set after idle, no false clear
+  in the 18 discontinuous windows, cleared in continuous conduction, GN on after
+  (build/runs/drvpb_all).
+
+### Restart back at the sign-off's settings
+- `restart` with the capacitor flags, trtol 7 and a 20 ns ceiling (`signoff sim
+  signoff/aarwake.toml restart --corner C --at vdd=V`, run folders build/runs/rs_*): MN held
+  off at all eight points, first pulses 92.6 to 131.6 us after RUN. The figures are set at
+  the first pulse (dip) and by the ring of each discontinuous period (I(L)), so the run ends
+  at 148 us, 14 periods after the latest first pulse. The 158 us runs read to 148 us give the
+  same figures but at ss_cold, 2.7 V (-3.9 mA at 158 us against -3.0 mA at 148 us: the ring
+  grows with the pulses), and a 148 us run there (rs148_ss_cold_2.7) reads exactly that.
+- At the worst corners, old (trtol 7 before the 5 ns ceiling, d360da2; trtol 1 and 5 ns,
+  exp7/rst) against new (trtol 7, 20 ns):
+
+  | corner, VIN | lowest I(L), old trtol 7 | old trtol 1, 5 ns | new | dip, old trtol 7 | new |
+  |---|---|---|---|---|---|
+  | ss_cold, 5.0 V | -1.019 A | -3.6 to -6.2 mA (eight points) | -5.6 mA | 322 mV | 0.03 mV |
+  | tt, 5.0 V | -0.544 A | | -5.5 mA | 233 mV | 0.04 mV |
+
+- CPU seconds a run (user, one thread, two runs side by side): 238 to 338 s at 158 us
+  (2291 s for all eight), 238 s at 148 us for ss_cold, 2.7 V (324 s at 158 us); 9.6 to 13.5
+  minutes a run at trtol 1 and 5 ns before.
+
 ### The loop reading's phase branch
 - Symptom: the local CI of 484ed72 (aw_dt's timed delay): `loop` at ss_hot, 5.0 V read
   PM -281.61 deg with fc 99.45 kHz and |T| well shaped (20.1 dB at 20 kHz, -0.07 dB at
