@@ -15,6 +15,7 @@ xf    swl VOUT 0 aw_filter
 .options method=gear reltol=3e-3 vntol=10u abstol=1n
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata restart.dat v(VOUT) i(vil) v(xdut.xana.SSDONE) v(xdut.xana.DP) v(xdut.xana.xdrv.pbm) v(xdut.xana.xdrv.f)

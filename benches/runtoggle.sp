@@ -18,6 +18,7 @@ rload VOUT 0 {1.8/iload}
 .options method=gear reltol=3e-3 vntol=100u abstol=10n
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata runtoggle.dat v(VOUT) i(vil) v(xdut.xana.SS) v(xdut.xana.DP) v(xdut.xana.xdrv.pbm) v(xdut.xana.xdrv.f)

@@ -16,6 +16,7 @@ rload VOUT 0 {1.8/iload}
 .options method=gear reltol=3e-3 vntol=100u abstol=10n
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(VOUT) v(PG) v(xdut.xana.BEN) v(xdut.xana.SWEN) v(xdut.xana.SS) v(xdut.xana.SSDONE) v(VREF) v(xdut.xana.xcore.FB) v(xdut.xana.DP) v(xdut.xana.BLANK)
