@@ -408,6 +408,25 @@ one run folder for the block group).
 - Fix: none yet; resolving every edge would take a step ceiling near 1 ns, about ten
   times the sign-off's time. The dead-time rows are read by `dtdrv` with a 0.5 ns ceiling.
 
+### vout from a preset that follows the MIM corner (not kept)
+- Tried: running.spice's VC preset scaled by the ramp's slope at the kit's MIM corner
+  (1.333 V/us x 2 fF/um2 / sw_cap_mim_ca, 94 mV lower at cap high), and `vout` cut from
+  120 to 80 us, read over 60 to 80 us.
+- Seen: without mismatch at ss_cold, 2.7 V both presets met within 0.1 mV by 70 to 80 us
+  (1804.7 and 1804.8 mV; run folders build/me/r/x_vo_ss_cold_sc, x_vc_ss_cold_sc), and the
+  first excursion fell from +53 to +21 mV. With mismatch at ss_hot (samples 1 and 2, the
+  same draws in both decks: an identical deck with the old preset repeated the old figures
+  to 0.1 mV, x_vo2_ss_hot_sh1) the two starts did not meet within 120 us: sample 1 read
+  1790.3 mV at 110 to 120 us from the old preset (the CI's 0.57 %) and 1803.6 mV from the
+  new one, with VC 30 mV apart at 80 us; sample 2 1795.0 against 1801.3 mV. The 80 us deck
+  read 0.12 to 0.32 % at ss_hot against the CI's 0.57 %.
+- Cause: not found. Some state of the mismatched converter at ss_hot outlasts 120 us, so
+  the figure depends on where the run starts; the loop's slow pole (13 to 19 us) does not
+  explain it.
+- Not kept: the two figures differ by more than the bench's 0.1 % resolution, so the
+  shorter deck is not equivalent. `vout` keeps its 120 us and the formula preset; the open
+  state is noted under `line_settle` and E6.
+
 ### A whole sign-off run beside design runs did not end in time
 - Symptom: a `bash .ci/run` on a clean clone, started while six design simulations shared
   the 8 cores, had printed only `step` and four `loop` runs after 45 minutes.
