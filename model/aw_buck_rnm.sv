@@ -172,8 +172,8 @@ module aw_buck_rnm;
     // ---- one fixed step ------------------------------------------------------------------
     integer fd;
     int n_step, n_steps, n_out;
-    real t0, t_a, t_b, i_pin_q, vs, te, g_clamp;
-    real v1p, v2p, v3p, vvp, gl, r_eff, i_ld;
+    real t0, t_a, t_b, i_pin_q, v_switch, t_on_us, t_cross, v_fixed;
+    real v_c1_last, v_c2_last, v_c3_last, vc_last, g_fixed, i_load;
     real fb_n, n1_n, n3_n, vc_n;
 
     initial begin
@@ -192,9 +192,9 @@ module aw_buck_rnm;
             fb = vref + v_os; n1 = fb; n3 = fb; ss = vref + 0.4;
             // VC for the duty that holds VOUT: volt-seconds over the switches, the
             // inductor's resistance and the dead times; on-time from the request's delays
-            te = (v_out + i_l * (r_l + 0.5 * (r_p + r_n))) / v_cell
+            t_on_us = (v_out + i_l * (r_l + 0.5 * (r_p + r_n))) / v_cell
                  + (d_pon - d_noff + dead_b) * 1e6 * v_d / v_cell;
-            vc = valley + slope * (te * 1e-6 - t_cmp - d_poff + d_pon);
+            vc = valley + slope * (t_on_us * 1e-6 - t_cmp - d_poff + d_pon);
         end else begin
             v_out = 0.0; v_co = 0.0; i_l = 0.0;
             fb = 0.0; n1 = 0.0; n3 = 0.0; vc = 0.0; ss = 0.0;
@@ -205,7 +205,7 @@ module aw_buck_rnm;
         for (n_step = 0; n_step < n_steps; n_step++) begin
             t0 = $realtime * 1e-9;
             t  = t0 + dt;
-            i_ld = (t0 >= t_step) ? i_load2 : i_load1;
+            i_load = (t0 >= t_step) ? i_load2 : i_load1;
 
             // soft-start: discharged while SWEN (or BEN) is low, else I_ss into C_ss
             if (!ben || !swen) ss = 0.0;
@@ -227,9 +227,9 @@ module aw_buck_rnm;
             if (!ben) pwm = 1'b0;
             else if (ev_pwm < 0.0) begin
                 if (!blank && t > t_be && pwm && ramp_at(t) >= vc) begin
-                    te = t_be + (vc - valley) / slope;
-                    if (te < t0) te = t0;
-                    ev_pwm = te + t_cmp; ev_pwm_v = 1'b0;
+                    t_cross = t_be + (vc - valley) / slope;
+                    if (t_cross < t0) t_cross = t0;
+                    ev_pwm = t_cross + t_cmp; ev_pwm_v = 1'b0;
                 end else if (!pwm && ramp_at(t) < vc) begin
                     ev_pwm = t + t_cmp; ev_pwm_v = 1'b1;
                 end
@@ -264,18 +264,19 @@ module aw_buck_rnm;
             end
 
             // power stage over the step, split at the switch events
-            t_a = t0; i_pin_q = 0.0; vs = 0.0;
+            t_a = t0; i_pin_q = 0.0; v_switch = 0.0;
             while (t_a < t) begin
                 t_b = t;
                 if (ev_mn_off >= 0.0 && ev_mn_off < t_b) t_b = (ev_mn_off > t_a) ? ev_mn_off : t_a;
                 if (ev_mp_on  >= 0.0 && ev_mp_on  < t_b) t_b = (ev_mp_on  > t_a) ? ev_mp_on  : t_a;
                 if (ev_mp_off >= 0.0 && ev_mp_off < t_b) t_b = (ev_mp_off > t_a) ? ev_mp_off : t_a;
                 if (ev_mn_on  >= 0.0 && ev_mn_on  < t_b) t_b = (ev_mn_on  > t_a) ? ev_mn_on  : t_a;
-                vs = v_sw(mp, mn, i_l);
-                if (!mp && t_a - t_n_start > 30e-9 && vs > sw_max_n) sw_max_n = vs;
-                i_l = i_l + (vs - i_l * r_l - v_out) / l_f * (t_b - t_a);
+                v_switch = v_sw(mp, mn, i_l);
+                if (!mp && t_a - t_n_start > 30e-9 && v_switch > sw_max_n) sw_max_n = v_switch;
+                i_l = i_l + (v_switch - i_l * r_l - v_out) / l_f * (t_b - t_a);
                 if (!mp && !mn) begin      // both off: the diode stops at zero current
-                    if (dcm || (vs < 0.0 && i_l < 0.0) || (vs > v_pin && i_l > 0.0)) begin
+                    if (dcm || (v_switch < 0.0 && i_l < 0.0)
+                            || (v_switch > v_pin && i_l > 0.0)) begin
                         i_l = 0.0; dcm = 1'b1;
                     end
                 end else dcm = 1'b0;
@@ -310,41 +311,42 @@ module aw_buck_rnm;
             e_vddd = e_vddd + v_ddd * iq_vddd * dt;
 
             // output capacitor with its ESR, the load a resistor or a current
-            v3p = n3 - v_out;              // C3's voltage at the start of the step
+            v_c3_last = n3 - v_out;        // C3's voltage at the start of the step
             if (r_load > 0.0) begin
                 v_co  = v_co + (i_l - v_out / r_load) / c_o * dt;
                 v_out = (v_co + r_esr * i_l) / (1.0 + r_esr / r_load);
                 e_out = e_out + v_out * v_out / r_load * dt;
             end else begin
-                v_co  = v_co + (i_l - i_ld) / c_o * dt;
-                v_out = v_co + r_esr * (i_l - i_ld);
-                e_out = e_out + v_out * i_ld * dt;
+                v_co  = v_co + (i_l - i_load) / c_o * dt;
+                v_out = v_co + r_esr * (i_l - i_load);
+                e_out = e_out + v_out * i_load * dt;
             end
 
             // network and EA, backward Euler at t; the EA linearised at the last solution
-            v1p = n1 - vc; v2p = fb - vc; vvp = vc;
+            v_c1_last = n1 - vc; v_c2_last = fb - vc; vc_last = vc;
             if (ben) ea_eval(fb, ss); else begin ea_i = 0.0; ea_gfb = 0.0; end
-            gl = 0.0;                      // VC to a fixed level: off clamp, preset, AW clamp
-            te = 0.0;
-            if (!ben) begin gl = 1e-3; te = 0.0; end
-            else if (!swen) begin gl = 1.0 / r_pre; te = valley; end
-            else if (vc < v_clamp) begin gl = 1e-3; te = v_clamp; end
-            else if (vc > v_pin) begin gl = 1e-3; te = v_pin; end
-            // FB:  G1 (FB - VOUT) + Gb FB + G3 (FB - n3) + G2 (FB - n1) + c2 ((FB - VC) - v2p) = 0
+            g_fixed = 0.0;                 // VC to a fixed level: off clamp, preset, AW clamp
+            v_fixed = 0.0;
+            if (!ben) begin g_fixed = 1e-3; v_fixed = 0.0; end
+            else if (!swen) begin g_fixed = 1.0 / r_pre; v_fixed = valley; end
+            else if (vc < v_clamp) begin g_fixed = 1e-3; v_fixed = v_clamp; end
+            else if (vc > v_pin) begin g_fixed = 1e-3; v_fixed = v_pin; end
+            // FB:  G1 (FB - VOUT) + Gb FB + G3 (FB - n3) + G2 (FB - n1)
+            //      + c2 ((FB - VC) - v_c2_last) = 0
             a[0][0] = 1/r1 + 1/rb + 1/r3 + 1/r2 + c2/dt; a[0][1] = -1/r2; a[0][2] = -1/r3;
-            a[0][3] = -c2/dt; a[0][4] = v_out/r1 + c2/dt*v2p;
-            // n1:  G2 (n1 - FB) + c1 ((n1 - VC) - v1p) = 0
+            a[0][3] = -c2/dt; a[0][4] = v_out/r1 + c2/dt*v_c2_last;
+            // n1:  G2 (n1 - FB) + c1 ((n1 - VC) - v_c1_last) = 0
             a[1][0] = -1/r2; a[1][1] = 1/r2 + c1/dt; a[1][2] = 0; a[1][3] = -c1/dt;
-            a[1][4] = c1/dt*v1p;
-            // n3:  G3 (n3 - FB) + c3 ((n3 - VOUT) - v3p) = 0
+            a[1][4] = c1/dt*v_c1_last;
+            // n3:  G3 (n3 - FB) + c3 ((n3 - VOUT) - v_c3_last) = 0
             a[2][0] = -1/r3; a[2][1] = 0; a[2][2] = 1/r3 + c3/dt; a[2][3] = 0;
-            a[2][4] = c3/dt*(v_out + v3p);
-            // VC:  c1 ((VC - n1) + v1p) + c2 ((VC - FB) + v2p) + c_vc (VC - vvp) + VC/r_o
-            //      + gl (VC - te) = ea_i + ea_gfb (FB - fb)
+            a[2][4] = c3/dt*(v_out + v_c3_last);
+            // VC:  c1 ((VC - n1) + v_c1_last) + c2 ((VC - FB) + v_c2_last) + c_vc (VC - vc_last)
+            //      + VC/r_o + g_fixed (VC - v_fixed) = ea_i + ea_gfb (FB - fb)
             a[3][0] = -c2/dt - (ben ? ea_gfb : 0.0); a[3][1] = -c1/dt; a[3][2] = 0;
-            a[3][3] = c1/dt + c2/dt + c_vc/dt + (ben ? 1/r_o : 0.0) + gl;
-            a[3][4] = -c1/dt*v1p - c2/dt*v2p + c_vc/dt*vvp + gl*te + ea_i - ea_gfb*fb
-                      + (ben ? vc_ro/r_o : 0.0);
+            a[3][3] = c1/dt + c2/dt + c_vc/dt + (ben ? 1/r_o : 0.0) + g_fixed;
+            a[3][4] = -c1/dt*v_c1_last - c2/dt*v_c2_last + c_vc/dt*vc_last + g_fixed*v_fixed
+                      + ea_i - ea_gfb*fb + (ben ? vc_ro/r_o : 0.0);
             solve4(fb_n, n1_n, n3_n, vc_n);
             fb = fb_n; n1 = n1_n; n3 = n3_n; vc = vc_n;
 

@@ -384,3 +384,62 @@ def test_model_measure_efficiency():
         aw_measure.efficiency(t, 0.189 * t, 90e-6 * t, 0.180 * t, e_store, 50e-6, 20)
     with pytest.raises(ValueError):
         aw_measure.efficiency(t, -0.189 * t, 0 * t, 0.180 * t, 0 * t, 40e-6, 20)
+
+
+# ---- model/aw_measure.power_stage (the model bench's drv.sp) -----------------------------
+def stage(**kw):
+    sys.path.insert(0, str(ROOT / "model"))
+    import aw_measure
+    t, cols = waves.stage_wave(**kw)
+    cols["time"] = t
+    return aw_measure, aw_measure.power_stage(cols, waves.STAGE_I0, waves.STAGE_VIN, 1e-6, 2e-6)
+
+
+def test_power_stage_known():
+    _, r = stage()
+    e = waves.STAGE
+    half = lambda a: e[a] + 1e-9 * (waves.STAGE_VIN / 2 + waves.STAGE_DIODE) / (
+        waves.STAGE_VIN - waves.STAGE_I0 * waves.STAGE_RP + waves.STAGE_DIODE)
+    swr = half("mp_on")
+    swf = e["mp_off"] + 1e-9 - (half("mp_on") - e["mp_on"])
+    da = e["mn_off"] + 1e-9 * (0.3 - 0.02) / (0.8 - 0.02)
+    db = e["mn_on"] + 1e-9 * (0.8 - 0.3) / (0.8 - 0.02)
+    assert r["d_pon_ns"] == pytest.approx((swr - e["blank_fall"]) * 1e9, abs=1e-3)
+    assert r["dead_a_ns"] == pytest.approx((swr - da) * 1e9, abs=1e-3)
+    assert r["d_poff_ns"] == pytest.approx((swf - e["pwm_fall"]) * 1e9, abs=1e-3)
+    assert r["dead_b_ns"] == pytest.approx((db - swf) * 1e9, abs=1e-3)
+    assert r["t_p_ns"] == pytest.approx((swf - swr) * 1e9, abs=1e-3)
+    assert r["r_p"] == pytest.approx(waves.STAGE_RP, rel=1e-6)
+    assert r["r_n"] == pytest.approx(waves.STAGE_RN, rel=1e-6)
+    assert r["v_d"] == pytest.approx(waves.STAGE_DIODE, rel=1e-6)
+    assert r["q_g"] == pytest.approx(0.25e-3 * 1e-6, rel=1e-6)
+    assert r["e_cycle"] == pytest.approx(5e-3 * 1e-6, rel=1e-6)
+    assert r["mn_on"]
+
+
+def test_power_stage_mn_never_on_reads_the_diode_over_the_period():
+    _, r = stage(mn_works=False)
+    e = waves.STAGE
+    assert not r["mn_on"]
+    assert r["r_n"] == pytest.approx(waves.STAGE_DIODE / waves.STAGE_I0, rel=1e-6)
+    # the diode's edges are missing, so the dead times run to the period's ends
+    assert r["dead_a_ns"] == pytest.approx(e["mp_on"] * 1e9, abs=1.0)
+    assert r["dead_b_ns"] == pytest.approx((1e-6 - e["mp_off"]) * 1e9, abs=1.0)
+    assert r["dead_a_ns"] + r["t_p_ns"] + r["dead_b_ns"] == pytest.approx(1000.0, abs=1e-6)
+    assert r["r_p"] == pytest.approx(waves.STAGE_RP, rel=1e-6)
+
+
+def test_power_stage_fails_without_mp_or_a_column_or_the_period():
+    sys.path.insert(0, str(ROOT / "model"))
+    import aw_measure
+    with pytest.raises(ValueError, match="MP never"):
+        stage(mp_works=False)
+    t, cols = waves.stage_wave()
+    cols["time"] = t
+    for name in ("v(blank)", "p_net"):
+        short = {k: v for k, v in cols.items() if k != name}
+        with pytest.raises(ValueError):
+            aw_measure.power_stage(short, 0.1, 3.6, 1e-6, 2e-6)
+    keep = t < 1.5e-6
+    with pytest.raises(ValueError):
+        aw_measure.power_stage({k: v[keep] for k, v in cols.items()}, 0.1, 3.6, 1e-6, 2e-6)

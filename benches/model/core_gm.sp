@@ -1,6 +1,6 @@
 core_gm.sp: drawn core at DC, EA transconductance and divider
 * ------------------------------------------------------------------------------------------
-* ---- EA for the model: VC held at 1.5 V, SS at 2.0 V; VOUT swept, then VC
+* ---- EA for the model: VC held at 1.5 V, SS at 2.0 V; VOUT swept near 1.8 V and wide, then VC
 .include header.spice
 .include cells.spice
 VIN   vin 0 {vdd}
@@ -21,10 +21,14 @@ XA    voa vref vca ssa ssda valley iba isa ben benb swen swenb vin 0 aw_core
 set wr_singlescale
 set wr_vecnames
 op
-dc VOA 1.2 2.4 6m
+dc VOA 1.74 1.86 6m
 let ea_out = i(vvca)
 let i_vout = -i(voa)
 wrdata core_gm.dat v(xa.fb) ea_out i_vout
+* output current limits at both ends
+dc VOA 1.2 2.4 60m
+let ea_out = i(vvca)
+wrdata core_is.dat v(xa.fb) ea_out
 dc VVCA 1.4 1.6 20m
 let ea_out = i(vvca)
 wrdata core_ro.dat ea_out

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -45,6 +46,17 @@ HEADER = env("SIGNOFF_HEADER")
 NETLIST = env("SIGNOFF_NETLIST")
 VDD = float(env("SIGNOFF_VDD"))
 VDDD = float(env("SIGNOFF_VDDD"))
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def account(part, since):
+    """Appends a part's child CPU seconds to cpu.txt in the run folder."""
+    with open(os.path.join(DIR, "cpu.txt"), "a") as f:
+        f.write(f"{part:<20s} {child_cpu() - since:9.2f}\n")
 
 
 def emit(name, value, fmt="{:.4g}"):
@@ -127,9 +139,11 @@ def deck(name, needs=()):
     with open(src) as f, open(dst, "w") as g:
         g.write(f.read())
     log = os.path.join(DIR, name + ".log")
+    start = child_cpu()
     with open(log, "w") as out:
         rc = subprocess.run(["ngspice", "-b", dst], cwd=DIR, stdout=out,
                             stderr=subprocess.STDOUT).returncode
+    account(name + ".sp", start)
     text = open(log).read()
     bad = [ln for ln in text.splitlines() if FAILED.search(ln)]
     if rc != 0 or bad:
@@ -143,6 +157,10 @@ def deck(name, needs=()):
     if missing:
         fail(f"{name}.sp printed no {', '.join(missing)} (see {log})")
     return figures
+
+
+def table_columns(name):
+    return meas.read(os.path.join(DIR, name))
 
 
 def table(name):
@@ -168,9 +186,9 @@ def parameters():
     p["r_esr"] = element(plant, "rc", "benches/plant.spice")
 
     # aw_dt and aw_drv: delays, dead times, on-resistances, diode, gate charge, edge losses
-    d = deck("drv", ["q_g", "e_cycle", "d_pon_ns", "dead_a_ns", "d_poff_ns", "dead_b_ns",
-                     "t_p_ns", "r_p", "r_n", "v_d"])
+    deck("drv")
     i0 = 0.1                                        # A, drv.sp's i0
+    d = meas.power_stage(table_columns("drv_tr.dat"), i0, VDD, meas.PERIOD, 2 * meas.PERIOD)
     t_p, t_da, t_db = d["t_p_ns"] * 1e-9, d["dead_a_ns"] * 1e-9, d["dead_b_ns"] * 1e-9
     t_n = meas.PERIOD - t_p - t_da - t_db
     e_known = (i0 * i0 * (d["r_p"] * t_p + d["r_n"] * t_n) + d["v_d"] * i0 * (t_da + t_db)
@@ -179,6 +197,7 @@ def parameters():
              d_noff_ns=d["d_pon_ns"] - d["dead_a_ns"], d_poff_ns=d["d_poff_ns"],
              dead_b_ns=d["dead_b_ns"], q_g=d["q_g"], e_edge=d["e_cycle"] - e_known, v_pb=V_PB)
     p["_dead_a_ns"] = d["dead_a_ns"]
+    p["_mn_on"] = float(d["mn_on"])
 
     # aw_pwm: delay, current, input capacitance
     d = deck("pwm", ["c_vc", "t_cmp_ns"])
@@ -196,17 +215,20 @@ def parameters():
 
     # aw_core: transconductance, current limits, output resistance
     deck("core_gm")
-    gmd = table("core_gm.dat")                      # VOUT, FB, EA out, VOUT's current
+    gmd = table("core_gm.dat")                      # VOUT near 1.8 V, FB, EA out, VOUT's current
     fb, ea = gmd[:, 1], gmd[:, 2]
     k = int(np.argmin(np.abs(ea)))
     near = np.abs(fb - fb[k]) < 0.006
+    if not 3 <= k <= len(ea) - 4 or ea[0] * ea[-1] >= 0:
+        fail("core_gm.dat: the EA's zero crossing is not inside its VOUT window")
     gm = -np.polyfit(fb[near], ea[near], 1)[0]
     fb0 = fb[k] - ea[k] / (-gm)
+    ea_wide = table("core_is.dat")[:, 2]            # VOUT 1.2 to 2.4 V
     rod = table("core_ro.dat")                      # VC, EA out
     if abs(np.mean(rod[[0, -1], 0]) - VC_HELD) > 1e-6:
         fail("core_ro.dat is not centred on VC_HELD")
     g_o = -np.polyfit(rod[:, 0], rod[:, 1], 1)[0]
-    p.update(gm=gm, i_s=(ea.max() - ea.min()) / 2, r_o=1.0 / g_o, vc_ro=VC_HELD,
+    p.update(gm=gm, i_s=(ea_wide.max() - ea_wide.min()) / 2, r_o=1.0 / g_o, vc_ro=VC_HELD,
              v_os=fb0 - p["vref"])
 
     # aw_core as a follower: the pair's soft minimum; the core's quiescent current
@@ -272,9 +294,11 @@ def model_run(vvp, p, name, t_end, running, r_load=0.0, i1=0.0, i2=0.0, t_step=1
                 t_step_us=t_step * 1e6)
     plus = [f"+{k}={v:.9g}" for k, v in args.items() if not k.startswith("_")] + [f"+out={out}"]
     log = os.path.join(DIR, name + ".log")
+    start = child_cpu()
     with open(log, "w") as f:
         rc = subprocess.run(["vvp", "-n", vvp] + plus, cwd=DIR, stdout=f,
                             stderr=subprocess.STDOUT).returncode
+    account(name, start)
     text = open(log).read()
     if rc != 0 or "$finish called" not in text:
         fail(f"model run {name} failed (exit {rc}, see {log})")
@@ -285,13 +309,31 @@ def model_run(vvp, p, name, t_end, running, r_load=0.0, i1=0.0, i2=0.0, t_step=1
 
 
 # ---- the bench --------------------------------------------------------------------------
-def main():
+def efficiency_point(vvp, p, load):
+    w = model_run(vvp, p, f"model_eff_{int(load * 1e3)}ma", EFF_SETTLE
+                  + EFF_PERIODS * meas.PERIOD, 1, i1=load, i2=load)
+    e = meas.efficiency(w["time"], w["e_vin"], w["e_vddd"], w["e_out"], w["e_store"],
+                        EFF_SETTLE, EFF_PERIODS)
+    v = meas.mean_over(w["time"], w["v_out"], EFF_SETTLE, EFF_SETTLE + EFF_PERIODS * meas.PERIOD)
+    return e, v
+
+
+def main(part):
     prepare()
     p = parameters()
     for key in sorted(p):
         emit("par_" + key.lstrip("_"), p[key])
-
     vvp = compile_model()
+
+    # efficiency alone: the block decks and one model run at the efficiency row's point
+    if part == "efficiency":
+        e, v = efficiency_point(vvp, p, EFF_LOAD)
+        emit("eff_pct", e["eff_pct"], "{:.2f}")
+        emit("eff_p_in_mw", e["p_in_mw"], "{:.3f}")
+        emit("eff_p_out_mw", e["p_out_mw"], "{:.3f}")
+        emit("vout_v", v, "{:.4f}")
+        return
+
     res = {}
     for load in (0.01, WAKE_LOAD):
         w = model_run(vvp, p, f"model_wake_{int(load * 1e3)}ma", T_WAKE, 0, r_load=1.8 / load)
@@ -307,17 +349,13 @@ def main():
             emit("ss_vref_model_us", (t_ssv - T_RUN) * 1e6, "{:.2f}")
 
     for load in LOADS:
-        w = model_run(vvp, p, f"model_eff_{int(load * 1e3)}ma", EFF_SETTLE
-                      + EFF_PERIODS * meas.PERIOD, 1, i1=load, i2=load)
-        e = meas.efficiency(w["time"], w["e_vin"], w["e_vddd"], w["e_out"], w["e_store"],
-                            EFF_SETTLE, EFF_PERIODS)
+        e, v = efficiency_point(vvp, p, load)
         emit(f"eff_{int(load * 1e3)}ma_pct", e["eff_pct"], "{:.2f}")
         if load == EFF_LOAD:
             emit("eff_pct", e["eff_pct"], "{:.2f}")
             emit("eff_p_in_mw", e["p_in_mw"], "{:.3f}")
             emit("eff_p_out_mw", e["p_out_mw"], "{:.3f}")
-        emit(f"vout_{int(load * 1e3)}ma_v", meas.mean_over(w["time"], w["v_out"], EFF_SETTLE,
-             EFF_SETTLE + EFF_PERIODS * meas.PERIOD), "{:.4f}")
+        emit(f"vout_{int(load * 1e3)}ma_v", v, "{:.4f}")
 
     i1, i2, t_step, t_end = STEP
     w = model_run(vvp, p, "model_step", t_end, 1, i1=i1, i2=i2, t_step=t_step)
@@ -341,7 +379,9 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] not in ([], ["efficiency"]):
+        fail(f"unknown arguments {sys.argv[1:]} (none, or efficiency)")
     try:
-        main()
+        main(sys.argv[1] if len(sys.argv) > 1 else "all")
     except (ValueError, OSError) as err:
         fail(str(err))

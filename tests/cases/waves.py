@@ -183,3 +183,38 @@ def eff_answer(i_in=0.0525, i_vddd=50e-6, il=(0.10, 0.12), vin=3.6, vddd=1.8, vo
     inductor's stored energy gained in the window."""
     stored = 0.5 * EFF_L * (il[1] ** 2 - il[0] ** 2) / 20e-6
     return vout * 0.1 / (vin * i_in + vddd * i_vddd - stored) * 100
+
+
+# ---- power stage (benches/model/drv.sp) --------------------------------------------------
+# edges in each 1 us period, from its start (s); SW levels (V)
+STAGE = {"blank_fall": 120e-9, "mn_off": 125e-9, "mp_on": 135e-9, "pwm_fall": 620e-9,
+         "mp_off": 626e-9, "mn_on": 640e-9}
+STAGE_VIN, STAGE_I0, STAGE_RP, STAGE_RN, STAGE_DIODE = 3.6, 0.1, 0.25, 0.2, 0.8
+
+
+def stage_wave(mn_works=True, mp_works=True, i_gate=0.25e-3, p_net=5e-3):
+    """Two periods of aw_dt and aw_drv into 0.1 A: SW moves in 1 ns ramps between MN on
+    (-I0 RN), the body diode (-DIODE) and MP on (VIN - I0 RP). MN that never turns on leaves
+    the diode through the whole off time; MP that never turns on leaves SW low."""
+    t = grid(2e-6, 0.1e-9)
+    e, on_p, on_n, diode = STAGE, STAGE_VIN - STAGE_I0 * STAGE_RP, -STAGE_I0 * STAGE_RN, -STAGE_DIODE
+    low = on_n if mn_works else diode
+    high = on_p if mp_works else diode
+    points = []
+    for k in range(2):
+        t0 = k * 1e-6
+        points += [(t0, low), (t0 + e["mn_off"], low), (t0 + e["mn_off"] + 1e-9, diode),
+                   (t0 + e["mp_on"], diode), (t0 + e["mp_on"] + 1e-9, high),
+                   (t0 + e["mp_off"], high), (t0 + e["mp_off"] + 1e-9, diode),
+                   (t0 + e["mn_on"], diode), (t0 + e["mn_on"] + 1e-9, low)]
+    points.append((2e-6 + 1e-9, low))
+    x, y = zip(*points)
+    sw = np.interp(t, x, y)
+    # BLANK and PWM fall through VIN/2 exactly at their edges (2 ns ramps centred there)
+    phase = np.mod(t, 1e-6)
+    blank = STAGE_VIN * np.clip((e["blank_fall"] + 1e-9 - phase) / 2e-9, 0.0, 1.0)
+    pwm = STAGE_VIN * np.clip((e["pwm_fall"] + 1e-9 - phase) / 2e-9, 0.0, 1.0)
+    pwm[phase < 20e-9] = 0.0
+    return t, {"v(sw)": sw, "v(blank)": blank, "v(pwm)": pwm,
+               "v(vin)": np.full_like(t, STAGE_VIN), "i_gate": np.full_like(t, i_gate),
+               "p_net": np.full_like(t, p_net)}
