@@ -141,3 +141,18 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - minor
      - none needed: the buffer was stable with its real load
      - ``benches/blocks/ramp_load.sp`` at every locked corner and the crossings: phase margin at least 79.7 deg, gain margin at least 20.8 dB, with the real preset and running loads; the preset settles within 2.2 mV in 2 us (target 10 mV), so ``ramp_preset`` is closed too (doc/blocks.md, doc/crossings.md). Closed
+   * - E1
+     - no planted circuit fault moved a figure of the model: with ``drv_gn_pullup_on_gnd``
+       the model bench's drv.sp stopped at "measure t_db out of interval" (a crash, no
+       figure), and ``ea_tail_on_vbn``'s header put the failing ``iq`` on the tail
+     - major
+     - drv.sp's waveform read by ``aw_measure.power_stage``, a missing diode edge taken at
+       the period's end; the ``modeleff`` bench (the block decks and one model run) and
+       the project's row ``efficiency_model`` (the model's efficiency at 100 mA, 3.6 V, tt,
+       at least 85 %); ``drv_gn_pullup_on_gnd`` aimed at it; both circuit patches' headers
+       written from their runs; every patch regenerated to apply with no offset
+     - ``sim modeleff tt`` in a copy with ``drv_gn_pullup_on_gnd``: 83.27 % (95.59 % clean),
+       r_n 8.05 ohm, dead times 122 and 376 ns, 63.5 s of CPU; ``iq`` with a sense in each
+       block's VIN, in a copy with ``ea_tail_on_vbn``: 718.9 uA, of it aw_drv 513 uA and
+       aw_core 65.1 uA (63.4 uA clean). Open until a ``signoff run`` of the faults shows all
+       four caught

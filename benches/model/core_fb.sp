@@ -14,8 +14,8 @@ VREF  vref 0 0.6
 EB    vob1 0 vcb 0 1
 VOFB  vob vob1 0.3
 VSSB  ssb 0 1.0
-IEB   ibb 0 10u
-ISB   isb 0 2.5u
+IBB   0 ibiasb 10u
+XBB   ibiasb ben benb vref ibb ibpb ibrb isb ibtb ibdb bgoodb vinb 0 aw_bias
 XB    vob vref vcb ssb ssdb valley ibb isb ben benb swen swenb vinb 0 aw_core
 .control
 set wr_singlescale

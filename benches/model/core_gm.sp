@@ -14,8 +14,8 @@ VREF  vref 0 0.6
 VOA   voa 0 1.8
 VSSA  ssa 0 2.0
 VVCA  vca 0 1.5
-IEA   iba 0 10u
-ISA   isa 0 2.5u
+IBA   0 ibiasa 10u
+XBA   ibiasa ben benb vref iba ibpa ibra isa ibta ibda bgooda vin 0 aw_bias
 XA    voa vref vca ssa ssda valley iba isa ben benb swen swenb vin 0 aw_core
 .control
 set wr_singlescale

@@ -12,16 +12,16 @@ VVAL  valley 0 0.7
 VREF  vref 0 0.6
 * ---- C: VOUT at 2.4 V, VC free (clamp level)
 VOC   voc 0 2.4
-IEC   ibc 0 10u
-ISC   isc 0 2.5u
+IBC   0 ibiasc 10u
+XBC   ibiasc ben benb vref ibc ibpc ibrc isc ibtc ibdc bgoodc vin 0 aw_bias
 XC    voc vref vcc ssc ssdc valley ibc isc ben benb swen swenb vin 0 aw_core
 * ---- D0, D2: SWEN low, VOUT at 0 V, 0 and 2 uA into VC (preset)
 VOD   vod 0 0
-IED0  ibd0 0 10u
-ISD0  isd0 0 2.5u
+IBD0  0 ibiasd0 10u
+XBD0  ibiasd0 ben benb vref ibd0 ibpd0 ibrd0 isd0 ibtd0 ibdd0 bgoodd0 vin 0 aw_bias
 XD0   vod vref vcd0 ssd0 ssdd0 valley ibd0 isd0 ben benb 0 vin vin 0 aw_core
-IED2  ibd2 0 10u
-ISD2  isd2 0 2.5u
+IBD2  0 ibiasd2 10u
+XBD2  ibiasd2 ben benb vref ibd2 ibpd2 ibrd2 isd2 ibtd2 ibdd2 bgoodd2 vin 0 aw_bias
 IPD2  0 vcd2 2u
 XD2   vod vref vcd2 ssd2 ssdd2 valley ibd2 isd2 ben benb 0 vin vin 0 aw_core
 .control

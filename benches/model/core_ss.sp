@@ -16,14 +16,14 @@ VVAL  valley 0 0.7
 VREF  vref 0 0.6
 * ---- E: SWEN rises at 2 us, SS free
 VOE   voe 0 0
-IEE   ibe 0 10u
-ISE   ise 0 2.5u
+IBE   0 ibiase 10u
+XBE   ibiase ben benb vref ibe ibpe ibre ise ibte ibde bgoode vin 0 aw_bias
 XE    voe vref vce sse ssde valley ibe ise ben benb swen swenb vin 0 aw_core
 * ---- F: SS held at 0.3 V
 VOF   vof 0 1.8
 VSSF  ssf 0 0.3
-IEF   ibf 0 10u
-ISF   isf 0 2.5u
+IBF   0 ibiasf 10u
+XBF   ibiasf ben benb vref ibf ibpf ibrf isf ibtf ibdf bgoodf vinf 0 aw_bias
 XF    vof vref vcf ssf ssdf valley ibf isf ben benb swenf swenbf vinf 0 aw_core
 .options method=gear reltol=1e-4
 .control

@@ -11,8 +11,13 @@ VIN   vin 0 {vdd}
 VSWEN swen 0 {vdd}
 VBL   blank 0 PULSE(0 {vdd} 0 1n 1n {tbl - 1n} 1u)
 VPWM  pwm 0 PULSE(0 {vdd} 20n 1n 1n {tbl + ton - 20n} 1u)
-* aw_bias's IB_DT unit
-IIBDT ibdt 0 2.5u
+* IB_DT from aw_bias on its own supply, so that VIN's current is the stage's alone
+VINB  vinb 0 {vdd}
+VBEN  ben 0 {vdd}
+VBENB benb 0 0
+VREF  vref 0 0.6
+IBIAS 0 ibias 10u
+XBIAS ibias ben benb vref ibea ibpwm ibramp ibss ibprot ibdt bgood vinb 0 aw_bias
 XDT   pwm blank swen 0 gp gn dp dn ibdt vin 0 aw_dt
 XDRV  dp dn sw gp gn vin 0 aw_drv
 .ic v(xdrv.pbm)=0

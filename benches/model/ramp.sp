@@ -4,13 +4,14 @@ ramp.sp: aw_ramp slope, valley and BLANK
 .include header.spice
 .include cells.spice
 .csparam vh={vdd/2}
-* ---- CLKH, BEN ideal; IB an ideal 10 uA sink (aw_bias)
+* ---- CLKH and BEN ideal; IB from aw_bias fed 10 uA
 VRP   vinrp 0 {vdd}
 VBEN  ben 0 {vdd}
 VBENB benb 0 0
 VCK   clkh 0 PULSE(0 {vdd} 0.5u 1n 1n {0.5u - 1n} 1u)
-IIB   ib 0 10u
 VREF  vref 0 0.6
+IBIAS 0 ibias 10u
+XBIAS ibias ben benb vref ibea ibpwm ib ibss ibprot ibdt bgood vinrp 0 aw_bias
 XRP   clkh ramp blank valley vref ib ben benb vinrp 0 aw_ramp
 .options method=gear reltol=1e-4
 .control

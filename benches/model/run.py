@@ -25,6 +25,9 @@ EFF_LOAD = 0.1             # A, the efficiency row's point
 EFF_SETTLE, EFF_PERIODS = 40e-6, 20          # from the operating point, then whole periods
 STEP = (0.02, 0.2, 40e-6, 80e-6)             # 20 to 200 mA at 40 us, run to 80 us
 DT_NS = 1.0                # the model's fixed step
+# The wake-up runs take 2 ns: their settle time reads the same as at 1 ns (105.96 against
+# 105.92 us at tt, 127.06 us both at ss_hot), where efficiency moves by 0.1 to 0.2 points.
+WAKE_DT_NS = 2.0
 VC_HELD = 1.5              # V, VC in core_gm.sp's transconductance sweep
 V_PB = 0.8                 # V, aw_drv's pre-bias SW detector (about an NMOS threshold)
 
@@ -287,9 +290,10 @@ def compile_model():
     return vvp
 
 
-def model_run(vvp, p, name, t_end, running, r_load=0.0, i1=0.0, i2=0.0, t_step=1.0):
+def model_run(vvp, p, name, t_end, running, r_load=0.0, i1=0.0, i2=0.0, t_step=1.0,
+              dt_ns=DT_NS):
     out = os.path.join(DIR, name + ".dat")
-    args = dict(p, dt_ns=DT_NS, t_end_us=t_end * 1e6, run_us=T_RUN * 1e6, running=running,
+    args = dict(p, dt_ns=dt_ns, t_end_us=t_end * 1e6, run_us=T_RUN * 1e6, running=running,
                 vin=VDD, vddd=VDDD, r_load=r_load, i_load1=i1, i_load2=i2,
                 t_step_us=t_step * 1e6)
     plus = [f"+{k}={v:.9g}" for k, v in args.items() if not k.startswith("_")] + [f"+out={out}"]
@@ -336,7 +340,8 @@ def main(part):
 
     res = {}
     for load in (0.01, WAKE_LOAD):
-        w = model_run(vvp, p, f"model_wake_{int(load * 1e3)}ma", T_WAKE, 0, r_load=1.8 / load)
+        w = model_run(vvp, p, f"model_wake_{int(load * 1e3)}ma", T_WAKE, 0, r_load=1.8 / load,
+                      dt_ns=WAKE_DT_NS)
         res[load] = meas.wake(w["time"], w["v_out"], T_RUN, T_WAKE)
         tag = f"{int(load * 1e3)}ma"
         emit(f"wake_model_{tag}_us", res[load]["settle_us"], "{:.2f}")

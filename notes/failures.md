@@ -858,3 +858,42 @@ block bench is named.
 - Left open: the lag goes as 2 fc over the EA's gm/C at VC; within the EA's 60 uA the
   tail cannot rise, and ss_hot has both the lowest gm and the highest 2 fc. Three attempts
   recorded; R2_corners stays listed with its best figure.
+
+### The model bench stopped when MN never turned on (design review E1)
+- Symptom: with `drv_gn_pullup_on_gnd` applied, the model bench's drv.sp stopped at
+  "measure t_db out of interval" and the bench exited 1 with no figure, so the fault gave
+  a crash and not a caught figure.
+- Cause: drv.sp found MN's edges where SW crosses -0.3 V after MP's turn-off. With MN never
+  on, SW stays on the body diode through the whole off time and that crossing never comes;
+  dead time a, read at the first fall after the period's start, then came after MP's
+  turn-off (-501 ns).
+- Fix: drv.sp writes its waveform and `power_stage` in model/aw_measure.py reads it over one
+  period. A diode edge missing from the period is taken at the period's end, and r_n is
+  read in the middle of MN's conduction. At tt with the fault it reads dead times of 122
+  and 376 ns and r_n 8.05 ohm (the diode's 0.805 V over 0.1 A); clean, the figures are the
+  deck's old ones to the printed digit (r_n 0.2044 ohm, q_g 0.2382 nC, dead times 8.897 and
+  9.626 ns). MP that never turns on still stops the bench, since the model cannot run
+  without it.
+
+### No circuit fault could fail a figure of the model (design review E1)
+- Symptom: the model's only efficiency row is the specification's stretch row, which gates
+  nothing. A trial fault aimed at it in a scratch configuration (`signoff run ... --only
+  faults`) read "no item of spec:efficiency went from pass to fail", and its fault run
+  "the check judged nothing". Aimed at `model_wake_match` instead, a fault would rerun the
+  whole model bench (about 500 s of CPU at tt) at all five corners.
+- Fix: the bench `modeleff` runs `benches/model/run.py efficiency` (the block decks and one
+  model run at 100 mA, 3.6 V), and the project's row `efficiency_model` holds its figure to
+  at least 85 % at tt. `drv_gn_pullup_on_gnd` is aimed at it. `signoff sim modeleff` at tt
+  in a copy with the patch read 83.27 % (95.59 % clean) in 63.5 s of CPU, and `eff` on the
+  transistors 79.02 %.
+
+### The tail fault's header named the wrong current (design review E1)
+- Symptom: `ea_tail_on_vbn`'s header said that the tail carries several times its 30 uA,
+  while `iq` read 718.9 uA against 176.9 uA clean.
+- Cause: the folding sinks cap the pair's current, so aw_core's VIN current moves only
+  from 63.4 to 65.1 uA. The EA loses its hold on VC instead: with VOUT held at 1.9 V, VC
+  sits at 0.79 V (0.60 V clean), above the ramp's 0.70 V valley, so both switches are
+  driven every cycle and aw_drv draws 513 uA (iq's deck with a zero-volt sense in each
+  block's VIN, at tt, in a copy with and one without the patch).
+- Fix: the header says so. The fault is kept: it is a slip that the iq row must catch,
+  whatever path the current takes.
