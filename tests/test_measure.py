@@ -443,3 +443,27 @@ def test_power_stage_fails_without_mp_or_a_column_or_the_period():
     keep = t < 1.5e-6
     with pytest.raises(ValueError):
         aw_measure.power_stage({k: v[keep] for k, v in cols.items()}, 0.1, 3.6, 1e-6, 2e-6)
+
+
+# ---- benches/model/run.py: a deck that cannot run gives no figure -------------------------
+def model_bench(folder, netlist_text, *args):
+    header, netlist = folder / "header.spice", folder / "netlist.spice"
+    header.write_text(".include nokit_models.spice\n")
+    netlist.write_text(netlist_text)
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
+               SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="3.6", SIGNOFF_VDDD="1.8")
+    p = subprocess.run([sys.executable, str(ROOT / "benches" / "model" / "run.py"), *args],
+                       cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    return p.returncode, p.stdout
+
+
+@pytest.mark.parametrize("netlist, args", [
+    ("* no cells\n", ()),                                  # no subcircuit
+    (".subckt aw_drv a b\n.ends\n", ()),                   # models missing: drv.sp errors
+    (".subckt aw_drv a b\n.ends\n", ("efficiency",)),
+    (".subckt aw_drv a b\n.ends\n", ("wake",)),            # unknown part
+])
+def test_model_bench_fails_with_no_figure(tmp_path, netlist, args):
+    rc, out = model_bench(tmp_path, netlist, *args)
+    assert rc != 0
+    assert "eff_pct" not in out and "wake_error_pct" not in out

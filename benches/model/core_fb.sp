@@ -21,7 +21,12 @@ XB    vob vref vcb ssb ssdb valley ibb isb ben benb swen swenb vinb 0 aw_core
 set wr_singlescale
 set wr_vecnames
 op
-dc VSSB 0.4 1.0 4m
+dc VSSB 0.52 0.8 4m
 wrdata core_fb.dat v(xb.fb)
+* FB with SS far above VREF
+alter VSSB dc=1.0
+op
+let fb_top = v(xb.fb)
+print fb_top
 .endc
 .end

@@ -235,11 +235,12 @@ def parameters():
              v_os=fb0 - p["vref"])
 
     # aw_core as a follower: the pair's soft minimum; the core's quiescent current
-    deck("core_fb")
-    fbd = table("core_fb.dat")                      # SS, FB
+    fb_top = deck("core_fb", ["fb_top"])["fb_top"]  # SS at 1.0 V
+    fbd = table("core_fb.dat")                      # SS 0.52 to 0.8 V, FB
     ss, fbs = fbd[:, 0], fbd[:, 1]
+    if not (ss[0] < p["vref"] < ss[-1] and fbs[0] < fb_top - 0.012 < fbs[-1]):
+        fail("core_fb.dat: VREF or the handover is not inside the SS window")
     fb_ref = np.interp(p["vref"], ss, fbs)
-    fb_top = fbs[-1]
     p["n_ut"] = (fb_top - fb_ref) / math.log(2.0)
     hand = np.interp(fb_top - 0.012, fbs, ss) - p["vref"]
     p["_handover_mv"] = hand * 1e3
