@@ -897,3 +897,27 @@ block bench is named.
   block's VIN, at tt, in a copy with and one without the patch).
 - Fix: the header says so. The fault is kept: it is a slip that the iq row must catch,
   whatever path the current takes.
+
+### The model bench's time
+- Symptom: one model run at tt took 501 s of CPU (`signoff sim signoff/aarwake.toml model
+  --corner tt`, run folder build/runs/model_tt_base), and the sign-off runs it at five
+  corners.
+- Measured: `run.py` writes each part's child CPU seconds to cpu.txt in the run folder. At
+  tt the transistor wake-up took 321 s, the block decks 61 s (core_gm 22, drv 11, idle 11,
+  core_fb 9) and the model runs 112 s (the two wake-ups 51, the six efficiency points 50,
+  the load step 12). Times on this shared machine moved by up to a quarter from run to run
+  with the load, so the decks were also timed side by side, old and new in turn, twice.
+- Fix: core_gm sweeps VOUT in 6 mV steps only from 1.74 to 1.86 V and reads the current
+  limits in 60 mV steps; gm, v_os and i_s equal the full sweep's to the printed digit
+  (22.0 s to 9.6 s). core_fb sweeps SS from 0.52 to 0.8 V and reads FB's top at SS = 1.0 V
+  alone; n_ut and the handover equal the full sweep's (10.7 s to 5.3 s). The model's two
+  wake-up runs take a 2 ns step (24.3 s to 11.6 s each at tt). The block decks now take
+  their bias from aw_bias, which costs drv.sp 4.2 s, pwm.sp 1.1 s and core_fb, core_op
+  and core_ss about 1.5 s together; the decks sum to 51 s against 59 s before.
+- Not shortened: the transistor wake-up's 160 us. Its settle time rests on the tail fit
+  over the run's last 30 us, and the same waveforms cut at 140 us read 110.00 against
+  109.87 us at tt, 126.22 against 128.08 at ss_hot, 117.20 against 123.08 at ss_cold,
+  86.95 against 87.75 at ff_cold and 95.72 against 94.86 at ff_hot; cut at 150 us, 111.90,
+  126.26, 119.30, 87.75 and 94.94. The spread is the fit's (at ss_cold the 160 us fit puts
+  the final value 8 mV above the 150 us one), not the settling's, so a shorter run needs a
+  bounded fit first.
