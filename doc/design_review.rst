@@ -151,8 +151,8 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
        the project's row ``efficiency_model`` (the model's efficiency at 100 mA, 3.6 V, tt,
        at least 85 %); ``drv_gn_pullup_on_gnd`` aimed at it; both circuit patches' headers
        written from their runs; every patch regenerated to apply with no offset
-     - ``sim modeleff tt`` in a copy with ``drv_gn_pullup_on_gnd``: 83.27 % (95.59 % clean),
-       r_n 8.05 ohm, dead times 122 and 376 ns, 63.5 s of CPU; ``iq`` with a sense in each
+     - ``sim modeleff tt`` in a copy with ``drv_gn_pullup_on_gnd``: 83.28 % (95.59 % clean),
+       r_n 8.05 ohm, dead times 122 and 376 ns, 68.7 s of CPU; ``iq`` with a sense in each
        block's VIN, in a copy with ``ea_tail_on_vbn``: 718.9 uA, of it aw_drv 513 uA and
        aw_core 65.1 uA (63.4 uA clean); the other two in copies as well (``make seq``:
        20 failures; ``signoff run signoff/aw_core.toml --only drc``: 12 nwell.8

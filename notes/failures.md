@@ -884,7 +884,7 @@ block bench is named.
 - Fix: the bench `modeleff` runs `benches/model/run.py efficiency` (the block decks and one
   model run at 100 mA, 3.6 V), and the project's row `efficiency_model` holds its figure to
   at least 85 % at tt. `drv_gn_pullup_on_gnd` is aimed at it. `signoff sim modeleff` at tt
-  in a copy with the patch read 83.27 % (95.59 % clean) in 63.5 s of CPU, and `eff` on the
+  in a copy with the patch read 83.28 % (95.59 % clean) in 68.7 s of CPU, and `eff` on the
   transistors 79.02 %.
 
 ### The tail fault's header named the wrong current (design review E1)
