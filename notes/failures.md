@@ -910,10 +910,12 @@ block bench is named.
 - Fix: core_gm sweeps VOUT in 6 mV steps only from 1.74 to 1.86 V and reads the current
   limits in 60 mV steps; gm, v_os and i_s equal the full sweep's to the printed digit
   (22.0 s to 9.6 s). core_fb sweeps SS from 0.52 to 0.8 V and reads FB's top at SS = 1.0 V
-  alone; n_ut and the handover equal the full sweep's (10.7 s to 5.3 s). The model's two
-  wake-up runs take a 2 ns step (24.3 s to 11.6 s each at tt). The block decks now take
-  their bias from aw_bias, which costs drv.sp 4.2 s, pwm.sp 1.1 s and core_fb, core_op
-  and core_ss about 1.5 s together; the decks sum to 51 s against 59 s before.
+  alone; n_ut and the handover equal the full sweep's at tt and ss_cold (10.7 s to 5.3 s
+  at tt, 39.5 s to 17.2 s at ss_cold, where aw_bias's comparator slows the sweep most).
+  The model's two wake-up runs take a 2 ns step (24.3 s to 11.6 s each at tt). The block
+  decks now take their bias from aw_bias, which costs drv.sp 4.2 s, pwm.sp 1.1 s and
+  core_fb, core_op and core_ss about 1.5 s together at tt; the decks sum to 51 s against
+  59 s before. At tt the bench is then about 465 s against 501 s.
 - Not shortened: the transistor wake-up's 160 us. Its settle time rests on the tail fit
   over the run's last 30 us, and the same waveforms cut at 140 us read 110.00 against
   109.87 us at tt, 126.22 against 128.08 at ss_hot, 117.20 against 123.08 at ss_cold,
