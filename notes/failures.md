@@ -923,3 +923,15 @@ block bench is named.
   126.26, 119.30, 87.75 and 94.94. The spread is the fit's (at ss_cold the 160 us fit puts
   the final value 8 mV above the 150 us one), not the settling's, so a shorter run needs a
   bounded fit first.
+
+### The model's block decks took ideal bias currents
+- Symptom: drv.sp, pwm.sp, ramp.sp and the four core decks fed each block's bias pin from
+  an ideal source of the nominal current, where the macro's blocks take theirs from
+  aw_bias's mirrors.
+- Fix: each deck holds its own aw_bias, fed 10 uA at IBIAS as the benches feed the macro
+  (in drv.sp on a supply of its own, so that VIN's current stays the power stage's). At tt
+  the soft-start current reads 0.7762 against 0.7724 uA, gm 272.5 against 271.3 uS and
+  the ramp's slope 1.322 against 1.316 V/us. The model's wake-up at 200 mA reads 105.08
+  against 105.96 us at tt, and model_wake_match 4.35 % at tt, 0.84 % at ss_hot, 2.60 % at
+  ss_cold, 3.27 % at ff_cold and 3.27 % at ff_hot (`signoff sim ... model` at each
+  corner, run folders build/runs/model_CORNER_final).
