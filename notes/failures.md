@@ -995,3 +995,80 @@ block bench is named.
 - Left open: the lag goes as 2 fc over the EA's gm/C at VC; within the EA's 60 uA the
   tail cannot rise, and ss_hot has both the lowest gm and the highest 2 fc. Three attempts
   recorded; R2_corners stays listed with its best figure.
+
+### The model bench stopped when MN never turned on (design review E1)
+- Symptom: with `drv_gn_pullup_on_gnd` applied, the model bench's drv.sp stopped at
+  "measure t_db out of interval" and the bench exited 1 with no figure, so the fault gave
+  a crash and not a caught figure.
+- Cause: drv.sp found MN's edges where SW crosses -0.3 V after MP's turn-off. With MN never
+  on, SW stays on the body diode through the whole off time and that crossing never comes;
+  dead time a, read at the first fall after the period's start, then came after MP's
+  turn-off (-501 ns).
+- Fix: drv.sp writes its waveform and `power_stage` in model/aw_measure.py reads it over one
+  period. A diode edge missing from the period is taken at the period's end, and r_n is
+  read in the middle of MN's conduction. At tt with the fault it reads dead times of 122
+  and 376 ns and r_n 8.05 ohm (the diode's 0.805 V over 0.1 A); clean, the figures are the
+  deck's old ones to the printed digit (r_n 0.2044 ohm, q_g 0.2382 nC, dead times 8.897 and
+  9.626 ns). MP that never turns on still stops the bench, since the model cannot run
+  without it.
+
+### No circuit fault could fail a figure of the model (design review E1)
+- Symptom: the model's only efficiency row is the specification's stretch row, which gates
+  nothing. A trial fault aimed at it in a scratch configuration (`signoff run ... --only
+  faults`) read "no item of spec:efficiency went from pass to fail", and its fault run
+  "the check judged nothing". Aimed at `model_wake_match` instead, a fault would rerun the
+  whole model bench (about 500 s of CPU at tt) at all five corners.
+- Fix: the bench `modeleff` runs `benches/model/run.py efficiency` (the block decks and one
+  model run at 100 mA, 3.6 V), and the project's row `efficiency_model` holds its figure to
+  at least 85 % at tt. `drv_gn_pullup_on_gnd` is aimed at it. `signoff sim modeleff` at tt
+  in a copy with the patch read 83.28 % (95.59 % clean) in 68.7 s of CPU, and `eff` on the
+  transistors 79.02 %.
+
+### The tail fault's header named the wrong current (design review E1)
+- Symptom: `ea_tail_on_vbn`'s header said that the tail carries several times its 30 uA,
+  while `iq` read 718.9 uA against 176.9 uA clean.
+- Cause: the folding sinks cap the pair's current, so aw_core's VIN current moves only
+  from 63.4 to 65.1 uA. The EA loses its hold on VC instead: with VOUT held at 1.9 V, VC
+  sits at 0.79 V (0.60 V clean), above the ramp's 0.70 V valley, so both switches are
+  driven every cycle and aw_drv draws 513 uA (iq's deck with a zero-volt sense in each
+  block's VIN, at tt, in a copy with and one without the patch).
+- Fix: the header says so. The fault is kept: it is a slip that the iq row must catch,
+  whatever path the current takes.
+
+### The model bench's time
+- Symptom: one model run at tt took 501 s of CPU (`signoff sim signoff/aarwake.toml model
+  --corner tt`, run folder build/runs/model_tt_base), and the sign-off runs it at five
+  corners.
+- Measured: `run.py` writes each part's child CPU seconds to cpu.txt in the run folder. At
+  tt the transistor wake-up took 321 s, the block decks 61 s (core_gm 22, drv 11, idle 11,
+  core_fb 9) and the model runs 112 s (the two wake-ups 51, the six efficiency points 50,
+  the load step 12). Times on this shared machine moved by up to a quarter from run to run
+  with the load, so the decks were also timed side by side, old and new in turn, twice.
+- Fix: core_gm sweeps VOUT in 6 mV steps only from 1.74 to 1.86 V and reads the current
+  limits in 60 mV steps; gm, v_os and i_s equal the full sweep's to the printed digit
+  (22.0 s to 9.6 s). core_fb sweeps SS from 0.52 to 0.8 V and reads FB's top at SS = 1.0 V
+  alone; n_ut and the handover equal the full sweep's at tt and ss_cold (10.7 s to 5.3 s
+  at tt, 39.5 s to 17.2 s at ss_cold, where aw_bias's comparator slows the sweep most).
+  The model's two wake-up runs take a 2 ns step (24.3 s to 11.6 s each at tt). The block
+  decks now take their bias from aw_bias, which costs drv.sp 4.2 s, pwm.sp 1.1 s and
+  core_fb, core_op and core_ss about 1.5 s together at tt; the decks sum to 51 s against
+  59 s before. At tt the bench is then about 465 s against 501 s.
+- Not shortened: the transistor wake-up's 160 us. Its settle time rests on the tail fit
+  over the run's last 30 us, and the same waveforms cut at 140 us read 110.00 against
+  109.87 us at tt, 126.22 against 128.08 at ss_hot, 117.20 against 123.08 at ss_cold,
+  86.95 against 87.75 at ff_cold and 95.72 against 94.86 at ff_hot; cut at 150 us, 111.90,
+  126.26, 119.30, 87.75 and 94.94. The spread is the fit's (at ss_cold the 160 us fit puts
+  the final value 8 mV above the 150 us one), not the settling's, so a shorter run needs a
+  bounded fit first.
+
+### The model's block decks took ideal bias currents
+- Symptom: drv.sp, pwm.sp, ramp.sp and the four core decks fed each block's bias pin from
+  an ideal source of the nominal current, where the macro's blocks take theirs from
+  aw_bias's mirrors.
+- Fix: each deck holds its own aw_bias, fed 10 uA at IBIAS as the benches feed the macro
+  (in drv.sp on a supply of its own, so that VIN's current stays the power stage's). At tt
+  the soft-start current reads 0.7762 against 0.7724 uA, gm 272.5 against 271.3 uS and
+  the ramp's slope 1.322 against 1.316 V/us. The model's wake-up at 200 mA reads 105.08
+  against 105.96 us at tt, and model_wake_match 4.35 % at tt, 0.84 % at ss_hot, 2.60 % at
+  ss_cold, 3.27 % at ff_cold and 3.27 % at ff_hot (`signoff sim ... model` at each
+  corner, run folders build/runs/model_CORNER_final).
