@@ -40,7 +40,9 @@ pc = phase[i - 1] + frac * (phase[i] - phase[i - 1])
 wave.emit("fc_khz", fc / 1e3, "{:.2f}")
 wave.emit("pm_deg", 180.0 + pc, "{:.2f}")
 
-below = np.nonzero(phase < -180)[0]
+# gain margin: the first tone past crossover whose phase is below -180 deg (the lowest
+# tones, with |T| near 10, can read anywhere)
+below = np.nonzero((phase < -180) & (np.arange(len(phase)) >= i))[0]
 if len(below):
     j = below[0]
     g = (phase[j - 1] + 180) / (phase[j - 1] - phase[j])

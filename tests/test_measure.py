@@ -189,6 +189,16 @@ def test_loop_branch_taken_at_crossover(tmp_path):
     assert "gm_db" not in f
 
 
+def test_loop_low_tone_below_minus_180_is_no_gain_margin(tmp_path):
+    # the 10 kHz tone read at -265 deg (tt, 5.0 V): no gain margin below crossover
+    ph = lambda f: np.where(f < 20e3, -265.0, -120.0)
+    t, cols = waves.loop_wave(fc=80e3, phase_deg=ph)
+    waves.write(tmp_path / "loop.dat", t, cols)
+    f = figures("loop_post.py", tmp_path)
+    assert f["pm_deg"] == pytest.approx(60.0, abs=0.2)
+    assert "gm_db" not in f and f["gm_bound_db"] > 10
+
+
 def test_loop_crossover_between_other_tones(tmp_path):
     t, cols = waves.loop_wave(fc=160e3, phase_deg=lambda f: -135.0 + 0 * f)
     waves.write(tmp_path / "loop.dat", t, cols)
