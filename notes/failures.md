@@ -388,6 +388,17 @@ one run folder for the block group).
   integration at 1e-3 read 68.4 kHz and 72.4 deg in 354 s. The bench runs at 2e-3 with a
   20 ns ceiling: within 2.4 deg of 1e-3, reading lower. The new tones read 3.6 deg under
   the old ones' 58.77 deg at ff_cold, 2.7 V.
+- At 5.0 V (run folders build/me/r/loop50, x_lp1b/x_lp1c/x_lp2b_ss_hot_sh50): tt 92.7 kHz
+  and 79.24 deg; ss_hot 112.1 kHz and 90.94 deg at 2e-3 and 20 ns, against 110.4 kHz and
+  87.15 deg at 1e-3 and 5 ns, 113.6 kHz and 83.51 deg at 1e-3 and 20 ns, 106.3 kHz and
+  83.29 deg at 2e-3 and 5 ns. Every setting gives the same uneven phase at ss_hot, 5.0 V
+  (-111, -93 to -96 and -97 deg at 90, 110 and 130 kHz), so that shape is the circuit's,
+  not the solver's: a third-order product of odd multiples of 10 kHz is again an odd
+  multiple (2 x 50 + 10 = 110 kHz), and the modulator is least linear at 5.0 V where VC's
+  ripple is largest. The margin's reading moves by up to 4 deg with where the crossover
+  falls among such tones; every reading is far above 45 deg. The gain margin was read at
+  the 10 kHz tone at tt, 5.0 V (-264.8 deg there): loop_post.py now looks for -180 deg past
+  crossover only.
 
 ### The switch node's edges fall inside one time step
 - Symptom: `vout` at tt (reltol 3e-3, 20 ns ceiling, run folder build/me/r/x_eg20_tt):
