@@ -8,8 +8,10 @@ vin    CELL 0 pwl(0 2.7 60u 2.7 80u 5.0)
 vsense VOUTF VOUT 0
 iload  VOUTF 0 0.1
 .save v(VOUT)
-.tran 5n 140u
-.options method=gear reltol=1e-3 vntol=10u abstol=1n
+* reltol 3e-3, 20 ns ceiling: within 1 mV of 1e-3 and 5 ns at tt and ss_hot, in a quarter
+* of the time (notes/failures.md, "CI over its time, third try")
+.tran 20n 140u
+.options method=gear reltol=3e-3 vntol=10u abstol=1n acct
 * ---- 20 periods at each end
 .meas tran vout_lo avg v(VOUT) from=40u to=60u
 .meas tran vout_hi avg v(VOUT) from=120u to=140u

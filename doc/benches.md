@@ -16,7 +16,9 @@ error amplifier's fixed-seed mismatch reaches the output through the loop.
 
 ### line.sp
 
-VOUT at 100 mA with VIN 2.7 V, then 5.0 V, in one transient.
+VOUT at 100 mA with VIN 2.7 V, then 5.0 V, in one transient, at reltol 3e-3 with a 20 ns
+ceiling (within 1 mV of 1e-3 with a 5 ns ceiling at tt and ss_hot, in a quarter of the
+time: notes/failures.md).
 Row line_regulation: |VOUT(5.0 V) - VOUT(2.7 V)|, each the mean over 20 switching periods
 after settling: 60 us at 2.7 V from the operating point, a 20 us ramp to 5.0 V, then 60 us.
 
@@ -88,11 +90,22 @@ Design review R8 and a second review of the plan, case C1: VOUT charged to 1.8 V
 but the macro's own divider, RUN low from the start (the sequencer in reset, SS
 discharged), RUN high at 2 us. aw_drv's pre-bias mode keeps MN off until a cycle of
 continuous conduction, so the converter starts on MN's body diode; the run goes on until
-the loop has taken over from the soft-start at every corner (first pulses near 110 us at
-the fast corners, 145 us at the slow ones) and then regulates for 10 us or more.
-benches/restart_post.py reads restart.dat and prints il_min_a (lowest inductor current
-after RUN), dip_mv (VOUT at RUN less its lowest value after RUN), when SSDONE rose, when
-the first high-side pulse came and whether MN was enabled.
+the loop has taken over from the soft-start at every corner (first pulses 93 to 132 us
+after RUN) and then regulates for 14 periods or more. It runs at the sign-off's own
+settings (trtol 7, 20 ns steps) since aw_drv's mode flags sit on capacitors (design review
+E7). benches/restart_post.py reads restart.dat and prints il_min_a (lowest inductor current
+after RUN), dip_mv (VOUT at RUN less its lowest value after RUN), when SSDONE rose, when the
+first high-side pulse came and whether MN was enabled.
+
+### runtoggle.sp
+
+RUN dropped during the soft-start and raised again (design review E7).
+The whole macro wakes at 10 mA with a resistive load; RUN falls 40 us after it rose and
+rises again 20 us later, into the output that the first wake left at 0.5 to 0.8 V. The run
+lasts 200 us, so the slowest second wake (ss_cold) has 19 us in its band before the final
+value is fitted over the last 30 us. benches/runtoggle_post.py prints il_min_a (lowest
+inductor current after RUN's fall), drop_mv (how far VOUT falls below its value at RUN's
+fall) and settle_us (from RUN's second rise until VOUT stays within 2 % of its final value).
 
 ### pg_novin.sp
 

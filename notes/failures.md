@@ -786,6 +786,26 @@ block bench is named.
   restart and model figures with trtol 7 are in doc/design_review.rst and README.md with
   their runs.
 
+### CI over its time, third try
+- Symptom: a clean-clone CI of 226cb30 took 7,073 s on 8 cores (two other simulations
+  beside it) and its runs added up to about 52,000 core-seconds, against the 12,000 and
+  30 minutes that the sign-off aims at; loop (1e-3, 5 ns), line (1e-3, 5 ns) and restart
+  (trtol 1, 5 ns) cost 10 to 12 core-seconds a simulated microsecond.
+- Changes kept, each shown beside the old reading at its worst corner:
+  - `loop`: reltol 2e-3 with a 20 ns ceiling ("The loop bench's tones shared bins").
+  - `line`: reltol 3e-3 with a 20 ns ceiling. tt: 6.52 mV against 6.47 mV (the local CI
+    of a8fcb7d); ss_hot: 5.93 mV (VOUT 1808.4 and 1814.4 mV) against 7.0 mV at 1e-3 and
+    5 ns on the same circuit (1808.4 and 1815.4 mV); 302 and 317 s against about 1,360 s
+    with the machine equally loaded (run folders build/me/r/x_line3_*_a). The bench's
+    resolution is taken as 1 mV; it reads on the slow tail at 5.0 V either way
+    (`line_settle`).
+  - `restart`: trtol 7 and 20 ns, possible since aw_drv's flags sit on capacitors
+    (design review E7): 238 to 338 s a run against 9.6 to 13.5 minutes.
+  - the model bench's block decks shortened (design review E1 entries).
+- Tried and not kept: an 80 us `vout` from a preset that follows the MIM corner (below);
+  the trapezoidal rule (rings at the switch node, x_et20); a 100 ns ceiling on `vout`
+  (68 s against 55 s for 30 us at tt: more rejected points).
+
 ### Line regulation read on an unsettled tail
 - Symptom: `line` gives 14.7 mV at tt and 19.4 mV at ss_hot against 20 mV, far more than
   the EA's gain explains. Its 10 us means of VOUT (run folder expline, tt and ss_hot):
