@@ -802,7 +802,8 @@ block bench is named.
   - `restart`: trtol 7 and 20 ns, possible since aw_drv's flags sit on capacitors
     (design review E7): 238 to 338 s a run against 9.6 to 13.5 minutes.
   - the model bench's block decks shortened (design review E1 entries).
-- Tried and not kept: an 80 us `vout` from a preset that follows the MIM corner (below);
+- Tried and not kept: an 80 us `vout` from a preset that follows the MIM corner ("vout from a
+  preset that follows the MIM corner");
   the trapezoidal rule (rings at the switch node, x_et20); a 100 ns ceiling on `vout`
   (68 s against 55 s for 30 us at tt: more rejected points).
 
