@@ -138,6 +138,40 @@ def tail_final(t, v, t_end):
     return vf, tau, None
 
 
+def tail_fit(t, v, t0, t1, anchor, bound=1.5e-3):
+    """VOUT's settled value and its tail's time constant: vf - a exp(-x / tau) fitted to VOUT
+    averaged over whole periods from t0 to t1, with vf held within +- bound of anchor (three
+    times the period-averaged FB at the end, which the EA holds at VREF while VOUT's tail is
+    still in the network's capacitors). Without the bound a slow tail's asymptote lands
+    several mV past the settled value. Returns (final, tau or None, why tau is None)."""
+    centre, avg = period_means(t, v, t0 - PERIOD, t1)
+    x = centre - t0
+    model = lambda x, vf, a, tau: vf - a * np.exp(-x / tau)
+    lo, hi = anchor - bound, anchor + bound
+    start = float(np.clip(avg[-1], lo, hi))
+    guess = [start, start - avg[0], max((t1 - t0) / 4, 1e-6)]
+    try:
+        (vf, a, tau), _ = curve_fit(model, x, avg, p0=guess, maxfev=5000,
+                                    bounds=([lo, -np.inf, 0.2e-6], [hi, np.inf, 500e-6]))
+    except (RuntimeError, ValueError) as err:
+        return start, None, f"tail fit failed ({err})"
+    if abs(a) < 0.5e-3:
+        return vf, None, f"tail under 0.5 mV at {t0 * 1e6:.1f} us: no time constant"
+    if not (0.3e-6 < tau < 400e-6):
+        return vf, None, f"tail fit at its bound (tau {tau * 1e6:.3g} us)"
+    return vf, tau, None
+
+
+def period_settle(t, v, t_start, t_end, final, band):
+    """Time from t_start until VOUT averaged over whole periods stays within final +- band,
+    or None if it is outside at the end."""
+    centre, avg = period_means(t, v, t_start, t_end)
+    outside = np.abs(avg - final) > band
+    if outside[-1]:
+        return None
+    return settle_time(centre, avg, centre[0], final, band) + centre[0] - t_start
+
+
 def tones(t, y, freqs, t0, t1, n=100_000, trend=1, ripple=(1e6, 2e6)):
     """Complex amplitude of each tone in y over [t0, t1] (y = Re(a exp(j 2 pi f t))), by one
     least-squares fit of the tones, the switching ripple and a polynomial trend of the given

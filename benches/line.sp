@@ -7,13 +7,16 @@ line.sp: line regulation, 2.7 V then 5.0 V, 100 mA
 vin    CELL 0 pwl(0 2.7 60u 2.7 80u 5.0)
 vsense VOUTF VOUT 0
 iload  VOUTF 0 0.1
-.save v(VOUT)
+.save v(VOUT) v(xdut.xcore.FB)
 * reltol 3e-3, 20 ns ceiling: within 1 mV of 1e-3 and 5 ns at tt and ss_hot, in a quarter
 * of the time (notes/failures.md, "CI over its time, third try")
 .tran 20n 140u
-.options method=gear reltol=3e-3 vntol=10u abstol=1n acct
-* ---- 20 periods at each end
-.meas tran vout_lo avg v(VOUT) from=40u to=60u
-.meas tran vout_hi avg v(VOUT) from=120u to=140u
-.meas tran delta_mv param='abs(vout_hi - vout_lo)*1000'
+.options method=gear reltol=3e-3 vntol=10u abstol=1n
+.control
+run
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata line.dat v(VOUT) v(xdut.xcore.FB)
+.endc
 .end

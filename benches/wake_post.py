@@ -16,18 +16,7 @@ end = wave.mean_over(t, v, T_END - 10e-6, T_END)
 wave.emit("vout_end_v", end)                                    # mean of the last 10 us
 wave.emit("final_drift_mv", (end - wave.mean_over(t, v, T_END - 20e-6, T_END - 10e-6)) * 1e3, "{:.2f}")
 
-
-final, tau, why = wave.tail_final(t, v, T_END)
-if why:
-    print(f"{why}: the final value is the mean of the last 10 us")
-after = t >= T_RUN
-settle = wave.settle_time(t, v, T_RUN, final, 0.02 * final) * 1e6
-wave.emit("vout_final_v", final)
-if tau is not None:
-    wave.emit("tail_tau_us", tau * 1e6, "{:.1f}")
-wave.emit("settle_us", settle, "{:.2f}")                         # RUN to within 2 % for good
-wave.emit("overshoot_pct", max(0.0, (v[after].max() - final) / final * 100), "{:.3f}")
-wave.emit("vout_start_mv", np.interp(T_RUN, t, v) * 1e3, "{:.2f}")  # design review R12
+DIVIDER = 3.0   # (R1 + Rb) / Rb in aw_comp
 
 
 def rise(name, level):
@@ -38,7 +27,30 @@ def rise(name, level):
     return (at - T_RUN) * 1e6
 
 
+# ---- final value and tail, from SSDONE on
 vin = w["v(xdut.xana.ben)"].max()
+fb_end = wave.mean_over(t, w["v(xdut.xana.xcore.fb)"], T_END - 10e-6, T_END)
+ssdone = rise("v(xdut.xana.ssdone)", vin / 2)
+t_tail = T_END - 30e-6 if ssdone is None else min(T_RUN + ssdone * 1e-6, T_END - 30e-6)
+final, tau, why = wave.tail_fit(t, v, t_tail, T_END, DIVIDER * fb_end)
+if why:
+    print(why)
+after = t >= T_RUN
+settle = wave.settle_time(t, v, T_RUN, final, 0.02 * final) * 1e6
+wave.emit("vout_final_v", final)
+wave.emit("fb_final_v", DIVIDER * fb_end)
+if tau is not None:
+    wave.emit("tail_tau_us", tau * 1e6, "{:.1f}")
+settle_1mv = wave.period_settle(t, v, T_RUN, T_END, final, 1e-3)
+if settle_1mv is None:
+    print("VOUT is not within 1 mV of its final value at the end")
+else:
+    wave.emit("settle_1mv_us", settle_1mv * 1e6, "{:.2f}")
+wave.emit("settle_us", settle, "{:.2f}")                         # RUN to within 2 % for good
+wave.emit("overshoot_pct", max(0.0, (v[after].max() - final) / final * 100), "{:.3f}")
+wave.emit("vout_start_mv", np.interp(T_RUN, t, v) * 1e3, "{:.2f}")  # design review R12
+
+
 events = {
     "ben_us": rise("v(xdut.xana.ben)", vin / 2),
     "swen_us": rise("v(xdut.xana.swen)", vin / 2),

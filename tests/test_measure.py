@@ -264,12 +264,32 @@ def test_wake_pg_before_settle_is_negative(tmp_path):
 def test_wake_final_value_from_the_tail_with_ripple(tmp_path):
     # a slow tail (tau 20 us) still 2.5 mV short at the end, under a 20 mV triangle ripple:
     # the fitted final value is the asymptote, not the last 10 us' mean
-    t, cols = waves.wake_wave(peak=1.75, tau=20e-6, ripple=0.02)
+    t, cols = waves.wake_wave(peak=1.75, tau=20e-6, ripple=0.02, fb_final=1.8)
     waves.write(tmp_path / "wake.dat", t, cols)
     f = figures("wake_post.py", tmp_path)
     assert f["vout_final_v"] == pytest.approx(1.8, abs=5e-4)
     assert f["tail_tau_us"] == pytest.approx(20.0, rel=0.1)
     assert f["vout_end_v"] < 1.8 - 1e-3
+
+
+@pytest.mark.parametrize("fb_final, expected", [(1.8, 1.8015), (1.812, 1.8105)])
+def test_wake_final_value_held_near_fb(tmp_path, fb_final, expected):
+    # the tail runs to 1.806 V but FB says 1.8 (or 1.812) V: the final value stops 1.5 mV
+    # from three times FB, on the side of the tail's own asymptote
+    t, cols = waves.wake_wave(final=1.806, tau=10e-6, fb_final=fb_final)
+    waves.write(tmp_path / "wake.dat", t, cols)
+    f = figures("wake_post.py", tmp_path)
+    assert f["fb_final_v"] == pytest.approx(fb_final, abs=1e-5)
+    assert f["vout_final_v"] == pytest.approx(expected, abs=5e-5)
+
+
+def test_wake_tail_tau_and_1mv(tmp_path):
+    # tau 10 us from 92 us, 100 mV under: 1 mV at 92 + 10 ln(100) = 138.05 us, from RUN 136.05
+    t, cols = waves.wake_wave(fb_final=1.8)
+    waves.write(tmp_path / "wake.dat", t, cols)
+    f = figures("wake_post.py", tmp_path)
+    assert f["tail_tau_us"] == pytest.approx(10.0, rel=0.03)
+    assert f["settle_1mv_us"] == pytest.approx(92.0 + 10.0 * np.log(100.0) - 2.0, abs=0.1)
 
 
 @pytest.mark.parametrize("order", [(0.7e-6, 0.6e-6), (0.6e-6, 0.7e-6)])
@@ -288,6 +308,58 @@ def test_wake_fails_on_missing_and_short(tmp_path):
     keep = t < 120e-6
     waves.write(tmp_path / "wake.dat", t[keep], {k: v[keep] for k, v in cols.items()})
     rc, _, _ = post("wake_post.py", tmp_path)
+    assert rc != 0
+
+
+# ---- line_post -------------------------------------------------------------------------
+@pytest.mark.parametrize("ripple", [0.0, 0.02])
+def test_line_ramp_figures(tmp_path, ripple):
+    t, cols = waves.line_wave(ripple=ripple)
+    waves.write(tmp_path / "line.dat", t, cols)
+    f = figures("line_post.py", tmp_path)
+    assert f["ramp_peak_mv"] == pytest.approx(40.0, abs=0.05)
+    assert f["ramp_peak_signed_mv"] == pytest.approx(40.0, abs=0.05)
+    assert f["vout_final_v"] == pytest.approx(1.805, abs=5e-5)
+    assert f["tail_tau_us"] == pytest.approx(8.0, rel=0.03)
+    assert f["ramp_settle_us"] == pytest.approx(waves.line_settle(5e-3) * 1e6, abs=0.1)
+    assert f["ramp_settle_1mv_us"] == pytest.approx(waves.line_settle(1e-3) * 1e6, abs=0.1)
+    assert f["start_settle_1mv_us"] == pytest.approx(5.0 * np.log(10.0), abs=0.1)
+
+
+def test_line_downward_excursion(tmp_path):
+    t, cols = waves.line_wave(excursion=-0.03, final_shift=-0.002, tau=16e-6)
+    waves.write(tmp_path / "line.dat", t, cols)
+    f = figures("line_post.py", tmp_path)
+    assert f["ramp_peak_mv"] == pytest.approx(30.0, abs=0.05)
+    assert f["ramp_peak_signed_mv"] == pytest.approx(-30.0, abs=0.05)
+    assert f["tail_tau_us"] == pytest.approx(16.0, rel=0.03)
+    assert f["ramp_settle_us"] == pytest.approx(
+        waves.line_settle(5e-3, excursion=-0.03, final_shift=-0.002, tau=16e-6) * 1e6, abs=0.1)
+
+
+def test_line_unsettled_tail_prints_no_settle_time(tmp_path):
+    # tau 60 us: still 7 mV out at 140 us, so no time to within 5 mV is given
+    t, cols = waves.line_wave(tau=60e-6)
+    waves.write(tmp_path / "line.dat", t, cols)
+    f = figures("line_post.py", tmp_path)
+    assert "ramp_settle_us" not in f and "ramp_settle_1mv_us" not in f
+
+
+def test_line_fails_on_missing_garbled_and_short(tmp_path):
+    rc, _, _ = post("line_post.py", tmp_path)
+    assert rc != 0
+    t, cols = waves.line_wave()
+    del cols["v(xdut.xcore.fb)"]
+    waves.write(tmp_path / "line.dat", t, cols)
+    rc, _, _ = post("line_post.py", tmp_path)
+    assert rc != 0
+    t, cols = waves.line_wave()
+    keep = t < 120e-6
+    waves.write(tmp_path / "line.dat", t[keep], {k: v[keep] for k, v in cols.items()})
+    rc, _, _ = post("line_post.py", tmp_path)
+    assert rc != 0
+    (tmp_path / "line.dat").write_text("time v(vout) v(xdut.xcore.fb)\n0 1.8 0.6\n1e-9 x 0.6\n")
+    rc, _, _ = post("line_post.py", tmp_path)
     assert rc != 0
 
 

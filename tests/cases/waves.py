@@ -102,11 +102,12 @@ WAKE_RUN, WAKE_END = 2e-6, 160e-6
 
 
 def wake_wave(peak=1.7, final=1.8, tau=10e-6, t_ramp=(12e-6, 92e-6), vin=3.6, vddd=1.8,
-              ripple=0.0, dp_widths=None, t_pg=125e-6):
+              ripple=0.0, dp_widths=None, t_pg=125e-6, fb_final=None):
     """A wake-up: VOUT 0 until 12 us, a line to `peak` at 92 us, then an exponential to
     `final`. BEN at 4 us, SWEN at 9 us, SS at 7.5 mV/us from SWEN, SSDONE at 100 us, PG at
     t_pg; BLANK 100 ns each us from BEN; DP 500 ns each us from SWEN (dp_widths: period
-    index -> width); FB = VOUT/3, VREF = 0.6 V."""
+    index -> width); FB = VOUT/3, or held at fb_final/3 from the ramp's end as the EA holds it
+    while the tail is in the network's capacitors; VREF = 0.6 V."""
     t = grid(WAKE_END)
     t0, t1 = t_ramp
     v = np.zeros_like(t)
@@ -127,7 +128,7 @@ def wake_wave(peak=1.7, final=1.8, tau=10e-6, t_ramp=(12e-6, 92e-6), vin=3.6, vd
         "v(xdut.xana.ss)": ss,
         "v(xdut.xana.ssdone)": step(100e-6, vin),
         "v(vref)": np.full_like(t, 0.6),
-        "v(xdut.xana.xcore.fb)": v / 3,
+        "v(xdut.xana.xcore.fb)": np.where(t >= t1, fb_final / 3, v / 3) if fb_final else v / 3,
         "v(xdut.xana.dp)": pulses(t, 9e-6, 1e-6, 0.5e-6, first=0.2025e-6, high=vin, widths=dp_widths),
         "v(xdut.xana.blank)": pulses(t, 4e-6, 1e-6, 0.1e-6, first=0.0025e-6, high=vin),
     }
@@ -138,6 +139,32 @@ def wake_settle(peak=1.7, final=1.8, tau=10e-6, t_ramp=(12e-6, 92e-6)):
     """Settling time from RUN for wake_wave with no ripple: the tail's entry into 2 %."""
     band = 0.02 * final
     return t_ramp[1] + tau * np.log(abs(final - peak) / band) - WAKE_RUN
+
+
+# ---- line ----------------------------------------------------------------------------
+LINE_END = 140e-6
+
+
+def line_wave(excursion=0.04, final_shift=0.005, tau=8e-6, start=0.01, ripple=0.0):
+    """The line bench's VOUT at 100 mA: 1.8 V plus `start` decaying with 5 us from 0, a line
+    from 60 us to 1.8 + excursion at 78 us, held to 82 us, then an exponential with tau to
+    1.8 + final_shift; FB = VOUT/3 before 82 us and (1.8 + final_shift)/3 after."""
+    t = grid(LINE_END)
+    v = 1.8 + start * np.exp(-t / 5e-6)
+    on = (t >= 60e-6) & (t < 78e-6)
+    v[on] = 1.8 + excursion * (t[on] - 60e-6) / 18e-6
+    v[(t >= 78e-6) & (t < 82e-6)] = 1.8 + excursion
+    tail = t >= 82e-6
+    v[tail] = 1.8 + final_shift + (excursion - final_shift) * np.exp(-(t[tail] - 82e-6) / tau)
+    fb = np.where(tail, (1.8 + final_shift) / 3, v / 3)
+    if ripple:
+        v = v + ripple * (2 * np.abs((t * 1e6) % 1.0 - 0.5) - 0.5)
+    return t, {"v(vout)": v, "v(xdut.xcore.fb)": fb}
+
+
+def line_settle(band, excursion=0.04, final_shift=0.005, tau=8e-6):
+    """Time from the ramp's start (60 us) until line_wave stays within band of its end."""
+    return 82e-6 + tau * np.log(abs(excursion - final_shift) / band) - 60e-6
 
 
 # ---- restart -------------------------------------------------------------------------
