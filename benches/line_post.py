@@ -10,18 +10,24 @@ DIVIDER = 3.0   # (R1 + Rb) / Rb in aw_comp
 w = wave.read("line.dat")
 t, v, fb = w["time"], w["v(vout)"], w["v(xdut.xcore.fb)"]
 
-# ---- excursion from the value before the ramp
+# ---- line regulation, 20 periods at each end
 before = wave.mean_over(t, v, T_RAMP[0] - 20e-6, T_RAMP[0])
+after = wave.mean_over(t, v, T_END - 20e-6, T_END)
+wave.emit("vout_lo", before)
+wave.emit("vout_hi", after)
+wave.emit("delta_mv", abs(after - before) * 1e3, "{:.3f}")
+
+# ---- excursion from the value before the ramp
 centre, avg = wave.period_means(t, v, T_RAMP[0], T_END)
 peak = avg[abs(avg - before).argmax()] - before
 wave.emit("ramp_peak_mv", abs(peak) * 1e3, "{:.2f}")
 wave.emit("ramp_peak_signed_mv", peak * 1e3, "{:.2f}")
 
-# ---- settled value and tail, from 10 us after the ramp
+# ---- settled value and tail, from 20 us after the ramp (past the peak's rounding)
 end = wave.mean_over(t, v, T_END - 10e-6, T_END)
 wave.emit("final_drift_mv", (end - wave.mean_over(t, v, T_END - 20e-6, T_END - 10e-6)) * 1e3, "{:.2f}")
 anchor = DIVIDER * wave.mean_over(t, fb, T_END - 10e-6, T_END)
-final, tau, why = wave.tail_fit(t, v, T_RAMP[1] + 10e-6, T_END, anchor)
+final, tau, why = wave.tail_fit(t, v, T_RAMP[1] + 20e-6, T_END, anchor)
 if why:
     print(why)
 wave.emit("vout_final_v", final)

@@ -324,6 +324,8 @@ def test_line_ramp_figures(tmp_path, ripple):
     assert f["ramp_settle_us"] == pytest.approx(waves.line_settle(5e-3) * 1e6, abs=0.1)
     assert f["ramp_settle_1mv_us"] == pytest.approx(waves.line_settle(1e-3) * 1e6, abs=0.1)
     assert f["start_settle_1mv_us"] == pytest.approx(5.0 * np.log(10.0), abs=0.1)
+    tail = 0.035 * 8.0 / 20.0 * (np.exp(-38.0 / 8.0) - np.exp(-58.0 / 8.0))
+    assert f["delta_mv"] == pytest.approx((0.005 + tail) * 1e3, abs=0.01)
 
 
 def test_line_downward_excursion(tmp_path):
