@@ -437,6 +437,67 @@ one run folder for the block group).
 - Not kept: the two figures differ by more than the bench's 0.1 % resolution, so the
   shorter deck is not equivalent. `vout` keeps its 120 us and the formula preset; the open
   state is noted under `line_settle` and E6.
+### The loop's slow closed-loop tail (design review E6)
+- Symptom: on the 2.7 to 5.0 V ramp of `line` (20 us, 100 mA) VOUT rose 110.4 mV at tt and
+  101.7 mV at ss_hot, came within 5 mV of its settled value 70.6 us after the ramp's start at
+  tt and not before the run's end at ss_hot, with a tail of 12.7 and 18.4 us (run folders
+  build/runs/line_old_tt and line_old_ss_hot, 226cb30 with line_post.py of 1641527). `wake` at
+  ss_hot, 200 mA still moved 6.6 mV in its last 10 us, tail 16.4 us (build/runs/wake_old_ssh_200).
+- Cause: on the root locus the segment from the integrator's pole to the lower type III zero
+  holds one closed-loop pole, so the tail is slower than that zero. The zeros sat at 20 kHz
+  and fall to 15.9 kHz at the slow corner (res_high_po and MIM both high, x0.79), and with
+  9 to 26 dB of loop gain at 20 kHz the pole stayed near half of it: loop_design.py puts it at
+  8.5 kHz (18.7 us) at ss, 10.4 kHz at tt, 2.7 V.
+- Attempt 1 (drawn on a branch, not kept yet): both zeros above the filter's 23 kHz, R2C1 27.4 kHz and
+  (R1+R3)C3 25.6 kHz (C1 nine units to four, C3 nine to seven), R2 six units to ten so that
+  the crossover rises with them (126 kHz asymptotic at 5.0 V, tt), R3 and C2 resized to hold
+  both poles at 1.6 MHz. loop_design.py: tail 12.5 us at ss (18.8), 10.2 us at tt, 2.7 V,
+  worst PM 44.3 deg at ff_hot, 2.7 V (52.4). Transistors, extracted core, `signoff sim`
+  (run folders build/runs/*_new_*, old figures from the CI of a8fcb7d or *_old_*):
+
+  | bench, point | before | after |
+  |---|---|---|
+  | line tt: peak, within 5 mV, tail | 110.4 mV, 70.6 us, 12.7 us | 62.5 mV, 51.5 us, 8.9 us |
+  | line ss_hot: peak, within 5 mV, tail | 101.7 mV, over 80 us, 18.4 us | 59.0 mV, 62.2 us, 12.3 us |
+  | line regulation tt, ss_hot | 6.47, 6.96 mV | 2.14, 0.89 mV |
+  | wake ss_hot 200 mA: tail, settled | 16.4 us, 128.0 us | 10.4 us, 120.1 us |
+  | wake ff_cold 2.7 V 10 mA: tail, settled | 9.3 us, 92.3 us | 7.7 us, 88.2 us |
+  | loop tt 2.7 V, 5.0 V | 74.1, 78.5 deg | 66.0, 68.9 deg |
+  | loop ff_cold 2.7 V, 5.0 V | 58.8, 68.7 deg | 49.9, 62.2 deg |
+  | loop ff_hot 2.7 V | 63.9 deg | 58.1 deg |
+  | loop ss_hot 2.7 V | 80.3 deg | 69.9 deg |
+  | crossover tt 2.7 V, 5.0 V | 66.6, 92.4 kHz | 88.6, 113.5 kHz |
+  | step ff_hot, ss_hot undershoot | 36.7, 33.7 mV | 36.4, 20.7 mV |
+  | step ff_hot recovery | 3.87 us | 0 |
+
+  The zeros' corner spread is the limit: the ff corners lose the phase that ss gains in
+  tail (ff_cold, 2.7 V at 49.9 deg is under the 51 deg design target, over the 45 deg row),
+  and the crossover at 2.7 V moves further from the specified 55 kHz (fc_2v7). The EA's lag
+  at the same frequency is 0.4 to 0.6 deg less (R2 heavier), but twice the new crossover is
+  higher: `core_r2` at ss_hot, 2.7 V reads 7.67 deg at 200 kHz (8.21 before), with 2 fc now
+  234 kHz.
+- Attempt 2 (loop_design.py only): plain type III sets, zeros 20 to 40 kHz apart or together,
+  the 5.0 V asymptotic crossover 97 to 190 kHz, three loads, five corners. A tail of 10 us
+  at every corner needs a crossover of 85 to 265 kHz (zeros 30 and 30 kHz, 190 kHz at 5.0 V)
+  with a model PM of 46 deg; the model reads 4 to 10 deg under the transistors, but a
+  crossover near a quarter of the switching frequency at ss, 5.0 V and the EA's lag at twice
+  it (R2_corners) rule it out. Not drawn.
+- Attempt 3 (model only): the zero pair made complex. With an ideal amplifier a pair at
+  23 kHz with damping 0.8 and a 125 kHz crossover gives 9.8 us and 54.8 deg at every corner.
+  Made as a bridged-T in the input branch (R1 bridged by two equal MIMs with a resistor of
+  0.64 R1 from their middle to GND, the T's own pole cancelled by R2C1), loop_design.py's
+  network with the EA gives 14.0 us at ss, and a load step computed from it still shows that
+  mode (21 us from 20 to 60 us after the step at ss_hot): the cancelled pole stays in the
+  response. Not drawn.
+- Left open: 12.3 us at ss_hot (line) against 10 us, 10.4 us on the wake there. The zeros
+  move x0.79 to x1.33 with the corners while the crossover goes as res x cap^2 and VIN, so a
+  tail under 10 us at ss costs the margin at ff. An input feedforward of the ramp would cut the crossover's VIN
+  spread.
+- Why attempt 1 is not in the sign-off yet: its ff_cold, 2.7 V margin of 49.9 deg was read
+  with the old tones at reltol 1e-3. The bench's new tones read 3.6 deg lower at that
+  point and its 2e-3 another 2.4 deg lower (E5 entry above), which puts the row at about
+  44 deg against 45. The network stays as drawn until a placement keeps ff_cold's margin
+  on the new bench; `line_settle` and `prot_settle` stay listed.
 
 ### A whole sign-off run beside design runs did not end in time
 - Symptom: a `bash .ci/run` on a clean clone, started while six design simulations shared
@@ -594,6 +655,30 @@ block bench is named.
   quadratic), against 66.7 kHz and 73.8 deg recorded before. The 20 kHz tone (one period in the window)
   moves by up to 6 dB with the trend's form and is not used near crossover. Every `loop` figure recorded before this fix (README, doc/design_review.rst,
   doc/loop_reading.md) is from the old reading; the phase-margin rows are rerun by the sign-off.
+
+### The line deck's delta_mv failed under a control block
+- Symptom: `line` with a `.control` block added for wrdata printed vout_lo and vout_hi, then
+  "delta_mv = failed", and the row had no value (build/runs/line_old_tt).
+- Cause: under `.control` ngspice evaluated the deck's `.meas` lines twice, and the param
+  measure failed on the second pass; signoff reads the last value printed.
+- Fix: the deck keeps no `.meas`; line_post.py reads both 20 us means and delta_mv from
+  line.dat. On the same line.dat it gives 6.469 mV (tt) and 6.957 mV (ss_hot), as the CI of
+  a8fcb7d.
+
+### The wake's fitted final value ran past the settled one
+- Symptom: the review read the final value 3.6 to 7.7 mV above the settled one at a fast,
+  cold, low-input point, and 22.6 mV at ss_cold, 200 mA in an earlier CI.
+- Cause: a free three-parameter exponential over the last 30 us, with a tail of 15 to 30 us,
+  leaves the asymptote poorly held.
+- Fix: the EA holds FB at VREF while the tail sits in the network's capacitors, so three
+  times the mean FB at the end is the settled VOUT within the EA's finite gain. The fit now
+  runs from SSDONE, with the final value held within 1.5 mV of it. On `line` at tt the same
+  reading puts 3 FB at 1.8018 V while VOUT's 5 us means decay toward it with a ratio of 0.68
+  per 5 us (build/runs/line_old_tt).
+  On the old network's `wake` at ff_cold, 2.7 V, 200 mA (build/old/build/runs/wake_old_ffc27_200)
+  the free fit gave 1.8007 V with a 5.4 us tail, 3 FB 1.7997 V, the bounded one 1.8001 V with
+  11.0 us; at 10 mA the free fit was refused (the converter skips pulses and VOUT's period
+  means wander by 2.7 mV over about 12 us), the bounded one gave 9.3 us.
 
 ## The sequencer: bench and flow
 
