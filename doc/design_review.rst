@@ -157,6 +157,48 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
        aw_core 65.1 uA (63.4 uA clean); the other two in copies as well (``make seq``:
        20 failures; ``signoff run signoff/aw_core.toml --only drc``: 12 nwell.8
        violations). Open until a CI run's faults check shows all four caught
+   * - E2
+     - the pending reason for the 2.7 V crossover was not what the loop's own model shows;
+       the crossover spreads from 53.5 to 89.9 kHz at 2.7 V over the corners
+     - minor
+     - the reason rewritten from the averaged loop (63.7 kHz at 2.7 V and 104 kHz at
+       5.0 V at tt: the 2.7 V figure is the network's sizing); the spread is taken after the
+       sign-off's cost
+     - ``fc_2v7`` in ``signoff/pending``. Open
+   * - E3
+     - ``off`` and ``iq`` run the sequencer as RTL, so its VDDD current is not counted
+       (about 0.3 uA of Liberty leakage at 85 C beside 0.232 uA for the whole macro)
+     - major
+     - taken after the sign-off's cost: the sequencer's gate-level netlist on the kit's
+       transistor models in ``off`` and ``iq``
+     - ``E3_sequencer_current`` in ``signoff/pending``. Open
+   * - E4
+     - with CLK stopped high, RUN low leaves CLKH high through shutdown (the clock gate's
+       latch opens only while CLK is low)
+     - minor
+     - taken after the sign-off's cost: the latch cleared by RUN
+     - ``E4_clock_gate`` in ``signoff/pending``. Open
+   * - E5
+     - the loop bench's tones on multiples of 20 kHz shared intermodulation bins and left
+       the filter's resonance unread; margins moved by up to 8 deg between runs
+     - major
+     - thirteen tones on odd multiples of 10 kHz over 100 us (second-order products and the
+       switching sidebands fall between the tones); reltol 2e-3 with a 20 ns ceiling; the
+       step's damping printed beside the margin (notes/failures.md)
+     - ``loop`` at every corner and ``step`` at every corner in the CI run; side by side
+       before it: ff_cold, 2.7 V 55.19 deg at 1e-3 and 52.78 deg at 2e-3; at ss_hot, 5.0 V
+       four settings read 83.3 to 90.9 deg with the same uneven phase between 90 and 130 kHz
+       (third-order products of odd multiples are odd multiples). Closed with the CI run
+   * - E6
+     - a slow closed-loop pole beside the type III zeros: the line ramp's tail 12.7 us at
+       tt and 18.4 us at ss_hot, not within 5 mV by the end of ``line`` at ss_hot
+     - major
+     - none kept: the pole lies between the integrator and the lower zero, which falls to
+       15.9 kHz at the slow corner; zeros above the filter's pole (drawn on a branch) gave
+       12.3 us at ss_hot but about 44 deg at ff_cold, 2.7 V on the new loop bench; two
+       model-only structures did not reach 10 us (notes/failures.md)
+     - ``line`` and ``wake`` print the tail (``tail_tau_us``), the line ramp's peak and its
+       time to within 5 mV in the CI run. Open (``line_settle``, ``prot_settle``)
    * - E7
      - aw_drv's pre-bias latch changes state with no input moving at trtol 7 and 20 ns steps:
        RUN dropped 40 us into a wake at tt, 10 mA and raised 20 us later, MN on for 8 us with
