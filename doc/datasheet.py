@@ -336,9 +336,11 @@ def main():
                 continue
             wrows.append((c, f"{float(load) * 1e3:.0f}", fmt(f.get("ben_us")), fmt(f.get("swen_us")),
                           fmt(f.get("ss_vref_us")), fmt(f.get("ssdone_us")), fmt(f.get("settle_us")),
-                          fmt(f.get("pg_us")), fmt(f.get("overshoot_pct"), 3)))
+                          fmt(f.get("pg_us")), fmt(f.get("overshoot_pct"), 3), fmt(f.get("tail_tau_us"), 1)))
     md.append(table(["corner", "mA", "BEN us", "SWEN us", "SS = VREF us", "SSDONE us",
-                     "settled us", "PG us", "overshoot %"], wrows) + "\n")
+                     "settled us", "PG us", "overshoot %", "tail us"], wrows) + "\n")
+    md.append("The tail is the time constant of VOUT's last approach, fitted from SSDONE to the "
+              "run's end with the final value held within 1.5 mV of three times FB.\n")
     md.append("![wake-up at tt](wake_tt.png)\n")
 
     md.append("## 6. Loop\n")
@@ -377,6 +379,21 @@ def main():
             srows.append((c, fmt(f.get("undershoot_mv")), fmt(f.get("recovery_us"), 3)))
     md.append(table(["corner", "undershoot mV", "recovery us"], srows) + "\n")
     md.append("![load step at tt](step_tt.png)\n")
+
+    md.append("### 8.1 Input ramp\n")
+    md.append("VIN ramps from 2.7 to 5.0 V in 20 us at 100 mA (bench line, post script "
+              "benches/line_post.py). The peak is VOUT's largest excursion from its value before "
+              "the ramp, and the settling times run from the ramp's start, on VOUT averaged over "
+              "whole periods.\n")
+    rrows = []
+    for c in CORNERS:
+        f = figures(run_folder(spec, "line", c))
+        if f:
+            rrows.append((c, fmt(f.get("ramp_peak_signed_mv")), fmt(f.get("ramp_settle_us")),
+                          fmt(f.get("ramp_settle_1mv_us")), fmt(f.get("tail_tau_us"), 1),
+                          fmt(f.get("delta_mv"))))
+    md.append(table(["corner", "peak mV", "within 5 mV us", "within 1 mV us", "tail us",
+                     "line regulation mV"], rrows) + "\n")
 
     md.append("## 9. Layout of the core\n")
     gds = ROOT / "build/layout/aw_core.gds"
