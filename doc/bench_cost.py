@@ -46,8 +46,9 @@ def log_totals(text):
 
 
 def file_span(folder):
-    """Seconds from the first file written in a run folder to the last."""
-    times = [p.stat().st_mtime for p in folder.rglob("*") if p.is_file()]
+    """Seconds from the first file written in a run folder to the last (links, such as the
+    compiled sequencer, are not the run's own)."""
+    times = [p.stat().st_mtime for p in folder.rglob("*") if p.is_file() and not p.is_symlink()]
     return max(times) - min(times) if times else 0.0
 
 

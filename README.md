@@ -96,9 +96,12 @@ built and builds nothing. `make test` runs the measurement code's tests (pytest)
 layout, then `signoff run signoff/aarwake.toml` and `signoff run signoff/aw_core.toml`. The
 last line of each decides: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means every
 failing item is on the pending list `signoff/pending`; SIGNOFF FAIL or ERROR fails CI.
-Planted faults (tests/faults, applied to a copy): `ea_tail_on_vbn` (iq), `nwell_ring_close`
-(DRC), `drv_gn_pullup_on_gnd` (efficiency on transistors: 81.3 % in a trial),
-`seq_pg_without_raw_ss_done` (the sequencer's bench: 20 failures in a trial).
+Planted faults (tests/faults, applied to a copy): `ea_tail_on_vbn` (iq: 718.9 uA, most of
+it the power switches driven every cycle once the amplifier loses VC), `nwell_ring_close`
+(DRC), `drv_gn_pullup_on_gnd` (the model's efficiency, row efficiency_model: 83.28 % in a
+`signoff sim modeleff` of a copy), `seq_pg_without_raw_ss_done` (the sequencer's bench: 20
+failures in a copy). The sign-off's cost, bench by bench, is generated into doc/benches.md
+(section 3) from a run's logs by doc/bench_cost.py.
 
 ## Files
 
