@@ -18,13 +18,17 @@ x = wave.tones(t, w["v(voutf)"], TONES, T0, T1)
 T = -x / y
 mag_db = 20 * np.log10(np.abs(T))
 phase = np.degrees(np.unwrap(np.angle(T)))
-above = np.nonzero(mag_db < 0)[0]
-crossed = len(above) > 0 and above[0] > 0 and not np.any(mag_db[above[0]:] > 0)
+# the 10 kHz tone takes no part in finding the crossover: one period of it spans the
+# window, so the settling left at the slow corners leaks into it (ss_cold, 2.7 V read
+# -3.2 dB there with +10.1 dB at 30 kHz)
+FIRST = 1
+above = FIRST + np.nonzero(mag_db[FIRST:] < 0)[0]
+crossed = len(above) > 0 and above[0] > FIRST and not np.any(mag_db[above[0]:] > 0)
 # branch: the tone below crossover in (-360, 0], where |T| is near 1 and both voltages
 # carry the tone; at 20 kHz, with |T| near 10, VOUT's tone is small and its phase the
 # least sure (ss_hot, 5.0 V read +2.8 deg there: notes/failures.md, "The loop reading's
 # phase branch")
-k = above[0] - 1 if crossed else 0
+k = above[0] - 1 if crossed else FIRST
 phase -= 360.0 * np.ceil(phase[k] / 360.0)
 for f, m, p in zip(TONES, mag_db, phase):
     wave.emit(f"t_db_{int(f / 1e3)}k", m, "{:.2f}")

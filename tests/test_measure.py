@@ -199,6 +199,20 @@ def test_loop_low_tone_below_minus_180_is_no_gain_margin(tmp_path):
     assert "gm_db" not in f and f["gm_bound_db"] > 10
 
 
+def test_loop_lowest_tone_below_0_db_is_not_the_crossover(tmp_path):
+    # the 10 kHz tone read -3.2 dB at ss_cold, 2.7 V: the crossover is still read at 80 kHz
+    t, cols = waves.loop_wave(fc=80e3)
+    # the 10 kHz share of VOUTF swapped for one at |T| = 0.5
+    _, low = waves.loop_wave(fc=80e3, tones=waves.LOOP_TONES[:1])
+    _, low_weak = waves.loop_wave(fc=5e3, tones=waves.LOOP_TONES[:1])
+    cols["v(voutf)"] = cols["v(voutf)"] - low["v(voutf)"] + low_weak["v(voutf)"]
+    waves.write(tmp_path / "loop.dat", t, cols)
+    f = figures("loop_post.py", tmp_path)
+    assert f["t_db_10k"] < 0
+    assert f["fc_khz"] == pytest.approx(80.0, rel=2e-3)
+    assert f["pm_deg"] == pytest.approx(60.0, abs=0.2)
+
+
 def test_loop_crossover_between_other_tones(tmp_path):
     t, cols = waves.loop_wave(fc=160e3, phase_deg=lambda f: -135.0 + 0 * f)
     waves.write(tmp_path / "loop.dat", t, cols)
