@@ -54,11 +54,11 @@ def file_span(folder):
 
 def run_cost(folder):
     """(core-seconds, simulated us, accepted points, how the time was read) of one run."""
+    if (folder / "command.log").exists():
+        return file_span(folder), None, None, "file times"
     log = folder / "run.log"
     deck = folder / "run.sp"
-    texts = [log.read_text(errors="replace")] if log.exists() else []
-    texts += [p.read_text(errors="replace") for p in folder.glob("*.log") if p.name != "run.log"]
-    seconds, points = log_totals("\n".join(texts))
+    seconds, points = log_totals(log.read_text(errors="replace"))
     sim_us = tran_length(deck.read_text(errors="replace")) if deck.exists() else None
     if seconds is None:
         return file_span(folder), sim_us, points, "file times"
@@ -67,7 +67,8 @@ def run_cost(folder):
 
 def runs(root):
     """Every run folder under a signoff run root: (bench, folder) pairs."""
-    for log in sorted(root.rglob("run.log")):
+    logs = list(root.rglob("run.log")) + list(root.rglob("command.log"))
+    for log in sorted(logs):
         parts = log.parent.relative_to(root).parts
         if "spec" not in parts:
             continue
