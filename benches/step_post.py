@@ -24,15 +24,17 @@ wave.emit("recovery_us", wave.settle_time(t, v, T_STEP, final, 0.02 * final) * 1
 # ---- ringing: the first two lobes of the period means about the final value
 centre, avg = wave.period_means(t, v, T_STEP, T_END - 1e-6)
 lobes = wave.lobes(centre, avg - final, RING_FLOOR)
+# a second lobe larger than the first is not a decaying ring (the slow corners' short
+# undershoot is smeared by the period means): its ratio is printed, no damping
+ratio = 0.0
 if len(lobes) >= 2 and lobes[0][1] * lobes[1][1] < 0:
     (t1, d1), (t2, d2) = lobes[0], lobes[1]
     ratio = abs(d2 / d1)
-    wave.emit("ring_ratio", ratio, "{:.3f}")
     wave.emit("ring_khz", 1e-3 / (2 * (t2 - t1)), "{:.1f}")
+wave.emit("ring_ratio", ratio, "{:.3f}")
+if 0 < ratio < 1:
     zeta = -np.log(ratio) / np.sqrt(np.pi ** 2 + np.log(ratio) ** 2)
     wave.emit("damping", zeta, "{:.3f}")
     # phase margin of the second-order loop with that damping
     wave.emit("pm_from_damping_deg", np.degrees(np.arctan(
         2 * zeta / np.sqrt(np.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2))), "{:.1f}")
-else:
-    wave.emit("ring_ratio", 0.0, "{:.3f}")

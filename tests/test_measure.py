@@ -120,6 +120,17 @@ def test_step_ringing_damping(tmp_path, zeta):
     assert f["ring_khz"] == pytest.approx(50.0, rel=0.05)
 
 
+def test_step_growing_second_lobe_gives_no_damping(tmp_path):
+    # a second lobe larger than the first: the ratio is printed, no damping
+    t, cols = waves.ring_wave(zeta=0.4, f_ring=50e3)
+    v = cols["v(vout)"]
+    first = (t > 40e-6) & (t < 50e-6)
+    v[first] = 1.79 + (v[first] - 1.79) * 0.2
+    waves.write(tmp_path / "step.dat", t, cols)
+    f = figures("step_post.py", tmp_path)
+    assert f["ring_ratio"] > 1 and "damping" not in f
+
+
 def test_step_no_ringing(tmp_path):
     # the plain exponential recovery never crosses its final value: no second lobe
     t, cols = waves.step_wave()
