@@ -65,3 +65,27 @@ more delay or less damping reads lower still. The row phase_margin is judged on 
 switching transistors, as the specification asks, and its reading is understood: the
 compensator as designed, the modulator with a measured ripple lead. The margin that the
 averaged model gives without that lead (about 63 deg at ff_hot, 2.7 V) is still above 45 deg.
+
+## The step's ringing beside the margin (design review E5)
+
+`step` prints the damping of its recovery's ringing beside the margin that `loop` reads
+(local CI of the commit that README.md names; the margin at the corner's own input):
+
+| corner | ring | ratio of lobes | damping | margin of a second-order loop with it | `loop` margin |
+|---|---|---|---|---|---|
+| tt, 3.6 V | 15.9 kHz | 0.059 | 0.67 | 63.4 deg | 66.2 deg (2.7 V), 79.2 deg (5.0 V) |
+| ff_hot, 5.0 V | 37.3 kHz | 0.395 | 0.28 | 31.6 deg | 73.5 deg |
+| ff_cold, 5.0 V | 51.5 kHz | 0.245 | 0.41 | 43.9 deg | 56.9 deg |
+| ss_cold, ss_hot, 2.7 V | no decaying ring | - | - | - | 78.7, 87.0 deg |
+
+At the fast corners the two disagree, and the ring is not the crossover's. It rings at 37 to
+52 kHz, below the crossover (67 to 71 kHz at 5.0 V) and above the filter's 23 kHz. The
+averaged loop (benches/blocks/loop_design.py, 200 mA) has a closed-loop complex pair there,
+33 + j45 kHz at both fast corners (56 kHz, damping 0.60): the pair that the filter's double
+pole leaves beside the type III zeros, while the crossover's own pole lies far higher. A
+20 to 200 mA step excites that pair through the output impedance, so its damping is the
+pair's, and a second-order loop's margin read from it says nothing about the margin at
+crossover. The switching run damps the pair less than the averaged loop (0.28 to 0.41
+against 0.60); the large signal of the step and the VC ripple's lead, which the averaged
+loop lacks, were not separated. At the slow corners the undershoot lasts under a period
+and the period means show no decaying ring.
