@@ -146,7 +146,9 @@ def loop_tones(spec, corner, vdd):
 def plot_loop(spec, out):
     fig, (am, ph) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=90, sharex=True)
     for vdd in ("2.7", "5.0"):
+        # the 10 kHz tone is left out: one period of it spans the window (doc/benches.md)
         r = loop_tones(spec, "tt", vdd)
+        r = r[r[:, 0] > 10]
         am.semilogx(r[:, 0], r[:, 1], "o-", label=f"VIN {vdd} V")
         ph.semilogx(r[:, 0], r[:, 2], "o-")
     am.axhline(0, color="gray", lw=0.5)
@@ -344,9 +346,11 @@ def main():
     md.append("![wake-up at tt](wake_tt.png)\n")
 
     md.append("## 6. Loop\n")
-    md.append("The loop gain is read from ten tones injected between the filter and the sense "
-              "pin in the switching run (bench loop, post script benches/loop_post.py); the "
-              "crossover and phase margin at each corner and input follow.\n")
+    md.append("The loop gain is read from thirteen tones on odd multiples of 10 kHz injected "
+              "between the filter and the sense pin in the switching run (bench loop, post "
+              "script benches/loop_post.py); the crossover and phase margin at each corner and "
+              "input follow. The step's damping at each corner is in section 8 and "
+              "doc/loop_reading.md.\n")
     lrows = []
     for c in CORNERS:
         for vdd in ("2.7", "5.0"):
@@ -376,8 +380,12 @@ def main():
     for c in CORNERS:
         f = figures(run_folder(spec, "step", c))
         if f:
-            srows.append((c, fmt(f.get("undershoot_mv")), fmt(f.get("recovery_us"), 3)))
-    md.append(table(["corner", "undershoot mV", "recovery us"], srows) + "\n")
+            srows.append((c, fmt(f.get("undershoot_mv")), fmt(f.get("recovery_us"), 3),
+                          fmt(f.get("ring_khz"), 1) if 0 < f.get("damping", 0) else "-",
+                          fmt(f.get("damping"), 2) if 0 < f.get("damping", 0) else "-"))
+    md.append(table(["corner", "undershoot mV", "recovery us", "ring kHz", "damping"], srows) + "\n")
+    md.append("The ring and its damping are read from VOUT averaged over whole periods after the "
+              "step; a dash means no decaying ring was seen.\n")
     md.append("![load step at tt](step_tt.png)\n")
 
     md.append("### 8.1 Input ramp\n")
