@@ -156,7 +156,7 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
        block's VIN, in a copy with ``ea_tail_on_vbn``: 718.9 uA, of it aw_drv 513 uA and
        aw_core 65.1 uA (63.4 uA clean); the other two in copies as well (``make seq``:
        20 failures; ``signoff run signoff/aw_core.toml --only drc``: 12 nwell.8
-       violations). Open until a CI run's faults check shows all four caught
+       violations). In the local CI of 3e838ba every planted fault was caught (3 of 3 and 1 of 1) and efficiency_model read 95.59 % clean. Closed
    * - E2
      - the pending reason for the 2.7 V crossover was not what the loop's own model shows;
        the crossover spreads from 53.5 to 89.9 kHz at 2.7 V over the corners
@@ -188,7 +188,10 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - ``loop`` at every corner and ``step`` at every corner in the CI run; side by side
        before it: ff_cold, 2.7 V 55.19 deg at 1e-3 and 52.78 deg at 2e-3; at ss_hot, 5.0 V
        four settings read 83.3 to 90.9 deg with the same uneven phase between 90 and 130 kHz
-       (third-order products of odd multiples are odd multiples). Closed with the CI run
+       (third-order products of odd multiples are odd multiples). Local CI of 3e838ba: 51.46
+       deg (ff_cold, 2.7 V) to 90.94 deg (ss_hot, 5.0 V); the step rings at 37 and 52 kHz with
+       damping 0.28 and 0.41 at ff_hot and ff_cold, the closed-loop pair near the filter's
+       resonance (doc/loop_reading.md). Closed
    * - E6
      - a slow closed-loop pole beside the type III zeros: the line ramp's tail 12.7 us at
        tt and 18.4 us at ss_hot, not within 5 mV by the end of ``line`` at ss_hot
@@ -198,7 +201,9 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
        12.3 us at ss_hot but about 44 deg at ff_cold, 2.7 V on the new loop bench; two
        model-only structures did not reach 10 us (notes/failures.md)
      - ``line`` and ``wake`` print the tail (``tail_tau_us``), the line ramp's peak and its
-       time to within 5 mV in the CI run. Open (``line_settle``, ``prot_settle``)
+       time to within 5 mV: in the local CI of 3e838ba the line tail is 11.1 us (tt) to
+       18.3 us (ss_hot), the wake's 11.2 to 27.6 us (doc/datasheet.md). Open (``line_settle``,
+       ``prot_settle``)
    * - E7
      - aw_drv's pre-bias latch changes state with no input moving at trtol 7 and 20 ns steps:
        RUN dropped 40 us into a wake at tt, 10 mA and raised 20 us later, MN on for 8 us with
@@ -215,5 +220,6 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
        runtoggle_no_sink, runtoggle_no_drop, runtoggle_second_wake) at tt, ss_cold and
        ff_cold: I(L) -0.05 to -0.12 A, drop 5.9 to 14.1 mV, second wake 88.8 to 119.0 us;
        ``wake`` at tt: 109.06 and 109.78 us, overshoot 0.101 and 0.141 %; ``drv_prebias``
-       at all five corners (``signoff sim``, run folders build/runs). Closed on these runs,
-       not yet in a CI run
+       at all five corners (``signoff sim``, run folders build/runs). In the local CI of
+       3e838ba: restart -3.0 to -5.8 mA and 0.03 to 0.05 mV at its eight points, runtoggle
+       -0.051 to -0.119 A, 5.91 to 14.05 mV, 88.83 to 119.00 us. Closed

@@ -31,58 +31,57 @@ Levels (`spice/`): `aw_buck` = `aw_analog` + `aw_seq`; `aw_analog` = every analo
 ## Results
 
 Every row of the specification, with the extracted core, the rest schematic and the bench's
-real sources, from one run: *local CI*, `bash .ci/run` on a clean clone of a8fcb7d with an
-empty HOME, on this project's 8-core machine on 2026-12-24. It took 3886 s and ended SIGNOFF
-PASS for both configurations: 42 of 42 items and 3 of 3 planted faults of
+real sources, from one run: *local CI*, `bash .ci/run` on a clean clone of 3e838ba with an
+empty HOME, on this project's 8-core machine on 2026-12-25. It took 2953 s and ended SIGNOFF
+PASS for both configurations: 46 of 46 items and 3 of 3 planted faults of
 `signoff/aarwake.toml`; DRC, LVS, extraction, 2 of 2 spec items and 1 fault of
-`signoff/aw_core.toml`. The run of 484ed72 before it (4207 s; a8fcb7d changes only the loop
-post script and its tests) gave the same figures but one: `loop` at ss_hot, 5.0 V read -281.6 deg
-on the wrong phase branch (notes/failures.md, "The loop reading's phase branch"); 78.39 deg
-is the same run's data read on the right one.
+`signoff/aw_core.toml`. The commits after it change the step's ringing printout (no row),
+the datasheet and the docs. Its cost, bench by bench, is in doc/benches.md (section 3):
+20,912 core-seconds of ngspice against the 12,000 aimed at, the longest run 475 s (pending
+`ci_time`).
 
 | row | limit | tt | worst over the corners | status |
 |---|---|---|---|---|
-| vout_accuracy | <= 3 % | 0.50 / 0.24 / 0.15 % (3 mismatch samples) | 0.57 % (ss_hot sample 1) | met |
-| line_regulation | <= 20 mV | 6.47 mV | 6.96 mV (ss_hot), read on a tail still moving (pending `line_settle`) | met |
-| load_step_undershoot | <= 90 mV | 23.00 mV | 36.67 mV (ff_hot) | met |
-| load_step_recovery | <= 20 us | 0 us | 3.87 us (ff_hot) | met |
-| phase_margin | >= 45 deg | 74.08 deg at 2.7 V (fc 66.60 kHz), 78.52 deg at 5.0 V (fc 92.38 kHz) | 58.77 deg (ff_cold, 2.7 V) | met |
-| wake_time | <= 150 us | 110.03 us (10 mA), 109.87 us (200 mA) | 128.18 us (ss_hot, 10 mA) | met |
-| wake_overshoot | <= 3 % | 0.037 % (10 mA), 0.142 % (200 mA) | 0.384 % (ff_hot, 10 mA) | met |
-| shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.161 uA | 0.232 uA (ff_hot, ff_cold) | met |
+| vout_accuracy | <= 3 % | 0.51 / 0.23 / 0.14 % (3 mismatch samples) | 0.55 % (ss_hot sample 1) | met |
+| line_regulation | <= 20 mV | 6.52 mV | 7.00 mV (ff_hot), read on a tail still moving (pending `line_settle`) | met |
+| load_step_undershoot | <= 90 mV | 23.59 mV | 39.12 mV (ff_hot) | met |
+| load_step_recovery | <= 20 us | 0 us | 0 us | met |
+| phase_margin | >= 45 deg | 66.16 deg at 2.7 V (fc 67.20 kHz), 79.24 deg at 5.0 V (fc 92.70 kHz) | 51.46 deg (ff_cold, 2.7 V) | met |
+| wake_time | <= 150 us | 109.96 us (10 mA), 110.00 us (200 mA) | 128.98 us (ss_hot, 200 mA) | met |
+| wake_overshoot | <= 3 % | 0.025 % (10 mA), 0.064 % (200 mA) | 0.403 % (ff_cold, 10 mA) | met |
+| shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.162 uA | 0.234 uA (ff_hot, ff_cold) | met |
 | quiescent_current | <= 300 uA | 176.9 uA | tt only | met |
-| model_wake_match | <= 10 % | 3.59 % (transistors 109.87 us) | 3.59 % (tt); ss_cold 2.56 %, ff_hot 2.18 %, ff_cold 2.10 %, ss_hot 0.79 % | met |
-| sequencer_bench | = 0 | 0 failures (604 checks, RTL and gates) | no corner | met |
+| model_wake_match | <= 10 % | 4.28 % | 4.33 % (ff_hot); ff_cold 3.42 %, ss_hot 0.96 %, ss_cold 0.59 % | met |
+| sequencer_bench | = 0 | 0 failures (RTL and gates) | no corner | met |
 | sequencer_setup_slack | >= 0 ns | 497.87 ns (ss_n40C_1v60, routed, 5 % derate) | slow and fast in one run | met |
 | sequencer_hold_slack | >= 0 ns | 0.108 ns (ff_n40C_1v95, the clock gate's enable) | slow and fast in one run | met |
 | sequencer_drc | = 0 | 0 markers (kit KLayout deck) | - | met |
 | sequencer_lvs | = 0 | 0 mismatches (Magic, netgen) | - | met |
 | efficiency (stretch) | >= 85 % | 95.59 % (model) | tt only | met |
-| efficiency_transistors (project) | >= 85 % | 95.58 % (`eff`) | tt only | met |
-| load_step_recovery_fast (stretch) | <= 5 us | 0 us | 3.87 us (ff_hot) | met |
+| efficiency_model (project) | >= 85 % | 95.59 % (`modeleff`) | tt only | met |
+| efficiency_transistors (project) | >= 85 % | 95.63 % (`eff`) | tt only | met |
+| load_step_recovery_fast (stretch) | <= 5 us | 0 us | 0 us | met |
 
-In the same run: PG rises 16.3 to 27.8 us after VOUT stays within 2 % of its fitted final
-value at every corner and both loads (the least at ss_hot, 10 mA), so design review R6 and
-D5 hold at all five corners. The type III zeros sit near 20 kHz since 04a165c (16.6 kHz
-before), which halved the slow tail that line and wake read (local CI of aea2581: line 14.71
-and 19.35 mV at tt and ss_hot, wake 120.03 and 138.01 us at tt and ss_cold, 200 mA). The project's
-protection rows (design review R9 to R11, D1: clock stopped high or low at 10 and 200 mA,
-VDDD lost while running, VIN ramped without VDDD, IBIAS missing, low or opened) are all
-met: VOUT 1.031 to 1.851 V with the clock lost (limit 1.854 V), |I(L)| at most 0.409 A, PG
-low 1.83 to 2.37 us after the last clock edge, every switch off. Restart into a charged
-output (design review C1) at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V, at the sign-off's
-trtol 7 and 20 ns steps since aw_drv's mode flags sit on capacitors (design review E7):
-lowest I(L) -3.0 to -5.8 mA (limit -0.3 A), dip 0.03 to 0.05 mV, MN held off throughout
-(`signoff sim ... restart`, run folders build/runs/rs_*, read to 148 us). The RUN toggle
-of design review E7 (`runtoggle`, 10 mA) at tt, ss_cold and ff_cold: lowest I(L) -0.05 to
--0.12 A (the forced-PWM valley once regulating), VOUT at most 14.1 mV below its value at
-RUN's fall, second wake 88.8 to 119.0 us. dtdrv over 30
-mismatch samples at tt, ss_hot and ff_cold, with aw_dt's dead time set by a bias current
-since 484ed72: least dead time 7.26 ns (ff_cold; 2.60 ns before), highest duty 89.23 %
-(ff_cold; limit 90 %), gates never both on. Out of reach after three recorded attempts:
-design review R2's 6 deg at ss_hot (`R2_corners`); the other open items are in
-`signoff/pending` (printed by `make test`). The CI after each commit runs every row at
-every corner; its figures are the sign-off's.
+The loop bench's tones sit on odd multiples of 10 kHz over a 100 us window since this run
+(design review E5), and read 3 to 7 deg under the old bench's multiples of 20 kHz at the
+fast corners (ff_cold, 2.7 V 51.46 against 58.77 deg); the step's ringing at the fast
+corners is the closed-loop pair near the filter's resonance, not the crossover's
+(doc/loop_reading.md). PG rises 15.5 to 27.7 us after VOUT stays within 2 % of its final
+value at every corner and both loads, so design review R6 and D5 hold at all five corners;
+the wake's last approach has a time constant of 11.2 to 27.6 us (datasheet). The project's
+protection rows (design review R9 to R11, D1) are all met: VOUT 1.031 to 1.851 V with the
+clock lost (limit 1.854 V), |I(L)| at most 0.408 A, PG low 1.83 to 2.37 us after the last
+clock edge, every switch off. Restart into a charged output (design review C1) at tt,
+ss_cold, ff_hot and ff_cold, 2.7 and 5.0 V runs at the sign-off's trtol 7 and 20 ns steps
+since aw_drv's mode flags sit on capacitors (design review E7): lowest I(L) -3.0 to -5.8 mA
+(limit -0.3 A), dip 0.03 to 0.05 mV. The RUN toggle of design review E7 (`runtoggle`, 10 mA)
+at tt, ss_cold and ff_cold: lowest I(L) -0.051 to -0.119 A (the forced-PWM valley once
+regulating), VOUT at most 14.05 mV below its value at RUN's fall, second wake 88.83 to
+119.00 us. dtdrv over 30 mismatch samples at tt, ss_hot and ff_cold: least dead time
+7.45 ns (ff_cold), highest duty 89.22 % (ff_cold; limit 90 %), gates never both on. Out of
+reach after three recorded attempts: design review R2's 6 deg at ss_hot (`R2_corners`) and
+the 10 us tail of design review E6 (`line_settle`); the other open items are in
+`signoff/pending` (printed by `make test`).
 
 ![wake-up at tt](doc/wake_tt.png)
 ![loop gain at tt](doc/loop_tt.png)

@@ -887,6 +887,13 @@ block bench is named.
   - `restart`: trtol 7 and 20 ns, possible since aw_drv's flags sit on capacitors
     (design review E7): 238 to 338 s a run against 9.6 to 13.5 minutes.
   - the model bench's block decks shortened (design review E1 entries).
+- Result: `bash .ci/run` on a clean clone of 3e838ba, empty HOME, SIGNOFF PASS on both
+  configurations in 2953 s (3886 s for a8fcb7d), 20,912 core-seconds of ngspice (table in
+  doc/benches.md, section 3), the longest run 475 s. Still over the 12,000: vout, loop and
+  wake take half of it (pending `ci_time`). The first clean-clone run of these changes
+  (213ae0c) ended SIGNOFF FAIL: `loop` at ss_cold and ss_hot, 2.7 V gave no
+  value, the 10 kHz tone reading below 0 dB; loop_post.py now finds the crossover from the
+  30 kHz tone up, and the same data read 78.73 and 86.96 deg.
 - Tried and not kept: an 80 us `vout` from a preset that follows the MIM corner ("vout from a
   preset that follows the MIM corner");
   the trapezoidal rule (rings at the switch node, x_et20); a 100 ns ceiling on `vout`
