@@ -25,7 +25,7 @@ FIRST = 1
 above = FIRST + np.nonzero(mag_db[FIRST:] < 0)[0]
 crossed = len(above) > 0 and above[0] > FIRST and not np.any(mag_db[above[0]:] > 0)
 # branch: the tone below crossover in (-360, 0], where |T| is near 1 and both voltages
-# carry the tone; at 20 kHz, with |T| near 10, VOUT's tone is small and its phase the
+# carry the tone; at the lowest tones, with |T| near 10, VOUT's tone is small and its phase the
 # least sure (ss_hot, 5.0 V read +2.8 deg there: notes/failures.md, "The loop reading's
 # phase branch")
 k = above[0] - 1 if crossed else FIRST
