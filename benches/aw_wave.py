@@ -90,6 +90,7 @@ def first_rise(t, y, level, t_start):
 
 
 PERIOD = 1e-6   # the bench clock
+DIVIDER = 3.0   # (R1 + Rb) / Rb in aw_comp: VOUT over FB
 
 
 def period_means(t, y, t0, t1, step=5e-9):

@@ -5,7 +5,6 @@ import aw_wave as wave
 
 T_RAMP = (60e-6, 80e-6)
 T_END = 140e-6
-DIVIDER = 3.0   # (R1 + Rb) / Rb in aw_comp
 
 w = wave.read("line.dat")
 t, v, fb = w["time"], w["v(vout)"], w["v(xdut.xcore.fb)"]
@@ -26,7 +25,7 @@ wave.emit("ramp_peak_signed_mv", peak * 1e3, "{:.2f}")
 # ---- settled value and tail, from 20 us after the ramp (past the peak's rounding)
 end = wave.mean_over(t, v, T_END - 10e-6, T_END)
 wave.emit("final_drift_mv", (end - wave.mean_over(t, v, T_END - 20e-6, T_END - 10e-6)) * 1e3, "{:.2f}")
-anchor = DIVIDER * wave.mean_over(t, fb, T_END - 10e-6, T_END)
+anchor = wave.DIVIDER * wave.mean_over(t, fb, T_END - 10e-6, T_END)
 final, tau, why = wave.tail_fit(t, v, T_RAMP[1] + 20e-6, T_END, anchor)
 if why:
     print(why)

@@ -16,7 +16,6 @@ end = wave.mean_over(t, v, T_END - 10e-6, T_END)
 wave.emit("vout_end_v", end)                                    # mean of the last 10 us
 wave.emit("final_drift_mv", (end - wave.mean_over(t, v, T_END - 20e-6, T_END - 10e-6)) * 1e3, "{:.2f}")
 
-DIVIDER = 3.0   # (R1 + Rb) / Rb in aw_comp
 
 
 def rise(name, level):
@@ -32,13 +31,13 @@ vin = w["v(xdut.xana.ben)"].max()
 fb_end = wave.mean_over(t, w["v(xdut.xana.xcore.fb)"], T_END - 10e-6, T_END)
 ssdone = rise("v(xdut.xana.ssdone)", vin / 2)
 t_tail = T_END - 30e-6 if ssdone is None else min(T_RUN + ssdone * 1e-6, T_END - 30e-6)
-final, tau, why = wave.tail_fit(t, v, t_tail, T_END, DIVIDER * fb_end)
+final, tau, why = wave.tail_fit(t, v, t_tail, T_END, wave.DIVIDER * fb_end)
 if why:
     print(why)
 after = t >= T_RUN
 settle = wave.settle_time(t, v, T_RUN, final, 0.02 * final) * 1e6
 wave.emit("vout_final_v", final)
-wave.emit("fb_final_v", DIVIDER * fb_end)
+wave.emit("fb_final_v", wave.DIVIDER * fb_end)
 if tau is not None:
     wave.emit("tail_tau_us", tau * 1e6, "{:.1f}")
 settle_1mv = wave.period_settle(t, v, T_RUN, T_END, final, 1e-3)

@@ -171,6 +171,14 @@ def line_settle(band, excursion=0.04, final_shift=0.005, tau=8e-6):
 RESTART_END = 60e-6
 
 
+def bumps(t, events, width=0.5e-6):
+    """Gaussian bumps of the given heights at the given times."""
+    out = np.zeros_like(t)
+    for at, value in events:
+        out += value * np.exp(-((t - at) / width) ** 2)
+    return out
+
+
 def restart_wave(dips=((10e-6, 0.004), (30e-6, 0.010)), sinks=((12e-6, -0.05), (32e-6, -0.2)),
                  vin=3.6):
     """VOUT at 1.8 V with Gaussian dips (time, depth); I(L) 0 with Gaussian excursions
@@ -180,9 +188,7 @@ def restart_wave(dips=((10e-6, 0.004), (30e-6, 0.010)), sinks=((12e-6, -0.05), (
     v = np.full_like(t, 1.8)
     for at, depth in dips:
         v -= depth * np.exp(-((t - at) / 0.5e-6) ** 2)
-    il = np.zeros_like(t)
-    for at, value in sinks:
-        il += value * np.exp(-((t - at) / 0.5e-6) ** 2)
+    il = bumps(t, sinks)
     cols = {
         "v(vout)": v,
         "i(vil)": il,
@@ -248,9 +254,7 @@ def runtoggle_wave(v_fall=0.6, droop=0.02, t_low=95e-6, peak=1.7, final=1.8, tau
     v[rise] = low + (peak - low) * (t[rise] - t_low) / (t_peak - t_low)
     tail = t >= t_peak
     v[tail] = final + (peak - final) * np.exp(-(t[tail] - t_peak) / tau)
-    il = np.zeros_like(t)
-    for at, value in sinks:
-        il += value * np.exp(-((t - at) / 0.5e-6) ** 2)
+    il = bumps(t, sinks)
     cols = {
         "v(vout)": v,
         "i(vil)": il,
