@@ -19,7 +19,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 BUILD    := build
 
-BENCHES  := vout line step loop wake off iq eff runtoggle model
+BENCHES  := vout line step loop wake off iq eff runtoggle rewake model
 
 .PHONY: all rtl seq flow bench wake loop test layout model datasheet check-point clean
 

@@ -17,6 +17,7 @@ if t[-1] < T_END - 1e-9:
 after = t >= T_FALL
 v_fall = np.interp(T_FALL, t, v)
 wave.emit("vout_at_fall_v", v_fall)
+wave.emit("vout_at_rise_v", np.interp(T_RISE, t, v))
 wave.emit("il_min_a", il[after].min())
 wave.emit("drop_mv", max(0.0, v_fall - v[after].min()) * 1e3, "{:.2f}")
 

@@ -192,6 +192,26 @@ def plot_eff(sw, transistor, out):
     save(fig, out / "eff_tt.png")
 
 
+def spread(spec, bench, name):
+    """'a to b' (or 'a') of a figure over the corners where a bench ran, or None."""
+    got = [f[name] for c in CORNERS for f in [figures(run_folder(spec, bench, c))] if name in f]
+    if not got:
+        return None
+    lo, hi = min(got), max(got)
+    return f"{lo:.2f}" if abs(hi - lo) < 0.005 else f"{lo:.2f} to {hi:.2f}"
+
+
+def second_wakes(spec):
+    """The load and VOUT at RUN's return that the restart, toggle and rewake rows hold for."""
+    toggle = spread(spec, "runtoggle", "vout_at_rise_v") or "not measured"
+    rewake = spread(spec, "rewake", "vout_at_run_v") or "not measured"
+    return ("The restart rows hold for a start with no load but the divider and VOUT at 1.8 V "
+            "when RUN rises. The RUN-toggle rows hold for 10 mA, with RUN low for 20 us from "
+            f"40 us into a wake and VOUT at {toggle} V when RUN returns. The rewake rows hold "
+            "for 10 mA, with RUN raised 20 us after a shutdown from regulation and VOUT at "
+            f"{rewake} V when it returns.\n")
+
+
 # ---- the sheet -----------------------------------------------------------------------------
 ROWS = [  # row, figure's words, bench, condition
     ("vout_accuracy", "output error at 10 mA, with mismatch", "vout", "3 samples a corner"),
@@ -326,6 +346,7 @@ def main():
             prow.append((row, limit_text(lim[row]) if row in lim else "-", fmt(worst, 3), wh,
                          len(got)))
         md.append(table(["row", "limit", "worst", "at", "points"], prow) + "\n")
+        md.append(second_wakes(spec))
 
     md.append("## 5. Wake-up sequence\n")
     md.append("RUN rises at 2 us; the sequence's events, from RUN, at each corner and both "

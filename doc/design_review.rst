@@ -223,3 +223,9 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
        at all five corners (``signoff sim``, run folders build/runs). In the local CI of
        3e838ba: restart -3.0 to -5.8 mA and 0.03 to 0.05 mV at its eight points, runtoggle
        -0.051 to -0.119 A, 5.91 to 14.05 mV, 88.83 to 119.00 us. Closed
+   * - F1
+     - RUN raised 20 us after shutdown from regulation, 10 mA: no pulse for 76 to 102 us,
+       then diode-mode ringing; wake 170 to 294 us
+     - critical
+     - open; needs SS, VC and C1 preset (notes/failures.md)
+     - ``rewake``: pending

@@ -429,6 +429,7 @@ def test_runtoggle_figures(tmp_path):
     waves.write(tmp_path / "runtoggle.dat", t, cols)
     f = figures("runtoggle_post.py", tmp_path)
     assert f["vout_at_fall_v"] == pytest.approx(0.6, abs=1e-3)
+    assert f["vout_at_rise_v"] == pytest.approx(0.6 - 0.02 * 20 / 53, abs=1e-4)
     assert f["il_min_a"] == pytest.approx(-0.1, abs=1e-3)
     assert f["drop_mv"] == pytest.approx(20.0, abs=0.05)
     assert f["vout_final_v"] == pytest.approx(1.8, abs=2e-4)
@@ -459,6 +460,54 @@ def test_runtoggle_fails_on_missing_and_short(tmp_path):
     rc, _, _ = post("runtoggle_post.py", tmp_path)
     assert rc != 0
 
+
+# ---- rewake_post -----------------------------------------------------------------------
+def test_rewake_figures(tmp_path):
+    # the sink before RUN must not count; VOUT 1.8 V less 20 us of droop at RUN
+    t, cols = waves.rewake_wave()
+    waves.write(tmp_path / "rewake.dat", t, cols)
+    f = figures("rewake_post.py", tmp_path)
+    v_run = 1.8 - 0.1 * 20 / 110
+    assert f["vout_at_run_v"] == pytest.approx(v_run, abs=1e-4)
+    assert f["drop_mv"] == pytest.approx((v_run - 1.7) * 1e3, abs=0.05)
+    assert f["il_min_a"] == pytest.approx(-0.02, abs=1e-3)
+    assert f["vout_final_v"] == pytest.approx(1.8, abs=2e-4)
+    assert f["settle_us"] == pytest.approx(waves.rewake_settle() * 1e6, abs=0.02)
+    assert f["overshoot_pct"] == pytest.approx(0.05 / 1.8 * 100, abs=0.01)
+    assert f["first_pulse_us"] == pytest.approx(90.0, abs=0.02)
+    assert f["ssdone_us"] == pytest.approx(120.0, abs=0.01)
+    assert f["mn_on_us"] == pytest.approx(280.0, abs=0.01)
+
+
+@pytest.mark.parametrize("sinks", [((100e-6, -0.05), (300e-6, -0.08)),
+                                   ((100e-6, -0.08), (300e-6, -0.05))])
+def test_rewake_lowest_current_in_either_order(tmp_path, sinks):
+    t, cols = waves.rewake_wave(sinks=sinks)
+    waves.write(tmp_path / "rewake.dat", t, cols)
+    assert figures("rewake_post.py", tmp_path)["il_min_a"] == pytest.approx(-0.08, abs=1e-3)
+
+
+def test_rewake_final_value_held_near_fb(tmp_path):
+    # FB says 1.812 V where VOUT ends at 1.8 V: the final value stops 1.5 mV from 3 FB
+    t, cols = waves.rewake_wave(fb=0.604)
+    waves.write(tmp_path / "rewake.dat", t, cols)
+    f = figures("rewake_post.py", tmp_path)
+    assert f["vout_final_v"] == pytest.approx(1.8105, abs=5e-5)
+    assert f["overshoot_pct"] == pytest.approx((1.85 - 1.8105) / 1.8105 * 100, abs=0.01)
+
+
+def test_rewake_fails_on_missing_and_short(tmp_path):
+    rc, _, _ = post("rewake_post.py", tmp_path)
+    assert rc != 0
+    t, cols = waves.rewake_wave()
+    del cols["v(xdut.xana.xcore.fb)"]
+    waves.write(tmp_path / "rewake.dat", t, cols)
+    rc, _, _ = post("rewake_post.py", tmp_path)
+    assert rc != 0
+    t, cols = waves.rewake_wave(t_end=400e-6)
+    waves.write(tmp_path / "rewake.dat", t, cols)
+    rc, _, _ = post("rewake_post.py", tmp_path)
+    assert rc != 0
 
 # ---- loop_split_post -------------------------------------------------------------------
 def test_loop_split_ramp_slope_and_vc_ripple(tmp_path):

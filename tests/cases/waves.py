@@ -231,7 +231,25 @@ def eff_answer(i_in=0.0525, i_vddd=50e-6, il=(0.10, 0.12), vin=3.6, vddd=1.8, vo
     return vout * 0.1 / (vin * i_in + vddd * i_vddd - stored) * 100
 
 
-# ---- RUN toggle ----------------------------------------------------------------------
+# ---- second wakes: RUN toggled during a wake, and RUN raised into a regulated output ----
+def second_wake(t, v, t0, v0, droop, t_low, peak, t_peak, final, tau):
+    """v from t0 on: a line from v0 down by `droop` to t_low, a line up to `peak` at t_peak,
+    then an exponential to `final`."""
+    down = (t >= t0) & (t < t_low)
+    v[down] = v0 - droop * (t[down] - t0) / (t_low - t0)
+    low = v0 - droop
+    rise = (t >= t_low) & (t < t_peak)
+    v[rise] = low + (peak - low) * (t[rise] - t_low) / (t_peak - t_low)
+    tail = t >= t_peak
+    v[tail] = final + (peak - final) * np.exp(-(t[tail] - t_peak) / tau)
+    return v
+
+
+def settle_after(t_from, peak, final, tau, t_peak):
+    """From t_from until an exponential tail from `peak` at t_peak enters 2 % of `final`."""
+    return t_peak + tau * np.log(abs(final - peak) / (0.02 * final)) - t_from
+
+
 TOGGLE_FALL, TOGGLE_RISE, TOGGLE_END = 42e-6, 62e-6, 200e-6
 
 
@@ -239,25 +257,17 @@ def runtoggle_wave(v_fall=0.6, droop=0.02, t_low=95e-6, peak=1.7, final=1.8, tau
                    t_peak=165e-6, sinks=((20e-6, -0.25), (90e-6, -0.1)), t_mn=100e-6,
                    vin=3.6, t_end=TOGGLE_END):
     """VOUT 0 until 12 us, a line to v_fall at RUN's fall (42 us) with a deeper dip at 30 us,
-    a line down by `droop` to t_low, a line up to `peak` at t_peak, then an exponential to
-    `final`. I(L) 0 with Gaussian excursions (time, value); DP 300 ns each us from 95 us;
-    the pre-bias latch (pbm) at VIN until t_mn."""
+    then second_wake from there. I(L) 0 with Gaussian excursions (time, value); DP 300 ns
+    each us from 95 us; the pre-bias latch (pbm) at VIN until t_mn."""
     t = grid(t_end)
     v = np.zeros_like(t)
     up = (t >= 12e-6) & (t < TOGGLE_FALL)
     v[up] = v_fall * (t[up] - 12e-6) / (TOGGLE_FALL - 12e-6)
     v -= 0.1 * np.exp(-((t - 30e-6) / 0.5e-6) ** 2) * (t < TOGGLE_FALL)
-    down = (t >= TOGGLE_FALL) & (t < t_low)
-    v[down] = v_fall - droop * (t[down] - TOGGLE_FALL) / (t_low - TOGGLE_FALL)
-    low = v_fall - droop
-    rise = (t >= t_low) & (t < t_peak)
-    v[rise] = low + (peak - low) * (t[rise] - t_low) / (t_peak - t_low)
-    tail = t >= t_peak
-    v[tail] = final + (peak - final) * np.exp(-(t[tail] - t_peak) / tau)
-    il = bumps(t, sinks)
+    v = second_wake(t, v, TOGGLE_FALL, v_fall, droop, t_low, peak, t_peak, final, tau)
     cols = {
         "v(vout)": v,
-        "i(vil)": il,
+        "i(vil)": bumps(t, sinks),
         "v(xdut.xana.ss)": np.zeros_like(t),
         "v(xdut.xana.dp)": pulses(t, 95e-6, 1e-6, 0.3e-6, first=0.0025e-6, high=vin),
         "v(xdut.xana.xdrv.pbm)": np.where(t >= t_mn, 0.0, vin),
@@ -268,7 +278,36 @@ def runtoggle_wave(v_fall=0.6, droop=0.02, t_low=95e-6, peak=1.7, final=1.8, tau
 
 def runtoggle_settle(peak=1.7, final=1.8, tau=10e-6, t_peak=165e-6):
     """The second wake's settling from RUN's second rise: the tail's entry into 2 %."""
-    return t_peak + tau * np.log(abs(final - peak) / (0.02 * final)) - TOGGLE_RISE
+    return settle_after(TOGGLE_RISE, peak, final, tau, t_peak)
+
+
+REWAKE_RUN, REWAKE_END = 20e-6, 480e-6
+
+
+def rewake_wave(droop=0.1, t_low=110e-6, peak=1.85, t_peak=200e-6, final=1.8, tau=20e-6,
+                sinks=((10e-6, -0.3), (150e-6, -0.02)), t_mn=300e-6, vin=3.6, fb=None,
+                t_end=REWAKE_END):
+    """VOUT at 1.8 V at 0, then second_wake from there (a drop of `droop` to t_low); FB a
+    third of VOUT (or `fb` flat); SWEN at VIN from 27 us; DP 300 ns each us from 110 us;
+    SSDONE at 140 us; the pre-bias latch (pbm) at VIN until t_mn."""
+    t = grid(t_end)
+    v = second_wake(t, np.zeros_like(t), 0.0, 1.8, droop, t_low, peak, t_peak, final, tau)
+    cols = {
+        "v(vout)": v,
+        "i(vil)": bumps(t, sinks),
+        "v(xdut.xana.xcore.fb)": v / 3 if fb is None else np.full_like(t, fb),
+        "v(xdut.xana.swen)": np.where(t >= 27e-6, vin, 0.0),
+        "v(xdut.xana.dp)": pulses(t, 110e-6, 1e-6, 0.3e-6, first=0.0025e-6, high=vin),
+        "v(xdut.xana.ssdone)": np.where(t >= 140e-6, vin, 0.0),
+        "v(xdut.xana.xdrv.pbm)": np.where(t >= t_mn, 0.0, vin),
+    }
+    return t, cols
+
+
+def rewake_settle(peak=1.85, final=1.8, tau=20e-6, t_peak=200e-6):
+    """From RUN until the tail enters 2 % of `final` for good."""
+    return settle_after(REWAKE_RUN, peak, final, tau, t_peak)
+
 
 # ---- power stage (benches/model/drv.sp) --------------------------------------------------
 # edges in each 1 us period, from its start (s); SW levels (V)

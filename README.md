@@ -61,6 +61,8 @@ the datasheet and the docs. Its cost, bench by bench, is in doc/benches.md (sect
 | efficiency_model (project) | >= 85 % | 95.59 % (`modeleff`) | tt only | met |
 | efficiency_transistors (project) | >= 85 % | 95.63 % (`eff`) | tt only | met |
 | load_step_recovery_fast (stretch) | <= 5 us | 0 us | 0 us | met |
+| rewake_time (project) | <= 150 us | 209.86 us | 293.96 us (ss_hot) | open: pending, `signoff sim rewake` at each corner |
+| rewake_overshoot (project) | <= 3 % | 2.094 % | 2.575 % (ss_hot) | met, same runs |
 
 The loop bench's tones sit on odd multiples of 10 kHz over a 100 us window since this run
 (design review E5), and read 3 to 7 deg under the old bench's multiples of 20 kHz at the
@@ -71,13 +73,18 @@ value at every corner and both loads, so design review R6 and D5 hold at all fiv
 the wake's last approach has a time constant of 11.2 to 27.6 us (datasheet). The project's
 protection rows (design review R9 to R11, D1) are all met: VOUT 1.031 to 1.851 V with the
 clock lost (limit 1.854 V), |I(L)| at most 0.408 A, PG low 1.83 to 2.37 us after the last
-clock edge, every switch off. Restart into a charged output (design review C1) at tt,
-ss_cold, ff_hot and ff_cold, 2.7 and 5.0 V runs at the sign-off's trtol 7 and 20 ns steps
-since aw_drv's mode flags sit on capacitors (design review E7): lowest I(L) -3.0 to -5.8 mA
-(limit -0.3 A), dip 0.03 to 0.05 mV. The RUN toggle of design review E7 (`runtoggle`, 10 mA)
-at tt, ss_cold and ff_cold: lowest I(L) -0.051 to -0.119 A (the forced-PWM valley once
-regulating), VOUT at most 14.05 mV below its value at RUN's fall, second wake 88.83 to
-119.00 us. dtdrv over 30 mismatch samples at tt, ss_hot and ff_cold: least dead time
+clock edge, every switch off. Restart into a charged output (design review C1, `restart`),
+with no load but the divider and VOUT at 1.8 V when RUN rises, at tt, ss_cold, ff_hot and
+ff_cold, 2.7 and 5.0 V, at the sign-off's trtol 7 and 20 ns steps since aw_drv's mode flags
+sit on capacitors (design review E7): lowest I(L) -3.0 to -5.8 mA (limit -0.3 A), dip 0.03
+to 0.05 mV. The RUN toggle of design review E7 (`runtoggle`) at 10 mA, RUN low for 20 us
+from 40 us into a wake, so that VOUT is at 0.5 to 0.6 V when RUN returns, at tt, ss_cold
+and ff_cold: lowest I(L) -0.051 to -0.119 A (the forced-PWM valley once regulating), VOUT
+at most 14.05 mV below its value at RUN's fall, second wake 88.83 to 119.00 us. A wake into
+a regulated, loaded output (`rewake`: 10 mA, RUN raised 20 us after a shutdown from
+regulation, VOUT at 1.78 V when it returns) is not met: the pre-bias mode and the soft-start
+from 0 V hold it at 169.84 to 293.96 us (notes/failures.md, "Wake into a charged, loaded
+output"). dtdrv over 30 mismatch samples at tt, ss_hot and ff_cold: least dead time
 7.45 ns (ff_cold), highest duty 89.22 % (ff_cold; limit 90 %), gates never both on. Out of
 reach after three recorded attempts: design review R2's 6 deg at ss_hot (`R2_corners`) and
 the 10 us tail of design review E6 (`line_settle`); the other open items are in

@@ -107,6 +107,18 @@ value is fitted over the last 30 us. benches/runtoggle_post.py prints il_min_a (
 inductor current after RUN's fall), drop_mv (how far VOUT falls below its value at RUN's
 fall) and settle_us (from RUN's second rise until VOUT stays within 2 % of its final value).
 
+### rewake.sp
+
+RUN raised again into a regulated output at 10 mA.
+The macro starts in shutdown with VOUT at 1.8 V and the 180 ohm load on, as RUN's fall
+leaves it from regulation, and RUN rises 20 us later into the 1.78 V that the load leaves.
+The run lasts 460 us after RUN because in discontinuous conduction the slow corners still
+ring by millivolts 200 us after RUN; the final value is fitted over the last 60 us with the
+asymptote held within 1.5 mV of three times FB. benches/rewake_post.py prints settle_us
+(from RUN until VOUT stays within 2 % of its final value), overshoot_pct, drop_mv (VOUT at
+RUN less its lowest value after), il_min_a, final_drift_mv (the last 10 us' mean less the 10
+before), and when the first high-side pulse, SSDONE and MN's enable came.
+
 ### pg_novin.sp
 
 VIN absent with VDDD and RUN high, PG must stay low.

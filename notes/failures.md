@@ -634,6 +634,75 @@ block bench is named.
   before the loop takes over in `restart` (540 points a microsecond).
 - Fix: not found; `restart` has minutes = 20. The wake bench's minutes (10) needs the same.
 
+## Wake into a charged, loaded output
+
+The trials below ran in a scratch copy of the netlists, with ngspice B sources standing in
+for circuits that do not exist, on the schematic core, with the `rewake` deck's sources,
+plant and 180 ohm load (RUN at 20 us into 1.78 V), or the `restart` deck's (no load, 1.8 V).
+None of them is in the design; they measure what a mend must do.
+
+### RUN raised again into a regulated output at 10 mA
+- Symptom: `rewake` on the extracted core (`signoff sim signoff/aarwake.toml rewake` at each
+  corner): settled after 209.86 us at tt, 279.91 us at ss_cold, 293.96 us at ss_hot,
+  172.92 us at ff_hot and 169.84 us at ff_cold, against 150 us; overshoot 2.09 to 2.58 %.
+- Cause, first part: RUN low discharges SS. When RUN returns, aw_ea follows an SS far below
+  FB and holds VC at its clamp, so the first pulse comes 75.6 to 101.6 us after RUN, while
+  the load takes VOUT 77 to 109 mV down.
+- Cause, second part: aw_drv's pre-bias mode keeps MN off. At 10 mA the inductor current
+  returns to zero in every period, the continuous-conduction test never passes, and the
+  converter stays in discontinuous conduction on MN's body diode. There the power stage
+  has one low pole set by the load and the output capacitor; with aw_comp's integrator the
+  loop crosses near 3.5 kHz with little margin, and VOUT rings at 3 to 4 kHz for hundreds of
+  microseconds (at ss_cold and ss_hot still 3.6 and 2.7 mV per 10 us at 460 us).
+- Why the loop cannot catch up by itself: VC is held by C1's charge (VC - FB, with no current
+  in R2). Moving VC by dVC takes C1 dVC through R1, so VOUT's error must integrate to
+  R1 C1 dVC, with R1 C1 = 480 k x 16.4 pF = 7.9 us at tt. From the valley (zero duty) to
+  forced PWM's duty, 0.7 V + 1.333 V/us x VOUT / VIN, dVC is 0.48 V at 5.0 V and 0.89 V at
+  2.7 V: 3.8 to 7.0 us V, which at the 36 mV of a 2 % band takes 105 to 195 us. A wake from
+  0 V spends it inside its 80 us ramp; a restart into a charged output has no ramp to hide
+  it in. The same integral limited the first attempts at design review C1 (above).
+
+### Rewake, trial 1: SS preset to FB
+- Trial: while SWEN is low, a follower holds SS at FB (aw_ss's discharge switch taken out);
+  the pre-bias mode as it is.
+- Result (run to 400 us after RUN): tt 93.8 us, overshoot 1.38 %; ss_hot 230.0 us,
+  2.02 %; ss_cold 232.0 us, 2.08 %. The first pulse comes 31 to 39 us after RUN instead of
+  90 to 102, but VC still climbs from the clamp at the integrator's rate: at ss_hot VOUT
+  sits 50 to 80 mV low for 100 us with FB at VREF, then rings through the band.
+- Also seen: with SS equal to FB and FB near VREF, aw_ea's soft minimum of SS and VREF
+  (both on one side of its pair, design review R4) balances about 27 mV under FB, so the EA
+  first pulls VC down to its clamp. A preset must put SS where the EA itself is balanced,
+  exp(-FB/nUt) = exp(-SS/nUt) + exp(-VREF/nUt): SS = FB + 76 mV with FB 6 mV under VREF,
+  and no finite SS with FB at or over VREF.
+
+### Rewake, trial 2: VC preset to forced PWM's duty
+- Trial: SS preset to the EA's balance (the relation above, nUt 39 mV), VC preset to 0.7 V +
+  1.05 x 1.333 V/us x 3 FB / VIN by an ideal source, C1's far plate n1 held at FB, all while
+  SWEN is low; MN enabled from the first pulse (pre-bias mode off).
+- Result: `rewake` at tt and ss_hot: VOUT never leaves the 2 % band (lowest 1.7708 and
+  1.7713 V), overshoot 0.23 and 0.10 %, lowest I(L) -0.105 and -0.066 A. The restart into
+  1.8 V with no load at tt: 5.0 V, a 2.8 mV dip and -0.133 A; 2.7 V, a 47 mV dip and
+  -0.151 A, where the formula's duty is furthest from the real one.
+- The same preset with SS at FB instead of the EA's balance: VOUT down to 1.704 V (tt) and
+  1.664 V (ss_hot), I(L) -0.37 to -0.40 A, all from the soft minimum. VC at the valley with
+  MN enabled from the first pulse: I(L) -1.02 A, VOUT down to 1.335 V (tt), which is design
+  review C1's fault.
+- So a mend needs all four: SS preset to the EA's balance (a copy of its input pair driving
+  SS), VC preset to forced PWM's duty within about 0.1 V, C1 preset with n1 at FB (a
+  follower: holding n1 at VALLEY instead put 0.2 uA through R2 into FB and moved FB by 30
+  to 45 mV), and MN enabled from the first pulse.
+
+### Rewake, trial 3: a duty search in the pre-bias mode
+- Trial: the pre-bias mode kept; from SWEN until the mode clears, VC pushed up at 0.2 V/us
+  by a clamp, SS held at the EA's balance and n1 at FB, so that the mode's own
+  continuous-conduction test finds forced PWM's duty on the inductor.
+- Result: `rewake` 35.5 us and 4.88 % at tt, 34.5 us and 2.99 % at ss_hot, 26.3 us and
+  3.95 % at ff_cold; the restart into 1.8 V with no load at tt overshot 1.59 % (2.7 V) and
+  4.86 % (5.0 V). The search charges the output in discontinuous conduction and overruns
+  the test's latency of about a period, so VC is 0.1 to 0.3 V high at the handover, and
+  with FB then over VREF the EA cannot be balanced and drops VC by 0.5 V.
+- Not kept: the search trades overshoot against the test's latency at every corner.
+
 ## Measurement code
 
 ### The loop reading's detrend took part of each tone with it
