@@ -85,7 +85,7 @@ benches_aw_ss    := ss_threshold ss_loop
 benches_aw_ramp  := ramp ramp_load
 benches_aw_pwm   := pwm
 benches_aw_dt    := dt dtdrv
-benches_aw_drv   := drv_rdson drv_sw drv_leak drv_prebias
+benches_aw_drv   := drv_rdson drv_sw drv_leak
 benches_aw_ls    := ls
 benches_aw_analog := off_blocks
 # ss_loop cuts a loop inside aw_ss, which only the schematic keeps as a subcircuit

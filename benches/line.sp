@@ -7,7 +7,7 @@ line.sp: line regulation, 2.7 V then 5.0 V, 100 mA
 vin    CELL 0 pwl(0 2.7 60u 2.7 80u 5.0)
 vsense VOUTF VOUT 0
 iload  VOUTF 0 0.1
-.save v(VOUT) v(xdut.xcore.FB)
+.save v(VOUT) v(xdut.FB)
 * reltol 3e-3, 20 ns ceiling: within 1 mV of 1e-3 and 5 ns at tt and ss_hot, in a quarter
 * of the time (notes/failures.md, "CI over its time, third try")
 .tran 20n 140u
@@ -17,6 +17,6 @@ run
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata line.dat v(VOUT) v(xdut.xcore.FB)
+wrdata line.dat v(VOUT) v(xdut.FB)
 .endc
 .end

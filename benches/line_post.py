@@ -7,7 +7,7 @@ T_RAMP = (60e-6, 80e-6)
 T_END = 140e-6
 
 w = wave.read("line.dat")
-t, v, fb = w["time"], w["v(vout)"], w["v(xdut.xcore.fb)"]
+t, v, fb = w["time"], w["v(vout)"], w["v(xdut.fb)"]
 
 # ---- line regulation, 20 periods at each end
 before = wave.mean_over(t, v, T_RAMP[0] - 20e-6, T_RAMP[0])

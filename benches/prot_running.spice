@@ -26,5 +26,5 @@ xf    swl VOUT 0 aw_filter
 * below 0 V by itself (design review R12)
 rload VOUT 0 {1.8/iload}
 * ---- running.spice's operating point (VC at the duty for 1.8 V from VIN, MN's gate low)
-.ic v(xdut.xdrv.pbm)=0 v(xdut.xprot.D)=0
+.ic v(xdut.xprot.D)=0
 .ic v(xdut.GN)=0 v(VOUT)=1.8 v(xdut.SS)=1.0 v(xdut.VC)={0.7 + 1.333*1.85/vdd}

@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------------------
 # restart_post.py: restart figures from restart.dat
 # ------------------------------------------------------------------------------------------
-"""Lowest inductor current and VOUT's dip after RUN; when SSDONE, the first high-side pulse
-and MN's enable came."""
+"""Lowest inductor current and VOUT's dip after RUN; when SSDONE and the first high-side
+pulse came."""
 import numpy as np
 
 import aw_wave as wave
@@ -15,8 +15,7 @@ after = t >= T_RUN
 wave.emit("il_min_a", il[after].min())
 wave.emit("dip_mv", max(0.0, np.interp(T_RUN, t, v) - v[after].min()) * 1e3, "{:.2f}")
 ssdone = w["v(xdut.xana.ssdone)"]
-pbm = w["v(xdut.xana.xdrv.pbm)"]
-vin = pbm.max()  # the mode latch starts set at VIN (switching idle before RUN)
+vin = w["v(xdut.xana.ben)"].max()
 at = wave.first_rise(t, ssdone, vin / 2, T_RUN)
 if at is None:
     print("SSDONE never rose")
@@ -28,8 +27,3 @@ if at is None:
 else:
     wave.emit("first_pulse_us", (at - T_RUN) * 1e6, "{:.2f}")
     wave.emit("regulating_us", (t[-1] - at) * 1e6, "{:.2f}")
-off = np.nonzero(after & (pbm < vin / 2))[0]
-if len(off):
-    wave.emit("mn_on_us", (t[off[0]] - T_RUN) * 1e6, "{:.2f}")
-else:
-    print("MN stayed off (pre-bias mode) for the whole run")

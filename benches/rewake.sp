@@ -12,16 +12,16 @@ xf    swl VOUT 0 aw_filter
 * load 1.8 V / iload as a resistor (design review R12)
 rload VOUT 0 {1.8/iload}
 .ic v(VOUT)=1.8
-.save v(VOUT) i(vil) v(PG) v(xdut.xana.SS) v(xdut.xana.SWEN) v(xdut.xana.SSDONE) v(xdut.xana.xcore.FB) v(xdut.xana.VC) v(xdut.xana.DP) v(xdut.xana.xdrv.pbm)
-* ---- 460 us from RUN: the slow corners' VOUT still moves by millivolts 200 us after RUN;
-*      the final value is fitted over the last 60 us
-.tran 20n 480u
+.save v(VOUT) i(vil) v(PG) v(xdut.xana.SS) v(xdut.xana.SWEN) v(xdut.xana.SSDONE) v(xdut.xana.FB) v(xdut.xana.VC) v(xdut.xana.DP)
+* ---- 180 us from RUN: VOUT is within 2 mV of its final value 80 us after RUN at the slow
+*      corners; the final value is fitted over the last 60 us
+.tran 20n 200u
 .options method=gear reltol=3e-3 vntol=100u abstol=10n
 .control
 run
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata rewake.dat v(VOUT) i(vil) v(PG) v(xdut.xana.SS) v(xdut.xana.SWEN) v(xdut.xana.SSDONE) v(xdut.xana.xcore.FB) v(xdut.xana.VC) v(xdut.xana.DP) v(xdut.xana.xdrv.pbm)
+wrdata rewake.dat v(VOUT) i(vil) v(PG) v(xdut.xana.SS) v(xdut.xana.SWEN) v(xdut.xana.SSDONE) v(xdut.xana.FB) v(xdut.xana.VC) v(xdut.xana.DP)
 .endc
 .end

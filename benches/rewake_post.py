@@ -1,13 +1,13 @@
 # ------------------------------------------------------------------------------------------
 # rewake_post.py: figures of a wake into a regulated output
 # ------------------------------------------------------------------------------------------
-"""Settling and overshoot from RUN, VOUT's drop, the lowest I(L), the mode's events."""
+"""Settling and overshoot from RUN, VOUT's drop, the lowest I(L), the first pulse and SSDONE."""
 import numpy as np
 
 import aw_wave as wave
 
 T_RUN = 20e-6       # RUN rises, 20 us after the shutdown from regulation
-T_END = 480e-6
+T_END = 200e-6
 FIT = 60e-6         # the final value's fit, over the run's last 60 us
 
 w = wave.read("rewake.dat")
@@ -21,7 +21,7 @@ wave.emit("drop_mv", max(0.0, v_run - v[after].min()) * 1e3, "{:.2f}")
 wave.emit("il_min_a", il[after].min())
 
 # ---- final value: the tail held within 1.5 mV of three times FB
-fb_end = wave.mean_over(t, w["v(xdut.xana.xcore.fb)"], T_END - 10e-6, T_END)
+fb_end = wave.mean_over(t, w["v(xdut.xana.fb)"], T_END - 10e-6, T_END)
 final, tau, why = wave.tail_fit(t, v, T_END - FIT, T_END, wave.DIVIDER * fb_end)
 if why:
     print(why)
@@ -33,7 +33,7 @@ if abs(drift) > 2e-3:
 wave.emit("settle_us", wave.settle_time(t, v, T_RUN, final, 0.02 * final) * 1e6, "{:.2f}")
 wave.emit("overshoot_pct", max(0.0, (v[after].max() - final) / final * 100), "{:.3f}")
 
-# ---- events from RUN: the first high-side pulse, SSDONE, MN let on
+# ---- events from RUN: the first high-side pulse and SSDONE
 vin = w["v(xdut.xana.swen)"].max()
 for key, name in (("first_pulse_us", "v(xdut.xana.dp)"), ("ssdone_us", "v(xdut.xana.ssdone)")):
     at = wave.first_rise(t, w[name], vin / 2, T_RUN)
@@ -41,9 +41,3 @@ for key, name in (("first_pulse_us", "v(xdut.xana.dp)"), ("ssdone_us", "v(xdut.x
         print(f"{name} never rises after RUN")
     else:
         wave.emit(key, (at - T_RUN) * 1e6, "{:.2f}")
-pbm = w["v(xdut.xana.xdrv.pbm)"]
-on = np.nonzero(after & (pbm < vin / 2))[0]
-if len(on):
-    wave.emit("mn_on_us", (t[on[0]] - T_RUN) * 1e6, "{:.2f}")
-else:
-    print("MN stayed off (pre-bias mode) to the end of the run")

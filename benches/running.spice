@@ -19,5 +19,5 @@ xf    SW VOUTF 0 aw_filter
 * 1.8 V from the bench's input (ramp 0.7 V + 1.333 V/us from 0.1 us in each period), and
 * MN's gate held low while the operating point is solved: a switch that is on at DC would
 * short the inductor, which then starts the transient at amperes (notes/failures.md)
-.ic v(xdut.xdrv.pbm)=0 v(xdut.xprot.D)=0
+.ic v(xdut.xprot.D)=0
 .ic v(xdut.GN)=0 v(VOUTF)=1.8 v(VOUT)=1.8 v(xdut.SS)=1.0 v(xdut.VC)={0.7 + 1.333*1.85/vin_op}

@@ -32,16 +32,10 @@ wave.emit("settle_us", wave.settle_time(t, v, T_RISE, final, 0.02 * final) * 1e6
 second = t >= T_RISE
 wave.emit("overshoot_pct", max(0.0, (v[second].max() - final) / final * 100), "{:.3f}")
 
-# when the second wake's first high-side pulse came and when MN was let on
-pbm = w["v(xdut.xana.xdrv.pbm)"]
-vin = pbm.max()
+# when the second wake's first high-side pulse came
+vin = w["v(xdut.xana.ben)"].max()
 at = wave.first_rise(t, w["v(xdut.xana.dp)"], vin / 2, T_RISE)
 if at is None:
     print("no high-side pulse after RUN's second rise")
 else:
     wave.emit("first_pulse_us", (at - T_RISE) * 1e6, "{:.2f}")
-on = np.nonzero(second & (pbm < vin / 2))[0]
-if len(on):
-    wave.emit("mn_on_us", (t[on[0]] - T_RISE) * 1e6, "{:.2f}")
-else:
-    print("MN stayed off (pre-bias mode) for the whole second wake")

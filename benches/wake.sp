@@ -9,7 +9,7 @@ vrun  RUND 0 pwl(0 0 2u 0 {2u + t_edge} {vddd})
 xf    SW VOUT 0 aw_filter
 * load 1.8 V / iload as a resistor: a current source pulls VOUT below 0 V (design review R12)
 rload VOUT 0 {1.8/iload}
-.save v(VOUT) v(PG) v(xdut.xana.BEN) v(xdut.xana.SWEN) v(xdut.xana.SS) v(xdut.xana.SSDONE) v(VREF) v(xdut.xana.xcore.FB) v(xdut.xana.DP) v(xdut.xana.BLANK)
+.save v(VOUT) v(PG) v(xdut.xana.BEN) v(xdut.xana.SWEN) v(xdut.xana.SS) v(xdut.xana.SSDONE) v(VREF) v(xdut.xana.FB) v(xdut.xana.DP) v(xdut.xana.BLANK)
 * ---- 160 us; tolerances looser than the steady-state benches': rows read a 2 % band;
 *      20 ns step ceiling: 7 % less time than 5 ns (notes/failures.md, "CI over its time")
 .tran 20n 160u
@@ -19,6 +19,6 @@ run
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(VOUT) v(PG) v(xdut.xana.BEN) v(xdut.xana.SWEN) v(xdut.xana.SS) v(xdut.xana.SSDONE) v(VREF) v(xdut.xana.xcore.FB) v(xdut.xana.DP) v(xdut.xana.BLANK)
+wrdata wake.dat v(VOUT) v(PG) v(xdut.xana.BEN) v(xdut.xana.SWEN) v(xdut.xana.SS) v(xdut.xana.SSDONE) v(VREF) v(xdut.xana.FB) v(xdut.xana.DP) v(xdut.xana.BLANK)
 .endc
 .end

@@ -28,7 +28,7 @@ def rise(name, level):
 
 # ---- final value and tail, from SSDONE on
 vin = w["v(xdut.xana.ben)"].max()
-fb_end = wave.mean_over(t, w["v(xdut.xana.xcore.fb)"], T_END - 10e-6, T_END)
+fb_end = wave.mean_over(t, w["v(xdut.xana.fb)"], T_END - 10e-6, T_END)
 ssdone = rise("v(xdut.xana.ssdone)", vin / 2)
 t_tail = T_END - 30e-6 if ssdone is None else min(T_RUN + ssdone * 1e-6, T_END - 30e-6)
 final, tau, why = wave.tail_fit(t, v, t_tail, T_END, wave.DIVIDER * fb_end)
@@ -66,7 +66,7 @@ if events["pg_us"] is not None:
     wave.emit("pg_vout_dev_pct", np.abs(v[from_pg] - final).max() / final * 100, "{:.3f}")
 
 # R4 and R5 need FB, the VREF pin, DP and BLANK (saved by benches/wake.sp)
-needed = ["v(vref)", "v(xdut.xana.xcore.fb)", "v(xdut.xana.dp)", "v(xdut.xana.blank)"]
+needed = ["v(vref)", "v(xdut.xana.fb)", "v(xdut.xana.dp)", "v(xdut.xana.blank)"]
 missing = [name for name in needed if name not in w]
 if missing:
     print("no handover or duty figures: wake.dat lacks " + " ".join(missing))
@@ -75,7 +75,7 @@ if missing:
 # ---- R4: SS - VREF when the period-averaged FB first reaches VREF - 12 mV
 t_ben = T_RUN + events["ben_us"] * 1e-6 if events["ben_us"] is not None else T_RUN
 vref = wave.mean_over(t, w["v(vref)"], t_ben, T_END)
-t_avg, fb_avg = wave.period_means(t, w["v(xdut.xana.xcore.fb)"], T_RUN, T_END)
+t_avg, fb_avg = wave.period_means(t, w["v(xdut.xana.fb)"], T_RUN, T_END)
 hit = np.nonzero(fb_avg >= vref - 0.012)[0]
 if len(hit):
     ss_at = np.interp(t_avg[hit[0]], t, w["v(xdut.xana.ss)"])

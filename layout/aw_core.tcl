@@ -289,13 +289,13 @@ set ymax 0.0
 foreach {t w l} {n 8 1  n 4 1  n 2 0.5} {set ymax [max $ymax [lindex [mosgeom $t $w $l 1] 4]]}
 set yc [+ $yt 0.8 $ymax]
 rowbegin 0.0 $yc 0 eaN2 eaN2g
-set yt [chan eaN2 [+ $yc $ymax 0.8] {GND ea_vbn ea_vcn ea_vg VC ea_swenb VALLEY VIN}]
+set yt [chan eaN2 [+ $yc $ymax 0.8] {GND ea_vbn ea_vcn ea_vg VC ea_swenb VALLEY VP VIN}]
 mos XEA_MNC1 n 1 0.5 1 {ea_vbn GND} BENB GND
 mos XEA_MNC2 n 1 0.5 1 {ea_vcn GND} BENB GND
 mos XEA_MNC3 n 1 0.5 1 {ea_vg GND} BENB GND
 mos XEA_MNC4 n 1 0.5 1 {VC GND} BENB GND
 mos XEA_MNI  n 0.5 0.5 1 {ea_swenb GND} SWEN GND
-mos XEA_MNS  n 2 0.5 2 {VC - VALLEY} {BEN ea_swenb} GND
+mos XEA_MNS  n 2 0.5 2 {VC - VP} {BEN ea_swenb} GND
 mos XEA_MNR  n 4 1 1 {ea_vg VALLEY} ea_vg GND
 mos XEA_MNCL n 8 1 1 {VIN VC} ea_vg GND
 
@@ -350,12 +350,13 @@ mos XEA_MP56 p 2.5 4 10 {VIN VIN ea_p5 VIN ea_p6 VIN ea_p6 VIN ea_p5 VIN VIN} \
 mos XEA_MP8 p 5 1 2 {VC ea_p6 VC} ea_vcp VIN
 rowwell
 
-# ---- error amplifier, PMOS row 1: bias mirror from IB_EA, clamps, SWENB inverter
-set yt [chan eaP1g [+ $yt 0.8] {IB_EA ea_vcp BEN SWEN}]
+# ---- error amplifier, PMOS row 1: bias mirror from IB_EA, clamps, SWENB inverter, preset
+# switches
+set yt [chan eaP1g [+ $yt 0.8] {IB_EA ea_vcp BEN SWEN BENB}]
 set HP1 [lindex [mosgeom p 10 2 1] 4]
 set yc [+ $yt 0.8 $HP1]
 rowbegin 0.0 $yc 0 eaP1 eaP1g
-set yt [chan eaP1 [+ $yc $HP1 0.8] {VIN IB_EA ea_tail ea_vbn ea_vcn ea_vg ea_vcp ea_d1 ea_swenb}]
+set yt [chan eaP1 [+ $yc $HP1 0.8] {VIN IB_EA ea_tail ea_vbn ea_vcn ea_vg ea_vcp ea_d1 ea_swenb VC VP}]
 mos XEA_MPB  p 10 2 1 {IB_EA VIN} IB_EA VIN
 mos XEA_MPT  p 10 2 3 {ea_tail VIN ea_tail VIN} IB_EA VIN
 mos XEA_MPBN p 1.5 2 1 {ea_vbn VIN} IB_EA VIN
@@ -366,6 +367,7 @@ mos XEA_MPC1 p 1 0.5 1 {IB_EA VIN} BEN VIN
 mos XEA_MPC2 p 1 0.5 1 {ea_vcp VIN} BEN VIN
 mos XEA_MPC3 p 1 0.5 1 {ea_d1 VIN} BEN VIN
 mos XEA_MPI  p 1 0.5 1 {ea_swenb VIN} SWEN VIN
+mos XEA_MPSW p 4 0.5 2 {VC - VP} {BENB SWEN} VIN
 rowwell
 
 # ---- the resistor band: the divider and network resistors of aw_comp and the soft-start's
@@ -400,7 +402,7 @@ set yt [chan s1g [+ $yband 0.0] {SWENB BENB ss_y ss_x1 ss_x2}]
 set yc [+ $yt 0.8 $HS1]
 rowbegin $xss $yc 0 s1 s1g
 set yt [chan s1 [+ $yc $HS1 0.8] {GND SS ss_x2 ss_xa2 ss_xa1 ss_x1 SSDONE ss_vth ss_y}]
-mos XSS_MND  n 2 0.5 2 {GND SS GND} {SWENB BENB} GND
+mos XSS_MND  n 2 0.5 1 {SS GND} BENB GND
 mos XSS_MNC1 n 1 0.5 1 {ss_x2 GND} SWENB GND
 mos XSS_MNC2 n 1 0.5 1 {ss_xa2 GND} BENB GND
 mos XSS_MNC3 n 1 0.5 1 {ss_xa1 GND} BENB GND
@@ -462,9 +464,9 @@ set yss_top [+ $yt 0.8]
 
 # the band's top channel, then the resistor arrays
 set ytop_band [max $yss_top [+ $yband [* 2 $SH] 0.8]]
-set yt [chan rT $ytop_band {FB GND n1 n3 r1a r1c r1e rba r2b r2d ss_vth ss_fbt ss_t2 ss_b2 ss_b4 ss_b6 ss_b8 ss_b10 ss_b12 ss_b14}]
+set yt [chan rT $ytop_band {FB GND N1 n3 r1a r1c r1e rba r2b r2d ss_vth ss_fbt ss_t2 ss_b2 ss_b4 ss_b6 ss_b8 ss_b10 ss_b12 ss_b14}]
 set RARR {{GND GND} {r1a VOUT} {FB r2a} {r1a r1b} {rba FB} {r2b r2a} {r1c r1b} {r2b r2c}
-          {rba rbb} {r2d r2c} {r1c r1d} {r2d r2e} {GND rbb} {r1e r1d} {n1 r2e} {r1e FB} {GND GND}}
+          {rba rbb} {r2d r2c} {r1c r1d} {r2d r2e} {GND rbb} {r1e r1d} {N1 r2e} {r1e FB} {GND GND}}
 resarr XCOMP_R $RL 17 $RARR rT rB GND $RX $yres
 resarr XCOMP_R3 5.05 1 {{n3 FB}} rT rB GND $R3X $yres
 # the soft-start divider chain: VTH, T3 T8 T14 T19, fbt, B21 B20 B18 ... B2 B1, GND
@@ -475,8 +477,8 @@ set SARR {{GND GND} {GND ss_b15} {ss_b14 ss_b15} {ss_vth ss_t1} {ss_b14 ss_b13} 
 resarr XSS_R $SL 23 $SARR rT rB GND $SSX $yres
 
 # ================================================================ spines, MIM block, ports
-set PORTS {VOUT VREF VC SS SSDONE VALLEY IB_EA IB_SS BEN BENB SWEN SWENB VIN GND}
-set MIMNETS {SS VC n1 VOUT n3 ss_x1 ss_cza}
+set PORTS {VOUT VREF VC SS SSDONE VALLEY VP FB N1 IB_EA IB_SS BEN BENB SWEN SWENB VIN GND}
+set MIMNETS {SS VC N1 VOUT n3 ss_x1 ss_cza}
 # FB, the high-impedance node, has its spine between those of GND and VREF
 set QUIET {GND FB VREF}
 # right edge of the rows
@@ -516,14 +518,14 @@ foreach key [lsort [array names ::trkx]] {
     lappend ::tracks [list $n $y [min {*}$xs] [max {*}$xs]]
 }
 
-# ---- MIM block, right of the spines, bottom to top: C1 (9 units of 30 x 30, top n1,
+# ---- MIM block, right of the spines, bottom to top: C1 (9 units of 30 x 30, top N1,
 # bottom VC), C3 (9 units, top n3, bottom VOUT), the soft-start capacitor (55 units as 11 x 5,
 # top SS, bottom GND), then C2 (10 x 10, top FB, bottom VC) with the soft-start's Miller
 # capacitor XCCA (top x1, bottom cza) beside it. Each array's buses run left on metal 4 to the
 # spines of their nets (XCCA's pass above and below C2); the block sits at the lowest height
 # (from 0, in steps of 0.1 um) where no bus's via stack on its spine touches another net's track.
 # Entries: instance, unit w, nx, ny, top net, bottom net, x offset, new row or beside the last.
-set MIMS {{XCOMP_C1 30 9 1 n1 VC 0 new}   {XCOMP_C3 30 9 1 n3 VOUT 0 new}
+set MIMS {{XCOMP_C1 30 9 1 N1 VC 0 new}   {XCOMP_C3 30 9 1 n3 VOUT 0 new}
           {XSS_CSS 30 11 5 SS GND 0 new}  {XSS_CCA 30 1 1 ss_x1 ss_cza 20 new}
           {XCOMP_C2 10 1 1 FB VC 0 beside}}
 proc mimplan {y0} {

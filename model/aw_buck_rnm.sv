@@ -26,7 +26,7 @@ module aw_buck_rnm;
     // filter
     real l_f, r_l, c_o, r_esr;
     // power stage (aw_dt, aw_drv)
-    real r_p, r_n, v_d, d_noff, d_pon, d_poff, dead_b, q_g, e_edge, v_pb;
+    real r_p, r_n, v_d, d_noff, d_pon, d_poff, dead_b, q_g, e_edge;
     // ramp and comparator (aw_ramp, aw_pwm)
     real valley, slope, t_blank, t_cmp, c_vc;
     // error amplifier (aw_ea in aw_core)
@@ -35,6 +35,8 @@ module aw_buck_rnm;
     real r1, rb, r2, r3, c1, c2, c3;
     // soft-start (aw_ss)
     real i_ss, c_ss, ss_trip;
+    // loop preset (aw_pre): SS tracker, duty servo, ready
+    real i_trk, ss_top, ss_floor, fb_min, k_pre, tau_a, tau_b, rc_pre, v_ready;
     // controller quiescent currents
     real iq_vin, iq_vddd;
 
@@ -57,7 +59,7 @@ module aw_buck_rnm;
         r_p     = arg("r_p");     r_n     = arg("r_n");     v_d     = arg("v_d");
         d_noff  = arg("d_noff_ns") * 1e-9;  d_pon  = arg("d_pon_ns") * 1e-9;
         d_poff  = arg("d_poff_ns") * 1e-9;  dead_b = arg("dead_b_ns") * 1e-9;
-        q_g     = arg("q_g");     e_edge  = arg("e_edge");  v_pb    = arg("v_pb");
+        q_g     = arg("q_g");     e_edge  = arg("e_edge");
         valley  = arg("valley");  slope   = arg("slope_v_us") * 1e6;
         t_blank = arg("t_blank_ns") * 1e-9; t_cmp  = arg("t_cmp_ns") * 1e-9;
         c_vc    = arg("c_vc");
@@ -68,13 +70,22 @@ module aw_buck_rnm;
         r3      = arg("r3");      c1      = arg("c1");      c2      = arg("c2");
         c3      = arg("c3");
         i_ss    = arg("i_ss");    c_ss    = arg("c_ss");    ss_trip = arg("ss_trip");
+        i_trk   = arg("i_trk");   ss_top  = arg("ss_top");  ss_floor = arg("ss_floor");
+        k_pre   = arg("k_pre");
+        tau_a   = arg("tau_a_us") * 1e-6;   tau_b  = arg("tau_b_us") * 1e-6;
+        rc_pre  = arg("rc_pre_us") * 1e-6;  v_ready = arg("v_ready");
         iq_vin  = arg("iq_vin");  iq_vddd = arg("iq_vddd");
         i_t     = 2.0 * n_ut * gm;         // tail current of the weak-inversion pair
+        // FB at which the tracker balances SS at ss_floor, I_ss included
+        fb_min  = vref + v_os - n_ut * $ln((1.0 + $exp(-(ss_floor - vref) / n_ut))
+                                           * (i_trk + i_ss) / (i_trk - i_ss));
     end
 
     // ---- the sequencer (rtl/aw_seq.sv), its clock and RUN ---------------------------------
     logic clk = 1'b0, run = 1'b0, ss_done = 1'b0;
     logic bias_en_q, sw_en_q, clk_vin_q, pg;
+    logic bgood = 1'b0;                    // BGOOD: bias good and aw_pre's ready
+    logic ready = 1'b0;                    // aw_pre's ready flag
     always #500 clk = ~clk;                // 1 MHz, first rising edge at 0.5 us
     initial begin
         #1;
@@ -84,7 +95,7 @@ module aw_buck_rnm;
             run = 1'b1;
         end
     end
-    aw_seq seq (.clk(clk), .run(run), .ss_done(ss_done), .bias_ok(1'b1),
+    aw_seq seq (.clk(clk), .run(run), .ss_done(ss_done), .bias_ok(bgood),
                 .bias_en(bias_en_q), .sw_en(sw_en_q), .clk_vin(clk_vin_q), .pg(pg));
     // running: the sequencer's running state, as benches/running.spice drives aw_analog
     wire ben     = running ? 1'b1 : (bias_en_q === 1'b1);
@@ -103,9 +114,8 @@ module aw_buck_rnm;
     real fb, n1, n3, vc;                   // network nodes and EA output
     real ss;                               // soft-start voltage
     logic mp, mn;                          // switch states
-    logic prebias;                         // aw_drv's pre-bias mode: MN held off
-    real sw_max_n;                         // highest SW in this N window (pre-bias detector)
-    real t_n_start;                        // start of the N window
+    logic pre;                             // PRE: BEN and not SWEN
+    real xa, xb, v_ci, vp;                 // duty servo: P's two poles, integrator, VP
     logic blank, pwm, preq;                // BLANK, comparator output, high-side request
     real t_be;                             // end of this BLANK
     int  n_clk_seen;
@@ -135,6 +145,17 @@ module aw_buck_rnm;
         else if (ip < -i_s) begin ea_i = -i_s; ea_gfb = 0.0; end
         else                      ea_i = ip;
     endtask
+
+    // ---- SS tracker: aw_ea's pair at i_trk, its FB side mirrored off SS ------------------
+    //   into SS: I_trk (x_p - x_fb) / (x_fb + x_p), zero where ea_eval balances
+    //   Below fb_min the FB side's PMOS has no headroom over the mirror's diode and SS rests
+    //   at ss_floor, so FB counts as fb_min there.
+    function automatic real tracker_i(input real v_fb, input real v_ss);
+        real x_fb, x_p;
+        x_fb = $exp(-((v_fb > fb_min ? v_fb : fb_min) - vref - v_os) / n_ut);
+        x_p  = 1.0 + $exp(-(v_ss - vref) / n_ut);
+        return i_trk * (x_p - x_fb) / (x_fb + x_p);
+    endfunction
 
     // ---- network solve: backward Euler, nodes FB, n1, n3, VC (4 x 4, partial pivoting) ---
     real a[4][5];
@@ -172,23 +193,23 @@ module aw_buck_rnm;
     // ---- one fixed step ------------------------------------------------------------------
     integer fd;
     int n_step, n_steps, n_out;
-    real t0, t_a, t_b, i_pin_q, v_switch, t_on_us, t_cross, v_fixed;
+    real t0, t_a, t_b, i_pin_q, v_switch, t_on_us, t_cross, i_fixed;
     real v_c1_last, v_c2_last, v_c3_last, vc_last, g_fixed, i_load;
     real fb_n, n1_n, n3_n, vc_n;
 
     initial begin
         #0.5;                              // steps sit between the clock's edges
         fd = $fopen(out_file, "w");
-        $fdisplay(fd, "time v_out i_l vc fb ss ssdone pg ben swen mp mn prebias e_vin e_vddd e_out e_store");
+        $fdisplay(fd, "time v_out i_l vc fb ss ssdone pg ben swen mp mn vp bgood e_vin e_vddd e_out e_store");
         // initial state: shutdown from 0 V, or the operating point
         v_cin = v_cell; v_pin = v_cell;
         e_vin = 0.0; e_vddd = 0.0; e_out = 0.0;
-        mp = 1'b0; mn = 1'b0; dcm = 1'b1; prebias = 1'b1;
+        mp = 1'b0; mn = 1'b0; dcm = 1'b1;
         blank = 1'b1; pwm = 1'b0; preq = 1'b0; t_be = 0.0; n_clk_seen = 0;
         ev_mp_on = -1; ev_mp_off = -1; ev_mn_on = -1; ev_mn_off = -1; ev_pwm = -1;
-        sw_max_n = 0.0; t_n_start = 0.0;
+        pre = 1'b0; xa = 0.0; xb = 0.0; v_ci = 0.0; vp = 0.0;
         if (running) begin
-            v_out = 3.0 * vref; v_co = v_out; i_l = i_load1; dcm = 1'b0; prebias = 1'b0;
+            v_out = 3.0 * vref; v_co = v_out; i_l = i_load1; dcm = 1'b0;
             fb = vref + v_os; n1 = fb; n3 = fb; ss = vref + 0.4;
             // VC for the duty that holds VOUT: volt-seconds over the switches, the
             // inductor's resistance and the dead times; on-time from the request's delays
@@ -207,9 +228,15 @@ module aw_buck_rnm;
             t  = t0 + dt;
             i_load = (t0 >= t_step) ? i_load2 : i_load1;
 
-            // soft-start: discharged while SWEN (or BEN) is low, else I_ss into C_ss
-            if (!ben || !swen) ss = 0.0;
-            else if (ss < v_pin) ss = ss + i_ss / c_ss * dt;
+            // soft-start: discharged while BEN is low, set by the tracker during PRE (aw_ss's
+            // I_ss still flows), else I_ss into C_ss
+            pre = ben && !swen;
+            if (!ben) ss = 0.0;
+            else if (pre) begin
+                ss = ss + (i_ss + tracker_i(fb, ss)) / c_ss * dt;
+                if (ss < 0.0)    ss = 0.0;
+                if (ss > ss_top) ss = ss_top;
+            end else if (ss < v_pin) ss = ss + i_ss / c_ss * dt;
             ss_done = ben && swen && (ss >= ss_trip);
 
             // CLKH rising: BLANK starts, the ramp resets to VALLEY, the request falls
@@ -256,8 +283,8 @@ module aw_buck_rnm;
                 ev_mn_off = t + d_noff;
                 ev_mp_on  = t + d_pon;
             end
-            if (!swen || !ben) begin       // SWEN low: both switches off, pre-bias mode set
-                preq = 1'b0; prebias = 1'b1;
+            if (!swen || !ben) begin       // SWEN low: both switches off
+                preq = 1'b0;
                 ev_mp_on = -1; ev_mn_on = -1; ev_mn_off = -1;
                 if (mp) ev_mp_off = t0;
                 mn = 1'b0;
@@ -272,7 +299,6 @@ module aw_buck_rnm;
                 if (ev_mp_off >= 0.0 && ev_mp_off < t_b) t_b = (ev_mp_off > t_a) ? ev_mp_off : t_a;
                 if (ev_mn_on  >= 0.0 && ev_mn_on  < t_b) t_b = (ev_mn_on  > t_a) ? ev_mn_on  : t_a;
                 v_switch = v_sw(mp, mn, i_l);
-                if (!mp && t_a - t_n_start > 30e-9 && v_switch > sw_max_n) sw_max_n = v_switch;
                 i_l = i_l + (v_switch - i_l * r_l - v_out) / l_f * (t_b - t_a);
                 if (!mp && !mn) begin      // both off: the diode stops at zero current
                     if (dcm || (v_switch < 0.0 && i_l < 0.0)
@@ -285,21 +311,16 @@ module aw_buck_rnm;
                 // events at t_a
                 if (ev_mn_off >= 0.0 && ev_mn_off <= t_a) begin
                     mn = 1'b0; ev_mn_off = -1.0;
-                    // the N window ends: clear the pre-bias mode if SW never rose
-                    if (prebias && sw_max_n < v_pb) prebias = 1'b0;
                 end
                 if (ev_mp_on >= 0.0 && ev_mp_on <= t_a) begin
                     mp = 1'b1; ev_mp_on = -1.0; dcm = 1'b0;
-                    if (prebias && sw_max_n < v_pb) prebias = 1'b0;
                     e_vin = e_vin + v_pin * q_g + e_edge;   // gate charge and edges, a cycle
                 end
                 if (ev_mp_off >= 0.0 && ev_mp_off <= t_a) begin
                     mp = 1'b0; ev_mp_off = -1.0;
-                    sw_max_n = -1.0; t_n_start = t_a;
                 end
                 if (ev_mn_on >= 0.0 && ev_mn_on <= t_a) begin
-                    if (!prebias) begin mn = 1'b1; dcm = 1'b0; end
-                    ev_mn_on = -1.0;
+                    mn = 1'b1; dcm = 1'b0; ev_mn_on = -1.0;
                 end
             end
 
@@ -322,37 +343,65 @@ module aw_buck_rnm;
                 e_out = e_out + v_out * i_load * dt;
             end
 
+            // duty servo: P = PWM and not BLANK, k_pre P through two poles, integrated against
+            // FB; VP = FB less the integrator's capacitor, which starts empty with PRE
+            xa = xa + ((pre && pwm && !blank ? k_pre * v_pin : 0.0) - xa) / tau_a * dt;
+            xb = xb + (xa - xb) / tau_b * dt;
+            if (pre) begin
+                v_ci = v_ci + (xb - fb) / rc_pre * dt;
+                if (fb - v_ci < 0.0)   v_ci = fb;
+                if (fb - v_ci > v_pin) v_ci = fb - v_pin;
+                vp = fb - v_ci;
+            end else begin
+                v_ci = 0.0; vp = 0.0;
+            end
+            // BGOOD: aw_bias's bias good, taken as BEN (it settles within a period), and ready:
+            // a flag set once xb reaches FB - v_ready during PRE, cleared with BEN
+            if (!ben) ready = 1'b0;
+            else if (pre && xb >= fb - v_ready) ready = 1'b1;
+            bgood = ben && (ready || swen);
+
             // network and EA, backward Euler at t; the EA linearised at the last solution
             v_c1_last = n1 - vc; v_c2_last = fb - vc; vc_last = vc;
             if (ben) ea_eval(fb, ss); else begin ea_i = 0.0; ea_gfb = 0.0; end
-            g_fixed = 0.0;                 // VC to a fixed level: off clamp, preset, AW clamp
-            v_fixed = 0.0;
-            if (!ben) begin g_fixed = 1e-3; v_fixed = 0.0; end
-            else if (!swen) begin g_fixed = 1.0 / r_pre; v_fixed = valley; end
-            else if (vc < v_clamp) begin g_fixed = 1e-3; v_fixed = v_clamp; end
-            else if (vc > v_pin) begin g_fixed = 1e-3; v_fixed = v_pin; end
+            // VC to fixed levels (g, and g V): the off clamp, or the preset to VP and the AW
+            // clamp. Both act during PRE: with VP under the clamp (a start from 0 V) they share VC.
+            g_fixed = 0.0;
+            i_fixed = 0.0;
+            if (!ben) g_fixed = 1e-3;
+            else begin
+                if (!swen) begin g_fixed = 1.0 / r_pre; i_fixed = vp / r_pre; end
+                if (vc < v_clamp) begin
+                    g_fixed = g_fixed + 1e-3; i_fixed = i_fixed + 1e-3 * v_clamp;
+                end else if (vc > v_pin) begin
+                    g_fixed = g_fixed + 1e-3; i_fixed = i_fixed + 1e-3 * v_pin;
+                end
+            end
             // FB:  G1 (FB - VOUT) + Gb FB + G3 (FB - n3) + G2 (FB - n1)
             //      + c2 ((FB - VC) - v_c2_last) = 0
             a[0][0] = 1/r1 + 1/rb + 1/r3 + 1/r2 + c2/dt; a[0][1] = -1/r2; a[0][2] = -1/r3;
             a[0][3] = -c2/dt; a[0][4] = v_out/r1 + c2/dt*v_c2_last;
-            // n1:  G2 (n1 - FB) + c1 ((n1 - VC) - v_c1_last) = 0
+            // n1:  G2 (n1 - FB) + c1 ((n1 - VC) - v_c1_last) = 0; held at FB during PRE
             a[1][0] = -1/r2; a[1][1] = 1/r2 + c1/dt; a[1][2] = 0; a[1][3] = -c1/dt;
             a[1][4] = c1/dt*v_c1_last;
+            if (pre) begin
+                a[1][0] = -1; a[1][1] = 1; a[1][3] = 0; a[1][4] = 0;
+            end
             // n3:  G3 (n3 - FB) + c3 ((n3 - VOUT) - v_c3_last) = 0
             a[2][0] = -1/r3; a[2][1] = 0; a[2][2] = 1/r3 + c3/dt; a[2][3] = 0;
             a[2][4] = c3/dt*(v_out + v_c3_last);
             // VC:  c1 ((VC - n1) + v_c1_last) + c2 ((VC - FB) + v_c2_last) + c_vc (VC - vc_last)
-            //      + VC/r_o + g_fixed (VC - v_fixed) = ea_i + ea_gfb (FB - fb)
+            //      + VC/r_o + g_fixed VC - i_fixed = ea_i + ea_gfb (FB - fb)
             a[3][0] = -c2/dt - (ben ? ea_gfb : 0.0); a[3][1] = -c1/dt; a[3][2] = 0;
             a[3][3] = c1/dt + c2/dt + c_vc/dt + (ben ? 1/r_o : 0.0) + g_fixed;
-            a[3][4] = -c1/dt*v_c1_last - c2/dt*v_c2_last + c_vc/dt*vc_last + g_fixed*v_fixed
+            a[3][4] = -c1/dt*v_c1_last - c2/dt*v_c2_last + c_vc/dt*vc_last + i_fixed
                       + ea_i - ea_gfb*fb + (ben ? vc_ro/r_o : 0.0);
             solve4(fb_n, n1_n, n3_n, vc_n);
             fb = fb_n; n1 = n1_n; n3 = n3_n; vc = vc_n;
 
             if (n_step % n_out == 0 || n_step == n_steps - 1)
-                $fdisplay(fd, "%.9e %.6e %.6e %.6e %.6e %.6e %0d %0d %0d %0d %0d %0d %0d %.9e %.9e %.9e %.9e",
-                          t, v_out, i_l, vc, fb, ss, ss_done, pg === 1'b1, ben, swen, mp, mn, prebias,
+                $fdisplay(fd, "%.9e %.6e %.6e %.6e %.6e %.6e %0d %0d %0d %0d %0d %0d %.6e %0d %.9e %.9e %.9e %.9e",
+                          t, v_out, i_l, vc, fb, ss, ss_done, pg === 1'b1, ben, swen, mp, mn, vp, bgood,
                           e_vin, e_vddd, e_out, 0.5 * c_o * v_co * v_co + 0.5 * l_f * i_l * i_l);
             #(dt * 1e9);
         end

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------------------
 * All devices one finger: AD = AS = 0.29 W, PD = PS = 2 (W + 0.29); doc/design.md, aw_bias
 
-.subckt aw_bias IBIAS BEN BENB VREF IB_EA IB_PWM IB_RAMP IB_SS IB_PROT IB_DT BGOOD VIN GND
+.subckt aw_bias IBIAS BEN BENB VREF IB_EA IB_PWM IB_RAMP IB_SS IB_PROT IB_DT IB_PRE BGOOD VIN GND
 XSW IBIAS BEN ng GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch, BEN low opens the diode's feed; small drop at 10 uA
 XCL ng BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamps the mirror gate to GND with BEN low
 XPD IBIAS BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ D4: takes the source's 10 uA to GND with BEN low, pin at tens of mV, not at the source's compliance; nothing from VIN
@@ -33,6 +33,8 @@ XS1 IB_SS ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.
 XT1 IB_PROT ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ clock-loss timer unit, 2.5 uA
 * IB_DT: 1 unit, 2.5 uA (aw_dt's timed delay)
 XDT1 IB_DT ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dead-time unit, 2.5 uA
+* IB_PRE: 1 unit, 2.5 uA (aw_pre's loop preset)
+XPR1 IB_PRE ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ loop preset unit, 2.5 uA
 * ---- bias good (design review R10): a quarter of IBIAS into 400 kohm against VREF, so good
 *   above 6 uA (0.6 V / 400 kohm x 4); res_high_po's +-15 % moves it 5.2 to 7.1 uA, well
 *   between the 3 uA and 10 uA of the review's runs. With no IBIAS at all the comparator has

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------
 * aw_comp.spice: feedback divider and type III network
 * ------------------------------------------------------------------------------------------
-.subckt aw_comp VOUT FB VC GND
+.subckt aw_comp VOUT FB VC N1 GND
 * MIM: c0 is the top plate; bottoms on VOUT and VC, FB sees top plates only
 * R1 = 6 units of 80 k (l = 79.4 um each; 80 k, not less: the EA's loop gain around the
 * network goes with the impedance level, review R2); units shared with Rb for ratio matching
@@ -24,8 +24,8 @@ XR2B r2a r2b GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R2 unit 2 of 6
 XR2C r2b r2c GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R2 unit 3 of 6
 XR2D r2c r2d GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R2 unit 4 of 6
 XR2E r2d r2e GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R2 unit 5 of 6
-XR2F r2e n1 GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R2 unit 6 of 6
-XC1 n1 VC sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 ; C1 16.4 pF (9 x 1.818 pF): zero R2C1 near f0, bottom on VC
+XR2F r2e N1 GND sky130_fd_pr__res_high_po_0p35 l=79.4 ; R2 unit 6 of 6
+XC1 N1 VC sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 ; C1 16.4 pF (9 x 1.818 pF): zero R2C1 near f0, bottom on VC
 * C2 across C1-R2, its own capacitor (not VC's parasitic): pole R2C2 at 1.6 MHz
 XC2 FB VC sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; C2 0.207 pF, top plate on FB, bottom on VC
 .ends aw_comp

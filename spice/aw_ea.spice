@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------
 * aw_ea.spice: folded-cascode error amplifier, PMOS input pair
 * ------------------------------------------------------------------------------------------
-.subckt aw_ea VREF SS FB VC VALLEY IB BEN BENB SWEN VIN GND
+.subckt aw_ea VREF SS FB VC VALLEY VP IB BEN BENB SWEN VIN GND
 * ---- bias from IB (10 uA sunk by aw_bias)
 XMPB IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; diode, 10 uA, Vov ~0.3 V
 XMPT tail IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; tail 30 uA: 15 uA a side for gm >= 250 uS
@@ -34,11 +34,13 @@ XMNC1 vbn BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 XMNC2 vcn BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VCN to GND
 XMNC3 vg BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp gate to GND
 XMNC4 VC BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VC to GND
-* ---- preset of VC to VALLEY while SWEN is low (BEN high)
+* ---- preset of VC to VP (aw_pre's duty servo) while SWEN is low (BEN high)
 XMPI swenb SWEN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; SWENB inverter, static-free
 XMNI swenb SWEN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; SWENB inverter
 XMNS1 VC BEN ps GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; preset switch 1 (BEN), a few kohm
-XMNS2 ps swenb VALLEY GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; preset switch 2 (SWENB)
+XMNS2 ps swenb VP GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; preset switch 2 (SWENB)
+XMPS1 VC BENB pps VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS beside switch 1: the NMOS pair alone is off at VC 1.5 V, 2.7 V, -40 C
+XMPS2 pps SWEN VP VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS beside switch 2
 * ---- anti-windup clamp
 XMNR vg vg VALLEY GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; replica diode on VALLEY at 1 uA
 XMNCL VIN vg VC GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; clamp: 2x replica, conducts ~20 uA at VALLEY-0.1

@@ -12,8 +12,7 @@ XMPLB y IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58
 * ---- soft-start capacitor: 55 x 1.818 pF = 100 pF, bottom plate on GND
 XCSS SS GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 ; 100 pF: 7.5 mV/us at 0.75 uA
 * ---- discharge
-XMND1 SS SWENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SS to GND while SWEN low (100 pF in < 1 us)
-XMND2 SS BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SS to GND while BEN low
+XMND SS BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SS to GND while BEN low; while SWEN is low aw_pre's tracker sets SS
 * ---- A1: VTH = 1.25 VREF. Pair in its own well on the tail; VREF on the mirror's output side
 XMA1 xa1 fbt ta ta sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; - input (divider tap), 256 um2: the pair sets most of VTH's spread; weak inversion at 0.125 uA
 XMA2 x1 VREF ta ta sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; + input VREF, matched to XMA1

@@ -376,7 +376,7 @@ def test_line_fails_on_missing_garbled_and_short(tmp_path):
     rc, _, _ = post("line_post.py", tmp_path)
     assert rc != 0
     t, cols = waves.line_wave()
-    del cols["v(xdut.xcore.fb)"]
+    del cols["v(xdut.fb)"]
     waves.write(tmp_path / "line.dat", t, cols)
     rc, _, _ = post("line_post.py", tmp_path)
     assert rc != 0
@@ -385,7 +385,7 @@ def test_line_fails_on_missing_garbled_and_short(tmp_path):
     waves.write(tmp_path / "line.dat", t[keep], {k: v[keep] for k, v in cols.items()})
     rc, _, _ = post("line_post.py", tmp_path)
     assert rc != 0
-    (tmp_path / "line.dat").write_text("time v(vout) v(xdut.xcore.fb)\n0 1.8 0.6\n1e-9 x 0.6\n")
+    (tmp_path / "line.dat").write_text("time v(vout) v(xdut.fb)\n0 1.8 0.6\n1e-9 x 0.6\n")
     rc, _, _ = post("line_post.py", tmp_path)
     assert rc != 0
 
@@ -404,7 +404,6 @@ def test_restart_worst_in_either_order(tmp_path, sinks, dips):
     assert f["ssdone_us"] == pytest.approx(18.0, abs=0.01)
     assert f["first_pulse_us"] == pytest.approx(23.0, abs=0.01)
     assert f["regulating_us"] == pytest.approx(35.0, abs=0.01)
-    assert f["mn_on_us"] == pytest.approx(38.0, abs=0.01)
 
 
 def test_restart_rising_output_has_no_dip(tmp_path):
@@ -436,7 +435,6 @@ def test_runtoggle_figures(tmp_path):
     assert f["settle_us"] == pytest.approx(waves.runtoggle_settle() * 1e6, abs=0.02)
     assert f["overshoot_pct"] == pytest.approx(0.0, abs=1e-3)
     assert f["first_pulse_us"] == pytest.approx(33.0, abs=0.01)
-    assert f["mn_on_us"] == pytest.approx(38.0, abs=0.01)
 
 
 def test_runtoggle_rising_output_has_no_drop(tmp_path):
@@ -467,20 +465,19 @@ def test_rewake_figures(tmp_path):
     t, cols = waves.rewake_wave()
     waves.write(tmp_path / "rewake.dat", t, cols)
     f = figures("rewake_post.py", tmp_path)
-    v_run = 1.8 - 0.1 * 20 / 110
+    v_run = 1.8 - 0.1 * 20 / 60
     assert f["vout_at_run_v"] == pytest.approx(v_run, abs=1e-4)
     assert f["drop_mv"] == pytest.approx((v_run - 1.7) * 1e3, abs=0.05)
     assert f["il_min_a"] == pytest.approx(-0.02, abs=1e-3)
     assert f["vout_final_v"] == pytest.approx(1.8, abs=2e-4)
     assert f["settle_us"] == pytest.approx(waves.rewake_settle() * 1e6, abs=0.02)
     assert f["overshoot_pct"] == pytest.approx(0.05 / 1.8 * 100, abs=0.01)
-    assert f["first_pulse_us"] == pytest.approx(90.0, abs=0.02)
-    assert f["ssdone_us"] == pytest.approx(120.0, abs=0.01)
-    assert f["mn_on_us"] == pytest.approx(280.0, abs=0.01)
+    assert f["first_pulse_us"] == pytest.approx(40.0, abs=0.02)
+    assert f["ssdone_us"] == pytest.approx(50.0, abs=0.01)
 
 
-@pytest.mark.parametrize("sinks", [((100e-6, -0.05), (300e-6, -0.08)),
-                                   ((100e-6, -0.08), (300e-6, -0.05))])
+@pytest.mark.parametrize("sinks", [((70e-6, -0.05), (150e-6, -0.08)),
+                                   ((70e-6, -0.08), (150e-6, -0.05))])
 def test_rewake_lowest_current_in_either_order(tmp_path, sinks):
     t, cols = waves.rewake_wave(sinks=sinks)
     waves.write(tmp_path / "rewake.dat", t, cols)
@@ -500,11 +497,11 @@ def test_rewake_fails_on_missing_and_short(tmp_path):
     rc, _, _ = post("rewake_post.py", tmp_path)
     assert rc != 0
     t, cols = waves.rewake_wave()
-    del cols["v(xdut.xana.xcore.fb)"]
+    del cols["v(xdut.xana.fb)"]
     waves.write(tmp_path / "rewake.dat", t, cols)
     rc, _, _ = post("rewake_post.py", tmp_path)
     assert rc != 0
-    t, cols = waves.rewake_wave(t_end=400e-6)
+    t, cols = waves.rewake_wave(t_end=150e-6)
     waves.write(tmp_path / "rewake.dat", t, cols)
     rc, _, _ = post("rewake_post.py", tmp_path)
     assert rc != 0

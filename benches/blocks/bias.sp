@@ -15,10 +15,10 @@ IBP 0 ibp 10u
 DCP ibp vclx dclx
 VCLX vclx 0 {vdd}
 CPAD ibp 0 1p
-XA IBIAS ben benb VREF eaa pwa rpa ssa pra dta bga VIN 0 aw_bias
-XB ibb ben benb VREF eab pwb rpb ssb prb dtb bgb VIN 0 aw_bias
-XC ibc ben benb VREF eac pwc rpc ssc prc dtc bgc VIN 0 aw_bias
-XP ibp ben benb VREF eap pwp rpp ssp prp dtp bgp VIN 0 aw_bias
+XA IBIAS ben benb VREF eaa pwa rpa ssa pra dta xa_ipre bga VIN 0 aw_bias
+XB ibb ben benb VREF eab pwb rpb ssb prb dtb xb_ipre bgb VIN 0 aw_bias
+XC ibc ben benb VREF eac pwc rpc ssc prc dtc xc_ipre bgc VIN 0 aw_bias
+XP ibp ben benb VREF eap pwp rpp ssp prp dtp xp_ipre bgp VIN 0 aw_bias
 * IB_PROT (aw_prot's unit) and IB_DT (aw_dt's) of each instance held as its IB_SS, and read
 VEAA eaa 0 1.0
 VPWA pwa 0 1.0

@@ -13,7 +13,7 @@ IBS ibs 0 2.5u
 IBP ibp 0 10u
 VRAMP ramp 0 1.3
 * real
-XCORE vout vref vc ss ssdone valley ibe ibs ben benb swen swenb vin 0 aw_core
+XCORE vout vref vc ss ssdone valley valley xcore_fb xcore_n1 ibe ibs ben benb swen swenb vin 0 aw_core
 XPWM vc ramp pwm ibp ben benb vin 0 aw_pwm
 CPWM pwm 0 20f
 LS vc xs 1G
@@ -21,7 +21,7 @@ CS xs 0 1
 ES vo1 0 xs 0 1
 VAC vout vo1 DC 0.3 AC 1
 * ideal
-XCI vouti fbi vci 0 aw_comp
+XCI vouti fbi vci xci_n1 0 aw_comp
 EI vci 0 vref fbi 1e6
 LSI vci xsi 1G
 CSI xsi 0 1

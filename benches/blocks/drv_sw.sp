@@ -6,7 +6,6 @@ VIN vin 0 PWL(0 0 100n {vdd})
 VDP dp 0 PULSE(0 {vdd} {dt} {tr} {tr} {ton-tr} {per})
 VDN dn 0 PULSE(0 {vdd} {ton+2*dt+tr} {tr} {tr} {per-ton-2*dt-3*tr} {per})
 XDRV dp dn sw gp gn vin 0 aw_drv
-.ic v(xdrv.pbm)=0
 VSWI sw swl 0
 L1 swl vl 4.7u ic=0.2
 RL vl vo 0.1

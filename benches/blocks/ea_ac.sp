@@ -11,7 +11,7 @@ VSWEN swen 0 {vdd}
 * copy A
 IBA iba 0 10u
 VINA vina 0 {vdd}
-XA vref ss fba vca valley iba ben benb swen vina 0 aw_ea
+XA vref ss fba vca valley valley iba ben benb swen vina 0 aw_ea
 CLA vca 0 0.15p
 LA vca xa 1G
 CXA xa 0 1
@@ -20,12 +20,12 @@ VACA fba fbs DC 0 AC 1
 VSHA fbs fbx -0.9
 * copy B
 IBB ibb 0 10u
-XB vref ss fbb vcb valley ibb ben benb swen vin 0 aw_ea
+XB vref ss fbb vcb valley valley ibb ben benb swen vin 0 aw_ea
 VOB vcb 0 1.5
 VACB fbb 0 DC 0.6 AC 1
 * copy C
 IBC ibc 0 10u
-XC vref ss fbc vcc valley ibc ben benb swen vin 0 aw_ea
+XC vref ss fbc vcc valley valley ibc ben benb swen vin 0 aw_ea
 VOC vcc 0 DC 1.5 AC 1
 LC vcc xc 1G
 CXC xc 0 1

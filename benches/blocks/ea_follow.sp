@@ -9,7 +9,7 @@ VBEN ben 0 {vdd}
 VBENB benb 0 0
 VSWEN swen 0 {vdd}
 IB ib 0 10u
-X1 vref ss fb fb valley ib ben benb swen vin 0 aw_ea
+X1 vref ss fb fb valley valley ib ben benb swen vin 0 aw_ea
 CL fb 0 0.15p
 .control
 dc VSS 0.4 1.0 1m

@@ -9,7 +9,7 @@ VBEN ben 0 {vdd}
 VBENB benb 0 0
 VSWEN swen 0 {vdd}
 IB ib 0 10u
-X1 vref ss fb vc valley ib ben benb swen vin 0 aw_ea
+X1 vref ss fb vc valley valley ib ben benb swen vin 0 aw_ea
 E1 fbx 0 vc 0 1
 VS1 fb fbx -0.9
 .control

@@ -10,7 +10,7 @@ VBENB benb 0 PWL(0 {vdd} 20u {vdd} 20.1u 0)
 VSWEN swen 0 PWL(0 0 40u 0 40.1u {vdd})
 VFB fb 0 PWL(0 0.65 60u 0.65 60.1u 0.55)
 IB ib 0 PWL(0 0 20u 0 20.1u 10u)
-X1 vref ss fb vc valley ib ben benb swen vin 0 aw_ea
+X1 vref ss fb vc valley valley ib ben benb swen vin 0 aw_ea
 CL vc 0 0.15p
 .control
 save v(vc) v(vin) i(vin)

@@ -28,8 +28,8 @@ vs_dt   VIN VIN_DT 0
 vs_drv  VIN VIN_DRV 0
 vs_prot VIN VIN_PROT 0
 xls   BIAS_EN SW_EN CLK_VIN SS_DONE BIAS_OK BEN BENB SWEN SWENB CLKH SSDONE BGOOD VDDD_LS VIN_LS 0 aw_ls
-xbias IBIAS BEN BENB VREF IB_EA IB_PWM IB_RAMP IB_SS IB_PROT IB_DT BGOOD VIN_BIAS 0 aw_bias
-xcore VOUT VREF VC SS SSDONE VALLEY IB_EA IB_SS BEN BENB SWEN SWENB VIN_CORE 0 aw_core
+xbias IBIAS BEN BENB VREF IB_EA IB_PWM IB_RAMP IB_SS IB_PROT IB_DT xbias_ipre BGOOD VIN_BIAS 0 aw_bias
+xcore VOUT VREF VC SS SSDONE VALLEY VALLEY xcore_fb xcore_n1 IB_EA IB_SS BEN BENB SWEN SWENB VIN_CORE 0 aw_core
 xramp CLKH RAMP BLANK VALLEY VREF IB_RAMP BEN BENB VIN_RAMP 0 aw_ramp
 xpwm  VC RAMP PWM IB_PWM BEN BENB VIN_PWM 0 aw_pwm
 xprot BLANK SWEN BGOOD SS SWENQ IB_PROT BEN BENB VREF VIN_PROT 0 aw_prot

@@ -19,7 +19,7 @@ VCKON ckon 0 dc 1 pwl(0 1 12u 1 12.001u 0)
 BCLK clkh 0 V = v(clkr)*v(ckon)*v(ben)
 VOUTS vout 0 0
 XR clkh ramp blank valley vrefr ibr ben benb vin 0 aw_ramp
-XCORE vout vref vc ss ssdone valley ibe ibs ben benb swen swenb vin 0 aw_core
+XCORE vout vref vc ss ssdone valley valley xcore_fb xcore_n1 ibe ibs ben benb swen swenb vin 0 aw_core
 XPWM vc ramp pwm ibp ben benb vin 0 aw_pwm
 CPWM pwm 0 20f
 .control

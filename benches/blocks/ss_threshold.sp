@@ -10,6 +10,8 @@ vswen  SWEN 0 pwl(0 0 5u 0 5.01u {vdd} 190u {vdd} 190.1u 0)
 vswenb SWENB 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 190u 0 190.1u {vdd})
 ib     IB 0 pwl(0 2.5u 200u 2.5u 200.1u 0)
 xss    SS SSDONE VREF IB BEN BENB SWEN SWENB VIN 0 aw_ss
+* aw_pre's tracker holds SS at FB (0 V here) while SWEN is low
+xtrk   SS SWENB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .save v(SS) v(SSDONE) v(xss.VTH) i(vin) i(vref)
 .tran 0.1u 240u
 .options method=gear reltol=1e-4 abstol=1p

@@ -15,18 +15,18 @@ EB    vob1 0 vcb 0 1
 VOFB  vob vob1 0.3
 VSSB  ssb 0 1.0
 IBB   0 ibiasb 10u
-XBB   ibiasb ben benb vref ibb ibpb ibrb isb ibtb ibdb bgoodb vinb 0 aw_bias
-XB    vob vref vcb ssb ssdb valley ibb isb ben benb swen swenb vinb 0 aw_core
+XBB   ibiasb ben benb vref ibb ibpb ibrb isb ibtb ibdb xbb_ipre bgoodb vinb 0 aw_bias
+XB    vob vref vcb ssb ssdb valley valley xb_fb xb_n1 ibb isb ben benb swen swenb vinb 0 aw_core
 .control
 set wr_singlescale
 set wr_vecnames
 op
 dc VSSB 0.52 0.8 4m
-wrdata core_fb.dat v(xb.fb)
+wrdata core_fb.dat v(xb_fb)
 * FB with SS far above VREF
 alter VSSB dc=1.0
 op
-let fb_top = v(xb.fb)
+let fb_top = v(xb_fb)
 print fb_top
 .endc
 .end

@@ -17,10 +17,9 @@ VBEN  ben 0 {vdd}
 VBENB benb 0 0
 VREF  vref 0 0.6
 IBIAS 0 ibias 10u
-XBIAS ibias ben benb vref ibea ibpwm ibramp ibss ibprot ibdt bgood vinb 0 aw_bias
+XBIAS ibias ben benb vref ibea ibpwm ibramp ibss ibprot ibdt xbias_ipre bgood vinb 0 aw_bias
 XDT   pwm blank swen 0 gp gn dp dn ibdt vin 0 aw_dt
 XDRV  dp dn sw gp gn vin 0 aw_drv
-.ic v(xdrv.pbm)=0
 ISW   sw 0 {i0}
 .options method=gear reltol=1e-4
 .control

@@ -10,8 +10,8 @@ idle.sp: aw_analog running, switching halted, its currents
 vin    CELL 0 {vdd}
 vhold  VOUTF 0 1.9
 vsense VOUTF VOUT 0
-* running state: MN enabled, clock-loss timer empty
-.ic v(xdut.xdrv.pbm)=0 v(xdut.xprot.D)=0
+* running state: clock-loss timer empty
+.ic v(xdut.xprot.D)=0
 .options method=gear reltol=1e-3 abstol=1p
 .control
 save i(vin) i(vddd) v(SW)

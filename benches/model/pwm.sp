@@ -12,7 +12,7 @@ VBEN  ben 0 {vdd}
 VBENB benb 0 0
 VREF  vref 0 0.6
 IBIAS 0 ibias 10u
-XBIAS ibias ben benb vref ibea ib ibramp ibss ibprot ibdt bgood vin 0 aw_bias
+XBIAS ibias ben benb vref ibea ib ibramp ibss ibprot ibdt xbias_ipre bgood vin 0 aw_bias
 VVC   vc 0 dc {vcx} ac 1
 VRAMP ramp 0 PULSE(0.7 1.9 0.12u 0.9u 1n 0 1u)
 X1    vc ramp pwm ib ben benb vin 0 aw_pwm

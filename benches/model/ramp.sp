@@ -11,7 +11,7 @@ VBENB benb 0 0
 VCK   clkh 0 PULSE(0 {vdd} 0.5u 1n 1n {0.5u - 1n} 1u)
 VREF  vref 0 0.6
 IBIAS 0 ibias 10u
-XBIAS ibias ben benb vref ibea ibpwm ib ibss ibprot ibdt bgood vinrp 0 aw_bias
+XBIAS ibias ben benb vref ibea ibpwm ib ibss ibprot ibdt xbias_ipre bgood vinrp 0 aw_bias
 XRP   clkh ramp blank valley vref ib ben benb vinrp 0 aw_ramp
 .options method=gear reltol=1e-4
 .control

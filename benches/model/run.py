@@ -11,6 +11,7 @@ import sys
 
 import numpy as np
 from scipy.optimize import least_squares
+from scipy.signal import lfilter
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "model"))
@@ -25,11 +26,12 @@ EFF_LOAD = 0.1             # A, the efficiency row's point
 EFF_SETTLE, EFF_PERIODS = 40e-6, 20          # from the operating point, then whole periods
 STEP = (0.02, 0.2, 40e-6, 80e-6)             # 20 to 200 mA at 40 us, run to 80 us
 DT_NS = 1.0                # the model's fixed step
-# The wake-up runs take 2 ns: their settle time reads the same as at 1 ns (105.96 against
-# 105.92 us at tt, 127.06 us both at ss_hot), where efficiency moves by 0.1 to 0.2 points.
+# The wake-up runs take 2 ns: their settle time reads within 0.7 us of 1 ns (101.09 against
+# 101.75 us at tt, 121.11 against 121.12 us at ss_hot), where efficiency moves by 0.1 to 0.2
+# points.
 WAKE_DT_NS = 2.0
 VC_HELD = 1.5              # V, VC in core_gm.sp's transconductance sweep
-V_PB = 0.8                 # V, aw_drv's pre-bias SW detector (about an NMOS threshold)
+PRE_ON, P_ON = 1e-6, 8e-6  # pre.sp: PRE starts (BEN rises), P starts switching
 
 
 def fail(msg):
@@ -198,7 +200,7 @@ def parameters():
                + VDD * d["q_g"])
     p.update(r_p=d["r_p"], r_n=d["r_n"], v_d=d["v_d"], d_pon_ns=d["d_pon_ns"],
              d_noff_ns=d["d_pon_ns"] - d["dead_a_ns"], d_poff_ns=d["d_poff_ns"],
-             dead_b_ns=d["dead_b_ns"], q_g=d["q_g"], e_edge=d["e_cycle"] - e_known, v_pb=V_PB)
+             dead_b_ns=d["dead_b_ns"], q_g=d["q_g"], e_edge=d["e_cycle"] - e_known)
     p["_dead_a_ns"] = d["dead_a_ns"]
     p["_mn_on"] = float(d["mn_on"])
 
@@ -253,6 +255,11 @@ def parameters():
     d = deck("core_ss", ["i_ss", "slope_v_s", "ss_trip"])
     p.update(i_ss=d["i_ss"], c_ss=d["i_ss"] / d["slope_v_s"], ss_trip=d["ss_trip"])
 
+    # aw_pre: SS tracker, duty servo, ready
+    deck("pre")
+    p.update(preset(table_columns("pre_tr.dat"), p["c_ss"], p["i_ss"]))
+    p["ss_floor"] = deck("pre_floor", ["ss_floor"])["ss_floor"]
+
     # aw_comp: the network's elements at the corner
     d = deck("comp", ["g1", "g1b"])
     ac = table("comp_ac.dat")                       # f, Re Y1, Im Y1, Re Y2, Im Y2
@@ -279,6 +286,68 @@ def parameters():
     p.update(r1=r1, rb=rb, r3=f1.x[0] * 1e3, c3=f1.x[1] * 1e-12,
              r2=f2.x[0] * 1e3, c1=f2.x[1] * 1e-12, c2=f2.x[2] * 1e-12)
     return p
+
+
+def preset(w, c_ss, i_ss):
+    """aw_pre's figures from pre.sp in the model's terms: dVP/dt = (FB - xb) / rc_pre, xb being
+    k_pre P through two poles, and BGOOD rising at FB - xb = v_ready. The tracker's current
+    is SS's slope less aw_ss's, and ss_top is where SS ends with FB over VREF."""
+    t, vp, fb, ss, bgood, pwm = (w[k] for k in ("time", "v(vp)", "v(fb)", "v(ss)", "v(bgood)",
+                                                "v(pwm)"))
+
+    # integrator: VP's ramp with P low
+    # With P low the filter divides FB onto xb, so rc_pre holds the filter's resistance beside
+    # the integrator's 400 k (about 5.6 us, not 3.6 us).
+    ramp = (t >= P_ON - 3e-6) & (t <= P_ON)
+    slope = np.polyfit(t[ramp], vp[ramp], 1)[0]
+    if slope <= 0:
+        fail("pre.sp: VP does not ramp with P low")
+    rc_pre = fb[ramp].mean() / slope
+
+    # poles and divider: VP with P switching
+    h = 2e-9
+    grid = np.arange(P_ON - 0.1e-6, t[-1], h)
+    p_in, fb_in, vp_ref = (np.interp(grid, t, y) for y in (pwm, fb, vp))
+
+    def model(x):
+        tau_a, tau_b, k = x[0] * 1e-6, x[1] * 1e-6, x[2]
+        aa, ab = np.exp(-h / tau_a), np.exp(-h / tau_b)
+        xa = lfilter([1 - aa], [1, -aa], k * p_in)
+        xb = lfilter([1 - ab], [1, -ab], xa)
+        return vp_ref[0] + np.concatenate([[0.0], np.cumsum((fb_in - xb)[:-1]) * h / rc_pre]), xb
+
+    def residual(x):
+        return (model(x)[0] - vp_ref) / np.ptp(vp_ref)
+
+    fit = least_squares(residual, [0.5, 0.8, 1 / 3], bounds=([0.05, 0.05, 0.2], [5, 5, 0.5]))
+    if not fit.success or np.abs(fit.fun).max() > 0.05:
+        fail(f"pre.sp: VP does not follow the servo's equations within 5 % "
+             f"({np.abs(fit.fun).max() * 100:.1f} %)")
+    xb = model(fit.x)[1]
+
+    # ready: FB - xb where BGOOD rises
+    high = bgood > 0.5 * bgood.max()
+    if high[(t > P_ON - 1e-6) & (t < P_ON)].any():
+        fail("pre.sp: BGOOD is high before P switches")
+    rises = t[(t > P_ON) & high]
+    if not len(rises):
+        fail("pre.sp: BGOOD never rises")
+    v_ready = float(np.interp(rises[0], grid, fb_in - xb))
+
+    # tracker: SS's slope and its top
+    up = lambda level: meas.first_rise(t, ss, level, PRE_ON)
+    t_lo, t_hi = up(0.2), up(0.8)
+    if t_lo is None or t_hi is None:
+        fail("pre.sp: SS does not rise through 0.2 to 0.8 V")
+    i_trk = c_ss * 0.6 / (t_hi - t_lo) - i_ss
+    if i_trk <= i_ss:
+        fail("pre.sp: the tracker's current is not over aw_ss's")
+    tail = t >= t[-1] - 2e-6
+    if abs(np.polyfit(t[tail], ss[tail], 1)[0]) > 5e3:
+        fail("pre.sp: SS is still moving at the end")
+    return {"rc_pre_us": rc_pre * 1e6, "tau_a_us": fit.x[0], "tau_b_us": fit.x[1],
+            "k_pre": fit.x[2], "v_ready": v_ready, "i_trk": i_trk,
+            "ss_top": float(ss[tail].mean())}
 
 
 # ---- the model --------------------------------------------------------------------------

@@ -128,7 +128,7 @@ def wake_wave(peak=1.7, final=1.8, tau=10e-6, t_ramp=(12e-6, 92e-6), vin=3.6, vd
         "v(xdut.xana.ss)": ss,
         "v(xdut.xana.ssdone)": step(100e-6, vin),
         "v(vref)": np.full_like(t, 0.6),
-        "v(xdut.xana.xcore.fb)": np.where(t >= t1, fb_final / 3, v / 3) if fb_final else v / 3,
+        "v(xdut.xana.fb)": np.where(t >= t1, fb_final / 3, v / 3) if fb_final else v / 3,
         "v(xdut.xana.dp)": pulses(t, 9e-6, 1e-6, 0.5e-6, first=0.2025e-6, high=vin, widths=dp_widths),
         "v(xdut.xana.blank)": pulses(t, 4e-6, 1e-6, 0.1e-6, first=0.0025e-6, high=vin),
     }
@@ -159,7 +159,7 @@ def line_wave(excursion=0.04, final_shift=0.005, tau=8e-6, start=0.01, ripple=0.
     fb = np.where(tail, (1.8 + final_shift) / 3, v / 3)
     if ripple:
         v = v + ripple * (2 * np.abs((t * 1e6) % 1.0 - 0.5) - 0.5)
-    return t, {"v(vout)": v, "v(xdut.xcore.fb)": fb}
+    return t, {"v(vout)": v, "v(xdut.fb)": fb}
 
 
 def line_settle(band, excursion=0.04, final_shift=0.005, tau=8e-6):
@@ -182,8 +182,7 @@ def bumps(t, events, width=0.5e-6):
 def restart_wave(dips=((10e-6, 0.004), (30e-6, 0.010)), sinks=((12e-6, -0.05), (32e-6, -0.2)),
                  vin=3.6):
     """VOUT at 1.8 V with Gaussian dips (time, depth); I(L) 0 with Gaussian excursions
-    (time, value); SSDONE at 20 us; DP pulses from 25 us; the pre-bias latch (pbm) at VIN
-    until 40 us."""
+    (time, value); SSDONE at 20 us; DP pulses from 25 us; BEN at VIN."""
     t = grid(RESTART_END)
     v = np.full_like(t, 1.8)
     for at, depth in dips:
@@ -194,7 +193,7 @@ def restart_wave(dips=((10e-6, 0.004), (30e-6, 0.010)), sinks=((12e-6, -0.05), (
         "i(vil)": il,
         "v(xdut.xana.ssdone)": np.where(t >= 20e-6, vin, 0.0),
         "v(xdut.xana.dp)": pulses(t, 25e-6, 1e-6, 0.3e-6, first=0.0025e-6, high=vin),
-        "v(xdut.xana.xdrv.pbm)": np.where(t >= 40e-6, 0.0, vin),
+        "v(xdut.xana.ben)": np.full_like(t, vin),
     }
     return t, cols
 
@@ -254,11 +253,11 @@ TOGGLE_FALL, TOGGLE_RISE, TOGGLE_END = 42e-6, 62e-6, 200e-6
 
 
 def runtoggle_wave(v_fall=0.6, droop=0.02, t_low=95e-6, peak=1.7, final=1.8, tau=10e-6,
-                   t_peak=165e-6, sinks=((20e-6, -0.25), (90e-6, -0.1)), t_mn=100e-6,
-                   vin=3.6, t_end=TOGGLE_END):
+                   t_peak=165e-6, sinks=((20e-6, -0.25), (90e-6, -0.1)), vin=3.6,
+                   t_end=TOGGLE_END):
     """VOUT 0 until 12 us, a line to v_fall at RUN's fall (42 us) with a deeper dip at 30 us,
     then second_wake from there. I(L) 0 with Gaussian excursions (time, value); DP 300 ns
-    each us from 95 us; the pre-bias latch (pbm) at VIN until t_mn."""
+    each us from 95 us; BEN at VIN but for RUN's low time."""
     t = grid(t_end)
     v = np.zeros_like(t)
     up = (t >= 12e-6) & (t < TOGGLE_FALL)
@@ -270,8 +269,7 @@ def runtoggle_wave(v_fall=0.6, droop=0.02, t_low=95e-6, peak=1.7, final=1.8, tau
         "i(vil)": bumps(t, sinks),
         "v(xdut.xana.ss)": np.zeros_like(t),
         "v(xdut.xana.dp)": pulses(t, 95e-6, 1e-6, 0.3e-6, first=0.0025e-6, high=vin),
-        "v(xdut.xana.xdrv.pbm)": np.where(t >= t_mn, 0.0, vin),
-        "v(xdut.xana.xdrv.f)": np.zeros_like(t),
+        "v(xdut.xana.ben)": np.where((t > TOGGLE_FALL + 1e-6) & (t < TOGGLE_RISE + 2e-6), 0.0, vin),
     }
     return t, cols
 
@@ -281,30 +279,29 @@ def runtoggle_settle(peak=1.7, final=1.8, tau=10e-6, t_peak=165e-6):
     return settle_after(TOGGLE_RISE, peak, final, tau, t_peak)
 
 
-REWAKE_RUN, REWAKE_END = 20e-6, 480e-6
+REWAKE_RUN, REWAKE_END = 20e-6, 200e-6
 
 
-def rewake_wave(droop=0.1, t_low=110e-6, peak=1.85, t_peak=200e-6, final=1.8, tau=20e-6,
-                sinks=((10e-6, -0.3), (150e-6, -0.02)), t_mn=300e-6, vin=3.6, fb=None,
+def rewake_wave(droop=0.1, t_low=60e-6, peak=1.85, t_peak=100e-6, final=1.8, tau=20e-6,
+                sinks=((10e-6, -0.3), (80e-6, -0.02)), vin=3.6, fb=None,
                 t_end=REWAKE_END):
     """VOUT at 1.8 V at 0, then second_wake from there (a drop of `droop` to t_low); FB a
-    third of VOUT (or `fb` flat); SWEN at VIN from 27 us; DP 300 ns each us from 110 us;
-    SSDONE at 140 us; the pre-bias latch (pbm) at VIN until t_mn."""
+    third of VOUT (or `fb` flat); SWEN at VIN from 27 us; DP 300 ns each us from 60 us;
+    SSDONE at 70 us."""
     t = grid(t_end)
     v = second_wake(t, np.zeros_like(t), 0.0, 1.8, droop, t_low, peak, t_peak, final, tau)
     cols = {
         "v(vout)": v,
         "i(vil)": bumps(t, sinks),
-        "v(xdut.xana.xcore.fb)": v / 3 if fb is None else np.full_like(t, fb),
+        "v(xdut.xana.fb)": v / 3 if fb is None else np.full_like(t, fb),
         "v(xdut.xana.swen)": np.where(t >= 27e-6, vin, 0.0),
-        "v(xdut.xana.dp)": pulses(t, 110e-6, 1e-6, 0.3e-6, first=0.0025e-6, high=vin),
-        "v(xdut.xana.ssdone)": np.where(t >= 140e-6, vin, 0.0),
-        "v(xdut.xana.xdrv.pbm)": np.where(t >= t_mn, 0.0, vin),
+        "v(xdut.xana.dp)": pulses(t, 60e-6, 1e-6, 0.3e-6, first=0.0025e-6, high=vin),
+        "v(xdut.xana.ssdone)": np.where(t >= 70e-6, vin, 0.0),
     }
     return t, cols
 
 
-def rewake_settle(peak=1.85, final=1.8, tau=20e-6, t_peak=200e-6):
+def rewake_settle(peak=1.85, final=1.8, tau=20e-6, t_peak=100e-6):
     """From RUN until the tail enters 2 % of `final` for good."""
     return settle_after(REWAKE_RUN, peak, final, tau, t_peak)
 

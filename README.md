@@ -14,19 +14,21 @@ at each corner, runs the efficiency and load sweeps. The datasheet is doc/datash
 
 ```
  VDDD 1.8 V domain                        |  VIN domain (2.7 to 5.0 V)
- RUN ─► aw_seq ─ bias_en ─► aw_ls ────────┼─► BEN ──► aw_bias ─► IB_EA, IB_PWM, IB_RAMP (10 uA), IB_SS, IB_PROT, IB_DT (2.5 uA)
+ RUN ─► aw_seq ─ bias_en ─► aw_ls ────────┼─► BEN ──► aw_bias ─► IB_EA, IB_PWM, IB_RAMP (10 uA), IB_SS, IB_PROT, IB_DT, IB_PRE (2.5 uA)
  CLK ─►  (RTL) ─ sw_en ───► aw_ls ────────┼─► SWEN ─► aw_ss release, aw_dt enable, VC preset off
                ─ clk_vin ─► aw_ls ────────┼─► CLKH ─► aw_ramp ─► RAMP ─┐  BLANK ─► aw_dt
  PG ◄─         ◄─ ss_done ◄─ aw_ls: 2 VDDD inverters, weak pull-down ◄┼── SSDONE ◄─ aw_ss (SS past 1.25 VREF, buffered)
-               ◄─ bias_ok ◄─ aw_ls down path ◄──────────────────────────┼── BGOOD ◄─ aw_bias (IBIAS/4 into 400 k against VREF)
+               ◄─ bias_ok ◄─ aw_ls down path ◄──────────────────────────┼── BGOOD ◄─ aw_pre ready ◄─ aw_bias (IBIAS/4 into 400 k against VREF)
                                    aw_ls: outputs forced low without VDDD ┼   aw_prot: clock-loss timer (BLANK-reset) gates SWEN, discharges SS
  VREF 0.6 V ──────────────────────────────┼─► aw_core = aw_ea + aw_comp + aw_ss ─► VC ─► aw_pwm ─► PWM ─► aw_dt ─► aw_drv ─► SW
- VOUT sense ──────────────────────────────┼─► aw_comp (divider and type III network)   VALLEY (aw_ramp) ─► aw_ea preset and clamp
- IBIAS 10 uA ─────────────────────────────┼─► aw_bias (pin held low in shutdown)      aw_drv: MN held off until continuous conduction (pre-bias start)
+ VOUT sense ──────────────────────────────┼─► aw_comp (divider and type III network)   VALLEY (aw_ramp) ─► aw_ea clamp
+ IBIAS 10 uA ─────────────────────────────┼─► aw_bias (pin held low in shutdown)      aw_pre: SS, N1 and VC (through VP) preset before SWEN;
+                                          │                                           its ready term gates BGOOD (forced PWM from the first pulse)
 ```
 
 Levels (`spice/`): `aw_buck` = `aw_analog` + `aw_seq`; `aw_analog` = every analog block;
-`aw_core` = `aw_ea` + `aw_comp` + `aw_ss`, the drawn core. How each block works: doc/design.md.
+`aw_core` = `aw_ea` + `aw_comp` + `aw_ss`, the drawn core; `aw_pre`, the loop preset, is
+schematic. How each block works: doc/design.md.
 
 ## Results
 

@@ -88,14 +88,12 @@ comparator and shifters running at 1 MHz). Bench sources are not counted.
 RUN rising into an output still charged to 1.8 V, no load.
 Design review R8 and a second review of the plan, case C1: VOUT charged to 1.8 V, no load
 but the macro's own divider, RUN low from the start (the sequencer in reset, SS
-discharged), RUN high at 2 us. aw_drv's pre-bias mode keeps MN off until a cycle of
-continuous conduction, so the converter starts on MN's body diode; the run goes on until
-the loop has taken over from the soft-start at every corner (first pulses 93 to 132 us
-after RUN) and then regulates for 14 periods or more. It runs at the sign-off's own
-settings (trtol 7, 20 ns steps) since aw_drv's mode flags sit on capacitors (design review
-E7). benches/restart_post.py reads restart.dat and prints il_min_a (lowest inductor current
-after RUN), dip_mv (VOUT at RUN less its lowest value after RUN), when SSDONE rose, when the
-first high-side pulse came and whether MN was enabled.
+discharged), RUN high at 2 us. aw_pre presets SS, C1 and VC for the charged output, so the
+converter starts in forced PWM at the first pulse (12 to 30 us after RUN over the corners
+and inputs) and then regulates for 70 periods or more. It runs at the sign-off's own
+settings (trtol 7, 20 ns steps). benches/restart_post.py reads restart.dat and prints
+il_min_a (lowest inductor current after RUN), dip_mv (VOUT at RUN less its lowest value
+after RUN), when SSDONE rose and when the first high-side pulse came.
 
 ### runtoggle.sp
 
@@ -112,12 +110,12 @@ fall) and settle_us (from RUN's second rise until VOUT stays within 2 % of its f
 RUN raised again into a regulated output at 10 mA.
 The macro starts in shutdown with VOUT at 1.8 V and the 180 ohm load on, as RUN's fall
 leaves it from regulation, and RUN rises 20 us later into the 1.78 V that the load leaves.
-The run lasts 460 us after RUN because in discontinuous conduction the slow corners still
-ring by millivolts 200 us after RUN; the final value is fitted over the last 60 us with the
-asymptote held within 1.5 mV of three times FB. benches/rewake_post.py prints settle_us
+The run lasts 180 us after RUN: VOUT is within 2 mV of its final value 80 us after RUN at
+the slow corners. The final value is fitted over the last 60 us with the asymptote held
+within 1.5 mV of three times FB. benches/rewake_post.py prints settle_us
 (from RUN until VOUT stays within 2 % of its final value), overshoot_pct, drop_mv (VOUT at
 RUN less its lowest value after), il_min_a, final_drift_mv (the last 10 us' mean less the 10
-before), and when the first high-side pulse, SSDONE and MN's enable came.
+before), and when the first high-side pulse and SSDONE came.
 
 ### pg_novin.sp
 
@@ -187,9 +185,7 @@ SW, averaged over a transient (not an operating point).
 
 aw_drv on-resistance of the power switches.
 Two instances: XA with MP on (DP high) sourcing 0.2 A out of SW; XB with MN on (DN high)
-sinking 0.2 A into SW. Rdson = drop / 0.2 A, read at the end of a 1 us transient: aw_drv's
-pre-bias latch has two DC solutions, and the deck's initial condition (MN enabled) holds
-only in a transient.
+sinking 0.2 A into SW. Rdson = drop / 0.2 A, read at the end of a 1 us transient.
 
 ### drv_sw.sp
 
@@ -215,7 +211,7 @@ there (as dtdrv.sp). MN is on above GN = Vtn, MP on below GP = VIN - |Vtp|. Dead
 from one gate crossing its threshold to the other's.
 Stimulus: BLANK 100 ns at each 1 us; PWM high 20 to 600 ns of each period (period 9 high
 through the next BLANK: duty limit); SWEN low 0-2 us and from 12 us; SSDONE high (aw_dt
-no longer uses it: aw_drv's pre-bias mode keeps MN off after a restart).
+no longer uses it: aw_pre presets the loop for a start into a charged output).
 Figures: dead times at the BLANK end (a: N off, P on) and at the PWM fall (b: P off, N on),
 also in the duty-limit period; overlap = max over the run of min(GN - Vtn, VIN - Vtp - GP)
 (below 0: never both on); both off with SWEN low; aw_dt's VIN

@@ -416,3 +416,107 @@ Measured with the pre-bias mode (signoff sim, benches/restart.sp, 158 us, into 1
   from 14.0 to 9.3 minutes. A stimulus deck (P pulses of 10 to 150 ns, SW ringing, five
   corners) gave no false clear; three windows of continuous conduction cleared it.
 ```
+
+## aw_pre: the loop preset
+
+Benches `pre_loop.py` (a command bench on aw_pre, aw_core, aw_bias, aw_ramp and aw_pwm) and
+`pre_servo.sp` with `pre_servo_post.py`. Both hold the whole preset path together with BEN
+high and SWEN low. aw_bias sinks IB_PRE from 10 uA into IBIAS (the bench's source with its
+diode clamp), the drawn aw_core (its extraction) brings the 100 pF soft-start capacitor,
+aw_ss's 0.75 uA, C1 and aw_ea's preset switches, and aw_pwm's inputs load VC. VOUT is held
+through 0.1 ohm, VREF is 0.6 V through 40 kohm, VIN is the corner's vdd and the logic inputs
+come through 200 ohm. The figures are for aw_pre with its ready flag and aw_ea with PMOS
+beside its preset switches, as both stood when these runs were made.
+
+### Loop gains
+
+Each amplifier's loop is cut at its inverting gate (XTS in the tracker, XNN in the follower,
+XAM in the servo op-amp) in a copy of aw_pre from the netlist, and read by Middlebrook's
+double injection as in `ss_loop.py`. Each amplifier also follows FB, and its output reaches
+FB again, N1 through R2, VC through C1 and C2, and SS through aw_ea and VC. That loop is
+positive. It stays under 0.5 with all three amplifiers closed, but with one of them open it
+is well over 1, so the cut system has poles in the right half plane and the margin read at
+the gate means nothing. The first runs, with the gate alone cut, showed the phase of the
+tracker and of the servo rising through 180 deg between 1 and 20 kHz at ss_cold. The bench
+therefore moves aw_pre's FB gates (XTF, XNF, XAP, XRF) to a node that is held at FB's DC and
+grounded for AC while each amplifier is cut, and reads the loop through FB on its own at
+those gates with all three closed. That loop must stay under 0 dB at every frequency. Three
+stable amplifier loops and a loop through FB under 0 dB make the whole stable.
+
+The integrator has no DC feedback without switching. A 1 TH inductor from VC to Y, with a
+level shift, holds VC where the duty gives VOUT (VALLEY plus the ramp's slope, measured in
+the same run, for VOUT/VIN of the period) and is open above 1 Hz. The bench fails if VC ends
+more than 20 mV from that value, because the servo then sits at a rail. Charged outputs of
+0.6, 1.2, 1.7 and 1.8 V put FB at 0.2 V, 0.4 V, VREF - 33 mV and VREF.
+
+| loop | VOUT (V) | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| tracker: crossover, phase margin | 0.6 | 194 kHz, 91.1 deg | 204 kHz, 90.8 deg | 195 kHz, 91.5 deg |
+| tracker | 1.2 | 193 kHz, 90.4 deg | 205 kHz, 90.3 deg | 191 kHz, 90.5 deg |
+| tracker | 1.7 | 78 kHz, 91.1 deg | 97 kHz, 90.8 deg | 69 kHz, 91.6 deg |
+| tracker: highest loop gain | 1.8 | -71.4 dB | -71.6 dB | -70.0 dB |
+| follower: crossover, phase margin | 0.6 | 349 kHz, 104.3 deg | 368 kHz, 110.0 deg | 349 kHz, 103.5 deg |
+| follower | 1.2 | 355 kHz, 104.6 deg | 389 kHz, 122.3 deg | 355 kHz, 102.7 deg |
+| follower | 1.7 | 355 kHz, 105.6 deg | 5.76 MHz, 132.6 deg | 356 kHz, 102.9 deg |
+| follower | 1.8 | 354 kHz, 105.9 deg | 6.83 MHz, 126.4 deg | 355 kHz, 103.0 deg |
+| servo op-amp: crossover, phase margin | 0.6 | 682 kHz, 102.0 deg | 712 kHz, 105.7 deg | 697 kHz, 100.0 deg |
+| servo op-amp | 1.2 | 684 kHz, 102.0 deg | 720 kHz, 106.5 deg | 701 kHz, 99.7 deg |
+| servo op-amp | 1.7 | 684 kHz, 102.0 deg | 752 kHz, 108.6 deg | 701 kHz, 99.7 deg |
+| servo op-amp | 1.8 | 680 kHz, 101.7 deg | 764 kHz, 108.8 deg | 697 kHz, 99.4 deg |
+| servo op-amp: gain margin | 0.6 to 1.8 | 35.1 to 38.0 dB | 22.2 to 29.4 dB | 41.2 to 44.9 dB |
+| loop through FB: highest gain | 0.6 to 1.8 | -11.7 to -11.8 dB | -8.7 to -11.8 dB | -11.6 to -11.8 dB |
+| VC less its target | 0.6 to 1.8 | 1.2 to 3.4 mV | 1.1 to 2.8 mV | 1.3 to 4.6 mV |
+| ramp slope, measured | | 1.319 V/us | 1.144 V/us | 1.526 V/us |
+
+Neither the tracker's nor the follower's phase reaches -180 deg below 1 GHz, so they have no
+gain-margin point. The loop through FB peaks near 180 deg, at 0.2 to 6 kHz, except at
+ss_cold, 1.7 V (47 kHz, 165 deg). At 1.8 V, with FB at VREF, the tracker has no loop: its
+copy balances only with FB under VREF, so SS runs up to 1.27 to 1.56 V, where XTS is off.
+At ss_cold, 1.7 and 1.8 V, the follower crosses over in the MHz range. VC then sits at 1.42
+to 1.46 V, where the preset switches are tens of kohm even with their PMOS, so C1's far plate
+is free above a few hundred kHz and |T| stays at 2.8 to 5.7 dB from 0.1 to 2 MHz before it
+crosses with 126 to 133 deg.
+
+### The servo switching
+
+`pre_servo.sp` raises BEN at 2 us and holds SWEN low, with a 1 MHz clock into CLKH through
+200 ohm, for 120 us. `pre_servo_post.py` takes ready as BGOOD's last rise (high from there to
+the end of the run) and reads VC there, and reads the settled state over the last 10
+periods. P's duty counts PWM high with BLANK low, each at VIN/2. The last column adds
+`--at vout_held=1.81`, FB 3.3 mV over VREF, where aw_ea's output is free and sinks.
+
+| figure | tt | ss_cold | ff_hot | ss_cold, 1.81 V |
+|---|---|---|---|---|
+| BGOOD rising edges after BEN | 1 | 1 | 1 | 1 |
+| time from BEN to ready (us) | 11.23 | 19.39 | 6.06 | 20.44 |
+| VC at ready (V) | 1.2928 | 1.4153 | 1.1805 | 1.4146 |
+| VC at ready less settled (mV) | -55.1 | -42.9 | -47.4 | -47.7 |
+| N1 - FB at ready (mV) | 11.1 | 7.5 | 20.3 | 7.1 |
+| SS at ready (V) | 0.874 | 1.007 | 0.728 | 1.073 |
+| VC settled (V) | 1.3479 | 1.4582 | 1.2279 | 1.4623 |
+| VC within 10 mV of settled, period means (us after BEN) | 17.7 | 40.8 | 9.3 | 38.8 |
+| VC's highest period mean over settled (mV) | 0.0 | 20.1 | 0.1 | 16.3 |
+| xb peak to peak, settled (mV) | 87.2 | 40.8 | 163.2 | 40.6 |
+| xb - FB, settled (mV) | 0.74 | 0.57 | 0.99 | 0.53 |
+| P's duty, settled / VOUT over VIN (%) | 50.47 / 50.00 | 67.33 / 66.67 | 36.33 / 36.00 | 67.69 / 67.04 |
+
+The ready flag sets on the first period in which xb's peak passes the comparator's
+threshold, while xb's mean over a period is still 34 mV (ss_cold) to 80 mV (ff_hot) under
+FB. VC is then 43 to 55 mV short of its settled value, 3 to 4 % of duty. A low-pass on the
+comparator's input alone (XRB's gate through 20 units of 80 kohm, 1.6 Mohm, with 2.6 pF to
+GND, 38 kHz) moves ready to near lock. With the present flag it came at 20.7 us (tt) and
+14.2 us (ff_hot), with VC 5.0 and 11.6 mV over its settled value, and VC's highest period
+mean rose to 5.5 and 13.4 mV over settled, as the filter loads xb a little. These runs used
+modified copies of the run folders' netlists, outside the repository. A first try with 400
+kohm and 10 pF loaded xb more and left VC 47 mV over its settled value at ready.
+
+The first cut of aw_pre took ready straight from the comparator and held rs3 low while PRE
+was low, and aw_ea's preset switches were NMOS only. With those, BGOOD toggled every period
+once locked at tt and ff_hot (108 and 114 rising edges, high 66 and 63 % of the last 10 us),
+because xb's ripple is 87 to 163 mV peak to peak and the comparator's threshold (-18.6 mV at
+tt, -15.1 mV at ss_cold, from a DC sweep) lies inside it. BGOOD was also high for 0.17 to
+0.35 us from 0.32 to 0.43 us after BEN, before IB_PRE's mirrors had come up. At ss_cold the
+NMOS pair measured 37 kohm at 1.4 V, 355 kohm at 1.5 V and 6.6 Mohm at 1.6 V, and with VOUT
+at 1.81 V the servo could not lift VC to the 1.46 V it needs. VC stopped at 1.414 V with VP
+rising past 2 V, P's duty at 63.5 % against 66.7 %, and BGOOD toggling. In `pre_loop.py` at
+1.8 V, VP sat at the rail with VC 37 mV short.

@@ -10,9 +10,9 @@ datasheet's pin table.
 A folded cascode with a PMOS input pair in weak inversion. Ports: VREF and SS are two
 positive inputs in parallel (the lower gate takes the tail current, so the amplifier follows
 the lower of the soft-start and the reference), FB the negative input, VC the output,
-VALLEY the preset level and anti-windup reference (about 0.7 V from aw_ramp), IB its own
-PMOS diode (aw_bias sinks 10 uA), BEN and BENB the bias enable, SWEN (low presets VC to
-VALLEY).
+VALLEY the anti-windup reference (about 0.7 V from aw_ramp), VP the preset level (aw_pre's
+duty servo), IB its own PMOS diode (aw_bias sinks 10 uA), BEN and BENB the bias enable,
+SWEN (low presets VC to VP).
 
 | target (tt) | value |
 |---|---|
@@ -25,7 +25,7 @@ VALLEY).
 
 - BEN low: IB, VCP and the mirror gate go to VIN; VBN, VCN, VG to GND; VC to GND; no static
   current.
-- SWEN low with BEN high: VC is preset to VALLEY through two series NMOS (gates BEN and
+- SWEN low with BEN high: VC is preset to VP through two series NMOS (gates BEN and
   SWENB); SWENB comes from a small inverter inside.
 - Anti-windup: a follower MNC from VIN to VC, its gate VG a replica diode MNR on VALLEY at
   1 uA, conducts only once VC falls about 0.1 V below VALLEY.
@@ -57,8 +57,9 @@ low-impedance nodes; FB sees only top plates (C2's top, R3 and R2).
 ## 3. aw_ss: soft-start and its done threshold
 
 0.75 uA into 100 pF: 7.5 mV/us (6.7 mV/us with cap high; design review R4). SS is held at
-GND while SWEN or BEN is low and runs on toward VIN after the ramp; at most 5 uA in all (IB's
-2.5 uA included); BEN low draws nothing and holds SSDONE low, as does SWEN low.
+GND while BEN is low, set by aw_pre's tracker while SWEN is low (section 15), and runs on
+toward VIN after the ramp; at most 5 uA in all (IB's 2.5 uA included); BEN low draws nothing
+and holds SSDONE low, as does SWEN low.
 
 The SSDONE threshold (design review D2) is a ratio of VREF with margin over the handover,
 and VREF carries no DC current (D3). Amplifier A1 (PMOS pair, NMOS mirror, NMOS
@@ -79,7 +80,8 @@ so their gm and share of the offset stay well below the pair's).
 
 aw_ea, aw_comp and aw_ss as one cell, laid out in Magic (section 14) and simulated extracted
 in every macro bench. Its ports: VOUT (the divider's top), VREF, VC (to aw_pwm), SS (a probe),
-SSDONE (VIN domain), VALLEY (from aw_ramp), IB_EA and IB_SS (bias sinks of 10 and 2.5 uA from
+SSDONE (VIN domain), VALLEY (from aw_ramp), VP (the preset level from aw_pre), FB and N1
+(the network's summing node and C1's far plate, for aw_pre), IB_EA and IB_SS (bias sinks of 10 and 2.5 uA from
 aw_bias), BEN, BENB, SWEN, SWENB (VIN-domain enables from aw_ls), VIN, GND.
 
 ## 5. aw_pwm: PWM comparator
@@ -95,44 +97,18 @@ corner; <= 80 uA at tt; a small input capacitance at VC.
 
 ## 6. aw_drv: drivers and power switches
 
-DP high turns MP on (GP low), DN high turns MN on (GN high) unless the pre-bias mode holds
-it off. GP and GN are the real gates, sensed by aw_dt. Targets (architecture, "Blocks",
+DP high turns MP on (GP low), DN high turns MN on (GN high); the converter runs in forced
+PWM from the first pulse, since aw_pre presets the loop for the output as it stands (section
+15). GP and GN are the real gates, sensed by aw_dt. Targets (architecture, "Blocks",
 design review R5): MP <= 0.5 ohm and MN <= 0.4 ohm at ss, 2.7 V, 85 C; chain delay <= 20 ns;
-shutdown leakage of both switches <= 2 uA at ff, 5.0 V, 85 C. DP to GP is five inverters;
-DN to GN a NAND2 with PBMB and three inverters; each stage about 4 times the one before.
+shutdown leakage of both switches <= 2 uA at ff, 5.0 V, 85 C. DP to GP is five inverters,
+DN to GN four; each stage about 4 times the one before.
 The switches are drawn as 20 um fingers, 50 a device, drains shared between finger pairs:
 AD = AS = 0.29 W, PD = 25 x 1.16 um, PS = 24 x 1.16 + 2 x 20.58 um; inverters one finger,
 AD = AS = 0.29 W, PD = PS = 2 (W + 0.29).
 
-Pre-bias mode (design review R8, case C1): after switching has been idle (DP and DN both
-low for 0.13 to 0.45 us: SWEN low, or shutdown), MN stays off (PBM high) until an N window
-that a P pulse opened ends without SW rising above about 0.8 V after a 30 ns blanking: the
-inductor current stayed positive on MN's body diode through the whole off time, that is,
-continuous conduction. In discontinuous conduction the current reaches zero and SW rings
-toward 2 VOUT, so a start into a charged, lightly loaded output runs on MN's body diode and
-cannot sink current; a start from 0 V reaches continuous conduction within the first
-microseconds of the ramp, so MN is on long before the ramp ends and nothing changes at
-SSDONE. Once MN is on, SW stays low in every N window and the mode holds until switching
-stops.
-
-Two flags hold the decision. F marks a window that cannot clear the mode: it is set when SW
-rises in the window and held set while idle, and only a P pulse (DP high once the previous
-end-of-window pulse has closed) resets it. The wait for the first pulse after a start (DN
-high for tens of microseconds) therefore never counts as a window, even with VOUT below the
-0.8 V detector threshold. PBM is set while idle and cleared by the end-of-window pulse EN of
-a window that F lets count.
-
-Each flag is a 1 pF capacitor written by 4 um switches (under 10 ns) and refreshed by a keeper
-of 1 to 20 uA, which moves the node by at most 0.3 V in a 20 ns simulator step. A
-regenerative latch offers its other state as a second solution of every long simulator step,
-and Newton reached it with no input moving (notes/failures.md, "The pre-bias latch jumped
-state with its inputs static"). With the capacitor and weak keeper, each step has one
-solution, and the state changes only through a switch that an input has turned on. With
-switching running and neither input active both states are kept: the steady-state benches
-start PBM low (benches/running.spice's initial state), and a start from shutdown sets PBM and
-F through the idle timer at the operating point. A 320 ohm, 45 pF snubber from SW damps the
-ring of the inductor with the node's capacitance (about 11 MHz) in discontinuous conduction,
-at C VIN^2 f = 0.6 mW at 3.6 V.
+A 320 ohm, 45 pF snubber from SW damps the ring of the inductor with the node's capacitance
+(about 11 MHz) once both switches are off, at C VIN^2 f = 0.6 mW at 3.6 V.
 
 ## 7. aw_seq: the wake-up sequencer
 
@@ -150,8 +126,8 @@ once the VIN side's clock-loss timer has discharged SS (R9). N_PG = 20 puts pg p
 ## 8. aw_bias: bias distribution and bias-good
 
 The bench's 10 uA into the IBIAS pin feeds an NMOS diode of four units, mirrored to each
-block's own PMOS diode: IB_EA, IB_PWM and IB_RAMP sink 10 uA, IB_SS, IB_PROT and IB_DT
-2.5 uA, each output compliant from about 0.5 V to VIN. A unit is one NMOS W 6 um, L 8 um (2.5 uA): W 6
+block's own PMOS diode: IB_EA, IB_PWM and IB_RAMP sink 10 uA, IB_SS, IB_PROT, IB_DT and
+IB_PRE 2.5 uA, each output compliant from about 0.5 V to VIN. A unit is one NMOS W 6 um, L 8 um (2.5 uA): W 6
 keeps Vdsat low for the 0.5 V end of the compliance (W 2 lost 2.6 % there); the long L is
 for matching and output resistance. Every unit is its own instance, so each draws its own
 mismatch.
@@ -165,8 +141,9 @@ mismatch.
 - BEN low opens the diode's feed and BENB clamps the mirror gate to GND: no static path,
   every output off (design review R1). BENB also holds the IBIAS pin near GND, so the pin
   has a defined state in shutdown (D4).
-- BGOOD (VIN logic) is high while IBIAS is above about 6 uA: a quarter of IBIAS into
-  400 kohm against VREF, whose pin sees one gate (design review R10).
+- BGOOD (VIN logic, named BGOODI in aw_analog, where aw_pre adds its ready term) is high
+  while IBIAS is above about 6 uA: a quarter of IBIAS into 400 kohm against VREF, whose pin
+  sees one gate (design review R10).
 
 ## 9. aw_ls: level shifters and VDDD-good
 
@@ -204,7 +181,7 @@ Dead time = sensing + the timed delay + two gates + the driver's delay to the ot
 threshold. Targets (architecture, "Blocks", aw_dt): 5 to 20 ns on each edge, no overlap.
 It draws 2.5 uA of bias from VIN while BEN is high, and nothing with BEN low. SSDONE
 stays in the port list and is not used: a start into a charged output is handled by
-aw_drv's pre-bias mode (section 6).
+aw_pre (section 15).
 
 ## 11. aw_ramp: ramp, valley and blanking
 
@@ -242,13 +219,14 @@ stopped high or low (no BLANK) the switches turn off 1.15 to 1.47 us after the l
 edge (block bench prot). A comparator of the form of aw_ramp's BLANK
 comparator (VREF sees a gate only) then takes SWENQ low, which turns both switches off
 through aw_dt, and discharges SS, so SSDONE falls and the sequencer's raw gate drops PG with
-no clock (design review R9). BGOOD low gates SWENQ as well (R10). At an operating point no
+no clock (design review R9). Bias good low (aw_bias's BGOODI, before aw_pre's ready term)
+gates SWENQ and discharges SS as well (R10). At an operating point no
 clock edge has emptied D: a running bench starts D at 0 by its own initial state; from
 shutdown BENB holds it at 0.
 
 ## 13. aw_analog and aw_buck: the macro
 
-aw_analog joins every analog block: the sequencer's outputs BIAS_EN, SW_EN and CLK_VIN enter
+aw_analog joins every analog block, aw_pre among them: the sequencer's outputs BIAS_EN, SW_EN and CLK_VIN enter
 through aw_ls, SS_DONE and BIAS_OK leave through it. aw_buck adds the sequencer aw_seq: in
 the transistor benches its RTL (rtl/aw_seq.sv, compiled by `make rtl`) runs through ngspice's
 d_cosim (Icarus), bridged at VDDD levels with a single threshold at VDDD / 2 (a band between
@@ -274,3 +252,32 @@ network resistors are one array of equal units with a dummy at each end, and so 
 soft-start's; its PMOS current units are one stack with a dummy at each end. The EA pair and
 the soft-start comparator A2 (pair and mirror) stand inside a p+ substrate ring (GND) and
 an N-well ring (VIN). GND is the substrate: every p+ tap is on GND.
+
+## 15. aw_pre: loop preset for a start into a charged output
+
+Between BEN and SWEN (PRE) aw_pre sets the loop's state for the output as it stands, so that
+switching starts in forced PWM with no step and sinks no current into a charged output
+(design review C1). The type III network holds VC in C1's charge (VC - FB, no current in R2),
+and moving it by dVC through R1 takes an integral of VOUT's error of R1 C1 dVC, 3.8 to 7 us V
+from the valley to forced PWM's duty; only a preset avoids that error (notes/failures.md,
+"Wake into a charged, loaded output"). It is a schematic block, outside the drawn core, fed
+by aw_bias's IB_PRE (2.5 uA); every part draws current only during PRE.
+
+| part | what it holds | how |
+|---|---|---|
+| SS tracker | SS where aw_ea balances with FB | a copy of aw_ea's input pair (W100 L1 each, half the density of current) with its output on SS, 15 uA tail |
+| N1 follower | C1's far plate N1 at FB | 5-transistor OTA, 5 uA tail, so C1 takes VC - FB and R2 carries nothing into FB |
+| duty servo | VC at the duty that gives VOUT | P = PWM and not BLANK, 2:1 divider, poles at 0.5 and 0.8 us, integrator 400 k and 9.1 pF into VP and aw_ea's preset switches |
+| ready | BGOOD until the servo is near lock | xb above FB less 16 mV, or SWEN high; BGOOD = BGOODI and ready |
+
+- The tracker copies aw_ea's soft minimum of SS and VREF: at FB 6 mV under VREF it sets SS
+  76 mV over FB; with FB at or over VREF no SS balances and SS runs to about 1.4 V, so
+  aw_ea then regulates to VREF.
+- P's average over 3 equals FB exactly when the duty gives VOUT, since the divider has
+  aw_comp's ratio; the servo crosses over at 30 to 55 kHz from 2.7 to 5.0 V, under its
+  filter's poles, and reaches ready in 10 to 20 us for a charged output. A start from 0 V
+  is ready at once (xb and FB both 0), so the wake from shutdown is not delayed.
+- The sequencer waits on BGOOD's ready term through bias_ok, so SWEN (and the soft-start
+  from SS's preset) come once the servo is near lock; aw_prot takes BGOODI, so its SS
+  discharge does not fight the tracker.
+

@@ -703,6 +703,58 @@ None of them is in the design; they measure what a mend must do.
   with FB then over VREF the EA cannot be balanced and drops VC by 0.5 V.
 - Not kept: the search trades overshoot against the test's latency at every corner.
 
+### Rewake, the mend: aw_pre
+- Fix: a new schematic block aw_pre acts between BEN and SWEN. A copy of aw_ea's input pair
+  drives SS to aw_ea's own balance; a follower holds N1 (C1's far plate, now a core port
+  with FB and VP) at FB; a duty servo integrates PWM and not BLANK through a 2:1 divider
+  against FB and drives VC through aw_ea's preset switches from VP; and BGOOD waits for the
+  servo near lock, so the sequencer's count starts then. aw_drv's pre-bias mode is gone:
+  MN switches from the first pulse.
+- Result, `signoff sim rewake` on the extracted core: tt 29.95 us, overshoot 0.069 %;
+  ss_cold 23.99 us, 1.004 %; ss_hot 25.12 us, 0.514 %; ff_hot VOUT never leaves the band,
+  0.346 %. Before it: 169.84 to 293.96 us.
+
+### aw_pre's tracker held against aw_prot's discharge
+- Symptom: in the first transistor run with aw_pre (restart, tt, 2.7 V) SS stayed at 18 mV
+  and VC could not follow the servo.
+- Cause: aw_prot discharges SS while bias good is low, and BGOOD now waits for aw_pre.
+- Fix: aw_prot takes BGOODI, aw_bias's bias good without aw_pre's ready term.
+
+### SS started 0.11 V up from a discharged output
+- Symptom: `wake` at tt read 96 us against 110 us, SS already at 0.11 V at SWEN.
+- Cause: with FB at 0 V the tracker's W4 L2 NMOS mirror output could not pull SS below
+  its own saturation voltage, so the soft-start began 0.33 V up at VOUT (an inrush).
+- Fix: the tracker's and the follower's mirrors W 40 and W 20 (floor about 46 mV, the model
+  bench's pre_floor.sp). `wake` at tt: 102.93 and 102.10 us.
+
+### iq switched for 50 us with VOUT held at 1.9 V
+- Symptom: `iq` read 720 uA, with SW toggling through the old window of 20 to 40 us.
+- Cause: aw_pre presets VC for the 1.9 V that the bench holds, and the loop winds VC below
+  the valley at its integrator's rate, about 12 mV/us, so switching stops near 70 us.
+- Fix: `iq` reads 80 to 100 us: 179.9 uA at tt.
+
+### The preset switches went off at VC 1.5 V, 2.7 V, -40 C
+- Symptom: `rewake` at ss_cold overshot 2.84 %; VC sat 0.1 V over the duty the loop then
+  settled to, with VP below it.
+- Cause: aw_ea's two NMOS preset switches had about 1.2 V of gate drive less a body-raised
+  threshold near 1.1 V, so aw_ea's own current set VC, not VP.
+- Fix: a PMOS beside each (W 4, gates BENB and SWEN), drawn in the EA's PMOS row 1;
+  `rewake` at ss_cold 1.004 %.
+
+### The ready term chattered with the servo's ripple at 5.0 V
+- Symptom: `rewake` at ff_cold settled after 137.95 us: SWEN rose and fell 1 us later.
+- Cause: xb's ripple (tens of mV at 5.0 V) crossed the ready comparator's threshold, and
+  the sequencer sampled a low bias_ok at the edge where it raised sw_en, then dropped it.
+- Fix: ready is a flag on 1 pF, set once during PRE and cleared with BEN, with a weak
+  keeper in the manner of aw_drv's old mode flags; the model's ready is a flag as well.
+
+### The ready flag shared a node with the servo's filter
+- Symptom: `restart` at ff_cold: no pulse at 2.7 V; -0.85 A and a 364 mV dip at 5.0 V.
+- Cause: the flag's node was named rf, the second pole's middle node, so setting the flag
+  drove the filter to VIN and the servo's VP to 0 V.
+- Fix: the flag's nodes renamed rdf and rdfb; `restart` at ff_cold: -0.088 and -0.184 A,
+  dips 11.2 and 21.9 mV.
+
 ## Measurement code
 
 ### The loop reading's detrend took part of each tone with it
