@@ -94,6 +94,8 @@ BLOCKS   := aw_bias aw_ea aw_comp aw_core aw_ss aw_ramp aw_pwm aw_dt aw_drv aw_l
 # ---- protections (design review R9 to R11, D1) ----
 benches_aw_prot  := prot
 BLOCKS   += aw_prot
+benches_aw_pre   := pre_loop pre_servo
+BLOCKS   += aw_pre
 
 block:
 	@if [ -z "$(filter $(BLOCKS),$(BLOCK))" ] || [ "$(words $(BLOCK))" != 1 ]; then \

@@ -163,6 +163,14 @@ def tail_fit(t, v, t0, t1, anchor, bound=1.5e-3):
     return vf, tau, None
 
 
+def wake_final(t, v, fb, t_tail, t_end):
+    """VOUT's settled value after a wake: tail_fit from t_tail (SSDONE, or 30 us before the
+    end if that is later) to the end, its asymptote held near three times FB's mean over the
+    last 10 us. Returns (final, tau or None, why tau is None)."""
+    fb_end = mean_over(t, fb, t_end - 10e-6, t_end)
+    return tail_fit(t, v, min(t_tail, t_end - 30e-6), t_end, DIVIDER * fb_end)
+
+
 def period_settle(t, v, t_start, t_end, final, band):
     """Time from t_start until VOUT averaged over whole periods stays within final +- band,
     or None if it is outside at the end."""

@@ -28,3 +28,5 @@ rload VOUT 0 {1.8/iload}
 * ---- running.spice's operating point (VC at the duty for 1.8 V from VIN, MN's gate low)
 .ic v(xdut.xprot.D)=0
 .ic v(xdut.GN)=0 v(VOUT)=1.8 v(xdut.SS)=1.0 v(xdut.VC)={0.7 + 1.333*1.85/vdd}
+* aw_pre's ready flag set, as a wake leaves it: its latch also balances mid-rail at DC
+.ic v(xdut.xpre.rdf)={vdd}

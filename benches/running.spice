@@ -21,3 +21,5 @@ xf    SW VOUTF 0 aw_filter
 * short the inductor, which then starts the transient at amperes (notes/failures.md)
 .ic v(xdut.xprot.D)=0
 .ic v(xdut.GN)=0 v(VOUTF)=1.8 v(VOUT)=1.8 v(xdut.SS)=1.0 v(xdut.VC)={0.7 + 1.333*1.85/vin_op}
+* aw_pre's ready flag set, as a wake leaves it: its latch also balances mid-rail at DC
+.ic v(xdut.xpre.rdf)={vin_op}

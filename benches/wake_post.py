@@ -30,8 +30,8 @@ def rise(name, level):
 vin = w["v(xdut.xana.ben)"].max()
 fb_end = wave.mean_over(t, w["v(xdut.xana.fb)"], T_END - 10e-6, T_END)
 ssdone = rise("v(xdut.xana.ssdone)", vin / 2)
-t_tail = T_END - 30e-6 if ssdone is None else min(T_RUN + ssdone * 1e-6, T_END - 30e-6)
-final, tau, why = wave.tail_fit(t, v, t_tail, T_END, wave.DIVIDER * fb_end)
+t_tail = T_END if ssdone is None else T_RUN + ssdone * 1e-6
+final, tau, why = wave.wake_final(t, v, w["v(xdut.xana.fb)"], t_tail, T_END)
 if why:
     print(why)
 after = t >= T_RUN

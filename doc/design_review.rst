@@ -68,7 +68,7 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - restart into a charged output: MN on at zero duty sinks about 1.5 A
      - critical
      - MN held off until SSDONE
-     - ``restart`` (rows restart_no_sink, restart_no_dip). Superseded by C1's fix: MN held off by aw_drv's pre-bias mode, not by SSDONE
+     - ``restart`` (rows restart_no_sink, restart_no_dip). Superseded by C1's fix: aw_pre presets the loop, so MN switches from the first pulse without sinking
    * - R9
      - a stopped clock removes the ramp reset and the duty limit
      - critical
@@ -92,8 +92,8 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
    * - C1
      - enabling MN at SSDONE with VC wound down sinks current and dips VOUT
      - critical
-     - aw_drv's pre-bias mode: after an idle spell MN stays off until one N window ends with SW never above about 0.8 V (continuous conduction); the start runs on MN's body diode; a 320 ohm, 45 pF RC snubber on SW damps the switch node's ring in discontinuous conduction (0.6 mW at 3.6 V)
-     - ``restart`` at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V (eight runs, ``signoff sim``): lowest I(L) -1.6 to -6.2 mA (limit -0.3 A), dip 0.04 to 0.05 mV (limit 36 mV), every run to its end (158 us); again at reltol 3e-3 (``signoff sim signoff/aarwake.toml restart``, commit 4c57e5f): lowest I(L) -2.4 to -6.2 mA, dip 0.04 to 0.05 mV. In the CI run (trtol 1 and, since 127b0bd, a 5 ns step ceiling, which restart.sp keeps): -3.6 to -6.2 mA, 0.03 to 0.05 mV at all eight points. Without the ceiling the same jump came at trtol 1 at ss_cold and ff_cold, 5.0 V once the network changed (local CI of 04a165c: no value, ngspice stopped; notes/failures.md, "Restart's mode latch jumped at trtol 1"). At trtol 7 (the sign-off's setting for the other XSPICE decks) the 5.0 V points at tt and ss_cold failed (-0.544 and -1.019 A, dip 233 and 322 mV): with every input of aw_drv's latches static and SW at 1.80 V, one 8 to 11 ns step took PBM (and at ss_cold F) to the other state, a jump of the solution and not a decision of the circuit (notes/failures.md, "Restart at trtol 7"). Closed
+     - aw_pre presets the loop between BEN and SWEN: SS to aw_ea's balance, C1's far plate at FB, VC through aw_ea's preset switches at the duty that gives VOUT (a servo on PWM against FB); the converter then starts in forced PWM. The first fix, aw_drv's pre-bias mode (MN held off until continuous conduction), is removed: at light load it held the converter in discontinuous conduction (F1)
+     - ``restart`` at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V (rows restart_no_sink, restart_no_dip; ``signoff sim``, commit eecf78e): lowest I(L) -0.088 to -0.184 A (limit -0.3 A), dip 7.3 to 21.9 mV (limit 36 mV). Closed
    * - C2
      - the matched ramp makes the crossover go as RC squared
      - major
@@ -209,23 +209,15 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
        RUN dropped 40 us into a wake at tt, 10 mA and raised 20 us later, MN on for 8 us with
        no pulse, I(L) -0.61 A, VOUT 0.60 to 0.17 V; ``restart`` held only at trtol 1 and 5 ns
      - critical
-     - any regenerative latch offers its other state as a second solution of a long step,
-       and the truncation test passes a one-step jump at trtol 7 (a W 4 symmetric latch
-       jumped too); the window flag F and PBM each on 1 pF, written by 4 um switches and
-       refreshed by a keeper of 1 to 20 uA (0.3 V in 20 ns at most), so each step has one
-       solution; F reset only by a P pulse and held set while idle, so the wait for the first
-       pulse never counts as a window (notes/failures.md)
-     - ``restart`` at trtol 7 and 20 ns, tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V: I(L)
-       -3.0 to -5.8 mA, dip 0.03 to 0.05 mV, MN off throughout; ``runtoggle`` (rows
-       runtoggle_no_sink, runtoggle_no_drop, runtoggle_second_wake) at tt, ss_cold and
-       ff_cold: I(L) -0.05 to -0.12 A, drop 5.9 to 14.1 mV, second wake 88.8 to 119.0 us;
-       ``wake`` at tt: 109.06 and 109.78 us, overshoot 0.101 and 0.141 %; ``drv_prebias``
-       at all five corners (``signoff sim``, run folders build/runs). In the local CI of
-       3e838ba: restart -3.0 to -5.8 mA and 0.03 to 0.05 mV at its eight points, runtoggle
-       -0.051 to -0.119 A, 5.91 to 14.05 mV, 88.83 to 119.00 us. Closed
+     - first the flags on 1 pF with weak keepers (notes/failures.md); since F1 the pre-bias
+       mode and its flags are gone, and aw_pre's ready flag is built the same way
+     - ``restart`` and ``runtoggle`` (rows runtoggle_no_sink, runtoggle_no_drop,
+       runtoggle_second_wake) at the sign-off's trtol 7 and 20 ns (``signoff sim``, commit
+       eecf78e): runtoggle at ss_cold and ff_cold -0.054 and -0.132 A, drop 12.9 and 9.0 mV,
+       second wake 111.1 and 60.9 us. Closed
    * - F1
      - RUN raised 20 us after shutdown from regulation, 10 mA: no pulse for 76 to 102 us,
        then diode-mode ringing; wake 170 to 294 us
      - critical
-     - open; needs SS, VC and C1 preset (notes/failures.md)
-     - ``rewake``: pending
+     - aw_pre presets SS, C1 and VC (C1)
+     - ``rewake``: 12.7 to 27.9 us. Closed

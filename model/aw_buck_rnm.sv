@@ -36,7 +36,7 @@ module aw_buck_rnm;
     // soft-start (aw_ss)
     real i_ss, c_ss, ss_trip;
     // loop preset (aw_pre): SS tracker, duty servo, ready
-    real i_trk, ss_top, ss_floor, fb_min, k_pre, tau_a, tau_b, rc_pre, v_ready;
+    real i_trk, ss_top, ss_floor, fb_min, k_pre, tau_a, tau_b, tau_c, rc_pre, v_ready;
     // controller quiescent currents
     real iq_vin, iq_vddd;
 
@@ -73,6 +73,7 @@ module aw_buck_rnm;
         i_trk   = arg("i_trk");   ss_top  = arg("ss_top");  ss_floor = arg("ss_floor");
         k_pre   = arg("k_pre");
         tau_a   = arg("tau_a_us") * 1e-6;   tau_b  = arg("tau_b_us") * 1e-6;
+        tau_c   = arg("tau_c_us") * 1e-6;
         rc_pre  = arg("rc_pre_us") * 1e-6;  v_ready = arg("v_ready");
         iq_vin  = arg("iq_vin");  iq_vddd = arg("iq_vddd");
         i_t     = 2.0 * n_ut * gm;         // tail current of the weak-inversion pair
@@ -115,7 +116,7 @@ module aw_buck_rnm;
     real ss;                               // soft-start voltage
     logic mp, mn;                          // switch states
     logic pre;                             // PRE: BEN and not SWEN
-    real xa, xb, v_ci, vp;                 // duty servo: P's two poles, integrator, VP
+    real xa, xb, xc, v_ci, vp;             // duty servo: P's two poles, op-amp lag, integrator, VP
     logic blank, pwm, preq;                // BLANK, comparator output, high-side request
     real t_be;                             // end of this BLANK
     int  n_clk_seen;
@@ -207,7 +208,7 @@ module aw_buck_rnm;
         mp = 1'b0; mn = 1'b0; dcm = 1'b1;
         blank = 1'b1; pwm = 1'b0; preq = 1'b0; t_be = 0.0; n_clk_seen = 0;
         ev_mp_on = -1; ev_mp_off = -1; ev_mn_on = -1; ev_mn_off = -1; ev_pwm = -1;
-        pre = 1'b0; xa = 0.0; xb = 0.0; v_ci = 0.0; vp = 0.0;
+        pre = 1'b0; xa = 0.0; xb = 0.0; xc = 0.0; v_ci = 0.0; vp = 0.0;
         if (running) begin
             v_out = 3.0 * vref; v_co = v_out; i_l = i_load1; dcm = 1'b0;
             fb = vref + v_os; n1 = fb; n3 = fb; ss = vref + 0.4;
@@ -343,12 +344,14 @@ module aw_buck_rnm;
                 e_out = e_out + v_out * i_load * dt;
             end
 
-            // duty servo: P = PWM and not BLANK, k_pre P through two poles, integrated against
-            // FB; VP = FB less the integrator's capacitor, which starts empty with PRE
+            // duty servo: P = PWM and not BLANK, k_pre P through two poles and the op-amp's
+            // lag, integrated against FB; VP = FB less the integrator's capacitor, which
+            // starts empty with PRE
             xa = xa + ((pre && pwm && !blank ? k_pre * v_pin : 0.0) - xa) / tau_a * dt;
             xb = xb + (xa - xb) / tau_b * dt;
+            xc = xc + (xb - xc) / tau_c * dt;
             if (pre) begin
-                v_ci = v_ci + (xb - fb) / rc_pre * dt;
+                v_ci = v_ci + (xc - fb) / rc_pre * dt;
                 if (fb - v_ci < 0.0)   v_ci = fb;
                 if (fb - v_ci > v_pin) v_ci = fb - v_pin;
                 vp = fb - v_ci;
@@ -356,9 +359,10 @@ module aw_buck_rnm;
                 v_ci = 0.0; vp = 0.0;
             end
             // BGOOD: aw_bias's bias good, taken as BEN (it settles within a period), and ready:
-            // a flag set once xb reaches FB - v_ready during PRE, cleared with BEN
+            // a flag set once xc reaches FB - v_ready during PRE, cleared with BEN (the fit
+            // reads v_ready on xc, the chain's end)
             if (!ben) ready = 1'b0;
-            else if (pre && xb >= fb - v_ready) ready = 1'b1;
+            else if (pre && xc >= fb - v_ready) ready = 1'b1;
             bgood = ben && (ready || swen);
 
             // network and EA, backward Euler at t; the EA linearised at the last solution

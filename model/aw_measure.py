@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 from aw_wave import (PERIOD, first_rise, mean_over, read_table,  # noqa: E402,F401
-                     settle_time, tail_final)  # the benches' own
+                     settle_time, wake_final)  # the benches' own
 
 
 # ---- reading ------------------------------------------------------------------------------
@@ -87,9 +87,10 @@ def power_stage(w, i0, vdd, t0, t1, v_diode=-0.3):
 
 
 # ---- wake-up ------------------------------------------------------------------------------
-def wake(t, v, t_run, t_end):
-    """settle_us (2 % of final, from RUN), overshoot_pct, final_v, tail_tau_us."""
-    final, tau, _ = tail_final(t, v, t_end)   # as benches/wake_post.py takes it
+def wake(t, v, fb, t_ssdone, t_run, t_end):
+    """settle_us (2 % of final, from RUN), overshoot_pct, final_v, tail_tau_us; the final
+    value as benches/wake_post.py takes it, from SSDONE's rise (None: not reached)."""
+    final, tau, _ = wake_final(t, v, fb, t_end if t_ssdone is None else t_ssdone, t_end)
     settle = settle_time(t, v, t_run, final, 0.02 * final)
     after = t >= t_run
     over = max(0.0, (v[after].max() - final) / final * 100)

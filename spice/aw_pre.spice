@@ -20,7 +20,7 @@ XBD2 IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 XBDC IB BEN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ BEN low: diode gate to VIN, every mirror off
 * ---- SS tracker: a copy of aw_ea's input pair at half its tail drives SS until the copy
 *   balances, so SS + VREF against FB is where aw_ea itself balances (its soft minimum
-*   puts that up to 0.15 V over FB near VREF); with FB over VREF, SS runs up to about 1.4 V
+*   puts that up to 0.15 V over FB near VREF); with FB at or over VREF, SS runs up to 1.3 to 1.7 V
 XTSW tsw preb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch, on during PRE
 XTT ttl IB tsw VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail 15 uA: 100 pF of SS to 0.75 V in 5 us
 XTS SS SS ttl ttl sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6 $ SS side, aw_ea's W200 L1 at half the current: its density and soft minimum; own well
@@ -58,7 +58,7 @@ XRQ1 xa GND GND sky130_fd_pr__res_high_po_0p35 l=79.4 $ divider bottom: xa = P /
 XCFA xa GND sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=7 $ 9 pF on the divider's 53 k: first pole, 0.5 us
 XRF1 xa rf GND sky130_fd_pr__res_high_po_0p35 l=79.4 $ second pole, unit 1 of 2
 XRF2 rf xb GND sky130_fd_pr__res_high_po_0p35 l=79.4 $ second pole, unit 2 of 2
-XCFB xb GND sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5 pF on 160 k: 0.8 us; xb's ripple a few mV
+XCFB xb GND sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5 pF on 160 k: second pole, 0.8 us
 XRI1 xb ri1 GND sky130_fd_pr__res_high_po_0p35 l=79.4 $ integrator input, unit 1 of 5 (400 k)
 XRI2 ri1 ri2 GND sky130_fd_pr__res_high_po_0p35 l=79.4 $ unit 2 of 5
 XRI3 ri2 ri3 GND sky130_fd_pr__res_high_po_0p35 l=79.4 $ unit 3 of 5
@@ -92,10 +92,11 @@ XRL2 rf2 rb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XRS rs3 rf2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage
 XRSP rs3 IB rsw VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second-stage load 1.25 uA
 XRSC rs3 pre VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PRE low: rs3 high, so PRE starts not ready
-* ready flag on 1 pF: xb's ripple (tens of mV at 5.0 V) moves rs3 across its threshold for a
+* ready flag on 1 pF: xb's ripple (40 to 160 mV peak to peak) moves rs3 across its threshold for a
 *   while, and a low that the sequencer samples once SWEN has risen drops SWEN again. Set
-*   through two PMOS (PRE, rs3 low), cleared by BENB, held by a weak keeper; no regenerative
-*   latch, so each simulator step has one solution (aw_drv's old mode flags, notes/failures.md)
+*   through two PMOS (PRE, rs3 low), cleared by BENB, held by a keeper far weaker than both,
+*   so set and clear never race it. At DC the keeper loop also balances mid-rail, where the
+*   readout draws about 0.1 mA: a bench that starts running sets rdf by .ic.
 XFS1 fs1 preb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set, PRE
 XFS2 rdf rs3 fs1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set, rs3 low: 1 pF in about 20 ns
 XFR rdf BENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clear while BEN is low

@@ -539,7 +539,9 @@ def test_model_measure_wake_and_step():
     sys.path.insert(0, str(ROOT / "model"))
     import aw_measure
     t, cols = waves.wake_wave(peak=1.85)
-    r = aw_measure.wake(t, cols["v(vout)"], waves.WAKE_RUN, waves.WAKE_END)
+    t_done = aw_measure.first_rise(t, cols["v(xdut.xana.ssdone)"], 1.8, waves.WAKE_RUN)
+    r = aw_measure.wake(t, cols["v(vout)"], cols["v(xdut.xana.fb)"], t_done, waves.WAKE_RUN,
+                        waves.WAKE_END)
     assert r["settle_us"] == pytest.approx(waves.wake_settle(peak=1.85) * 1e6, abs=0.02)
     assert r["overshoot_pct"] == pytest.approx(0.05 / 1.8 * 100, abs=0.02)
     t, cols = waves.step_wave()

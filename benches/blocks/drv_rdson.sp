@@ -4,7 +4,7 @@ VIN vin 0 {vdd}
 XA vin 0 swa gpa gna vin 0 aw_drv
 IA swa 0 0.2
 XB 0 vin swb gpb gnb vin 0 aw_drv
-* MN enabled: the running state, not the pre-bias mode
+* MN enabled: the running state
 IB vin swb 0.2
 .tran 10n 1u
 .meas tran vin_end find v(vin) at=1u

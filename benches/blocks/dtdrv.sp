@@ -20,7 +20,7 @@ CRAMP ramp 0 20f
 IIBDT ibdt 0 2.5u
 XDT pwm blank swen ssdone gp gn dp dn ibdt vin 0 aw_dt
 XDRV dp dn sw gp gn vin 0 aw_drv
-* MN enabled from the start: the running state, not the pre-bias mode
+* MN enabled from the start: the running state
 ISW sw 0 0.2
 * replica switches for the thresholds, each diode-connected at 200 uA from its own source
 * (no current in VIN)

@@ -289,8 +289,10 @@ def parameters():
 
 
 def preset(w, c_ss, i_ss):
-    """aw_pre's figures from pre.sp in the model's terms: dVP/dt = (FB - xb) / rc_pre, xb being
-    k_pre P through two poles, and BGOOD rising at FB - xb = v_ready. The tracker's current
+    """aw_pre's figures from pre.sp in the model's terms: dVP/dt = (FB - xc) / rc_pre, xc being
+    k_pre P through the filter's two poles and the op-amp's lag, and BGOOD rising at
+    FB - xc = v_ready. VP does not tell the lag from the poles, so ready is read on xc, the
+    chain's end, not on the circuit's xb. The tracker's current
     is SS's slope less aw_ss's, and ss_top is where SS ends with FB over VREF."""
     t, vp, fb, ss, bgood, pwm = (w[k] for k in ("time", "v(vp)", "v(fb)", "v(ss)", "v(bgood)",
                                                 "v(pwm)"))
@@ -310,29 +312,34 @@ def preset(w, c_ss, i_ss):
     p_in, fb_in, vp_ref = (np.interp(grid, t, y) for y in (pwm, fb, vp))
 
     def model(x):
-        tau_a, tau_b, k = x[0] * 1e-6, x[1] * 1e-6, x[2]
-        aa, ab = np.exp(-h / tau_a), np.exp(-h / tau_b)
+        tau_a, tau_b, k, tau_c = x[0] * 1e-6, x[1] * 1e-6, x[2], x[3] * 1e-6
+        aa, ab, ac = np.exp(-h / tau_a), np.exp(-h / tau_b), np.exp(-h / tau_c)
         xa = lfilter([1 - aa], [1, -aa], k * p_in)
         xb = lfilter([1 - ab], [1, -ab], xa)
-        return vp_ref[0] + np.concatenate([[0.0], np.cumsum((fb_in - xb)[:-1]) * h / rc_pre]), xb
+        xc = lfilter([1 - ac], [1, -ac], xb)
+        return vp_ref[0] + np.concatenate([[0.0], np.cumsum((fb_in - xc)[:-1]) * h / rc_pre]), xc
 
     def residual(x):
         return (model(x)[0] - vp_ref) / np.ptp(vp_ref)
 
-    fit = least_squares(residual, [0.5, 0.8, 1 / 3], bounds=([0.05, 0.05, 0.2], [5, 5, 0.5]))
+    # the op-amp's lag: a Miller op-amp crossing near 0.7 MHz, about 0.2 us
+    fit = least_squares(residual, [0.5, 0.8, 1 / 3, 0.2],
+                        bounds=([0.05, 0.05, 0.2, 0.01], [5, 5, 0.5, 2]))
     if not fit.success or np.abs(fit.fun).max() > 0.05:
         fail(f"pre.sp: VP does not follow the servo's equations within 5 % "
              f"({np.abs(fit.fun).max() * 100:.1f} %)")
-    xb = model(fit.x)[1]
+    xc = model(fit.x)[1]
 
-    # ready: FB - xb where BGOOD rises
+    # ready: FB - xc where BGOOD rises
     high = bgood > 0.5 * bgood.max()
     if high[(t > P_ON - 1e-6) & (t < P_ON)].any():
         fail("pre.sp: BGOOD is high before P switches")
     rises = t[(t > P_ON) & high]
     if not len(rises):
         fail("pre.sp: BGOOD never rises")
-    v_ready = float(np.interp(rises[0], grid, fb_in - xb))
+    v_ready = float(np.interp(rises[0], grid, fb_in - xc))
+    if v_ready <= 0:
+        fail(f"pre.sp: ready at FB - xc = {v_ready * 1e3:.1f} mV, so a start from 0 V would never be ready")
 
     # tracker: SS's slope and its top
     up = lambda level: meas.first_rise(t, ss, level, PRE_ON)
@@ -346,7 +353,7 @@ def preset(w, c_ss, i_ss):
     if abs(np.polyfit(t[tail], ss[tail], 1)[0]) > 5e3:
         fail("pre.sp: SS is still moving at the end")
     return {"rc_pre_us": rc_pre * 1e6, "tau_a_us": fit.x[0], "tau_b_us": fit.x[1],
-            "k_pre": fit.x[2], "v_ready": v_ready, "i_trk": i_trk,
+            "k_pre": fit.x[2], "tau_c_us": fit.x[3], "v_ready": v_ready, "i_trk": i_trk,
             "ss_top": float(ss[tail].mean())}
 
 
@@ -412,7 +419,8 @@ def main(part):
     for load in (0.01, WAKE_LOAD):
         w = model_run(vvp, p, f"model_wake_{int(load * 1e3)}ma", T_WAKE, 0, r_load=1.8 / load,
                       dt_ns=WAKE_DT_NS)
-        res[load] = meas.wake(w["time"], w["v_out"], T_RUN, T_WAKE)
+        t_done = meas.first_rise(w["time"], w["ssdone"], 0.5, T_RUN)
+        res[load] = meas.wake(w["time"], w["v_out"], w["fb"], t_done, T_RUN, T_WAKE)
         tag = f"{int(load * 1e3)}ma"
         emit(f"wake_model_{tag}_us", res[load]["settle_us"], "{:.2f}")
         emit(f"overshoot_model_{tag}_pct", res[load]["overshoot_pct"], "{:.3f}")
@@ -441,7 +449,8 @@ def main(part):
     # the transistors' wake-up at the same point
     deck("wake")
     tr = meas.read(os.path.join(DIR, "wake_tr.dat"))
-    wt = meas.wake(tr["time"], tr["v(vout)"], T_RUN, T_WAKE)
+    t_done = meas.first_rise(tr["time"], tr["v(xdut.xana.ssdone)"], VDD / 2, T_RUN)
+    wt = meas.wake(tr["time"], tr["v(vout)"], tr["v(xdut.xana.fb)"], t_done, T_RUN, T_WAKE)
     emit("wake_transistor_us", wt["settle_us"], "{:.2f}")
     emit("overshoot_transistor_pct", wt["overshoot_pct"], "{:.3f}")
     emit("final_transistor_v", wt["final_v"], "{:.4f}")

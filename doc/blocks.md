@@ -296,11 +296,9 @@ Decks `drv_rdson.sp` (0.2 A through each switch, read at the end of a 1 us trans
 `drv_sw.sp` (1 MHz into the filter at 0.2 A, ideal DP and DN with 15 ns gaps, Gear
 integration) and `drv_leak.sp` (both off, SW held at 0 V then 1.8 V). Targets (R5): MP <=
 0.5 ohm, MN <= 0.4 ohm at ss_hot; leakage of MP and MN <= 2 uA at ff_hot. Figures of the
-aw_drv before its pre-bias mode (commit 4421a7d). With the pre-bias mode, `drv_rdson` and
-`drv_leak` give the same figures at every corner, the leakage within 0.002 uA (its latch
-leaves MN off at an operating point, so `drv_rdson` reads after a transient), but `drv_sw`
-stops at tt, ss_cold and ff_hot ("timestep too small" at GP; ff_cold not run) and ran to the
-end only at ss_hot: open for aw_drv.
+aw_drv at commit 4421a7d: the present switches and chains, without the SW snubber (320 ohm,
+45 pF). `drv_rdson` and `drv_leak` are read with SW held, where the snubber carries no DC
+current; `drv_sw`'s edges and charge were not rerun with it.
 
 | figure | deck | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -404,19 +402,6 @@ Measured (ngspice-45 through signoff sim, schematic; benches/blocks/ss_threshold
     gain margin >= 15.8 dB; DC loop gain 64 to 71 dB.
 ```
 
-## aw_drv: the pre-bias mode (design review R8, case C1)
-
-Moved from the netlist's header:
-
-```
-Measured with the pre-bias mode (signoff sim, benches/restart.sp, 158 us, into 1.8 V with
-  no load; tt, ss_cold, ff_hot, ff_cold at 2.7 and 5.0 V): MN stayed off in all eight,
-  lowest I(L) -1.6 to -6.2 mA, dip 0.04 to 0.05 mV, the loop regulating for 6 (ss_cold,
-  2.7 V) to 57 us (ff_cold, 5.0 V) before the run ends. The snubber cut the tt, 5.0 V run
-  from 14.0 to 9.3 minutes. A stimulus deck (P pulses of 10 to 150 ns, SW ringing, five
-  corners) gave no false clear; three windows of continuous conduction cleared it.
-```
-
 ## aw_pre: the loop preset
 
 Benches `pre_loop.py` (a command bench on aw_pre, aw_core, aw_bias, aw_ramp and aw_pwm) and
@@ -425,8 +410,8 @@ high and SWEN low. aw_bias sinks IB_PRE from 10 uA into IBIAS (the bench's sourc
 diode clamp), the drawn aw_core (its extraction) brings the 100 pF soft-start capacitor,
 aw_ss's 0.75 uA, C1 and aw_ea's preset switches, and aw_pwm's inputs load VC. VOUT is held
 through 0.1 ohm, VREF is 0.6 V through 40 kohm, VIN is the corner's vdd and the logic inputs
-come through 200 ohm. The figures are for aw_pre with its ready flag and aw_ea with PMOS
-beside its preset switches, as both stood when these runs were made.
+come through 200 ohm. Runs: `signoff sim signoff/aarwake.toml pre_loop pre_servo --corner C`
+(schematics, the extracted core), 2026-12-25.
 
 ### Loop gains
 
@@ -436,8 +421,8 @@ double injection as in `ss_loop.py`. Each amplifier also follows FB, and its out
 FB again, N1 through R2, VC through C1 and C2, and SS through aw_ea and VC. That loop is
 positive. It stays under 0.5 with all three amplifiers closed, but with one of them open it
 is well over 1, so the cut system has poles in the right half plane and the margin read at
-the gate means nothing. The first runs, with the gate alone cut, showed the phase of the
-tracker and of the servo rising through 180 deg between 1 and 20 kHz at ss_cold. The bench
+the gate means nothing: with the gate alone cut, the phase of the tracker and of the servo
+rises through 180 deg between 1 and 20 kHz at ss_cold. The bench
 therefore moves aw_pre's FB gates (XTF, XNF, XAP, XRF) to a node that is held at FB's DC and
 grounded for AC while each amplifier is cut, and reads the loop through FB on its own at
 those gates with all three closed. That loop must stay under 0 dB at every frequency. Three
@@ -502,21 +487,4 @@ periods. P's duty counts PWM high with BLANK low, each at VIN/2. The last column
 
 The ready flag sets on the first period in which xb's peak passes the comparator's
 threshold, while xb's mean over a period is still 34 mV (ss_cold) to 80 mV (ff_hot) under
-FB. VC is then 43 to 55 mV short of its settled value, 3 to 4 % of duty. A low-pass on the
-comparator's input alone (XRB's gate through 20 units of 80 kohm, 1.6 Mohm, with 2.6 pF to
-GND, 38 kHz) moves ready to near lock. With the present flag it came at 20.7 us (tt) and
-14.2 us (ff_hot), with VC 5.0 and 11.6 mV over its settled value, and VC's highest period
-mean rose to 5.5 and 13.4 mV over settled, as the filter loads xb a little. These runs used
-modified copies of the run folders' netlists, outside the repository. A first try with 400
-kohm and 10 pF loaded xb more and left VC 47 mV over its settled value at ready.
-
-The first cut of aw_pre took ready straight from the comparator and held rs3 low while PRE
-was low, and aw_ea's preset switches were NMOS only. With those, BGOOD toggled every period
-once locked at tt and ff_hot (108 and 114 rising edges, high 66 and 63 % of the last 10 us),
-because xb's ripple is 87 to 163 mV peak to peak and the comparator's threshold (-18.6 mV at
-tt, -15.1 mV at ss_cold, from a DC sweep) lies inside it. BGOOD was also high for 0.17 to
-0.35 us from 0.32 to 0.43 us after BEN, before IB_PRE's mirrors had come up. At ss_cold the
-NMOS pair measured 37 kohm at 1.4 V, 355 kohm at 1.5 V and 6.6 Mohm at 1.6 V, and with VOUT
-at 1.81 V the servo could not lift VC to the 1.46 V it needs. VC stopped at 1.414 V with VP
-rising past 2 V, P's duty at 63.5 % against 66.7 %, and BGOOD toggling. In `pre_loop.py` at
-1.8 V, VP sat at the rail with VC 37 mV short.
+FB. VC is then 43 to 55 mV short of its settled value, 3 to 4 % of duty.

@@ -22,8 +22,8 @@ the same folder with signoff's start-up file. Only the decks with a passive devi
 there (`ramp`, `ramp_load`, `core_r2`, `dtdrv`); the other blocks have none, so P1 to P4 are
 their locked corners. All runs on 2026-12-23, ngspice-45, schematics except the drawn core
 (extracted), but for `dtdrv`, rerun on 2026-12-24 with aw_dt's timed delay (below). `dt` ran
-with aw_dt's first cut and aw_drv before its pre-bias mode (commit 4421a7d), `drv_rdson` with
-the pre-bias aw_drv (the same switches). `core_r2` ran with the type III network's zeros at
+with aw_dt's first cut and aw_drv of commit 4421a7d (the present switches and chains, before
+the SW snubber), `drv_rdson` with a later aw_drv with the same switches. `core_r2` ran with the type III network's zeros at
 16.6 kHz, before commit 04a165c moved them to 20 kHz, and was not rerun at X1, X2 and P1 to
 P4 since (the locked corners' new figures: doc/blocks.md, "aw_core").
 

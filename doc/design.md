@@ -268,15 +268,18 @@ by aw_bias's IB_PRE (2.5 uA); every part draws current only during PRE.
 | SS tracker | SS where aw_ea balances with FB | a copy of aw_ea's input pair (W100 L1 each, half the density of current) with its output on SS, 15 uA tail |
 | N1 follower | C1's far plate N1 at FB | 5-transistor OTA, 5 uA tail, so C1 takes VC - FB and R2 carries nothing into FB |
 | duty servo | VC at the duty that gives VOUT | P = PWM and not BLANK, 2:1 divider, poles at 0.5 and 0.8 us, integrator 400 k and 9.1 pF into VP and aw_ea's preset switches |
-| ready | BGOOD until the servo is near lock | xb above FB less 16 mV, or SWEN high; BGOOD = BGOODI and ready |
+| ready | BGOOD until the servo is near lock | a flag on 1 pF, set once xb passes FB less 16 mV, cleared by BENB; ready = flag or SWEN; BGOOD = BGOODI and ready |
 
 - The tracker copies aw_ea's soft minimum of SS and VREF: at FB 6 mV under VREF it sets SS
-  76 mV over FB; with FB at or over VREF no SS balances and SS runs to about 1.4 V, so
+  76 mV over FB; with FB at or over VREF no SS balances and SS runs to 1.3 to 1.7 V, so
   aw_ea then regulates to VREF.
 - P's average over 3 equals FB exactly when the duty gives VOUT, since the divider has
   aw_comp's ratio; the servo crosses over at 30 to 55 kHz from 2.7 to 5.0 V, under its
-  filter's poles, and reaches ready in 10 to 20 us for a charged output. A start from 0 V
-  is ready at once (xb and FB both 0), so the wake from shutdown is not delayed.
+  filter's poles, and reaches ready 6 to 20 us after BEN for an output held at 1.8 V
+  (`pre_servo`, doc/blocks.md). xb keeps a ripple of 40 to 160 mV peak to peak, so ready
+  is a flag: set once xb's peak passes FB less 16 mV, held until BEN falls. It sets with VC
+  43 to 55 mV short of lock (3 to 4 % of duty); the loop takes the rest after SWEN. A start
+  from 0 V is ready at once (xb and FB both 0), so the wake from shutdown is not delayed.
 - The sequencer waits on BGOOD's ready term through bias_ok, so SWEN (and the soft-start
   from SS's preset) come once the servo is near lock; aw_prot takes BGOODI, so its SS
   discharge does not fight the tracker.

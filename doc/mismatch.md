@@ -5,8 +5,9 @@ draws seed N of the section `tt_mm`, `ss_mm` or `ff_mm`, with the corner's passi
 samples a corner, `signoff sim signoff/aarwake.toml BENCH --corner C --samples 30 -j 1`, on
 2026-12-23, ngspice-45, schematics. Statistics over the 30 samples: mean, sigma (n - 1), least
 and greatest. The dead-time tables below are marked with the aw_dt they ran on; aw_drv
-with its pre-bias mode (the version before it, commit 4421a7d, gave the same at tt, ss_hot
-and ff_cold within 0.15 ns and 0.02 %).
+with a pre-bias mode since removed (the version before it, commit 4421a7d, the present
+switches and chains without the SW snubber, gave the same at tt, ss_hot and ff_cold within
+0.15 ns and 0.02 %).
 
 ## Rows
 

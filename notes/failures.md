@@ -755,6 +755,46 @@ None of them is in the design; they measure what a mend must do.
 - Fix: the flag's nodes renamed rdf and rdfb; `restart` at ff_cold: -0.088 and -0.184 A,
   dips 11.2 and 21.9 mV.
 
+### aw_pre's ready chattered at lock in the block bench
+- Symptom: `pre_servo` (held output at 1.8 V, SWEN low): BGOOD rose 108 and 114 times at tt
+  and ff_hot once locked, high 66 and 63 % of the last 10 us, and was high for 0.17 to
+  0.35 us from 0.32 to 0.43 us after BEN, before IB_PRE's mirrors came up. At ss_cold with
+  VOUT at 1.81 V the servo stopped VC at 1.414 V against the 1.46 V it needs, VP past 2 V,
+  P's duty 63.5 % against 66.7 %; `pre_loop` at 1.8 V found VP at the rail, VC 37 mV short.
+- Cause: ready came straight from the comparator, whose threshold (-18.6 mV at tt, -15.1 mV
+  at ss_cold, DC sweep) lies inside xb's 87 to 163 mV of ripple; rs3 was held low while PRE
+  was low; aw_ea's NMOS-only preset switches measured 37 kohm at 1.4 V, 355 kohm at 1.5 V
+  and 6.6 Mohm at 1.6 V at ss_cold.
+- Fix: the ready flag, rs3 held high while PRE is low, and the PMOS beside aw_ea's preset
+  switches (above); one BGOOD edge at every corner in `pre_servo`.
+
+### Ready near lock, attempt 1: a low-pass before the ready comparator
+- Symptom: the flag sets on the first period whose xb peak passes the threshold, with VC 43
+  to 55 mV short of its settled value (`pre_servo`, doc/blocks.md).
+- Trial: XRB's gate through 1.6 Mohm (20 units of 80 kohm) with 2.6 pF to GND, 38 kHz, in
+  copies of the run folders' netlists outside the repository: ready at 20.7 us (tt) and
+  14.2 us (ff_hot) with VC 5.0 and 11.6 mV over settled; VC's highest period mean 5.5 and
+  13.4 mV over settled, as the filter loads xb. A first try, 400 kohm and 10 pF, loaded xb
+  more and left VC 47 mV over settled at ready.
+- Not taken: the rewake, restart and toggle rows hold with the early flag, and the loop
+  closes the rest after SWEN; the filter adds a delay to every wake into a charged output.
+
+### The model bench stopped at three corners after aw_pre's flag and PMOS switches
+- Symptom: local CI of eecf78e, row model_wake_match: no value at ff_hot and ff_cold
+  ("pre.sp: VP does not follow the servo's equations within 5 % (6.5 %)") and at ss_hot
+  ("the waveform never settles within the band before its end").
+- Cause, ff: the servo's equations had P's two poles and an ideal integrator. VP keeps its
+  P-low ramp for about 0.2 us after P starts (the op-amp's lag), up to 10.7 mV off the fit
+  over 0.16 V of VP's travel; the misfit was 3.2 % at tt and 1.6 to 2.3 % at ss.
+- Cause, ss_hot: the model bench took the transistors' final value from a free tail fit over
+  the last 30 us, not as wake_post.py takes it; VOUT still rose 10 mV over the last 20 us and
+  the asymptote landed past the band's reach.
+- Fix: a third pole, the op-amp's lag (0.2 to 0.36 us fitted), in the fit and the model;
+  ready is read on that chain's end (v_ready 33 to 130 mV); both wake figures use
+  aw_wave.wake_final, wake_post.py's own, with FB and SSDONE saved. `signoff sim model` at
+  each corner: model_wake_match 0.98 % (tt) to 3.28 % (ss_cold); the three-pole fit on the
+  CI's own pre.sp waveforms misses VP by 0.9 % (ss_cold) to 3.3 % (ff_cold).
+
 ## Measurement code
 
 ### The loop reading's detrend took part of each tone with it
