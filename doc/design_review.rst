@@ -93,7 +93,7 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - enabling MN at SSDONE with VC wound down sinks current and dips VOUT
      - critical
      - aw_pre presets the loop between BEN and SWEN: SS to aw_ea's balance, C1's far plate at FB, VC through aw_ea's preset switches at the duty that gives VOUT (a servo on PWM against FB); the converter then starts in forced PWM. The first fix, aw_drv's pre-bias mode (MN held off until continuous conduction), is removed: at light load it held the converter in discontinuous conduction (F1)
-     - ``restart`` at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V (rows restart_no_sink, restart_no_dip; ``signoff sim``, commit eecf78e): lowest I(L) -0.088 to -0.184 A (limit -0.3 A), dip 7.3 to 21.9 mV (limit 36 mV). Closed
+     - ``restart`` at tt, ss_cold, ff_hot, ff_cold, 2.7 and 5.0 V (rows restart_no_sink, restart_no_dip; local CI of 571f6ba): lowest I(L) -0.077 to -0.184 A (limit -0.3 A), dip 2.8 to 21.9 mV (limit 36 mV). Closed
    * - C2
      - the matched ramp makes the crossover go as RC squared
      - major
@@ -212,12 +212,12 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - first the flags on 1 pF with weak keepers (notes/failures.md); since F1 the pre-bias
        mode and its flags are gone, and aw_pre's ready flag is built the same way
      - ``restart`` and ``runtoggle`` (rows runtoggle_no_sink, runtoggle_no_drop,
-       runtoggle_second_wake) at the sign-off's trtol 7 and 20 ns (``signoff sim``, commit
-       eecf78e): runtoggle at ss_cold and ff_cold -0.054 and -0.132 A, drop 12.9 and 9.0 mV,
-       second wake 111.1 and 60.9 us. Closed
+       runtoggle_second_wake) at the sign-off's trtol 7 and 20 ns (local CI of 571f6ba):
+       runtoggle at tt, ss_cold and ff_cold -0.055 to -0.132 A, drop 9.0 to 11.5 mV, second
+       wake 60.9 to 107.1 us. Closed
    * - F1
      - RUN raised 20 us after shutdown from regulation, 10 mA: no pulse for 76 to 102 us,
        then diode-mode ringing; wake 170 to 294 us
      - critical
      - aw_pre presets SS, C1 and VC (C1)
-     - ``rewake``: 12.7 to 27.9 us. Closed
+     - ``rewake`` (local CI of 571f6ba): 12.7 to 27.9 us, overshoot 0.11 to 0.86 %. Closed

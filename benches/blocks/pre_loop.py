@@ -63,18 +63,22 @@ def probe(cut):
     return head + body.replace(".ends aw_pre", ".ends aw_pre_probe"), ports
 
 
+# ---- the bench's input, reference and bias sources (IBIAS with its source's clamp)
+SOURCES = """vin    VIN 0 {vdd}
+vrefs  VREFS 0 0.6
+rref   VREFS VREF 40k
+ibias  0 IBIAS 10u
+dcl    IBIAS ibcl dcl
+vcl    ibcl 0 {vdd}
+.model dcl d(is=1e-14)"""
+
+
 def ramp_slope():
     """aw_ramp's slope at this corner, from one period of its own (V/us)."""
     out = wave.run_ngspice("pre_loop_ramp", f"""aw_ramp slope
 .include {header}
 .include {netlist}
-vin    VIN 0 {{vdd}}
-vrefs  VREFS 0 0.6
-rref   VREFS VREF 40k
-ibias  0 IBIAS 10u
-dcl    IBIAS ibcl dcl
-vcl    ibcl 0 {{vdd}}
-.model dcl d(is=1e-14)
+{SOURCES}
 vben   BEN 0 {{vdd}}
 vbenb  BENB 0 0
 vclk   CLKS 0 pulse(0 {{vdd}} 1u 1n 1n 499n 1u)
@@ -119,13 +123,7 @@ def deck(loop, vout, tag, slope):
 .include {netlist}
 {cell}
 * ---- supplies and bench sources
-vin    VIN 0 {{vdd}}
-vrefs  VREFS 0 0.6
-rref   VREFS VREF 40k
-ibias  0 IBIAS 10u
-dcl    IBIAS ibcl dcl
-vcl    ibcl 0 {{vdd}}
-.model dcl d(is=1e-14)
+{SOURCES}
 vben   BENS 0 {{vdd}}
 rben   BENS BEN 200
 vbenb  BENBS 0 0

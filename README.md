@@ -33,27 +33,27 @@ schematic. How each block works: doc/design.md.
 ## Results
 
 Every row of the specification, with the extracted core, the rest schematic and the bench's
-real sources, from one run: *local CI*, `bash .ci/run` on a clean clone of 3e838ba with an
-empty HOME, on this project's 8-core machine on 2026-12-25. It took 2953 s and ended SIGNOFF
-PASS for both configurations: 46 of 46 items and 3 of 3 planted faults of
+real sources, from one run: *local CI*, `bash .ci/run` on a clean clone of 571f6ba with an
+empty HOME, on this project's 8-core machine on 2026-12-25. It took 3742 s and ended SIGNOFF
+PASS for both configurations: 48 of 48 spec items and 3 of 3 planted faults of
 `signoff/aarwake.toml`; DRC, LVS, extraction, 2 of 2 spec items and 1 fault of
-`signoff/aw_core.toml`. The commits after it change the step's ringing printout (no row),
-the datasheet and the docs. Its cost, bench by bench, is in doc/benches.md (section 3):
-20,912 core-seconds of ngspice against the 12,000 aimed at, the longest run 475 s (pending
-`ci_time`).
+`signoff/aw_core.toml`. The commits after it change the docs, the datasheet and
+`benches/blocks/pre_loop.py` (a block bench that `signoff run` does not run). Its cost, bench
+by bench, is in doc/benches.md (section 3): 24,810 core-seconds of ngspice against the 12,000
+aimed at, the longest run 540 s (pending `ci_time`).
 
 | row | limit | tt | worst over the corners | status |
 |---|---|---|---|---|
-| vout_accuracy | <= 3 % | 0.51 / 0.23 / 0.14 % (3 mismatch samples) | 0.55 % (ss_hot sample 1) | met |
-| line_regulation | <= 20 mV | 6.52 mV | 7.00 mV (ff_hot), read on a tail still moving (pending `line_settle`) | met |
-| load_step_undershoot | <= 90 mV | 23.59 mV | 39.12 mV (ff_hot) | met |
-| load_step_recovery | <= 20 us | 0 us | 0 us | met |
-| phase_margin | >= 45 deg | 66.16 deg at 2.7 V (fc 67.20 kHz), 79.24 deg at 5.0 V (fc 92.70 kHz) | 51.46 deg (ff_cold, 2.7 V) | met |
-| wake_time | <= 150 us | 109.96 us (10 mA), 110.00 us (200 mA) | 128.98 us (ss_hot, 200 mA) | met |
-| wake_overshoot | <= 3 % | 0.025 % (10 mA), 0.064 % (200 mA) | 0.403 % (ff_cold, 10 mA) | met |
-| shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.162 uA | 0.234 uA (ff_hot, ff_cold) | met |
-| quiescent_current | <= 300 uA | 176.9 uA | tt only | met |
-| model_wake_match | <= 10 % | 4.28 % | 4.33 % (ff_hot); ff_cold 3.42 %, ss_hot 0.96 %, ss_cold 0.59 % | met |
+| vout_accuracy | <= 3 % | 0.23 / 0.59 / 0.30 % (3 mismatch samples) | 0.68 % (ff_hot sample 2) | met |
+| line_regulation | <= 20 mV | 3.45 mV | 7.42 mV (ff_hot), read on a tail still moving (pending `line_settle`) | met |
+| load_step_undershoot | <= 90 mV | 25.28 mV | 39.42 mV (ff_cold) | met |
+| load_step_recovery | <= 20 us | 0 us | 4.97 us (ff_cold) | met |
+| phase_margin | >= 45 deg | 76.75 deg at 2.7 V (fc 67.17 kHz), 62.18 deg at 5.0 V (fc 93.28 kHz) | 55.84 deg (ff_cold, 2.7 V) | met |
+| wake_time | <= 150 us | 103.90 us (10 mA), 102.08 us (200 mA) | 118.18 us (ss_hot, 200 mA) | met |
+| wake_overshoot | <= 3 % | 0.070 % (10 mA), 0.087 % (200 mA) | 0.291 % (ff_hot, 10 mA) | met |
+| shutdown_current | <= 5 uA at 5.0 V, 85 C | 0.161 uA | 0.232 uA (ff_hot, ff_cold) | met |
+| quiescent_current | <= 300 uA | 180.5 uA | tt only | met |
+| model_wake_match | <= 10 % | 0.98 % | 3.28 % (ss_cold); ss_hot 2.44 %, ff_cold 1.36 %, ff_hot 1.15 % | met |
 | sequencer_bench | = 0 | 0 failures (RTL and gates) | no corner | met |
 | sequencer_setup_slack | >= 0 ns | 497.87 ns (ss_n40C_1v60, routed, 5 % derate) | slow and fast in one run | met |
 | sequencer_hold_slack | >= 0 ns | 0.108 ns (ff_n40C_1v95, the clock gate's enable) | slow and fast in one run | met |
@@ -61,36 +61,43 @@ the datasheet and the docs. Its cost, bench by bench, is in doc/benches.md (sect
 | sequencer_lvs | = 0 | 0 mismatches (Magic, netgen) | - | met |
 | efficiency (stretch) | >= 85 % | 95.59 % (model) | tt only | met |
 | efficiency_model (project) | >= 85 % | 95.59 % (`modeleff`) | tt only | met |
-| efficiency_transistors (project) | >= 85 % | 95.63 % (`eff`) | tt only | met |
-| load_step_recovery_fast (stretch) | <= 5 us | 0 us | 0 us | met |
-| rewake_time (project) | <= 150 us | 209.86 us | 293.96 us (ss_hot) | open: pending, `signoff sim rewake` at each corner |
-| rewake_overshoot (project) | <= 3 % | 2.094 % | 2.575 % (ss_hot) | met, same runs |
+| efficiency_transistors (project) | >= 85 % | 95.61 % (`eff`) | tt only | met |
+| load_step_recovery_fast (stretch) | <= 5 us | 0 us | 4.97 us (ff_cold) | met |
+| rewake_time (project) | <= 150 us | 27.93 us | 27.93 us (tt); 12.71 us at ff_cold | met |
+| rewake_overshoot (project) | <= 3 % | 0.109 % | 0.858 % (ss_cold) | met |
 
-The loop bench's tones sit on odd multiples of 10 kHz over a 100 us window since this run
-(design review E5), and read 3 to 7 deg under the old bench's multiples of 20 kHz at the
-fast corners (ff_cold, 2.7 V 51.46 against 58.77 deg); the step's ringing at the fast
-corners is the closed-loop pair near the filter's resonance, not the crossover's
-(doc/loop_reading.md). PG rises 15.5 to 27.7 us after VOUT stays within 2 % of its final
-value at every corner and both loads, so design review R6 and D5 hold at all five corners;
-the wake's last approach has a time constant of 11.2 to 27.6 us (datasheet). The project's
-protection rows (design review R9 to R11, D1) are all met: VOUT 1.031 to 1.851 V with the
-clock lost (limit 1.854 V), |I(L)| at most 0.408 A, PG low 1.83 to 2.37 us after the last
-clock edge, every switch off. Restart into a charged output (design review C1, `restart`),
-with no load but the divider and VOUT at 1.8 V when RUN rises, at tt, ss_cold, ff_hot and
-ff_cold, 2.7 and 5.0 V, at the sign-off's trtol 7 and 20 ns steps since aw_drv's mode flags
-sit on capacitors (design review E7): lowest I(L) -3.0 to -5.8 mA (limit -0.3 A), dip 0.03
-to 0.05 mV. The RUN toggle of design review E7 (`runtoggle`) at 10 mA, RUN low for 20 us
-from 40 us into a wake, so that VOUT is at 0.5 to 0.6 V when RUN returns, at tt, ss_cold
-and ff_cold: lowest I(L) -0.051 to -0.119 A (the forced-PWM valley once regulating), VOUT
-at most 14.05 mV below its value at RUN's fall, second wake 88.83 to 119.00 us. A wake into
-a regulated, loaded output (`rewake`: 10 mA, RUN raised 20 us after a shutdown from
-regulation, VOUT at 1.78 V when it returns) is not met: the pre-bias mode and the soft-start
-from 0 V hold it at 169.84 to 293.96 us (notes/failures.md, "Wake into a charged, loaded
-output"). dtdrv over 30 mismatch samples at tt, ss_hot and ff_cold: least dead time
-7.45 ns (ff_cold), highest duty 89.22 % (ff_cold; limit 90 %), gates never both on. Out of
-reach after three recorded attempts: design review R2's 6 deg at ss_hot (`R2_corners`) and
-the 10 us tail of design review E6 (`line_settle`); the other open items are in
-`signoff/pending` (printed by `make test`).
+The loop bench reads tones on odd multiples of 10 kHz over a 100 us window (design review
+E5). Near crossover the phases of neighbouring tones differ by up to 18 deg in one run (tt,
+5.0 V: -121.1 deg at 90 kHz, -102.6 deg at 110 kHz), so the margin moves by as much from run
+to run while fc stays within 1 kHz (tt in the local CI of 3e838ba: 66.16 and 79.24 deg at
+67.20 and 92.70 kHz); the step's ringing at the fast corners is the closed-loop pair near
+the filter's resonance, not the crossover's (doc/loop_reading.md). PG rises 16.3 to 28.6 us
+after VOUT stays within 2 % of its final value at every corner and both loads, so design
+review R6 and D5 hold at all five corners; the wake's last approach has a time constant of
+7.9 to 19.1 us (datasheet). The project's protection rows (design review R9 to R11, D1) are
+all met: VOUT 1.032 to 1.850 V with the clock lost (limit 1.854 V), |I(L)| at most 0.407 A,
+PG low 1.83 to 2.37 us after the last clock edge, every switch off.
+
+Starts into a charged output, at the sign-off's trtol 7 and 20 ns steps (design review E7);
+aw_pre presets SS, C1's far plate and VC between BEN and SWEN, so switching starts in forced
+PWM at the output's own duty:
+- restart (design review C1, `restart`): no load but the divider, VOUT at 1.8 V when RUN
+  rises; tt, ss_cold, ff_hot and ff_cold, 2.7 and 5.0 V: lowest I(L) -0.077 to -0.184 A
+  (limit -0.3 A), dip 2.80 to 21.86 mV (limit 36 mV).
+- RUN toggle (design review E7, `runtoggle`): 10 mA, RUN low for 20 us from 40 us into a
+  wake, VOUT at 0.66 to 0.92 V when RUN returns; tt, ss_cold and ff_cold: lowest I(L)
+  -0.055 to -0.132 A, VOUT at most 11.45 mV below its value at RUN's fall, second wake
+  60.89 to 107.12 us.
+- rewake (design review F1, `rewake`): 10 mA, RUN raised 20 us after a shutdown from
+  regulation, VOUT at 1.78 V when it returns; every corner: within 2 % after 12.71 to
+  27.93 us, overshoot 0.109 to 0.858 %, VOUT at most 24.26 mV below its value at RUN, lowest
+  I(L) -0.061 to -0.138 A.
+
+dtdrv over 30 mismatch samples at tt, ss_hot and ff_cold: least dead time 6.97 ns (ff_cold),
+highest duty 89.23 % (ff_cold; limit 90 %), gates never both on. Out of reach after three
+recorded attempts: design review R2's 6 deg at ss_hot (`R2_corners`) and the 10 us tail of
+design review E6 (`line_settle`); the other open items are in `signoff/pending` (printed by
+`make test`).
 
 ![wake-up at tt](doc/wake_tt.png)
 ![loop gain at tt](doc/loop_tt.png)
@@ -104,7 +111,7 @@ built and builds nothing. `make test` runs the measurement code's tests (pytest)
 layout, then `signoff run signoff/aarwake.toml` and `signoff run signoff/aw_core.toml`. The
 last line of each decides: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means every
 failing item is on the pending list `signoff/pending`; SIGNOFF FAIL or ERROR fails CI.
-Planted faults (tests/faults, applied to a copy): `ea_tail_on_vbn` (iq: 718.9 uA, most of
+Planted faults (tests/faults, applied to a copy): `ea_tail_on_vbn` (iq: 724.4 uA, most of
 it the power switches driven every cycle once the amplifier loses VC), `nwell_ring_close`
 (DRC), `drv_gn_pullup_on_gnd` (the model's efficiency, row efficiency_model: 83.28 % in a
 `signoff sim modeleff` of a copy), `seq_pg_without_raw_ss_done` (the sequencer's bench: 20

@@ -710,9 +710,10 @@ None of them is in the design; they measure what a mend must do.
   against FB and drives VC through aw_ea's preset switches from VP; and BGOOD waits for the
   servo near lock, so the sequencer's count starts then. aw_drv's pre-bias mode is gone:
   MN switches from the first pulse.
-- Result, `signoff sim rewake` on the extracted core: tt 29.95 us, overshoot 0.069 %;
-  ss_cold 23.99 us, 1.004 %; ss_hot 25.12 us, 0.514 %; ff_hot VOUT never leaves the band,
-  0.346 %. Before it: 169.84 to 293.96 us.
+- Result, local CI of 571f6ba (extracted core): `rewake` 27.93 us at tt, 24.22 at ss_cold,
+  25.71 at ss_hot, 13.78 at ff_hot, 12.71 at ff_cold, overshoot 0.109 to 0.858 %; before it
+  169.84 to 293.96 us. `restart` -0.077 to -0.184 A, dips 2.80 to 21.86 mV; `runtoggle`
+  60.89 to 107.12 us; `wake` 81.91 to 118.18 us (128.98 before).
 
 ### aw_pre's tracker held against aw_prot's discharge
 - Symptom: in the first transistor run with aw_pre (restart, tt, 2.7 V) SS stayed at 18 mV
