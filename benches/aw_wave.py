@@ -164,9 +164,9 @@ def tail_fit(t, v, t0, t1, anchor, bound=1.5e-3):
 
 
 def wake_final(t, v, fb, t_tail, t_end):
-    """VOUT's settled value after a wake: tail_fit from t_tail (SSDONE, or 30 us before the
-    end if that is later) to the end, its asymptote held near three times FB's mean over the
-    last 10 us. Returns (final, tau or None, why tau is None)."""
+    """VOUT's settled value after a wake: tail_fit from t_tail (SSDONE's rise), or from 30 us
+    before the end where SSDONE comes later, with its asymptote held near three times FB's
+    mean over the last 10 us. Returns (final, tau or None, why tau is None)."""
     fb_end = mean_over(t, fb, t_end - 10e-6, t_end)
     return tail_fit(t, v, min(t_tail, t_end - 30e-6), t_end, DIVIDER * fb_end)
 

@@ -20,7 +20,8 @@ XBD2 IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 XBDC IB BEN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ BEN low: diode gate to VIN, every mirror off
 * ---- SS tracker: a copy of aw_ea's input pair at half its tail drives SS until the copy
 *   balances, so SS + VREF against FB is where aw_ea itself balances (its soft minimum
-*   puts that up to 0.15 V over FB near VREF); with FB at or over VREF, SS runs up to 1.3 to 1.7 V
+*   puts that up to 0.15 V over FB near VREF); with FB at or over VREF, SS runs up to 1.3
+*   to 1.7 V
 XTSW tsw preb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch, on during PRE
 XTT ttl IB tsw VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail 15 uA: 100 pF of SS to 0.75 V in 5 us
 XTS SS SS ttl ttl sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6 $ SS side, aw_ea's W200 L1 at half the current: its density and soft minimum; own well
@@ -92,8 +93,8 @@ XRL2 rf2 rb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XRS rs3 rf2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage
 XRSP rs3 IB rsw VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second-stage load 1.25 uA
 XRSC rs3 pre VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PRE low: rs3 high, so PRE starts not ready
-* ready flag on 1 pF: xb's ripple (40 to 160 mV peak to peak) moves rs3 across its threshold for a
-*   while, and a low that the sequencer samples once SWEN has risen drops SWEN again. Set
+* ready flag on 1 pF: xb's ripple (40 to 160 mV peak to peak) moves rs3 across its threshold
+*   for a while, and a low that the sequencer samples once SWEN has risen drops SWEN again. Set
 *   through two PMOS (PRE, rs3 low), cleared by BENB, held by a keeper far weaker than both,
 *   so set and clear never race it. At DC the keeper loop also balances mid-rail, where the
 *   readout draws about 0.1 mA: a bench that starts running sets rdf by .ic.

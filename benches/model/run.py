@@ -292,8 +292,8 @@ def preset(w, c_ss, i_ss):
     """aw_pre's figures from pre.sp in the model's terms: dVP/dt = (FB - xc) / rc_pre, xc being
     k_pre P through the filter's two poles and the op-amp's lag, and BGOOD rising at
     FB - xc = v_ready. VP does not tell the lag from the poles, so ready is read on xc, the
-    chain's end, not on the circuit's xb. The tracker's current
-    is SS's slope less aw_ss's, and ss_top is where SS ends with FB over VREF."""
+    chain's end, not on the circuit's xb. The tracker's current is SS's slope less aw_ss's,
+    and ss_top is where SS ends with FB over VREF."""
     t, vp, fb, ss, bgood, pwm = (w[k] for k in ("time", "v(vp)", "v(fb)", "v(ss)", "v(bgood)",
                                                 "v(pwm)"))
 
