@@ -221,3 +221,8 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - critical
      - aw_pre presets SS, C1 and VC (C1)
      - ``rewake`` (local CI of 571f6ba): 12.7 to 27.9 us, overshoot 0.11 to 0.86 %. Closed
+   * - F2
+     - XBSP (gate VIN, source SW): gate-source 6.18 V at ff_cold, 5.0 V, over the kit's 5.5 V
+     - minor
+     - removed with the pre-bias mode (F1)
+     - rows step_switch_vgs, wake_switch_vgs (``sim`` ff_hot, ff_cold): at most 5.046 V. Closed

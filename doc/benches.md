@@ -33,6 +33,9 @@ undershoot about the final value (lobes under 0.5 mV are taken as noise), its fr
 and the damping of a second-order loop with that ratio, beside the phase margin such a loop
 would have. Where that margin and `loop`'s differ, the output impedance rather than the
 loop gain sets the ringing (doc/loop_reading.md).
+Row step_switch_vgs: the deck prints the power switches' highest gate-source voltages,
+mp_vsg_v (VIN - GP) and mn_vgs_v (GN), and the larger as switch_vgs_v, against the kit's
+5.5 V for g5v0d10v5 devices.
 
 ### loop.sp
 
@@ -66,6 +69,8 @@ steady-state benches' (1e-3, 10 uV): its rows read a 2 % band (36 mV) and a 3 % 
 and its runs are the sign-off's longest. Like every deck of the sign-off it runs at trtol 7:
 ngspice lowers trtol to 1 where a deck holds XSPICE instances (the sequencer's bridges), and
 the sign-off's `set xtrtol=7` restores it (notes/failures.md, "CI over its time, second try").
+Row wake_switch_vgs: the power switches' highest gate-source voltages over the wake, as
+step.sp prints them.
 
 ### off.sp
 

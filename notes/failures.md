@@ -215,6 +215,20 @@ one run folder for the block group).
 7. drv_sw_tt.sp first run had the second dead time at 45 ns, not 15 ns: DN's pulse width
    was written per - ton - 4 dt - 3 tr. Fix: per - ton - 2 dt - 3 tr (both gaps 15 ns).
 
+8. The SW sense pass device XBSP overstressed its gate oxide at 5.0 V (design review F2).
+   Symptom: over a wake at 10 mA and the 20 to 200 mA step, whole macro with the extracted
+   core, VIN - SW reached 6.18 V at ff_cold and 6.11 V at ff_hot; XBSP (the pre-bias
+   detector's pass NMOS) had its gate on VIN and its source on SW, and the kit gives
+   g5v0d10v5 devices 0 to 5.5 V from gate to source.
+   Cause: SW falls to -0.8 to -1.2 V on MN's body diode in every dead time after MP turns
+   off, so the source went below GND with the gate at VIN; the netlist's comment covered only
+   the devices after the pass gate, and no row compared a device's terminals with the kit's
+   range.
+   Fix: XBSP went with aw_drv's pre-bias mode and its detector in eecf78e (F1); SW now meets
+   only MP's and MN's drains and the snubber. The rows step_switch_vgs and wake_switch_vgs
+   read the switches' gate-source voltages (VIN - GP, GN) at every corner: 5.035 to
+   5.046 V at ff_hot and ff_cold (`signoff sim` step and wake, both loads).
+
 ## Drawn core
 
 ### PMOS rows broke the N-well spacing rules
