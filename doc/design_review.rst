@@ -225,4 +225,4 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - XBSP (gate VIN, source SW): gate-source 6.18 V at ff_cold, 5.0 V, over the kit's 5.5 V
      - minor
      - removed with the pre-bias mode (F1)
-     - rows step_switch_vgs, wake_switch_vgs (``sim`` ff_hot, ff_cold): at most 5.046 V. Closed
+     - rows step_switch_vgs, wake_switch_vgs (local CI of 2ecf4f0): at most 5.046 V. Closed

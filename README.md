@@ -33,14 +33,14 @@ schematic. How each block works: doc/design.md.
 ## Results
 
 Every row of the specification, with the extracted core, the rest schematic and the bench's
-real sources, from one run: *local CI*, `bash .ci/run` on a clean clone of 571f6ba with an
-empty HOME, on this project's 8-core machine on 2026-12-25. It took 3742 s and ended SIGNOFF
-PASS for both configurations: 48 of 48 spec items and 3 of 3 planted faults of
+real sources, from one run: *local CI*, `bash .ci/run` on a clean clone of 2ecf4f0 with an
+empty HOME, on this project's 8-core machine on 2026-12-26. It took 5045 s and ended SIGNOFF
+PASS for both configurations: 50 of 50 spec items and 3 of 3 planted faults of
 `signoff/aarwake.toml`; DRC, LVS, extraction, 2 of 2 spec items and 1 fault of
-`signoff/aw_core.toml`. The commits after it change the docs, the datasheet and
-`benches/blocks/pre_loop.py` (a block bench that `signoff run` does not run). Its cost, bench
-by bench, is in doc/benches.md (section 3): 24,810 core-seconds of ngspice against the 12,000
-aimed at, the longest run 540 s (pending `ci_time`).
+`signoff/aw_core.toml`. The commits after it change the docs and the datasheet. Its cost,
+bench by bench, is in doc/benches.md (section 3): 32,665 core-seconds of ngspice against the
+12,000 aimed at, the longest run 692 s (pending `ci_time`); the same runs took 24,810
+core-seconds and 3742 s in the local CI of 571f6ba, on the same machine.
 
 | row | limit | tt | worst over the corners | status |
 |---|---|---|---|---|
@@ -65,6 +65,8 @@ aimed at, the longest run 540 s (pending `ci_time`).
 | load_step_recovery_fast (stretch) | <= 5 us | 0 us | 4.97 us (ff_cold) | met |
 | rewake_time (project) | <= 150 us | 27.93 us | 27.93 us (tt); 12.71 us at ff_cold | met |
 | rewake_overshoot (project) | <= 3 % | 0.109 % | 0.858 % (ss_cold) | met |
+| step_switch_vgs (project) | <= 5.5 V | 3.63 V | 5.04 V (ff_hot) | met |
+| wake_switch_vgs (project) | <= 5.5 V | 3.64 V (10 mA), 3.63 V (200 mA) | 5.05 V (ff_hot, 200 mA) | met |
 
 The loop bench reads tones on odd multiples of 10 kHz over a 100 us window (design review
 E5). Near crossover the phases of neighbouring tones differ by up to 18 deg in one run (tt,
@@ -76,7 +78,9 @@ after VOUT stays within 2 % of its final value at every corner and both loads, s
 review R6 and D5 hold at all five corners; the wake's last approach has a time constant of
 7.9 to 19.1 us (datasheet). The project's protection rows (design review R9 to R11, D1) are
 all met: VOUT 1.032 to 1.850 V with the clock lost (limit 1.854 V), |I(L)| at most 0.407 A,
-PG low 1.83 to 2.37 us after the last clock edge, every switch off.
+PG low 1.83 to 2.37 us after the last clock edge, every switch off. The power switches' gate-source
+voltages (MP: VIN - GP, MN: GN) reach at most 5.05 V over the wake and the load step at
+5.0 V, against the kit's 5.5 V for g5v0d10v5 devices (design review F2).
 
 Starts into a charged output, at the sign-off's trtol 7 and 20 ns steps (design review E7);
 aw_pre presets SS, C1's far plate and VC between BEN and SWEN, so switching starts in forced
