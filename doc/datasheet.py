@@ -37,7 +37,9 @@ PINS = [
     ("RUN",   "input",  "VDDD", "logic; high runs, low shuts down (asynchronous)"),
     ("CLK",   "input",  "VDDD", "logic; 1 MHz, 50 % duty"),
     ("VREF",  "input",  "VIN",  "0.6 V reference; gates only, no DC current"),
-    ("IBIAS", "input",  "VIN",  "10 uA sunk from the pin by the bias source's compliance"),
+    ("IBIAS", "input",  "VIN",  "10 uA into the macro while RUN is high; with RUN low held near "
+                                "GND, sinking the source's current outside the shutdown current: "
+                                "source off while RUN is low"),
     ("PG",    "output", "VDDD", "logic; power good"),
 ]
 
@@ -47,7 +49,9 @@ OPERATING = [
     ("temperature", "-40", "85", "C", ""),
     ("CLK", "1", "1", "MHz", "through 200 ohm with 1 ns edges"),
     ("VREF", "0.6", "0.6", "V", "up to 40 kohm of source resistance"),
-    ("IBIAS", "10", "10", "uA", ""),
+    ("IBIAS", "10", "10", "uA", "into the macro while RUN is high. With RUN low the pin is held "
+                                "near GND and sinks the source's current, which the shutdown current "
+                                "does not count: the source is to be off while RUN is low"),
     ("load", "0", "200", "mA", "at 1.8 V"),
     ("inductor", "4.7", "4.7", "uH", "0.1 ohm"),
     ("output capacitor", "10", "10", "uF", "10 mohm ESR"),
@@ -235,6 +239,27 @@ def kind(netlist, bench):
     return "extracted core, rest schematic" if netlist in ("extracted", "layout", "schematic") else netlist
 
 
+def over_band(spec):
+    """The corners whose undershoot exceeds 2 % of VOUT before the step, as a sentence."""
+    left, kept = [], []
+    for c in CORNERS:
+        f = figures(run_folder(spec, "step", c))
+        if f and f.get("undershoot_mv", 0) > 20 * f.get("vout_before_v", 1e9):
+            (left if f.get("recovery_us", 0) > 0 else kept).append(
+                (c, f"{fmt(f['undershoot_mv'])} against {fmt(20 * f['vout_before_v'])} mV"))
+    if not left and not kept:
+        return "At no corner does the undershoot exceed 2 % of VOUT before the step."
+    words = []
+    for group, tail in ((left, "so VOUT leaves that band briefly"),
+                        (kept, "but VOUT stays within that band, whose centre lies lower")):
+        if group:
+            many = len(group) > 1
+            words.append(f"At {' and '.join(c for c, _ in group)} the undershoot"
+                         f"{'s exceed' if many else ' exceeds'} 2 % of VOUT before the step "
+                         f"({'; '.join(t for _, t in group)}), {tail}.")
+    return " ".join(words)
+
+
 def limits():
     import tomllib
     lim = {}
@@ -396,7 +421,9 @@ def main():
 
     md.append("## 8. Load step\n")
     md.append("A 20 to 200 mA step (100 ns edge) from the settled operating point (bench step, "
-              "post script benches/step_post.py), at each corner:\n")
+              "post script benches/step_post.py). Recovery runs from the step until VOUT stays "
+              "within 2 % of its mean 35 to 40 us after the step, and reads 0 where VOUT never "
+              "leaves that band. " + over_band(spec) + " At each corner:\n")
     srows = []
     for c in CORNERS:
         f = figures(run_folder(spec, "step", c))

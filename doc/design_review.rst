@@ -226,3 +226,9 @@ corners on commit 4c57e5f (2026-12-23); every one of its 21 rows was met.
      - minor
      - removed with the pre-bias mode (F1)
      - rows step_switch_vgs, wake_switch_vgs (local CI of 2ecf4f0): at most 5.046 V. Closed
+   * - F3
+     - an IBIAS source left on with RUN low: its 10 uA flows to GND through the held pin,
+       uncounted by ``shutdown_current``
+     - minor
+     - datasheet (pins, operating conditions) and doc/design.md: source off while RUN is low
+     - documents only; no run. Closed

@@ -20,7 +20,7 @@ The macro's pins, with their direction, supply domain and level, follow.
 | RUN | input | VDDD | logic; high runs, low shuts down (asynchronous) |
 | CLK | input | VDDD | logic; 1 MHz, 50 % duty |
 | VREF | input | VIN | 0.6 V reference; gates only, no DC current |
-| IBIAS | input | VIN | 10 uA sunk from the pin by the bias source's compliance |
+| IBIAS | input | VIN | 10 uA into the macro while RUN is high; with RUN low held near GND, sinking the source's current outside the shutdown current: source off while RUN is low |
 | PG | output | VDDD | logic; power good |
 
 ## 3. Operating conditions
@@ -34,7 +34,7 @@ Every figure below holds over these conditions, with the bench's sources as list
 | temperature | -40 | 85 | C |  |
 | CLK | 1 | 1 | MHz | through 200 ohm with 1 ns edges |
 | VREF | 0.6 | 0.6 | V | up to 40 kohm of source resistance |
-| IBIAS | 10 | 10 | uA |  |
+| IBIAS | 10 | 10 | uA | into the macro while RUN is high. With RUN low the pin is held near GND and sinks the source's current, which the shutdown current does not count: the source is to be off while RUN is low |
 | load | 0 | 200 | mA | at 1.8 V |
 | inductor | 4.7 | 4.7 | uH | 0.1 ohm |
 | output capacitor | 10 | 10 | uF | 10 mohm ESR |
@@ -161,7 +161,7 @@ Efficiency against load at each input the run holds, from the real-number model 
 
 ## 8. Load step
 
-A 20 to 200 mA step (100 ns edge) from the settled operating point (bench step, post script benches/step_post.py), at each corner:
+A 20 to 200 mA step (100 ns edge) from the settled operating point (bench step, post script benches/step_post.py). Recovery runs from the step until VOUT stays within 2 % of its mean 35 to 40 us after the step, and reads 0 where VOUT never leaves that band. At ff_cold the undershoot exceeds 2 % of VOUT before the step (39.42 against 36.02 mV), so VOUT leaves that band briefly. At each corner:
 
 | corner | undershoot mV | recovery us | ring kHz | damping |
 |---|---|---|---|---|

@@ -140,7 +140,9 @@ mismatch.
 
 - BEN low opens the diode's feed and BENB clamps the mirror gate to GND: no static path,
   every output off (design review R1). BENB also holds the IBIAS pin near GND, so the pin
-  has a defined state in shutdown (D4).
+  has a defined state in shutdown (D4). The pin then sinks whatever its source delivers,
+  and the shutdown current (VIN and VDDD) does not count it: the bias source is to be off
+  while RUN is low. While RUN is high the pin takes 10 uA into the macro.
 - BGOOD (VIN logic, named BGOODI in aw_analog, where aw_pre adds its ready term) is high
   while IBIAS is above about 6 uA: a quarter of IBIAS into 400 kohm against VREF, whose pin
   sees one gate (design review R10).
