@@ -40,7 +40,8 @@ PASS for both configurations: 50 of 50 spec items and 3 of 3 planted faults of
 `signoff/aw_core.toml`. The commits after it change the docs and the datasheet. Its cost,
 bench by bench, is in doc/benches.md (section 3): 32,665 core-seconds of ngspice against the
 12,000 aimed at, the longest run 692 s (pending `ci_time`); the same runs took 24,810
-core-seconds and 3742 s in the local CI of 571f6ba, on the same machine.
+core-seconds and 3742 s in the local CI of 571f6ba, and 40,136 core-seconds and 6107 s in
+the local CI of 49fb1c0 (SIGNOFF PASS on both, the same figures), on the same machine.
 
 | row | limit | tt | worst over the corners | status |
 |---|---|---|---|---|

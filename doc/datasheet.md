@@ -202,7 +202,7 @@ doc/design_review.rst holds 22 findings (R1, R2, R3, R4, R5, R6, R7, R8, R9, R10
 | R2_corners | EA lag against the ideal network up to twice each point's own crossover (design review R2, 6 deg), best figures: 7.28 deg at ss_hot, 2.7 V (180 kHz) and 6.75 deg at ss_hot, 5.0 V (199 kHz); the other eight points at most 5.35 deg (tt, 5.0 V) (fc from the local CI of a8fcb7d, core_r2 on the extracted core, doc/blocks.md); at fc itself, where the architecture's aw_ea budget reads it (6 deg at fc), at most about 4 deg, and the loop's PM 58.8 to 80.3 deg; three attempts: network impedance x4/3 (first cut), a 60 uA tail (about 5.2 deg, 30 uA over the EA's budget, not drawn), network impedance x1.2 with the zeros at 20 kHz (04a165c, 0.3 to 1.1 deg less); out of reach within the EA's 60 uA (notes/failures.md, "The EA's lag read up to each point's own crossover") |
 | fc_2v7 | crossover at 2.7 V is 66.6 kHz at tt against the specified "near 55 kHz", 92.4 kHz at 5.0 V against "near 100 kHz" (local CI of a8fcb7d); the averaged loop with the ramp and the network as drawn (benches/blocks/loop_design.py, tt) gives 63.7 kHz at 2.7 V and 104 kHz at 5.0 V, so the 2.7 V figure is the network's sizing, and the VC ripple's lead explains only the 5.0 V shortfall (doc/loop_reading.md); the weakness is the spread over the corners, 53.5 to 89.9 kHz at 2.7 V (the network and the fixed ramp move with the resistor and MIM corners: design review E2, taken after the sign-off's cost); one attempt aimed at it (notes/failures.md, "fc_2v7, attempt 1") |
 | prot_settle | the protection benches start from the running state at ss_cold before it has settled: clkloss at ss_cold, 10 mA reads VOUT at most 1.851 V against 1.854 V (local CI of a8fcb7d), the top being the running state's own settling, not the protection's; the same slow tail as line_settle (design review E6), and with it the same attempts |
-| ci_time | the sign-off costs 32,665 core-seconds of ngspice against 12,000, and `bash .ci/run` on a clean clone of 2ecf4f0 took 5045 s on this project's 8-core machine against 30 minutes (doc/benches.md, section 3; the longest run 692 s, under 12 minutes); the local CI of 571f6ba ran the same 192 runs to the same accepted points in 24,810 core-seconds and 3742 s, so the machine's own speed moves the figure by about a third; a machine of 2 cores would need about 4.5 hours; the rewake bench (design review F1, 5 runs of 200 us) adds 2,705 of it; three attempts recorded (notes/failures.md, "CI over its time", "second try", "third try": tolerances and ceilings, trtol 7 in the sequencer's decks, then E5's loop at 2e-3, line at 3e-3, restart at trtol 7 after E7, the model bench's decks); loop (10 runs of 140 us), vout (15 of 120 us) and wake (10 of 160 us) take 42 % of it, and they cannot shorten while the loop's slow tail (line_settle, design review E6) and a start-dependent state at ss_hot (notes/failures.md, "vout from a preset that follows the MIM corner") hold their settling |
+| ci_time | the sign-off costs 32,665 core-seconds of ngspice against 12,000, and `bash .ci/run` on a clean clone of 2ecf4f0 took 5045 s on this project's 8-core machine against 30 minutes (doc/benches.md, section 3; the longest run 692 s, under 12 minutes); the local CI of 571f6ba ran the same 192 runs to the same accepted points in 24,810 core-seconds and 3742 s, and the local CI of 49fb1c0 (documents only after 2ecf4f0) in 40,136 core-seconds and 6107 s, so this machine's own speed moves the figure by over half; a machine of 2 cores would need about 4.5 hours; the rewake bench (design review F1, 5 runs of 200 us) adds 2,705 of it; three attempts recorded (notes/failures.md, "CI over its time", "second try", "third try": tolerances and ceilings, trtol 7 in the sequencer's decks, then E5's loop at 2e-3, line at 3e-3, restart at trtol 7 after E7, the model bench's decks); loop (10 runs of 140 us), vout (15 of 120 us) and wake (10 of 160 us) take 42 % of it, and they cannot shorten while the loop's slow tail (line_settle, design review E6) and a start-dependent state at ss_hot (notes/failures.md, "vout from a preset that follows the MIM corner") hold their settling |
 | line_settle | line reads VOUT at 5.0 V on the loop's slow tail: 12.7 us at tt and 18.4 us at ss_hot fitted by line_post.py against the architecture's 10 us (signoff sim line with line_post.py on 226cb30, run folders line_old_tt and line_old_ss_hot); four attempts recorded (two settled operating points, a measured VC preset, the zeros moved to 20 kHz in 04a165c, and the zeros moved above the filter's pole on a branch: 12.3 us at ss_hot but about 44 deg of margin at ff_cold, 2.7 V on the new loop bench, not kept), with two model-only attempts (notes/failures.md, "The loop's slow closed-loop tail (design review E6)"); the row itself holds (6.47 and 6.96 mV at tt and ss_hot in the local CI of a8fcb7d) |
 | E3_sequencer_current | off and iq run the sequencer as RTL, so its VDDD current is not counted (design review E3: about 0.3 uA of Liberty leakage at 85 C against 0.232 uA read for the whole macro); taken after the sign-off's cost |
 | E4_clock_gate | the clock gate keeps CLKH high through shutdown if CLK stopped high (design review E4: the latch opens only while CLK is low); taken after the sign-off's cost |
