@@ -241,23 +241,15 @@ def kind(netlist, bench):
 
 def over_band(spec):
     """The corners whose undershoot exceeds 2 % of VOUT before the step, as a sentence."""
-    left, kept = [], []
+    over = []
     for c in CORNERS:
         f = figures(run_folder(spec, "step", c))
-        if f and f.get("undershoot_mv", 0) > 20 * f.get("vout_before_v", 1e9):
-            (left if f.get("recovery_us", 0) > 0 else kept).append(
-                (c, f"{fmt(f['undershoot_mv'])} against {fmt(20 * f['vout_before_v'])} mV"))
-    if not left and not kept:
+        if f and f["undershoot_mv"] > 20 * f["vout_before_v"]:
+            over.append(f"{c} ({fmt(f['undershoot_mv'])} against {fmt(20 * f['vout_before_v'])} "
+                        f"mV; out of the band for {fmt(f['recovery_us'], 3)} us)")
+    if not over:
         return "At no corner does the undershoot exceed 2 % of VOUT before the step."
-    words = []
-    for group, tail in ((left, "so VOUT leaves that band briefly"),
-                        (kept, "but VOUT stays within that band, whose centre lies lower")):
-        if group:
-            many = len(group) > 1
-            words.append(f"At {' and '.join(c for c, _ in group)} the undershoot"
-                         f"{'s exceed' if many else ' exceeds'} 2 % of VOUT before the step "
-                         f"({'; '.join(t for _, t in group)}), {tail}.")
-    return " ".join(words)
+    return "The undershoot exceeds 2 % of VOUT before the step at " + " and ".join(over) + "."
 
 
 def limits():

@@ -161,7 +161,7 @@ Efficiency against load at each input the run holds, from the real-number model 
 
 ## 8. Load step
 
-A 20 to 200 mA step (100 ns edge) from the settled operating point (bench step, post script benches/step_post.py). Recovery runs from the step until VOUT stays within 2 % of its mean 35 to 40 us after the step, and reads 0 where VOUT never leaves that band. At ff_cold the undershoot exceeds 2 % of VOUT before the step (39.42 against 36.02 mV), so VOUT leaves that band briefly. At each corner:
+A 20 to 200 mA step (100 ns edge) from the settled operating point (bench step, post script benches/step_post.py). Recovery runs from the step until VOUT stays within 2 % of its mean 35 to 40 us after the step, and reads 0 where VOUT never leaves that band. The undershoot exceeds 2 % of VOUT before the step at ff_cold (39.42 against 36.02 mV; out of the band for 4.969 us). At each corner:
 
 | corner | undershoot mV | recovery us | ring kHz | damping |
 |---|---|---|---|---|
